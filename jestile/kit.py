@@ -1,0 +1,133 @@
+"""sky130A facts used by the primitives: GDS layers, rule values and device limits."""
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Rule:
+    value: float  # um
+    name: str     # rule name in the kit's rule decks
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    grid: float
+    layers: dict
+    rules: dict
+    nfet: str
+    nfet_min_width: float
+    nfet_min_length: float
+    model_library: str
+    pdk: str = field(default="")
+
+    def layer(self, name):
+        return self.layers[name]
+
+    def rule(self, name):
+        return self.rules[name].value
+
+    def snap(self, value):
+        """Round a length in um to the manufacturing grid."""
+        steps = round(value / self.grid)
+        return round(steps * self.grid, 6)
+
+    def root(self):
+        base = os.environ.get("PDK_ROOT")
+        if not base:
+            raise KitError("PDK_ROOT is not set, so the kit's files cannot be found")
+        path = Path(base) / self.pdk
+        if not path.is_dir():
+            raise KitError(f"the kit {self.pdk} is not installed under {base}")
+        return path
+
+
+# GDS layer and datatype
+SKY130_LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "li.label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "boundary": (235, 4),
+}
+
+SKY130_RULES = {
+    "diff_width": Rule(0.15, "difftap.1"),
+    "diff_space": Rule(0.27, "difftap.3"),
+    "gate_extension": Rule(0.13, "poly.8"),
+    "diff_extension": Rule(0.25, "poly.7"),
+    "poly_width": Rule(0.15, "poly.1a"),
+    "poly_space": Rule(0.21, "poly.2"),
+    "poly_diff_space": Rule(0.075, "poly.4"),
+    "licon_size": Rule(0.17, "licon.1"),
+    "licon_space": Rule(0.17, "licon.2"),
+    "licon_diff_enclosure": Rule(0.04, "licon.5a"),
+    "licon_diff_enclosure_end": Rule(0.06, "licon.5c"),
+    "licon_tap_enclosure": Rule(0.12, "licon.7"),
+    "licon_poly_enclosure": Rule(0.05, "licon.8"),
+    "licon_poly_enclosure_end": Rule(0.08, "licon.8a"),
+    "licon_gate_space": Rule(0.055, "licon.11"),
+    "poly_licon_diff_space": Rule(0.19, "licon.14"),
+    "npc_licon_enclosure": Rule(0.1, "licon.15"),
+    "npc_width": Rule(0.27, "npc.1"),
+    "npc_gate_space": Rule(0.09, "npc.4"),
+    "implant_width": Rule(0.38, "nsd.1"),
+    "implant_enclosure": Rule(0.125, "nsd.5a"),
+    "li_width": Rule(0.17, "li.1"),
+    "li_space": Rule(0.17, "li.3"),
+    "li_licon_enclosure": Rule(0.08, "li.5"),
+    "li_area": Rule(0.0561, "li.6"),
+    "mcon_size": Rule(0.17, "ct.1"),
+    "mcon_space": Rule(0.19, "ct.2"),
+    "met1_width": Rule(0.14, "m1.1"),
+    "met1_space": Rule(0.14, "m1.2"),
+    "met1_mcon_enclosure": Rule(0.06, "m1.5"),
+    "met1_area": Rule(0.083, "m1.6"),
+    "via_size": Rule(0.15, "via.1a"),
+    "via_space": Rule(0.17, "via.2"),
+    "met1_via_enclosure": Rule(0.085, "via.5a"),
+    "met2_width": Rule(0.14, "m2.1"),
+    "met2_space": Rule(0.14, "m2.2"),
+    "met2_via_enclosure": Rule(0.085, "m2.5"),
+}
+
+KITS = {
+    "sky130A": Kit(
+        name="sky130A",
+        pdk="sky130A",
+        grid=0.005,
+        layers=SKY130_LAYERS,
+        rules=SKY130_RULES,
+        nfet="sky130_fd_pr__nfet_01v8",
+        nfet_min_width=0.42,
+        nfet_min_length=0.15,
+        model_library="libs.tech/combined/sky130.lib.spice",
+    ),
+}
+
+
+def load(name):
+    try:
+        return KITS[name]
+    except KeyError:
+        known = ", ".join(sorted(KITS))
+        raise KitError(f"unknown kit '{name}'; this project draws for {known} only") from None

@@ -1,0 +1,1 @@
+"""Primitives, tiler and router, drawn with klayout.db."""

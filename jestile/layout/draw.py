@@ -1,0 +1,45 @@
+"""Writes the GDS of a placement with klayout.db."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from .shapes import Shapes
+
+
+def shapes_of(placement):
+    shapes = Shapes()
+    for row in placement.rows:
+        for island in row.islands:
+            shapes.extend(island.draw(row.gate_top()))
+    shapes.extend(placement.wires)
+    shapes.extend(placement.ring.draw())
+    for strap in placement.straps:
+        shapes.extend(strap.draw())
+    shapes.box("boundary", *placement.bbox())
+    return shapes
+
+
+def layout(placement, kit):
+    result = db.Layout()
+    result.dbu = 0.001
+    top = result.create_cell(placement.cell)
+    shapes = shapes_of(placement)
+    for name, boxes in shapes.boxes.items():
+        number, datatype = kit.layer(name)
+        index = result.layer(number, datatype)
+        region = db.Region()
+        for box in boxes:
+            region.insert(db.Box(*box))
+        top.shapes(index).insert(region.merged())
+    for label in shapes.labels:
+        number, datatype = kit.layer(label.layer)
+        top.shapes(result.layer(number, datatype)).insert(db.Text(label.text, db.Trans(label.x, label.y)))
+    return result
+
+
+def write(placement, kit, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout(placement, kit).write(str(path))
+    return path
