@@ -1,0 +1,21 @@
+PYTHON ?= python3
+BUILD := build
+SOURCES := $(wildcard jestile/*.py jestile/layout/*.py)
+
+.PHONY: all layout netlist signoff test clean
+
+all: signoff
+
+layout netlist: $(BUILD)/gds/digimos5.gds
+
+$(BUILD)/gds/digimos5.gds $(BUILD)/netlist/digimos5.spice &: configs/coarse.toml $(SOURCES)
+	$(PYTHON) -m jestile build configs/coarse.toml --out $(BUILD)
+
+signoff: layout
+	signoff run signoff/dac5.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf $(BUILD) spec

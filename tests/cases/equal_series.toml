@@ -1,0 +1,15 @@
+# series units as wide as the shunts, for an exactly binary ladder under the exp(-Vs/UT) law
+kit = "sky130A"
+bits = 5
+[unit]
+width = 6.0
+length = 6.0
+fingers = 2
+[series]
+factor = 1.0
+[cascode]
+width = 0.5
+length = 1.0
+[switch]
+width = 0.42
+length = 0.5

@@ -1,0 +1,15 @@
+# finger of 0.415 um, just under the kit's 0.42 um minimum nfet width
+kit = "sky130A"
+bits = 5
+[unit]
+width = 0.83
+length = 6.0
+fingers = 2
+[series]
+factor = 1.0
+[cascode]
+width = 0.5
+length = 1.0
+[switch]
+width = 0.42
+length = 0.5

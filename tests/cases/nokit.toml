@@ -1,0 +1,15 @@
+# a kit that is not on this machine
+kit = "nokit"
+bits = 5
+[unit]
+width = 6.0
+length = 6.0
+fingers = 2
+[series]
+factor = 1.0
+[cascode]
+width = 0.5
+length = 1.0
+[switch]
+width = 0.42
+length = 0.5
