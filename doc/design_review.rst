@@ -1,0 +1,148 @@
+Design review of the mini-DAC plan
+==================================
+
+The plan was broken on purpose before any design work. Each finding below gives the failing case, how bad it was,
+what changed, and which test or run now covers it. Where the covering test does not exist yet, the row says so and
+names the part that brings it. The last section holds the cases of the second reading of the plan.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cutting the series pair between ladder nodes 2 and 3 to one unit leaves every step positive (smallest
+       0.76 LSB), so a fault that must break monotonicity could never be caught.
+     - serious
+     - Every ladder unit is two parallel fingers of half width, so the weight-4 branch is itself a pair. Cutting it
+       to one finger gives a step of -1.2 LSB from code 3 to 4. The series cut stays as a second fault on DNL.
+     - ``test_ladder_devices`` checks two fingers a unit. The ``pair_cut`` and ``series_cut`` fault entries do not
+       exist yet; they come with the dac5 layout and the staircase bench (open items ``release:fault:pair-cut``
+       and ``release:fault:series-cut``).
+   * - R2
+     - With calibration word 0 no branch of the calibration ladder reaches the gate net, IREF has no DC path and
+       the output sinks 15 to 25 uA.
+     - serious
+     - The coarse calibration ladder's termination goes to the gate net, so the fraction is (c + 1)/32. The
+       digi-MOS brings its termination out on its own pin ``T`` so that dac5 can make that connection.
+     - ``test_termination_reaches_its_own_pin``. The staircase bench, whose search includes c = 0, and the
+       Verilog model's tests do not exist yet (open items ``dac5:spec:*`` and ``release:view:verilog``).
+   * - R3
+     - 510 bench runs at 8.3 s each take 44 minutes on two cores before DRC, LVS, extraction and the tests.
+     - serious
+     - Benches step codes and calibration words with ``alter`` on the bit sources (4.3 s a run), and the budget
+       is recounted with every step.
+     - The uncalibrated bench steps its code with ``alter``. The README records the time of a whole ``.ci/run``;
+       the full budget can only be timed once the staircase, compliance and drift benches exist.
+   * - R4
+     - The LSB branch and the termination sit at the highest ladder node and had only 3.2 to 3.5 UT at ss_cold
+       with VCAS at 0.70 V. At IOUT = 0.25 V the output cascode leaves saturation at tt and ff_hot.
+     - moderate
+     - The headroom rule is stated for the LSB branch and the termination at every corner. The sizing study sets
+       VCAS (about 0.72 V) or widens the one-unit cascodes. The compliance figure at 0.25 V is credited to the
+       ladder unit.
+     - Not yet: the compliance bench (``release:bench:compliance``) and the sizing study's table of unit drain
+       voltages (``release:study:sizing``).
+   * - R5
+     - With 6 um output units and 3 um calibration units a word found at 27 C moves the full scale from 100.5 nA
+       to 112.8 nA at -40 C and 92.9 nA at 85 C.
+     - moderate
+     - Both ladders use one unit length, and the sizing study picks the calibration unit width for area against
+       drift. The stretch row ``cal_holds`` measures it.
+     - Not yet: the drift bench (``release:bench:drift``).
+   * - R6
+     - A 6 um ladder biased from one gate voltage spreads by 0.546 element sigmas (4.5 bits) on one die, better
+       than the coarse calibrated figure, so the seed paper's 47 % cannot appear from local mismatch alone.
+     - moderate
+     - The expected one-die figures are stated, and the array study adds arms for a per-cell reference mirror, a
+       gradient, small units and one gate voltage across corners.
+     - The uncalibrated bench prints the stretch row ``uncalibrated_spread`` on the extracted digi-MOS in CI. The
+       array study does not exist yet (``release:bench:array-experiment``).
+   * - R7
+     - A 6-bit calibration ladder has 17 units, not 16, and its fixed half branch needs 32 cascode units.
+     - moderate
+     - The area table has a fine-trim column, about 100 um2 larger.
+     - Not yet: the fine-trim variant and its area row (``release:variant:fine-trim``).
+   * - R8
+     - At 1 uA full scale the MSB unit is in moderate inversion and the step from 15 to 16 is +1.55 LSB.
+     - moderate
+     - DNL is quoted for 10 to 100 nA full scale, and the 1 uA figures are reported as measured.
+     - Not yet: the stretch rows ``hold_*`` need the staircase bench (``dac5:spec:*``).
+   * - smaller
+     - The monotonic margin at ff_hot is 3.35 sigma, not 3.7.
+     - minor
+     - The budget table was corrected.
+     - The corner Monte Carlo of the staircase bench, not written yet.
+
+Second reading of the plan
+--------------------------
+
+These cases came from reading the plan and the specification. Each was run in the shortest simulation that shows
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - S1
+     - The series units are narrowed to 0.85 of the unit width to cancel an uneven split seen in the kit's
+       models. Under the textbook weak-inversion law, in which the current follows exp(-Vs/UT) with gate and
+       bulk fixed, equal units split exactly, and with 0.85 the branches carry 52.7, 24.9, 11.8, 5.5 and 2.5 %
+       of the total, a DNL of +1.54 LSB at the step from 15 to 16. If silicon follows that law, every cell fails
+       the 0.5 LSB limit while every simulation passes.
+     - serious, open
+     - The arithmetic holds: ``python -m jestile.study.source_law --a 1.0 0.8408 --s 1.0 0.85`` gives +1.540 LSB
+       for s = 0.85 and 0 for s = 1, for any source coefficient, because a law of the form f(Vs) - f(Vd) keeps the
+       ladder linear. The kit does not follow that form. ``ngspice -b benches/source_law.sp`` (tt, 27 C, drains
+       at 0.9 V) fits a source coefficient of 0.84 (0.78 near Vs = 0, 0.89 near 150 mV), and the kit's ladder of
+       equal units gives -1.13 LSB, with the MSB at 48.0 %. A scratch solve with a source-referenced form,
+       exp(-a Vs/UT)(1 - exp(-Vds/UT)), came within 0.2 LSB of the kit's split (that script is not kept), so the
+       narrowing cancels the model's own source and drain asymmetry. It does so only near 0.2 V drains: with
+       drains at 0.9 V the same 0.85 ladder gives +0.63 LSB at tt, and with the deck's ``.lib`` section and
+       ``tempc`` changed, +1.39 at ss (-40 C) and +0.12 at ff (85 C). No simulation with the kit can tell which law
+       silicon follows. The choice of the series factor moves to the sizing study, which must report DNL under
+       both laws and at the drain voltage that the cascodes set. The suggested fix, a trimmable strip on each
+       series unit joined by a metal option and chosen from a measured test ladder, is not built.
+     - Open item ``release:study:sizing``. ``tests/test_source_law.py`` holds the hand solution of the 52.7 %
+       split and the independence from the source coefficient.
+
+Found while building the digi-MOS
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - B1
+     - With VCAS at 0.72 V and 1 uA full scale, the uncalibrated bench puts the branch drains at about 0.167 V
+       while the last ladder node sits at 0.10 V, so the upper shunts leave saturation. Full scale falls to
+       92.6 % of the target and the step from 15 to 16 is about +1.3 LSB
+       (``signoff sim signoff/dac5.toml uncalibrated --schematic --samples 0 --at ifs=10,1000``).
+     - moderate, open
+     - The stretch rows ``hold_*`` run at 1 uA. VCAS must rise to about 0.85 to 0.9 V there, or follow the
+       reference current. The sizing study sets it.
+     - Open item ``release:study:sizing``; the staircase bench at 1 uA once it exists.
+   * - B2
+     - Magic's latch-up rule (LU.2, n-diffusion within 15 um of a P+ tap) failed on the first drawing, whose
+       only tap was the guard ring.
+     - minor, fixed
+     - The tiler puts a P+ tap strap across the cell between rows, so no diffusion lies more than 10 um from a
+       tap.
+     - The Magic DRC of ``signoff run`` in CI.

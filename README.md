@@ -1,0 +1,77 @@
+# jestile
+
+jestile builds calibrated 5-bit weak-inversion current DACs (mini-DACs) for the SKY130 kit. Each DAC pairs two
+W-2W MOS current-splitting ladders: a calibration ladder takes the reference current as the input of a current
+mirror, and an output ladder delivers the weighted current. The Python package sizes the ladders, draws them with
+`klayout.db`, writes their SPICE netlists from the same placement data, and hands both to `signoff`.
+
+## Set-up and use
+
+On a fresh machine of the project's kind, from the repository root:
+
+    make        # builds every layout and netlist into build/ and runs signoff run signoff/dac5.toml
+    make test   # runs the tests
+
+`make` needs `python3 -m pip install -e ".[test]"` first (numpy, klayout and pytest), which `.ci/run` does. The
+build needs `PDK_ROOT` pointing at the folder that holds `sky130A`.
+
+The project needs the machine's sign-off command, `signoff` (read `signoff help`). It runs the kit's DRC in KLayout
+and Magic, LVS in netgen, extraction in Magic, and our benches on the extracted netlists over the corners and
+mismatch samples of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the open list `signoff/pending`, which CI prints.
+
+## What is built
+
+The first cell is `digimos5`, one cascoded 5-bit ladder with its switches. The plan's starting sizes are in
+`configs/coarse.toml`.
+
+| Device | Size | Count |
+|---|---|---|
+| ladder unit (shunt) | W = L = 6 um as two fingers of 3 um | 6 (five branches and the termination) |
+| series element | two units of 0.85 x 6 um, each two fingers | 4 |
+| cascode unit | W = 0.5 um, L = 1 um, gate VCAS | 16, 8, 4, 2, 1 on the branches, 1 on the termination |
+| switch | W = 0.42 um, L = 0.5 um | one pair a branch |
+| dummy | one finger at each row end, source and drain on VSS | 2 a row |
+
+| Port | Direction | Meaning |
+|---|---|---|
+| D | output | destination of the selected branches |
+| DUMP | supply | destination of the deselected branches |
+| T | output | termination current, through its own cascode |
+| G | bias | common gate of every ladder device |
+| VCAS | bias | cascode gate |
+| VSS | ground | ladder source node, guard ring and substrate |
+| B4 to B0 | digital input | code, B4 steers the weight-16 branch to D |
+| BB4 to BB0 | digital input | complement of the code, steers a branch to DUMP |
+
+The tiler packs the ladder units into rows of at most eight fingers, the cascodes into rows of sixteen, and the
+switch pairs into one row. Each row has a poly comb on its gate net (or one contact a gate for the switches), met2
+tracks along the row, and a met1 spine on the right that joins the rows. A P+ guard ring with tap straps between
+rows surrounds the cell, so no diffusion lies more than 10 um from a tap. `python -m jestile build
+configs/coarse.toml` writes `build/gds/digimos5.gds` and `build/netlist/digimos5.spice`.
+
+The bench `benches/uncalibrated.sp` biases the digi-MOS from a diode-connected reference of 32 units, as the seed
+paper biased its array, and prints the staircase in percent of the full scale `ifs`. Its stretch row
+`uncalibrated_spread` is measured in CI on the extracted netlist at tt with 30 samples.
+
+## Figures
+
+| Figure | Value | Run |
+|---|---|---|
+| digimos5 bounding box | 3291.8 um2 | `signoff run signoff/dac5.toml`, figure `digimos5.area_um2` |
+| uncalibrated spread at full scale (sigma/mean) | 0.0089 | the same run, `spec.uncalibrated_spread`, tt, 30 samples |
+| extracted wiring capacitance | 380 fF | the same run, `digimos5.wiring_fF` |
+
+The bounding box is larger than the plan's budget, which counts about 1800 um2 for a whole dac5 with both ladders.
+The cascode and switch rows leave space unused beside the ladder rows. The layout has to be packed more tightly
+before dac5 can meet its 2500 um2 row.
+
+## Studies
+
+`benches/source_law.sp` and `python -m jestile.study.source_law` test whether the series factor of 0.85 rests on
+the kit's models alone. The result is in the design review table, `doc/design_review.rst`, case S1.
+
+## Open items
+
+Everything not built yet, and every figure not met, is listed in `signoff/pending`. No release is cut while it
+holds a row.
