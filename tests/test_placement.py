@@ -51,7 +51,9 @@ def test_dummies_conduct_nothing(placement):
     rows_with_comb = [row for row in placement.rows if row.comb]
     assert len(dummies) == 2 * len(rows_with_comb)
     for row in rows_with_comb:
-        assert "dummy" in row.islands[0].name and "dummy" in row.islands[-1].name
+        combed = row.comb_islands()
+        assert "dummy" in combed[0].name and "dummy" in combed[-1].name
+        assert combed[0].length == combed[1].length and combed[-1].length == combed[-2].length
 
 
 def test_nets_and_ports(placement):

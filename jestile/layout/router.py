@@ -5,7 +5,7 @@ from .primitives import GuardRing
 from .shapes import Shapes
 
 SPINE_PITCH = 500
-RING_MARGIN = 1000
+RING_MARGIN = 600
 HALF_TRACK = prim.TRACK // 2
 HALF_METAL = prim.COLUMN_METAL // 2
 
@@ -70,7 +70,7 @@ def route(rows, ports):
 
         # comb and its contact on the spine
         if row.comb:
-            gates = [island.gate_left(0) for island in row.islands]
+            gates = [island.gate_left(0) for island in row.comb_islands()]
             x_pad, y_comb = spine_x[row.comb], row.comb_y()
             wires.box("poly", min(gates), y_comb - prim.COMB_HEIGHT // 2, x_pad + prim.PAD // 2,
                       y_comb + prim.COMB_HEIGHT // 2)

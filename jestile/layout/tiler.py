@@ -7,10 +7,10 @@ from .primitives import Island, GuardRing
 from .router import route
 from .shapes import Shapes, nm
 
-ROW_GAP = 800
-EDGE = 1000
+ROW_GAP = 500
+EDGE = 600
 TAP_REACH = 10000     # farthest diff from a tap, inside the kit's 15 um latch-up distance
-STRAP_CLEARANCE = 800
+STRAP_CLEARANCE = 600
 
 
 @dataclass
@@ -34,6 +34,13 @@ class Row:
                 if net not in found:
                     found.append(net)
         return found
+
+    @property
+    def has_pads(self):
+        return any(island.gate_contact == "pad" for island in self.islands)
+
+    def comb_islands(self):
+        return [island for island in self.islands if island.gate_contact == "comb"]
 
     @property
     def left(self):
@@ -176,7 +183,7 @@ def track_capacity(row):
 
 def plan_tracks(row):
     nets = row.nets
-    row.over_diff = row.comb is not None and len(nets) <= track_capacity(row)
+    row.over_diff = row.comb is not None and not row.has_pads and len(nets) <= track_capacity(row)
     if row.over_diff:
         row.tracks = {net: row.y + prim.TRACK_INSET + k * prim.TRACK_PITCH for k, net in enumerate(nets)}
     else:
@@ -185,7 +192,7 @@ def plan_tracks(row):
 
 
 def channel_offset(row):
-    return 400 if row.comb else 900
+    return 900 if row.has_pads else 400
 
 
 def row_bottom(row):
@@ -202,9 +209,9 @@ def row_top(row):
 def digimos(config, cell=None):
     """One digi-MOS: the ladder, its weight-scaled cascodes and switch pairs, inside a guard ring."""
     cell = cell or f"digimos{config.bits}"
-    rows = (pack("ladder", ladder_islands(config), config.ladder_row_fingers, "G") +
-            pack("cascode", cascode_islands(config), config.cascode_row_fingers, "VCAS") +
-            pack("switch", switch_islands(config), 10 ** 6, None, dummies=False))
+    drivers = pack("driver", cascode_islands(config), config.cascode_row_fingers, "VCAS")
+    drivers[-1].islands[:0] = switch_islands(config)
+    rows = pack("ladder", ladder_islands(config), config.ladder_row_fingers, "G") + drivers
     for row in rows:
         row.y = 0
         for island in row.islands:

@@ -44,8 +44,8 @@ The first cell is `digimos5`, one cascoded 5-bit ladder with its switches. The p
 | B4 to B0 | digital input | code, B4 steers the weight-16 branch to D |
 | BB4 to BB0 | digital input | complement of the code, steers a branch to DUMP |
 
-The tiler packs the ladder units into rows of at most eight fingers, the cascodes into rows of sixteen, and the
-switch pairs into one row. Each row has a poly comb on its gate net (or one contact a gate for the switches), met2
+The tiler packs the ladder units into rows of at most eight fingers, and the cascodes and switch pairs into one
+driver row below them. Each row has a poly comb on its gate net (or one contact a gate for the switches), met2
 tracks along the row, and a met1 spine on the right that joins the rows. A P+ guard ring with tap straps between
 rows surrounds the cell, so no diffusion lies more than 10 um from a tap. `python -m jestile build
 configs/coarse.toml` writes `build/gds/digimos5.gds` and `build/netlist/digimos5.spice`.
@@ -58,13 +58,13 @@ paper biased its array, and prints the staircase in percent of the full scale `i
 
 | Figure | Value | Run |
 |---|---|---|
-| digimos5 bounding box | 3291.8 um2 | `signoff run signoff/dac5.toml`, figure `digimos5.area_um2` |
-| uncalibrated spread at full scale (sigma/mean) | 0.0089 | the same run, `spec.uncalibrated_spread`, tt, 30 samples |
-| extracted wiring capacitance | 380 fF | the same run, `digimos5.wiring_fF` |
+| digimos5 bounding box | 2414.5 um2 | `signoff run signoff/dac5.toml`, figure `digimos5.area_um2` |
+| uncalibrated spread at full scale (sigma/mean) | 0.0091 | the same run, `spec.uncalibrated_spread`, tt, 30 samples |
+| extracted wiring capacitance | 299 fF | the same run, `digimos5.wiring_fF` |
 
 The bounding box is larger than the plan's budget, which counts about 1800 um2 for a whole dac5 with both ladders.
-The cascode and switch rows leave space unused beside the ladder rows. The layout has to be packed more tightly
-before dac5 can meet its 2500 um2 row.
+The driver row's routing channel holds fifteen tracks, and the shorter ladder rows leave space unused. The layout
+has to be packed more tightly before dac5 can meet its 2500 um2 row.
 
 ## Studies
 
