@@ -110,3 +110,14 @@ def test_guard_ring_segments_close_the_loop():
 def test_island_needs_one_more_terminal_than_gates():
     with pytest.raises(ValueError, match="terminals"):
         prim.Island("bad", ["A", "B"], ["G", "G"], 1000, 1000, "shunt")
+
+
+def test_primitives_report_their_nets():
+    assert prim.unit("u", "S", "D", "G", 3000, 6000).net_names() == ["D", "G", "S", "VSS"]
+    assert prim.switch_pair("p", "S", "D", "DUMP", "B0", "BB0", 420, 500).net_names() == \
+        ["B0", "BB0", "D", "DUMP", "S", "VSS"]
+    ring = prim.GuardRing(0, 0, 30000, 20000)
+    assert ring.net_names() == ["VSS"] and ring.devices() == []
+    metal = ring.draw().boxes["met1"]
+    for pin in ring.pins():
+        assert any(x0 <= pin.x <= x1 and y0 <= pin.y0 and pin.y1 <= y1 for x0, y0, x1, y1 in metal)

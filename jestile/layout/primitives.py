@@ -96,6 +96,9 @@ class Island:
                                 self.finger_width / 1000, self.length / 1000, self.name))
         return found
 
+    def net_names(self):
+        return sorted(set(self.nets) | set(self.gates) | {self.bulk})
+
     def pins(self):
         found = [Pin(net, self.column_x(index), self.y, self.y + self.height, "column")
                  for index, net in enumerate(self.nets)]
@@ -244,6 +247,18 @@ class GuardRing:
             shapes.box(layer, x0, y0, x0 + width, y1)
             shapes.box(layer, x1 - width, y0, x1, y1)
         return shapes
+
+    def devices(self):
+        return []
+
+    def net_names(self):
+        return [self.net]
+
+    def pins(self):
+        """The met1 strap, one piece a side."""
+        inset = (self.width - self.strap) // 2
+        x0, y0, x1, y1 = self.x0 + inset, self.y0 + inset, self.x1 - inset, self.y1 - inset
+        return [Pin(self.net, x0 + self.strap // 2, y0, y1, "strap"), Pin(self.net, x1 - self.strap // 2, y0, y1, "strap")]
 
     def metal_inner(self):
         """Inner edges of the met1 strap: (x0, y0, x1, y1)."""

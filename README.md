@@ -1,9 +1,9 @@
 # jestile
 
-jestile builds calibrated 5-bit weak-inversion current DACs (mini-DACs) for the SKY130 kit. Each DAC pairs two
-W-2W MOS current-splitting ladders: a calibration ladder takes the reference current as the input of a current
-mirror, and an output ladder delivers the weighted current. The Python package sizes the ladders, draws them with
-`klayout.db`, writes their SPICE netlists from the same placement data, and hands both to `signoff`.
+jestile builds calibrated 5-bit weak-inversion current DACs (mini-DACs) for the SKY130 kit, each a pair of W-2W
+MOS current-splitting ladders in which a calibration ladder sets the gain of an output ladder. The Python package
+sizes the ladders, draws them with `klayout.db`, writes their SPICE netlists from the same placement data, and hands
+both to `signoff`.
 
 ## Set-up and use
 
