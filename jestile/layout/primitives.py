@@ -1,6 +1,6 @@
 """Primitives: finger islands (unit, series and parallel groupings, cascode, switch pair, dummy) and the guard ring."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .shapes import Shapes, nm
 
@@ -196,7 +196,6 @@ class GuardRing:
     width: int = 500
     segment: int = 10000
     strap: int = 400
-    skipped: set = field(default_factory=set)
 
     def segments(self):
         """(x0, y0, x1, y1) of each tap segment: bottom and top sides full length, left and right sides between them."""
@@ -222,9 +221,7 @@ class GuardRing:
     def draw(self):
         shapes = Shapes()
         w = self.width
-        for index, (a, b, c, d) in enumerate(self.segments()):
-            if index in self.skipped:
-                continue
+        for a, b, c, d in self.segments():
             shapes.box("tap", a, b, c, d)
             horizontal = (c - a) > (d - b)
             length = (c - a) if horizontal else (d - b)
