@@ -54,6 +54,19 @@ The bench `benches/uncalibrated.sp` biases the digi-MOS from a diode-connected r
 paper biased its array, and prints the staircase in percent of the full scale `ifs`. Its stretch row
 `uncalibrated_spread` is measured in CI on the extracted netlist at tt with 30 samples.
 
+## Own checks and faults
+
+`python -m jestile.layout.ring_check configs/coarse.toml build/gds/digimos5.gds` (run by `make`) checks that the
+drawn P+ guard ring is one closed band of tap, with every tap segment of the placement present and contacted.
+Signoff cannot see a missing ring segment, because the other taps still hold the substrate in LVS.
+
+Two faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| branch short | branch drains d1 and d2 joined by a drawn via and stub in the driver row | `lvs` |
+| ring tap removed | the third tap segment of the guard ring left out of the drawing | the ring check |
+
 ## Figures
 
 | Figure | Value | Run |
