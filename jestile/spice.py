@@ -1,0 +1,76 @@
+"""Runs plain ngspice decks in their own folders and reads what they print."""
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import kit as kits
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]]*)\s*=\s*({NUMBER})\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def library(corner, kit=None):
+    """The .lib line of the kit's combined models for a process corner (tt, ss, ff, sf, fs, or NAME_mm)."""
+    kit = kit or kits.load("sky130A")
+    path = kit.root() / kit.model_library
+    if not path.is_file():
+        raise SpiceError(f"the kit's model library is missing at {path}")
+    return f".lib {path} {corner}"
+
+
+def run(deck, files=(), timeout=600, keep=None):
+    """Run one deck in a new folder; return (printed values by name, folder). Fails on any ngspice error."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not installed")
+    folder = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="jestile_spice_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice did not finish within {timeout} s in {folder}") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error)\b", line)]
+    if result.returncode != 0 or errors:
+        raise SpiceError(f"ngspice failed in {folder}: {errors[0] if errors else 'exit ' + str(result.returncode)}")
+    return printed(log), folder
+
+
+def printed(log):
+    values = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def table(path, columns):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no table at {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines()[1:], start=2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: unparsed line {line!r}") from None
+        if len(values) != columns:
+            raise SpiceError(f"{path}:{number}: {len(values)} columns, expected {columns}")
+        rows.append(values)
+    if not rows:
+        raise SpiceError(f"{path} holds no rows")
+    return [list(column) for column in zip(*rows)]
