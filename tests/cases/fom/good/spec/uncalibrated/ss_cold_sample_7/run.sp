@@ -1,0 +1,4 @@
+* run at ss_cold
+.option seed=7 
+.temp 27
+.end

@@ -1,0 +1,3 @@
+* run at tt
+.temp 27
+.end
