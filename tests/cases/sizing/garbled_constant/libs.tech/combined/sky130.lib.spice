@@ -1,0 +1,14 @@
+* cut-down model library: the matching constant is not a number
+.lib tt
+.param MC_MM_SWITCH=0
+.param mismatch_factor=1
+.include ../../../parts/models_global_garbled.spice
+.include ../../../parts/models_fet.spice
+.endl tt
+
+.lib tt_mm
+.param MC_MM_SWITCH=1
+.param mismatch_factor=1
+.include ../../../parts/models_global_garbled.spice
+.include ../../../parts/models_fet.spice
+.endl tt_mm
