@@ -25,6 +25,18 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Calibration:
+    unit: Device
+    bits: int
+
+
+@dataclass(frozen=True)
+class Bias:
+    vcas: float          # V
+    reference_na: float  # nA
+
+
+@dataclass(frozen=True)
 class Config:
     name: str
     kit: kits.Kit
@@ -36,6 +48,8 @@ class Config:
     ladder_row_fingers: int
     cascode_row_fingers: int
     source: Path
+    calibration: Calibration = None
+    bias: Bias = None
 
     @property
     def series_unit(self):
@@ -101,6 +115,33 @@ def parse(text, source=Path("<text>")):
     cascode = _device(kit, _table(data, "cascode", where), f"{where} [cascode]")
     switch = _device(kit, _table(data, "switch", where), f"{where} [switch]")
 
+    calibration = None
+    if "calibration" in data:
+        table = _table(data, "calibration", where)
+        cal_fingers = table.get("fingers", 2)
+        if not isinstance(cal_fingers, int) or cal_fingers < 1:
+            raise ConfigError(f"{where}: [calibration] fingers must be a whole number of 1 or more")
+        cal_unit = _device(kit, table, f"{where} [calibration]", cal_fingers)
+        if abs(cal_unit.length - unit.length) > 1e-9:
+            raise ConfigError(f"{where}: the calibration unit is {cal_unit.length:g} um long but the output unit "
+                              f"{unit.length:g} um; both ladders must share one unit length")
+        cal_bits = _number(table, "bits", f"{where} [calibration]")
+        if cal_bits not in (bits, bits + 1):
+            raise ConfigError(f"{where}: a calibration ladder of {cal_bits} bits; it has {bits} (coarse) or "
+                              f"{bits + 1} (fine-trim)")
+        calibration = Calibration(cal_unit, cal_bits)
+
+    bias = None
+    if "bias" in data:
+        table = _table(data, "bias", where)
+        vcas = float(_number(table, "vcas", f"{where} [bias]"))
+        reference = float(_number(table, "reference_na", f"{where} [bias]"))
+        if not 0.3 <= vcas <= 1.5:
+            raise ConfigError(f"{where}: VCAS of {vcas:g} V is outside 0.3 to 1.5 V")
+        if not 0.1 <= reference <= 10000:
+            raise ConfigError(f"{where}: a reference current of {reference:g} nA is outside 0.1 nA to 10 uA")
+        bias = Bias(vcas, reference)
+
     layout = data.get("layout", {})
     ladder_row = layout.get("ladder_row_fingers", 8)
     cascode_row = layout.get("cascode_row_fingers", 16)
@@ -110,7 +151,7 @@ def parse(text, source=Path("<text>")):
 
     return Config(name=data.get("name", Path(where).stem), kit=kit, bits=bits, unit=unit, series_factor=factor,
                   cascode=cascode, switch=switch, ladder_row_fingers=ladder_row,
-                  cascode_row_fingers=cascode_row, source=Path(source))
+                  cascode_row_fingers=cascode_row, source=Path(source), calibration=calibration, bias=bias)
 
 
 def load(path):

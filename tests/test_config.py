@@ -57,3 +57,43 @@ def test_kit_root_needs_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitError, match="PDK_ROOT"):
         kit.load("sky130A").root()
+
+
+BIASED = """
+[calibration]
+width = {cal_width}
+length = {cal_length}
+fingers = 2
+bits = {cal_bits}
+
+[bias]
+vcas = {vcas}
+reference_na = {reference}
+"""
+
+
+def biased(cases, cal_width=3.0, cal_length=6.0, cal_bits=5, vcas=0.72, reference=38.0):
+    text = (cases / "equal_series.toml").read_text()
+    return config.parse(text + BIASED.format(cal_width=cal_width, cal_length=cal_length, cal_bits=cal_bits,
+                                             vcas=vcas, reference=reference))
+
+
+def test_calibration_and_bias_are_read(cases):
+    parsed = biased(cases)
+    assert (parsed.calibration.unit.width, parsed.calibration.unit.length, parsed.calibration.bits) == (3.0, 6.0, 5)
+    assert (parsed.bias.vcas, parsed.bias.reference_na) == (0.72, 38.0)
+    assert biased(cases, cal_bits=6).calibration.bits == 6
+    assert biased(cases, vcas=1.5, reference=0.1).bias.vcas == 1.5
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"cal_length": 6.005}, "share one unit length"),
+    ({"cal_bits": 7}, "calibration ladder of 7 bits"),
+    ({"cal_bits": 4}, "calibration ladder of 4 bits"),
+    ({"cal_width": 0.83}, "narrower than the kit's minimum"),
+    ({"vcas": 1.51}, "VCAS of 1.51 V"),
+    ({"reference": 0.09}, "reference current of 0.09 nA"),
+])
+def test_calibration_and_bias_just_past_their_limits(cases, change, words):
+    with pytest.raises(config.ConfigError, match=words):
+        biased(cases, **change)

@@ -1,0 +1,153 @@
+"""Output unit size and series factor of the coarse ladder, from ladder laws measured on the kit at each corner."""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .. import config as configs
+from .. import fom, ladder, mosladder, sizing
+from ..layout import tiler
+from . import source_law
+
+BITS = 5
+UNIT_CANDIDATES = (3.0, 4.0, 5.0, 6.0, 7.0, 8.0)   # um, W = L of the output unit
+SERIES_CANDIDATES = tuple(round(0.78 + 0.01 * k, 2) for k in range(18))  # 0.78 to 0.95
+MONOTONIC_MARGIN = 3.3      # sigma of the largest DNL step, left to -1 LSB
+LADDER_SAMPLES = 4000
+LADDER_SEED = 1
+WORKERS = 4
+
+
+class StudyError(ValueError):
+    pass
+
+
+@dataclass
+class CornerLadder:
+    corner: str
+    unit: float
+    law: mosladder.DeviceLaw
+    drain: float
+    dnl: dict = field(default_factory=dict)        # series factor -> DNL of every step, in LSB
+
+
+def ladder_devices(unit, factor, length=None):
+    """The ladder fingers that the tiler would place for this unit and series factor."""
+    length = unit if length is None else length
+    text = (f'kit = "sky130A"\nbits = {BITS}\n[unit]\nwidth = {unit}\nlength = {length}\nfingers = 2\n'
+            f'[series]\nfactor = {factor}\n[cascode]\nwidth = 0.5\nlength = 1.0\n[switch]\nwidth = 0.42\nlength = 0.5\n')
+    config = configs.parse(text)
+    return [mosladder.LadderDevice(d.drain, d.gate, d.source, d.width, d.length)
+            for island in tiler.ladder_islands(config) for d in island.devices() if d.drain != d.source]
+
+
+def measure_corner(corner, unit, gate, drain, factors=SERIES_CANDIDATES):
+    section, temperature = sizing.CORNERS[corner]
+    widths = {d.width for factor in factors for d in ladder_devices(unit, factor)}
+    law = mosladder.measure(sorted(widths), unit, gate, corner=section, temperature=temperature)
+    result = CornerLadder(corner, unit, law, drain)
+    for factor in factors:
+        steps, _ = mosladder.predict(ladder_devices(unit, factor), law, BITS, drain)
+        result.dnl[factor] = fom.dnl(steps)
+    return result
+
+
+def balancing_factor(dnl_by_factor, step=2 ** (BITS - 1) - 1):
+    """The listed series factor whose DNL at the MSB step lies nearest zero; ties go to the wider one."""
+    if not dnl_by_factor:
+        raise StudyError("no series factor was simulated")
+    ranked = sorted(dnl_by_factor, key=lambda factor: (abs(float(dnl_by_factor[factor][step])), -factor))
+    return ranked[0]
+
+
+def monotonic_margin(dnl_steps, element_sigma, step_sigmas):
+    """Least distance of any step from -1 LSB, each in sigmas of its own DNL spread."""
+    dnl_steps, step_sigmas = np.asarray(dnl_steps, float), np.asarray(step_sigmas, float)
+    if element_sigma <= 0 or np.any(step_sigmas <= 0) or dnl_steps.shape != step_sigmas.shape:
+        raise StudyError("sigmas must be positive, with one for every step")
+    return float(np.min((1.0 + dnl_steps) / (step_sigmas * element_sigma)))
+
+
+def smallest_passing(margins, least=MONOTONIC_MARGIN):
+    """The smallest unit whose margin meets the least margin at every corner; margins: unit -> {corner: margin}."""
+    passing = [unit for unit, by_corner in margins.items() if min(by_corner.values()) >= least]
+    if not passing:
+        raise StudyError(f"no unit keeps {least} sigma of monotonic margin at every corner")
+    return min(passing)
+
+
+def unit_sigma(constants, device, unit):
+    """Element sigma of a unit drawn as two fingers of half width."""
+    finger = sizing.current_sigma(constants, unit / 2, unit, device.n, device.temperature)
+    return finger / np.sqrt(2)
+
+
+def ladder_figures():
+    """Worst normalised sigma of the 5-bit ladder and the DNL sigma of every step, in element sigmas."""
+    found = ladder.study(BITS, 0.01, LADDER_SAMPLES, LADDER_SEED)
+    steps = fom.dnl(ladder.current_biased(BITS, 0.01, LADDER_SAMPLES, LADDER_SEED)).std(axis=0, ddof=1)
+    return found["worst_sigma"] / 0.01, steps / 0.01
+
+
+def expected_bits(element_sigma, worst_sigma_per_element, step):
+    """Bits at the worst code: ladder mismatch and a uniform residual of one calibration step."""
+    total = np.hypot(worst_sigma_per_element * element_sigma, step / np.sqrt(12))
+    return fom.bits(float(fom.SIGMAS * total))
+
+
+def study(drains, units=UNIT_CANDIDATES, workers=WORKERS):
+    """Measure every corner and unit; returns the devices, ladders by (unit, corner) and the ladder figures."""
+    devices = {corner: sizing.sweep(corner) for corner in sizing.CORNERS}
+    jobs = [(corner, unit) for unit in units for corner in sizing.CORNERS]
+    with ThreadPoolExecutor(workers) as pool:
+        found = list(pool.map(lambda job: measure_corner(job[0], job[1], devices[job[0]].gate, drains[job[0]]), jobs))
+    ladders = {(item.unit, item.corner): item for item in found}
+    return devices, ladders, ladder_figures()
+
+
+def choose(devices, ladders, figures, constants):
+    worst_per_element, step_sigmas = figures
+    units = sorted({unit for unit, _ in ladders})
+    factors, margins, rows = {}, {}, []
+    for unit in units:
+        factor = balancing_factor(ladders[(unit, "tt")].dnl)
+        factors[unit] = factor
+        margins[unit] = {}
+        for corner in sizing.CORNERS:
+            steps = ladders[(unit, corner)].dnl[factor]
+            sigma = unit_sigma(constants, devices[corner], unit)
+            margins[unit][corner] = monotonic_margin(steps, sigma, step_sigmas)
+            rows.append((unit, factor, corner, float(steps[2 ** (BITS - 1) - 1]), float(np.min(steps)),
+                         float(np.max(steps)), sigma, margins[unit][corner]))
+    unit = smallest_passing(margins)
+    return unit, factors[unit], rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jestile.study.sizing_study")
+    parser.add_argument("--drain", type=float, nargs=3, default=[0.25, 0.25, 0.25], metavar=("TT", "SS_COLD", "FF_HOT"),
+                        help="branch drain voltage at each corner, V")
+    args = parser.parse_args(argv)
+    drains = dict(zip(sizing.CORNERS, args.drain))
+    constants = sizing.mismatch()
+    devices, ladders, figures = study(drains)
+    unit, factor, rows = choose(devices, ladders, figures, constants)
+    print(f"ladder Monte Carlo ({LADDER_SAMPLES} samples, seed {LADDER_SEED}): worst sigma {figures[0]:.3f}, "
+          f"largest DNL sigma {np.max(figures[1]):.2f} element sigmas")
+    for corner, device in devices.items():
+        print(f"{corner}: gate {device.gate:.4f} V for 50 nA in a 6/6 unit, n = {device.n:.3f}, drains at {drains[corner]} V")
+    print("unit  s     corner   DNL15-16  DNLmin  DNLmax  sigma_e   margin")
+    for row in rows:
+        print(f"{row[0]:4.1f}  {row[1]:.2f}  {row[2]:8} {row[3]:+7.3f} {row[4]:+7.3f} {row[5]:+7.3f} "
+              f"{100 * row[6]:6.3f}%  {row[7]:6.2f}")
+    symmetric = source_law.solve(1.0, factor)["dnl_15_16"]
+    print(f"chosen: unit W = L = {unit} um, series factor {factor}; "
+          f"under the symmetric source law the MSB step would be {symmetric:+.3f} LSB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
