@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from jestile import mosladder as model
+from jestile import ladder as model
 from jestile import netlist, spice
 from jestile.layout import tiler
 
