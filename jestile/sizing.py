@@ -3,10 +3,8 @@
 import argparse
 import ast
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
@@ -15,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kits
+from . import spice
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
@@ -328,31 +327,14 @@ def run(deck, values, timeout=TIMEOUT, folder=None):
 
     A temporary folder is removed after a clean run and kept after a failure. A given folder is always kept.
     """
-    if shutil.which("ngspice") is None:
-        raise SizingError("ngspice is not installed")
     path = BENCHES / deck
     text = fill(_read(path), values, deck)
     keep = folder is not None
-    if keep:
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-    else:
-        folder = Path(tempfile.mkdtemp(prefix=f"jestile_{path.stem}_"))
-    (folder / "run.sp").write_text(text)
-    # HOME points at the run folder so that a personal .spiceinit cannot change the models' behaviour.
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    folder = Path(folder) if keep else Path(tempfile.mkdtemp(prefix=f"jestile_{path.stem}_"))
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=environment)
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"{deck} did not finish within {timeout} s in {folder}") from None
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    warnings = [line.strip() for line in output.splitlines() if line.startswith("Warning from checkvalid")]
-    if result.returncode != 0 or errors or warnings:
-        reason = (errors + warnings + [f"exit status {result.returncode}"])[0]
-        raise SizingError(f"{path.name} failed in {folder}: {reason}")
+        output = spice.execute(text, folder, timeout)
+    except spice.SpiceError as error:
+        raise SizingError(f"{path.name} failed ({error})") from None
     if not keep:
         shutil.rmtree(folder)
     return output

@@ -26,25 +26,34 @@ def library(corner, kit=None):
     return f".lib {path} {corner}"
 
 
-def run(deck, files=(), timeout=600, keep=None):
-    """Run one deck in a new folder; return (printed values by name, folder). Fails on any ngspice error."""
+def execute(deck, folder, timeout=600):
+    """Run one deck in the given folder and return what ngspice printed; any error or checkvalid warning fails."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not installed")
-    folder = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="jestile_spice_"))
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # HOME points at the run folder so that a personal .spiceinit cannot change the models' behaviour.
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=timeout, env=environment)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice did not finish within {timeout} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error)\b", line)]
-    if result.returncode != 0 or errors:
-        raise SpiceError(f"ngspice failed in {folder}: {errors[0] if errors else 'exit ' + str(result.returncode)}")
-    return printed(log), folder
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
+    warnings = [line.strip() for line in output.splitlines() if line.startswith("Warning from checkvalid")]
+    if result.returncode != 0 or errors or warnings:
+        reason = (errors + warnings + [f"exit status {result.returncode}"])[0]
+        raise SpiceError(f"ngspice failed in {folder}: {reason}")
+    return output
+
+
+def run(deck, timeout=600, keep=None):
+    """Run one deck in a new folder (or keep); return (printed values by name, folder)."""
+    folder = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="jestile_spice_"))
+    return printed(execute(deck, folder, timeout)), folder
 
 
 def printed(log):
