@@ -8,7 +8,7 @@ digimos5 uncalibrated staircase, gate biased from a diode reference
 
 * supplies and output
 Vdd vdd 0 {vdd}
-Vcas vcas 0 0.72
+Vcas vcas 0 0.74
 Vout d 0 0.9
 
 * gate reference, 32 units

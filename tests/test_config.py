@@ -7,7 +7,7 @@ from jestile.kit import KitError
 def test_coarse_sizes(coarse):
     assert coarse.bits == 5
     assert (coarse.unit.width, coarse.unit.length, coarse.unit.fingers) == (6.0, 6.0, 2)
-    assert coarse.series_unit.finger_width == pytest.approx(2.55)
+    assert coarse.series_unit.finger_width == pytest.approx(2.52)
     assert (coarse.cascode.width, coarse.cascode.length) == (0.5, 1.0)
     assert (coarse.switch.width, coarse.switch.length) == (0.42, 0.5)
 

@@ -27,7 +27,7 @@ def law(ladder):
 
 def test_netlist_gives_the_ladder_fingers(ladder):
     assert len(ladder) == 6 * 2 + 4 * 4
-    assert {(d.width, d.length) for d in ladder} == {(3.0, 6.0), (2.55, 6.0)}
+    assert {(d.width, d.length) for d in ladder} == {(3.0, 6.0), (2.52, 6.0)}
 
 
 @pytest.mark.parametrize("drain", [0.25, 0.9])

@@ -66,7 +66,7 @@ def test_device_counts_from_the_text(coarse_text):
         by_gate[device[1]].append(device)
     active = [d for d in by_gate["G"] if d[0] != d[2]]
     assert len(active) == 6 * 2 + 4 * 4
-    assert sum(d[5] for d in active) == pytest.approx(6 * 6.0 + 4 * 2 * 6.0 * 0.85)
+    assert sum(d[5] for d in active) == pytest.approx(6 * 6.0 + 4 * 2 * 6.0 * 0.84)
     assert sum(d[5] for d in by_gate["VCAS"] if d[0] != d[2]) == pytest.approx(32 * 0.5)
     for bit in range(5):
         assert len(by_gate[f"B{bit}"]) == len(by_gate[f"BB{bit}"]) == 1
@@ -82,7 +82,7 @@ def test_series_elements_have_twice_the_strength(coarse_text):
             width[frozenset((drain, source))] += w
     assert width[frozenset(("VSS", "d4"))] == pytest.approx(6.0)
     for a, b in (("VSS", "n2"), ("n2", "n3"), ("n3", "n4"), ("n4", "n5")):
-        assert width[frozenset((a, b))] == pytest.approx(2 * 6.0 * 0.85)
+        assert width[frozenset((a, b))] == pytest.approx(2 * 6.0 * 0.84)
     assert width[frozenset(("n5", "dt"))] == pytest.approx(6.0)
 
 
@@ -102,9 +102,10 @@ def placement_kit():
     return kit.load("sky130A")
 
 
-def test_narrowed_series_ladder_matches_the_hand_solution(coarse_text):
+def test_narrowed_series_ladder_matches_the_hand_solution(cases):
     """With s = 0.85 and the exp(-Vs/UT) law the MSB takes 52.7 % of the ladder current (solved by hand below)."""
-    _, devices = parse(coarse_text)
+    placement = tiler.digimos(config.load(cases / "plan_sizes.toml"))
+    _, devices = parse(netlist.subcircuit(placement, placement_kit()))
     branch = ladder_weights(devices)
     total = sum(branch.values())
     # Hand solution from the termination up: the load seen at n5 is 2 units; each series pair of 1.7 units in series

@@ -19,7 +19,7 @@ def test_ladder_devices(placement):
     assert len(shunts) == 6 * 2
     assert len(series) == 4 * 2 * 2
     assert {(d.width, d.length) for d in shunts} == {(3.0, 6.0)}
-    assert {(d.width, d.length) for d in series} == {(2.55, 6.0)}
+    assert {(d.width, d.length) for d in series} == {(2.52, 6.0)}
     assert {d.gate for d in devices} == {"G"}
 
 

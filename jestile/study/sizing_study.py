@@ -16,6 +16,9 @@ BITS = 5
 UNIT_CANDIDATES = (3.0, 4.0, 5.0, 6.0, 7.0, 8.0)   # um, W = L of the output unit
 SERIES_CANDIDATES = tuple(round(0.78 + 0.01 * k, 2) for k in range(18))  # 0.78 to 0.95
 MONOTONIC_MARGIN = 3.3      # sigma of the largest DNL step, left to -1 LSB
+# Largest staircase error of the ladder model against ngspice in its comparison test (0.05 LSB at 0.9 V drains,
+# 0.06 LSB at 0.25 V). The systematic DNL is moved towards -1 LSB by this much before the margin is taken.
+MODEL_ERROR = 0.06
 LADDER_SAMPLES = 4000
 LADDER_SEED = 1
 WORKERS = 4
@@ -63,12 +66,12 @@ def balancing_factor(dnl_by_factor, step=2 ** (BITS - 1) - 1):
     return ranked[0]
 
 
-def monotonic_margin(dnl_steps, element_sigma, step_sigmas):
+def monotonic_margin(dnl_steps, element_sigma, step_sigmas, model_error=0.0):
     """Least distance of any step from -1 LSB, each in sigmas of its own DNL spread."""
     dnl_steps, step_sigmas = np.asarray(dnl_steps, float), np.asarray(step_sigmas, float)
-    if element_sigma <= 0 or np.any(step_sigmas <= 0) or dnl_steps.shape != step_sigmas.shape:
-        raise StudyError("sigmas must be positive, with one for every step")
-    return float(np.min((1.0 + dnl_steps) / (step_sigmas * element_sigma)))
+    if element_sigma <= 0 or np.any(step_sigmas <= 0) or dnl_steps.shape != step_sigmas.shape or model_error < 0:
+        raise StudyError("sigmas must be positive, with one for every step, and the model error not negative")
+    return float(np.min((1.0 + dnl_steps - model_error) / (step_sigmas * element_sigma)))
 
 
 def smallest_passing(margins, least=MONOTONIC_MARGIN):
@@ -119,7 +122,7 @@ def choose(devices, ladders, figures, constants):
         for corner in sizing.CORNERS:
             steps = ladders[(unit, corner)].dnl[factor]
             sigma = unit_sigma(constants, devices[corner], unit)
-            margins[unit][corner] = monotonic_margin(steps, sigma, step_sigmas)
+            margins[unit][corner] = monotonic_margin(steps, sigma, step_sigmas, MODEL_ERROR)
             rows.append((unit, factor, corner, float(steps[2 ** (BITS - 1) - 1]), float(np.min(steps)),
                          float(np.max(steps)), sigma, margins[unit][corner]))
     unit = smallest_passing(margins)
@@ -192,17 +195,26 @@ def write_configs(folder, unit, factor, calibration, vcas, reference_coarse, ref
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jestile.study.sizing_study")
-    parser.add_argument("--drain", type=float, nargs=3, default=[0.25, 0.25, 0.25], metavar=("TT", "SS_COLD", "FF_HOT"),
-                        help="branch drain voltage at each corner, V")
+    parser.add_argument("--drain", type=float, nargs=3, required=True, metavar=("TT", "SS_COLD", "FF_HOT"),
+                        help="branch drain voltage at 100 nA full scale at each corner, V")
+    parser.add_argument("--full-scale-drain", type=float, nargs=3, required=True, metavar=("NA10", "NA100", "NA1000"),
+                        help="branch drain voltage at tt for 10, 100 and 1000 nA full scale, V")
+    parser.add_argument("--words", type=int, nargs=6, required=True,
+                        metavar=("COARSE_TT", "COARSE_SS", "COARSE_FF", "FINE_TT", "FINE_SS", "FINE_FF"),
+                        help="calibration words at each corner, coarse then fine-trim")
+    parser.add_argument("--write", nargs=4, metavar=("CALIBRATION_UM", "VCAS_V", "IREF_COARSE_NA", "IREF_FINE_NA"),
+                        help="write configs/coarse.toml and configs/fine-trim.toml with these bias figures")
     args = parser.parse_args(argv)
     drains = dict(zip(sizing.CORNERS, args.drain))
     constants = sizing.mismatch()
     devices, ladders, figures = study(drains)
     unit, factor, rows = choose(devices, ladders, figures, constants)
+
     print(f"ladder Monte Carlo ({LADDER_SAMPLES} samples, seed {LADDER_SEED}): worst sigma {figures[0]:.3f}, "
           f"largest DNL sigma {np.max(figures[1]):.2f} element sigmas")
     for corner, device in devices.items():
         print(f"{corner}: gate {device.gate:.4f} V for 50 nA in a 6/6 unit, n = {device.n:.3f}, drains at {drains[corner]} V")
+    print(f"margin counts a model error of {MODEL_ERROR} LSB")
     print("unit  s     corner   DNL15-16  DNLmin  DNLmax  sigma_e   margin")
     for row in rows:
         print(f"{row[0]:4.1f}  {row[1]:.2f}  {row[2]:8} {row[3]:+7.3f} {row[4]:+7.3f} {row[5]:+7.3f} "
@@ -210,6 +222,31 @@ def main(argv=None):
     symmetric = source_law.solve(1.0, factor)["dnl_15_16"]
     print(f"chosen: unit W = L = {unit} um, series factor {factor}; "
           f"under the symmetric source law the MSB step would be {symmetric:+.3f} LSB")
+
+    # precision expected from mismatch and the calibration step
+    words = {"coarse": dict(zip(sizing.CORNERS, args.words[:3])), "fine-trim": dict(zip(sizing.CORNERS, args.words[3:]))}
+    print("variant    corner   word  sigma_e   step %   bits")
+    for variant, by_corner in words.items():
+        for corner, word in by_corner.items():
+            step = 1 / (word + 1) if variant == "coarse" else 1 / (2 ** BITS + word)
+            sigma = unit_sigma(constants, devices[corner], unit)
+            print(f"{variant:10} {corner:8} {word:4d}  {100 * sigma:6.3f}%  {100 * step:6.3f}  "
+                  f"{expected_bits(sigma, figures[0], step):5.2f}")
+
+    # DNL against full scale at tt
+    gates = {full_scale: sizing.sweep("tt", current=full_scale * 1e-9 / 2).gate for full_scale in FULL_SCALES}
+    found = dnl_against_full_scale(unit, factor, dict(zip(FULL_SCALES, args.full_scale_drain)), gates)
+    print("full scale nA  gate V   drain V  DNL15-16  DNLmin  DNLmax")
+    for full_scale, steps in found.items():
+        print(f"{full_scale:13d}  {gates[full_scale]:.4f}  {dict(zip(FULL_SCALES, args.full_scale_drain))[full_scale]:.3f}"
+              f"   {steps[2 ** (BITS - 1) - 1]:+7.3f} {np.min(steps):+7.3f} {np.max(steps):+7.3f}")
+
+    if args.write:
+        calibration, vcas, coarse, fine = (float(value) for value in args.write)
+        from pathlib import Path
+        folder = Path(__file__).resolve().parent.parent.parent / "configs"
+        for path in write_configs(folder, unit, factor, calibration, vcas, coarse, fine):
+            print(f"wrote {path}")
     return 0
 
 
