@@ -48,15 +48,21 @@ First review
      - The headroom rule is stated for the LSB branch and the termination at every corner. The sizing study sets
        VCAS (about 0.72 V) or widens the one-unit cascodes. The compliance figure at 0.25 V is credited to the
        ladder unit.
-     - Not yet: the compliance bench (``release:bench:compliance``) and the sizing study's table of unit drain
-       voltages (``release:study:sizing``).
+     - ``python -m jestile.study.bias`` sets VCAS to 0.74 V: every LSB and termination unit keeps 4 UT at 10 and
+       100 nA full scale at every corner, with D at 0.9 V and at 0.25 V; at 0.70 V the LSB unit at ss_cold and
+       100 nA keeps 69.5 mV against 80.4 mV, as found. With D at 0.25 V the output cascode is out of saturation
+       at five of the six points, so the compliance row rests on the ladder unit (``doc/sizing.md``, VCAS).
+       ``tests/test_bias.py`` tests the rule at 4 UT and one millivolt short of it. The compliance bench is not
+       written yet (``release:bench:compliance``).
    * - R5
      - With 6 um output units and 3 um calibration units a word found at 27 C moves the full scale from 100.5 nA
        to 112.8 nA at -40 C and 92.9 nA at 85 C.
      - moderate
      - Both ladders use one unit length, and the sizing study picks the calibration unit width for area against
        drift. The stretch row ``cal_holds`` measures it.
-     - Not yet: the drift bench (``release:bench:drift``).
+     - ``python -m jestile.study.bias`` picks a 4 x 6 um calibration unit, whose current ratio to the output unit
+       moves 1.28 % over -40 to 85 C against 2.57 % for 3 um (``doc/sizing.md``, Calibration unit width). The
+       drift bench is not written yet (``release:bench:drift``).
    * - R6
      - A 6 um ladder biased from one gate voltage spreads by 0.546 element sigmas (4.5 bits) on one die, better
        than the coarse calibrated figure, so the seed paper's 47 % cannot appear from local mismatch alone.
@@ -74,12 +80,15 @@ First review
      - At 1 uA full scale the MSB unit is in moderate inversion and the step from 15 to 16 is +1.55 LSB.
      - moderate
      - DNL is quoted for 10 to 100 nA full scale, and the 1 uA figures are reported as measured.
-     - Not yet: the stretch rows ``hold_*`` need the staircase bench (``dac5:spec:*``).
+     - ``python -m jestile.study.sizing_study`` gives the step from 15 to 16 of the chosen ladder as +0.014,
+       -0.065 and +1.534 LSB at 10 nA, 100 nA and 1 uA full scale (``doc/sizing.md``, DNL against full scale).
+       The stretch rows ``hold_*`` need the staircase bench (``dac5:spec:*``).
    * - smaller
      - The monotonic margin at ff_hot is 3.35 sigma, not 3.7.
      - minor
      - The budget table was corrected.
-     - The corner Monte Carlo of the staircase bench, not written yet.
+     - The sizing study finds 3.32 sigma at ff_hot for the chosen 6 um unit and 0.84 series factor, counting the
+       ladder model's error (``doc/sizing.md``). The corner Monte Carlo of the staircase bench is not written yet.
 
 Second reading of the plan
 --------------------------
@@ -115,8 +124,10 @@ it.
        silicon follows. The choice of the series factor moves to the sizing study, which must report DNL under
        both laws and at the drain voltage that the cascodes set. The suggested fix, a trimmable strip on each
        series unit joined by a metal option and chosen from a measured test ladder, is not built.
-     - Open item ``release:study:sizing``. ``tests/test_source_law.py`` holds the hand solution of the 52.7 %
-       split and the independence from the source coefficient.
+     - Open item ``release:study:sizing``. The sizing study reports both laws: the kit's ladder laws balance at a
+       series factor of 0.84 at tt (+0.143 and -0.282 LSB at ss_cold and ff_hot), and the symmetric law gives
+       +1.654 LSB with 0.84 (``doc/sizing.md``, Output unit and series factor). ``tests/test_source_law.py``
+       holds the hand solution of the 52.7 % split and the independence from the source coefficient.
 
 Found while building the digi-MOS
 ---------------------------------
@@ -138,7 +149,9 @@ Found while building the digi-MOS
      - moderate, open
      - The stretch rows ``hold_*`` run at 1 uA. VCAS must rise to about 0.85 to 0.9 V there, or follow the
        reference current. The sizing study sets it.
-     - Open item ``release:study:sizing``; the staircase bench at 1 uA once it exists.
+     - ``python -m jestile.study.bias`` finds that 1 uA needs VCAS = 0.83 V, and the cell keeps 0.74 V for 10 to
+       100 nA; the staircase bench must apply 0.83 V at 1 uA (open item ``release:study:sizing``). Even there the
+       LSB unit at ff_hot keeps 120.9 mV against 4 UT of 123.5 mV with D at 0.25 V.
    * - B2
      - Magic's latch-up rule (LU.2, n-diffusion within 15 um of a P+ tap) failed on the first drawing, whose
        only tap was the guard ring.
@@ -146,3 +159,23 @@ Found while building the digi-MOS
      - The tiler puts a P+ tap strap across the cell between rows, so no diffusion lies more than 10 um from a
        tap.
      - The Magic DRC of ``signoff run`` in CI.
+   * - B3
+     - The plan gives 0.546 element sigmas for the spread of a ladder under one gate voltage. That is the spread of
+       the whole ladder current; the output at code 31 leaves out the termination and spreads by 0.561.
+     - minor, open
+     - The figures are stated in ``doc/ladder_mc.md``; the conclusion of finding R6 does not change.
+     - ``tests/test_ladder.py``, whose case on the plan's 0.546 at the output is a listed miss.
+   * - B4
+     - The plan's current ratio of a 6 um output unit over a 3 um calibration unit, 2.29 at 27 C and 2.36 at
+       -40 C, is not what the kit gives for two-finger units: 2.20 and 2.15, falling with cold where the plan's
+       rises.
+     - minor, open
+     - The calibration unit is now 4 um wide and its ratio is taken from the kit (``doc/sizing.md``).
+     - ``tests/test_bias.py``, whose case on the plan's ratios is a listed miss.
+   * - B5
+     - The plan's weak-inversion figures at tt, n of about 1.61 and a source coefficient of 0.79, are near the
+       kit's only in part: the kit's unit gives n = 1.636, and a source coefficient of 0.84 over 0 to 150 mV
+       (0.78 near 0 mV, 0.86 near 100 mV).
+     - minor, fixed
+     - The sizing uses the figures measured at each corner (``python -m jestile.sizing``).
+     - ``tests/test_sizing.py`` compares the fitted n and coefficient with two points of the same sweep.

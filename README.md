@@ -22,13 +22,14 @@ means that everything that failed is on the open list `signoff/pending`, which C
 
 ## What is built
 
-The first cell is `digimos5`, one cascoded 5-bit ladder with its switches. The plan's starting sizes are in
-`configs/coarse.toml`.
+The first cell is `digimos5`, one cascoded 5-bit ladder with its switches. It is drawn from `configs/coarse.toml`,
+whose sizes the sizing study computes from the kit (`doc/sizing.md`); `configs/fine-trim.toml` is written by the
+same study, but no fine-trim cell is built yet.
 
 | Device | Size | Count |
 |---|---|---|
 | ladder unit (shunt) | W = L = 6 um as two fingers of 3 um | 6 (five branches and the termination) |
-| series element | two units of 0.85 x 6 um, each two fingers | 4 |
+| series element | two units of 0.84 x 6 um, each two fingers | 4 |
 | cascode unit | W = 0.5 um, L = 1 um, gate VCAS | 16, 8, 4, 2, 1 on the branches, 1 on the termination |
 | switch | W = 0.42 um, L = 0.5 um | one pair a branch |
 | dummy | one finger at each row end, source and drain on VSS | 2 a row |
@@ -51,7 +52,7 @@ rows surrounds the cell, so no diffusion lies more than 10 um from a tap. `pytho
 configs/coarse.toml` writes `build/gds/digimos5.gds` and `build/netlist/digimos5.spice`.
 
 The bench `benches/uncalibrated.sp` biases the digi-MOS from a diode-connected reference of 32 units, as the seed
-paper biased its array, and prints the staircase in percent of the full scale `ifs`. Its stretch row
+paper biased its array, with VCAS at 0.74 V, and prints the staircase in percent of the full scale `ifs`. Its stretch row
 `uncalibrated_spread` is measured in CI on the extracted netlist at tt with 30 samples.
 
 ## Own checks and faults
@@ -81,8 +82,26 @@ has to be packed more tightly before dac5 can meet its 2500 um2 row.
 
 ## Studies
 
-`benches/source_law.sp` and `python -m jestile.study.source_law` test whether the series factor of 0.85 rests on
-the kit's models alone. The result is in the design review table, `doc/design_review.rst`, case S1.
+Each study prints its tables; the reports give every figure with the command that made it.
+
+| Study | Command | Report |
+|---|---|---|
+| precision figure of merit of a run's staircases | `python -m jestile.fom build/signoff/dac5` | printed only; the staircase bench that feeds it is not written yet |
+| ladder mismatch Monte Carlo, MOS and resistor ladders, 3 to 9 bits | `python -m jestile.ladder` | `doc/ladder_mc.md` |
+| kit constants, one unit at each corner, unit-pair Monte Carlo | `python -m jestile.sizing --monte-carlo` | `doc/sizing.md` |
+| VCAS, calibration unit width, reference current and words | `python -m jestile.study.bias` | `doc/sizing.md` |
+| output unit, series factor, margins, bits, DNL against full scale | `python -m jestile.study.sizing_study ...` (full command in the report) | `doc/sizing.md` |
+| the series factor under both source laws | `python -m jestile.study.source_law`, `ngspice -b benches/source_law.sp` | `doc/design_review.rst`, case S1 |
+
+The sizing gives an output unit of W = L = 6 um, a series factor of 0.84, a calibration unit of 4 x 6 um, VCAS
+of 0.74 V and reference currents of 55.35 nA (coarse) and 49.20 nA (fine-trim) at 100 nA full scale, with expected
+precisions of 3.84 to 3.90 bits (coarse) and 4.48 to 4.59 bits (fine-trim) over the three corners (runs S and B of
+`doc/sizing.md`). The series factor cancels a split of the kit's own source law; under the symmetric weak-inversion
+law it would give a step of +1.65 LSB from 15 to 16 (run S). No simulation can settle which law silicon follows,
+so this stays an open item.
+
+`pip install -e ".[plot]"` adds matplotlib for `python -m jestile.study.ladder_mc_plot`, which draws
+`doc/ladder_mc.png`.
 
 ## Open items
 

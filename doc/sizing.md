@@ -1,0 +1,247 @@
+# Sizing of the mini-DAC ladders
+
+This note gives the sizes that the project computes from the SKY130 kit, and the runs that computed them. The sizes
+are written to `configs/coarse.toml` and `configs/fine-trim.toml` by the sizing study's generator; the digi-MOS
+layout is drawn from `configs/coarse.toml`. The fine-trim configuration is written, but no fine-trim cell is built
+yet (open item `release:variant:fine-trim`).
+
+## Runs
+
+Every figure below names one of these runs. All four were made on 2026-12-23 from commit 727c1e6, with the kit
+under `PDK_ROOT` (`sky130A`), ngspice at one thread a run and fixed seeds.
+
+| Run | Command | What it makes | Time |
+|---|---|---|---|
+| K | `python -m jestile.sizing --monte-carlo` | kit constants, one unit at each corner, the unit-pair Monte Carlo | 19 s |
+| B | `python -m jestile.study.bias` | VCAS, operating points, calibration unit width, reference currents, words | 47 s |
+| S | `python -m jestile.study.sizing_study --drain 0.257 0.172 0.332 --full-scale-drain 0.330 0.257 0.250 --words 26 26 26 16 17 15 --write 4.0 0.74 55.35 49.2` | output unit, series factor, margins, bits, DNL against full scale, both configurations | about 2.5 min |
+| L | `python -m jestile.study.source_law` | the ladder split under the symmetric source law | under 1 s |
+
+The inputs of run S are outputs of run B: the branch drain voltages are the `d4` column at D = 0.9 V of run B's
+operating points at 100 nA (at each corner) and at tt for 10 nA, 100 nA and, at VCAS = 0.83 V, 1 uA; the words are
+run B's words at each corner.
+
+The corners are those of the specification: tt at 27 C, ss_cold (the kit's ss models at -40 C) and ff_hot (ff at
+85 C).
+
+## Kit constants
+
+Run K reads them from the kit's model files; nothing is retyped.
+
+| Figure | Value | Source |
+|---|---|---|
+| nfet_01v8 threshold matching constant | 3.356 mV um | `models_global.spice` of the kit's continuous models |
+| geometry factor | (0.008 x 8/L + 0.992)(0.035 x 7/W + 0.965)(0.001 x 56/(WL) + 0.999) | `models_fet.spice`, the `delvto` expression |
+| geometry factor at W = L = 6 um | 1.00908 | run K |
+| threshold sigma of a 6/6 um device | 0.5644 mV | run K |
+
+## One unit at each corner
+
+One nfet_01v8 of W = L = 6 um, its gate set for 50 nA with the drain at 0.9 V (`benches/device_sweep.sp`, run K).
+n is the slope factor from ln I against the gate voltage over +-10 mV; a is the coefficient with which the source
+voltage enters, I ~ exp(-a Vs/UT), with gate and bulk fixed, fitted over 0 to 150 mV, and near 0 mV and near
+100 mV; vds99 is the drain voltage at which the current reaches 99 % of its value at 0.9 V; the knee is where the
+current reaches 99 % of the straight ln I line through 0.2 and 0.9 V; the slope is that line's slope; sigma is the
+predicted current sigma, the threshold sigma over n UT.
+
+| Corner | T (C) | Vg (V) | n | a | a near 0 mV | a near 100 mV | vds99 (V) | knee (V) | slope (%/V) | sigma (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 0.4681 | 1.6364 | 0.8408 | 0.7774 | 0.8635 | 0.7991 | 0.1171 | 10.874 | 1.334 |
+| ss_cold | -40 | 0.5478 | 1.7114 | 0.8337 | 0.7437 | 0.8637 | 0.8191 | 0.1108 | 13.474 | 1.642 |
+| ff_hot | 85 | 0.3983 | 1.6126 | 0.8424 | 0.7903 | 0.8617 | 0.7820 | 0.1229 | 9.401 | 1.134 |
+
+The plan quotes n of about 1.61 and a of 0.79 at tt. The fit here gives 1.636 and 0.84 over 0 to 150 mV; 0.78
+near 0 mV is close to the plan's figure. vds99 is large because the drain slope (channel-length modulation and
+DIBL) never flattens; the knee, near 4.5 UT, is the figure that saturation rules use.
+
+**Second simulation.** The ngspice Monte Carlo of 200 unit pairs at tt (`benches/unit_pair_mc.sp`, seed 1, run
+K) gives a mean current of 50.045 nA, a pair ratio sigma of 1.886 % and so a device sigma of 1.334 %, against the
+1.334 % predicted: +0.0 %, inside the 15 % that issue 4 asks for.
+
+## VCAS
+
+Run B biases the uncalibrated digi-MOS (`benches/uncalibrated.sp` with the digi-MOS netlist of
+`configs/coarse.toml`) at code 31 with D at 0.9 V, sweeps VCAS from 0.60 to 1.00 V in 10 mV steps, and finds the
+least VCAS at which the LSB branch unit and the termination unit both keep 4 UT of drain-source voltage, and keep it
+at every higher VCAS.
+
+| Corner | 10 nA | 100 nA | 1000 nA |
+|---|---|---|---|
+| tt | 0.60 V | 0.66 V | 0.78 V |
+| ss_cold | 0.64 V | 0.72 V | 0.81 V |
+| ff_hot | 0.60 V | 0.62 V | 0.74 V |
+
+**Chosen: VCAS = 0.74 V** for 10 to 100 nA full scale, the largest required value plus 20 mV, rounded up to
+10 mV. 1 uA full scale would need 0.83 V. The cell keeps 0.74 V; the stretch rows at 1 uA are run at the VCAS of
+the bench, and the 1 uA figures below are at 0.83 V.
+
+Operating points at VCAS = 0.74 V (run B). `n5` is the last ladder node; `LSB` and `term` are the drain-source
+voltages of the LSB branch unit and the termination unit with D at 0.9 V; the last three columns are with D at
+0.25 V, the low end of the compliance row: the LSB unit's drain-source voltage and the branch cascode's.
+
+| Corner | Full scale | v(g) | n5 | 4 UT | LSB | term | LSB at 0.25 V | cascode at 0.25 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 nA | 0.3831 V | 83.5 mV | 103.5 mV | 246.5 mV | 252.1 mV | 164.4 mV | 2.5 mV |
+| tt | 100 nA | 0.4781 V | 88.5 mV | 103.5 mV | 168.4 mV | 174.0 mV | 142.3 mV | 19.1 mV |
+| ss_cold | 10 nA | 0.4830 V | 67.6 mV | 80.4 mV | 165.7 mV | 170.1 mV | 153.5 mV | 29.0 mV |
+| ss_cold | 100 nA | 0.5590 V | 72.1 mV | 80.4 mV | 101.5 mV | 106.3 mV | 95.0 mV | 82.9 mV |
+| ff_hot | 10 nA | 0.2945 V | 97.1 mV | 123.5 mV | 318.4 mV | 324.9 mV | 153.3 mV | 0.5 mV |
+| ff_hot | 100 nA | 0.4069 V | 102.7 mV | 123.5 mV | 227.8 mV | 234.4 mV | 143.1 mV | 4.4 mV |
+
+At VCAS = 0.70 V, the value of finding R4 in the design review of the mini-DAC plan, the LSB unit at ss_cold and
+100 nA keeps 69.5 mV against 80.4 mV (run B), which is the failure that R4 found. At 0.74 V every LSB and
+termination unit keeps 4 UT at D = 0.9 V and at D = 0.25 V. With D at 0.25 V the output cascode leaves saturation
+at every point but ss_cold at 100 nA; the ladder unit stays saturated, so the compliance at 0.25 V rests on the
+ladder unit, as R4 says. At 1 uA and VCAS = 0.83 V the LSB unit at ff_hot keeps 120.9 mV at D = 0.25 V against
+123.5 mV: just short.
+
+## Calibration unit width
+
+r is the current of an output unit (6/6 um) over that of a calibration unit of the same length and the listed
+width, each of two fingers, at the gate that gives the output unit 51.6 nA, the drains at run B's `d4` voltage of
+100 nA at VCAS = 0.74 V. The drift is the largest change of r from 27 C over -40 C and 85 C with the tt models.
+The specification's stretch row `cal_holds` allows a full-scale change of one LSB, 3.2258 %, for a word found at
+27 C; the study takes half of it, 1.6129 %, for the ratio alone and leaves the other half to mismatch and the
+reference (finding R5 of the design review of the mini-DAC plan). The area is the plan's 400 um2 for a
+calibration ladder of 3 um units (Calibrated mini-DAC library on SKY130, Budgets, Area) scaled with the unit width; it is
+not a drawn area.
+
+| W (um) | tt -40 C | tt 27 C | tt 85 C | ss_cold -40 C | ff_hot 85 C | drift | area |
+|---|---|---|---|---|---|---|---|
+| 3 | 2.1463 | 2.2029 | 2.2290 | 2.2690 | 2.1285 | 2.57 % | 400 um2 |
+| 4 | 1.5535 | 1.5736 | 1.5829 | 1.5969 | 1.5474 | 1.28 % | 533 um2 |
+| 4.5 | 1.3647 | 1.3765 | 1.3819 | 1.3900 | 1.3612 | 0.85 % | 600 um2 |
+| 6 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 0.00 % | 800 um2 |
+
+**Chosen: calibration unit W = 4 um, L = 6 um**, the narrowest that keeps the drift inside the limit (run B). The
+plan's 3 um unit drifts by 2.57 %, the 12 % full-scale move that R5 found once it is multiplied through a word.
+The plan quotes r = 2.29 at 27 C and 2.36 at -40 C for the 3 um unit; the kit gives 2.20 and 2.15 for two-finger
+units, and the plan's figures are not reproduced (a listed miss in `tests/test_bias.py`).
+
+## Reference current and words
+
+With r from the table above, the reference current is set so that the nominal word at tt is 26 for the coarse
+variant and 16 for the fine-trim variant (run B). The reference scales with the full scale.
+
+| Variant | IREF at 10 nA | at 100 nA | at 1000 nA |
+|---|---|---|---|
+| coarse | 5.535 nA | 55.350 nA | 553.496 nA |
+| fine-trim | 4.920 nA | 49.200 nA | 491.997 nA |
+
+Words at each corner with those currents, and the (real-valued) words that samples 4 sigma off in gain would need.
+The gain sigma of one cell combines 0.561 element sigmas of the output ladder and 0.545 of the calibration ladder,
+whose element sigma is larger by the square root of 6 um over its width; the element sigma is taken as 1.36 % at
+27 C, scaled with 1/UT. That 1.36 % is a typed value of the plan, a little below the 1.390 % of run S.
+
+| Variant | Corner | r | Word | Gain sigma | -4 sigma | +4 sigma | Inside the range |
+|---|---|---|---|---|---|---|---|
+| coarse | tt | 1.5736 | 26 | 1.186 % | 24.72 | 27.28 | yes |
+| coarse | ss_cold | 1.5969 | 26 | 1.527 % | 24.73 | 28.07 | yes |
+| coarse | ff_hot | 1.5474 | 26 | 0.994 % | 24.49 | 26.61 | yes |
+| fine-trim | tt | 1.5736 | 16 | 1.186 % | 13.72 | 18.28 | yes |
+| fine-trim | ss_cold | 1.5969 | 17 | 1.527 % | 13.74 | 19.68 | yes |
+| fine-trim | ff_hot | 1.5474 | 15 | 0.994 % | 13.32 | 17.08 | yes |
+
+## Output unit and series factor
+
+Run S measures the ladder laws of the kit (`jestile.ladder.measure`: the current of each finger width against its
+source and drain voltages) at each corner, at the gate of run K, and solves the 5-bit ladder that the tiler would
+place, for units of 3 to 8 um and series factors of 0.78 to 0.95. For each unit it takes the series factor whose
+step from 15 to 16 lies nearest zero at tt, and then the monotonic margin at each corner: the least distance of any
+step from -1 LSB, in sigmas of that step's own spread. The systematic DNL is first moved 0.06 LSB towards -1 LSB,
+the largest error of the ladder model against ngspice in its comparison test. The step spreads come from a ladder
+Monte Carlo of 4000 samples, seed 1: the largest DNL sigma is 16.76 element sigmas and the worst normalised
+current sigma 0.270 element sigmas.
+
+| Unit W = L | s | Corner | DNL 15-16 | DNL min | DNL max | Element sigma | Margin |
+|---|---|---|---|---|---|---|---|
+| 3 um | 0.86 | tt | +0.043 | -0.030 | +0.079 | 3.057 % | 1.92 |
+| 3 um | 0.86 | ss_cold | +0.313 | -0.070 | +0.313 | 3.763 % | 1.99 |
+| 3 um | 0.86 | ff_hot | -0.234 | -0.234 | +0.018 | 2.599 % | 1.62 |
+| 4 um | 0.86 | tt | -0.063 | -0.063 | +0.034 | 2.186 % | 2.39 |
+| 4 um | 0.86 | ss_cold | +0.198 | -0.056 | +0.198 | 2.691 % | 2.52 |
+| 4 um | 0.86 | ff_hot | -0.313 | -0.313 | +0.020 | 1.859 % | 2.01 |
+| 5 um | 0.84 | tt | +0.035 | -0.029 | +0.077 | 1.700 % | 3.42 |
+| 5 um | 0.84 | ss_cold | +0.268 | -0.066 | +0.268 | 2.092 % | 3.45 |
+| 5 um | 0.84 | ff_hot | -0.200 | -0.200 | +0.017 | 1.445 % | 3.06 |
+| 6 um | 0.84 | tt | -0.063 | -0.063 | +0.037 | 1.390 % | 3.76 |
+| 6 um | 0.84 | ss_cold | +0.143 | -0.052 | +0.145 | 1.711 % | 3.78 |
+| 6 um | 0.84 | ff_hot | -0.282 | -0.282 | +0.020 | 1.182 % | 3.32 |
+| 7 um | 0.85 | tt | +0.017 | -0.029 | +0.075 | 1.175 % | 4.86 |
+| 7 um | 0.85 | ss_cold | +0.201 | -0.062 | +0.201 | 1.447 % | 4.71 |
+| 7 um | 0.85 | ff_hot | -0.182 | -0.182 | +0.020 | 0.999 % | 4.53 |
+| 8 um | 0.85 | tt | -0.043 | -0.043 | +0.051 | 1.018 % | 5.26 |
+| 8 um | 0.85 | ss_cold | +0.138 | -0.054 | +0.150 | 1.253 % | 5.14 |
+| 8 um | 0.85 | ff_hot | -0.245 | -0.245 | +0.020 | 0.866 % | 4.79 |
+
+**Chosen: output unit W = L = 6 um (two fingers of 3 um), series factor 0.84**, the smallest unit that keeps 3.3
+sigma at every corner (run S). The residual at the other corners is the step from 15 to 16 of +0.143 LSB at
+ss_cold and -0.282 LSB at ff_hot. The element sigma is that of a unit of two 3/6 um fingers, a little above the
+1.334 % of one 6/6 um device because of the geometry factor. The plan's 6 um unit and 0.85 stand within one step
+of the series search.
+
+**Both source laws.** The series factor cancels a split that the kit's models make, not one that a long device in
+weak inversion must make (case S1 of the design review). Under the symmetric law, in which the current follows
+f(Vs) - f(Vd), equal units split exactly and any narrowing unbalances the ladder: with s = 0.84 the step from 15 to
+16 is +1.654 LSB (run S), and with 0.85 it is +1.540 LSB with the MSB branch at 52.72 % (run L). No simulation with
+the kit can tell which law the silicon follows; the choice needs a measured test ladder, which is not built. The
+suggested trimmable strip on each series unit is not built either. This risk stays open in `signoff/pending`.
+
+## Expected precision
+
+Bits at the worst code from the ladder mismatch (0.270 element sigmas, run S) and a uniform residual of one
+calibration step at the corner's word (the step over the square root of 12), with 6 sigma of the sum taken as the
+error and the bits as log2 of its inverse, as in the precision figure of merit (run S).
+
+| Variant | Corner | Word | Element sigma | Step | Bits |
+|---|---|---|---|---|---|
+| coarse | tt | 26 | 1.390 % | 3.704 % | 3.88 |
+| coarse | ss_cold | 26 | 1.711 % | 3.704 % | 3.84 |
+| coarse | ff_hot | 26 | 1.182 % | 3.704 % | 3.90 |
+| fine-trim | tt | 16 | 1.390 % | 2.083 % | 4.55 |
+| fine-trim | ss_cold | 17 | 1.711 % | 2.041 % | 4.48 |
+| fine-trim | ff_hot | 15 | 1.182 % | 2.128 % | 4.59 |
+
+## DNL against full scale
+
+The chosen ladder at tt, at the gate that sets each full scale and at run B's branch drain voltage for it; the
+1 uA row is at VCAS = 0.83 V (run S).
+
+| Full scale | Gate | Drain | DNL 15-16 | DNL min | DNL max |
+|---|---|---|---|---|---|
+| 10 nA | 0.3743 V | 0.330 V | +0.014 | -0.014 | +0.045 |
+| 100 nA | 0.4681 V | 0.257 V | -0.065 | -0.065 | +0.036 |
+| 1000 nA | 0.5721 V | 0.250 V | +1.534 | -0.240 | +1.534 |
+
+At 1 uA the MSB unit is in moderate inversion, and the step from 15 to 16 is +1.53 LSB, as finding R8 of the design
+review of the mini-DAC plan expected. DNL is quoted for 10 to 100 nA full scale; the 1 uA figures are reported as
+measured.
+
+## How each kind of figure is checked
+
+Signoff re-simulates none of these figures; each kind is compared at one point with a hand calculation or a second
+simulation in the tests (`make test`).
+
+| Figure | Check |
+|---|---|
+| matching constant and geometry factor | `test_matching_constant_of_the_kit`, `test_geometry_factor_against_the_hand_product` |
+| threshold and current sigma | `test_threshold_sigma_of_a_6um_unit`, `test_predicted_sigma_of_a_6um_unit`, and the unit-pair Monte Carlo, `test_monte_carlo_of_unit_pairs_meets_the_prediction` |
+| n and a | `test_slope_factor_against_two_points`, `test_source_coefficient_against_two_points`: the fit against the currents at two points of the same sweep |
+| knee, vds99, drain slope | `test_drain_figures_against_hand_values` |
+| ladder staircase and DNL | `test_model_staircase_within_a_tenth_of_an_lsb_of_ngspice`, the ladder model against an ngspice staircase of the same ladder at drains of 0.25 and 0.9 V (largest error 0.05 and 0.06 LSB) |
+| margin | `test_margin_against_a_hand_value` |
+| bits | `test_expected_bits_against_a_hand_calculation` |
+| LSB headroom against VCAS | `test_lsb_headroom_follows_vcas`: 40 mV more VCAS lifts the LSB unit's drain by between 0.6 and 1 times 40 mV |
+| r and the word | `test_equal_units_have_a_ratio_of_one`, `test_word_from_iref_and_r_by_hand` |
+| reference current | `test_coarse_reference_puts_the_word_at_26`, `test_fine_trim_reference_puts_the_word_at_16` |
+| gain sigma and 4-sigma words | `test_gain_sigma_by_hand`, `test_four_sigma_sample_by_hand` |
+| split under the symmetric law | `test_narrowed_series_against_the_hand_solution` (52.7 % for s = 0.85) |
+
+## What stays open
+
+- The series factor rests on the kit's source law (case S1): open item `release:study:sizing`.
+- VCAS of 0.74 V does not serve 1 uA full scale; 0.83 V would (run B). The cell has one VCAS pin, so a user at
+  1 uA must raise it; the 1 uA figures above are at 0.83 V.
+- The output cascode is not saturated with D at 0.25 V at most points (run B); the compliance row rests on the
+  ladder unit and is measured once the compliance bench exists (`release:bench:compliance`).
+- The fine-trim configuration is written but its cell is not built (`release:variant:fine-trim`).
