@@ -213,9 +213,8 @@ def measure(widths, length, gate, corner="tt", temperature=27.0, keep=None):
               f"dc vs 0 {SOURCE_SPAN} {SOURCE_STEP}", f"wrdata source.txt {currents}",
               "alter vs dc=0", f"dc vd0 0 {DRAIN_SPAN} {DRAIN_STEP}", "wrdata drain.txt i(vd0)",
               ".endc", ".end"]
-    _, folder = spice.run("\n".join(lines) + "\n", keep=keep)
-    source = spice.table(folder / "source.txt", 1 + len(widths))
-    drain = spice.table(folder / "drain.txt", 2)
+    _, tables = spice.run("\n".join(lines) + "\n", keep=keep, tables={"source.txt": 1 + len(widths), "drain.txt": 2})
+    source, drain = tables["source.txt"], tables["drain.txt"]
     drain_volts, drain_current = np.array(drain[0]), -np.array(drain[1])
     if np.any(drain_current[1:] <= 0):
         raise ModelError("the drain sweep gave a current that is not positive")
@@ -297,9 +296,7 @@ def solve(devices, law, fixed):
 
 def staircase(branches):
     """Output of every code, from branch currents listed MSB first."""
-    bits = len(branches)
-    codes = np.arange(2 ** bits)
-    return np.array([sum(branches[bits - 1 - k] for k in range(bits) if code >> k & 1) for code in codes])
+    return codes(np.atleast_2d(np.asarray(branches, dtype=float)))[0]
 
 
 def predict(devices, law, bits, drain_voltage, rail="VSS"):

@@ -50,10 +50,18 @@ def execute(deck, folder, timeout=600):
     return output
 
 
-def run(deck, timeout=600, keep=None):
-    """Run one deck in a new folder (or keep); return (printed values by name, folder)."""
+def run(deck, timeout=600, keep=None, tables=None):
+    """Run one deck; return (printed values by name, tables by file name).
+
+    tables maps each wrdata file that the deck writes to its number of columns. The run goes in the folder keep,
+    which stays, or in a new temporary folder, which is removed after a clean run and kept after a failure.
+    """
     folder = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="jestile_spice_"))
-    return printed(execute(deck, folder, timeout)), folder
+    values = printed(execute(deck, folder, timeout))
+    read = {name: table(folder / name, columns) for name, columns in (tables or {}).items()}
+    if not keep:
+        shutil.rmtree(folder)
+    return values, read
 
 
 def printed(log):

@@ -2,21 +2,18 @@
 
 import argparse
 import math
-import shutil
 import sys
-import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import config as configs
 from .. import kit as kits
-from .. import netlist, spice
+from .. import netlist, sizing, spice
 from ..layout import tiler
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CONFIG = ROOT / "configs" / "coarse.toml"
-BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
 BITS = 5
 WORDS = 2**BITS
 REFERENCE_TEMPERATURE = 27.0
@@ -66,11 +63,9 @@ class Corner:
         return thermal_voltage(self.temperature)
 
 
-CORNERS = {
-    "tt": Corner("tt", "tt", 27.0, 1.8),
-    "ss_cold": Corner("ss_cold", "ss", -40.0, 1.62),
-    "ff_hot": Corner("ff_hot", "ff", 85.0, 1.98),
-}
+SUPPLIES = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}  # V
+CORNERS = {name: Corner(name, section, temperature, SUPPLIES[name])
+           for name, (section, temperature) in sizing.CORNERS.items()}
 
 
 def corner(name):
@@ -80,9 +75,10 @@ def corner(name):
 
 
 def thermal_voltage(temperature):
-    if not isinstance(temperature, (int, float)) or not math.isfinite(temperature) or temperature <= -273.15:
-        raise BiasError(f"a temperature of {temperature} C is not physical")
-    return BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
+    try:
+        return sizing.thermal_voltage(_finite(temperature, "the temperature"))
+    except sizing.SizingError as error:
+        raise BiasError(str(error)) from None
 
 
 def _finite(value, what):
@@ -102,14 +98,6 @@ def _sweep(first, last, step):
     if count < 1:
         raise BiasError(f"the sweep from {first} to {last} in steps of {step} is empty")
     return tuple(round(first + index * step, 6) for index in range(count))
-
-
-def _run(deck):
-    """One ngspice run; the folder is removed after a clean run and kept after a failure."""
-    folder = Path(tempfile.mkdtemp(prefix="jestile_bias_"))
-    values, _ = spice.run(deck, keep=folder)
-    shutil.rmtree(folder)
-    return values
 
 
 def _read(values, name, where):
@@ -336,7 +324,7 @@ def headroom(corner_name, full_scales=FULL_SCALES, vcas_values=None, config_path
     config = configs.load(config_path)
     deck = headroom_deck(corner_name, full_scales, vcas_values, digimos_subcircuit(config), config.unit,
                          config.kit.nfet)
-    sweeps = headroom_points(_run(deck), full_scales, len(vcas_values), f"the headroom run at {corner_name}")
+    sweeps = headroom_points(spice.run(deck)[0], full_scales, len(vcas_values), f"the headroom run at {corner_name}")
     result = []
     for full_scale, points in zip(full_scales, sweeps):
         for point, vcas in zip(points, vcas_values):
@@ -459,7 +447,7 @@ def unit_ratios(corner_name, drain, widths=CALIBRATION_WIDTHS, temperatures=None
     config = configs.load(config_path)
     current = unit_current(full_scale)
     deck = ratio_deck(corner_name, drain, widths, temperatures, config.unit, current, config.kit.nfet)
-    return ratio_points(_run(deck), corner_name, drain, widths, temperatures, current,
+    return ratio_points(spice.run(deck)[0], corner_name, drain, widths, temperatures, current,
                         f"the unit ratio run at {corner_name}")
 
 

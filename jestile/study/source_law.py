@@ -5,65 +5,38 @@ import sys
 
 import numpy as np
 
+from .. import ladder, sizing
+
 BITS = 5
-BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
-MAX_ITERATIONS = 200
 
 
-def thermal_voltage(temperature):
-    return BOLTZMANN_OVER_CHARGE * (temperature + 273.15)
-
-
-def devices(series_factor, drain):
-    # node 0 is n1 at VSS; a float end is a fixed, saturated drain
-    shunts = [(1.0, node, drain) for node in range(BITS)]
-    termination = (1.0, BITS - 1, drain)
-    series = [(2.0 * series_factor, node, node + 1) for node in range(BITS - 1)]
-    return shunts, termination, series
+def devices(series_factor):
+    """Conductances in units of one shunt unit: the five branches and the termination, then the four series pairs."""
+    return np.ones(BITS + 1), np.full(BITS - 1, 2.0 * series_factor)
 
 
 def solve(a, series_factor, temperature=27.0, drain=0.9, unit_current=50e-9):
+    """The ladder with every device following I = unit_current W (exp(-a Vs/UT) - exp(-a Vd/UT)).
+
+    In u = exp(-a V/UT) each device is a linear conductance W between its two ends, so the ladder is the linear
+    ladder of jestile.ladder, driven by u = 1 at n1 (on VSS) against u = exp(-a drain/UT) at the drains. The branch
+    fractions therefore do not depend on a; the node voltages do.
+    """
     for name, value in (("source coefficient a", a), ("series factor", series_factor), ("unit current", unit_current)):
         if not np.isfinite(value) or value <= 0:
             raise ValueError(f"the {name} must be a positive number, not {value}")
-    if not np.isfinite(temperature) or temperature <= -273.15:
-        raise ValueError(f"a temperature of {temperature} C is not physical")
-    ut = thermal_voltage(temperature)
-    shunts, termination, series = devices(series_factor, float(drain))
-
-    def law(voltage):
-        return np.exp(-a * voltage / ut)
-
-    def current(voltages, width, source, end):
-        far = voltages[end] if isinstance(end, int) else end
-        return unit_current * width * (law(voltages[source]) - law(far))
-
-    # Newton on n2..n5
-    voltages = np.zeros(BITS)
-    for _ in range(MAX_ITERATIONS):
-        residual = np.zeros(BITS)
-        jacobian = np.zeros((BITS, BITS))
-        for width, source, end in shunts + [termination] + series:
-            residual[source] += current(voltages, width, source, end)
-            from_source = unit_current * width * a / ut * law(voltages[source])
-            jacobian[source, source] -= from_source
-            if isinstance(end, int):
-                from_drain = unit_current * width * a / ut * law(voltages[end])
-                residual[end] -= current(voltages, width, source, end)
-                jacobian[source, end] += from_drain
-                jacobian[end, source] += from_source
-                jacobian[end, end] -= from_drain
-        step = np.linalg.solve(jacobian[1:, 1:], -residual[1:])
-        # From a cold start the exponentials overshoot, so each step is held to 2 UT.
-        step = np.clip(step, -2 * ut, 2 * ut)
-        voltages[1:] += step
-        if np.max(np.abs(step)) < 1e-12 and np.max(np.abs(residual[1:])) < 1e-12 * unit_current:
-            break
-    else:
-        raise RuntimeError(f"the ladder solve did not converge for a = {a}, s = {series_factor}")
-
-    branches = np.array([current(voltages, *shunt) for shunt in shunts])
-    tail = current(voltages, *termination)
+    if not np.isfinite(drain) or drain <= 0:
+        raise ValueError(f"the drain voltage must be a positive number, not {drain}")
+    ut = sizing.thermal_voltage(temperature)
+    shunt, series = devices(series_factor)
+    fractions, tail_fraction, load = ladder.split(shunt, series)
+    fractions, tail_fraction, load = fractions[0], float(tail_fraction[0]), float(load[0])
+    at_drain = np.exp(-a * drain / ut)
+    scale = load * (1 - at_drain)          # u difference across the ladder per unit of input current
+    node_u = at_drain + scale * fractions / shunt[:BITS]
+    voltages = -ut / a * np.log(node_u)
+    branches = unit_current * scale * fractions
+    tail = unit_current * scale * tail_fraction
     total = branches.sum() + tail
     lsb = branches.sum() / (2**BITS - 1)
     return {
