@@ -2,17 +2,25 @@
 
 import argparse
 import dataclasses
+import itertools
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 SIGMAS = 6
-FOLDER = re.compile(r"(?P<corner>.+)_sample_(?P<seed>\d+)")
+LIMITS = "signoff/dac5.limits.toml"
+FULL_SCALE_FACTOR = 2
+SAMPLE = re.compile(r"(?P<point>.+)_sample_(?P<seed>[1-9]\d*)")
+UNSAFE = re.compile(r"[^A-Za-z0-9_.+-]")
 SEED = re.compile(r"(?im)^\s*\.option\b.*\bseed\s*=\s*(\d+)")
-ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted")
+NUMBER = r"-?\d\.\d+e[+-]\d{2,3}"
+CLOSING = re.compile(r"Note: Simulation executed from \.control section|ngspice-\d+ done")
+ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|transient analysis interrupted"
+                   r"|no such command|undefined parameter")
 
 
 class FomError(ValueError):
@@ -28,12 +36,39 @@ class Precision:
     bits: float
 
 
+@dataclasses.dataclass(frozen=True)
+class Point:
+    corner: str
+    conditions: tuple = ()
+
+    @property
+    def label(self):
+        return " ".join([self.corner] + [f"{name}={value}" for name, value in self.conditions])
+
+    @property
+    def folder(self):
+        return UNSAFE.sub("_", self.label)
+
+
 @dataclasses.dataclass
-class Corner:
-    name: str
+class Limits:
+    path: Path
+    corners: list
+    samples: dict
+    points: dict
+
+
+@dataclasses.dataclass
+class Group:
+    point: Point
     seeds: list
+    full_scale_mean: float
     precision: Precision
     worst_seed: int
+
+    @property
+    def label(self):
+        return self.point.label
 
 
 @dataclasses.dataclass
@@ -42,7 +77,8 @@ class Run:
     bench: str
     prefix: str
     codes: int
-    corners: list
+    limits: Path
+    groups: list
     nominal: list
 
 
@@ -154,24 +190,27 @@ def read_log(path, prefix, codes):
     if not path.is_file():
         raise FomError(f"{path} is missing")
     mention = re.compile(rf"\b{re.escape(prefix)}\d", re.I)
-    pattern = re.compile(rf"\s*{re.escape(prefix)}(\d+)\s*=\s*(\S+)\s*", re.I)
+    pattern = re.compile(rf"\s*{re.escape(prefix)}(\d+)\s*=\s*({NUMBER})\s*", re.I)
+    lines = path.read_text(errors="replace").splitlines()
     found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for number, line in enumerate(lines, 1):
         if ERROR.search(line):
             raise FomError(f"{path}:{number}: ngspice reported an error: {line.strip()}")
         if not mention.search(line):
             continue
         match = pattern.fullmatch(line)
-        try:
-            value = float(match[2]) if match else math.nan
-        except ValueError:
-            value = math.nan
+        value = float(match[2]) if match else math.nan
         if not math.isfinite(value):
-            raise FomError(f"{path}:{number}: cannot read {line.strip()!r} as {prefix}NN = number")
+            raise FomError(f"{path}:{number}: cannot read {line.strip()!r} as {prefix}NN = a number as ngspice prints it, "
+                           f"such as 9.9735578390e+01")
         code = int(match[1])
         if code in found:
             raise FomError(f"{path}:{number}: {prefix}{code:02d} is printed twice")
         found[code] = value
+
+    last = next((line.strip() for line in reversed(lines) if line.strip()), "")
+    if not CLOSING.fullmatch(last):
+        raise FomError(f"{path}: the last line is {last!r}, not ngspice's closing line, so the run did not finish")
     missing = sorted(set(range(codes)) - set(found))
     extra = sorted(set(found) - set(range(codes)))
     if missing or extra:
@@ -189,39 +228,142 @@ def read_seed(path):
     return int(seeds[0])
 
 
-def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32):
-    """Bits of each corner of a signoff run, with the figures in percent of full scale by default."""
+def conditions(at, where):
+    """Each combination of a row's at values, as signoff names them: names in lower case and in order, values by str()."""
+    if not isinstance(at, dict):
+        raise FomError(f"{where}: at must be a table of condition values, not {at!r}")
+    names, choices = [], []
+    for name in sorted(at, key=str.lower):
+        values = at[name] if isinstance(at[name], list) else [at[name]]
+        if not values:
+            raise FomError(f"{where}: the condition {name} has no values")
+        names.append(name.lower())
+        choices.append([str(value) for value in values])
+    return [tuple(zip(names, combination)) for combination in itertools.product(*choices)]
+
+
+def read_limits(path, bench="staircase", prefix="iout_w"):
+    """Sample count of each corner and condition at which the limits sample a figure BENCH.PREFIX<digits>."""
+    path = Path(path)
+    if not path.is_file():
+        raise FomError(f"the limits file {path} is missing")
+    try:
+        limits = tomllib.loads(path.read_text(errors="replace"))
+    except tomllib.TOMLDecodeError as error:
+        raise FomError(f"{path} is not TOML: {error}") from None
+
+    # corners
+    corners = limits.get("corner", [])
+    if not isinstance(corners, list) or not all(isinstance(corner, dict) and isinstance(corner.get("name"), str)
+                                                for corner in corners):
+        raise FomError(f"{path}: every [[corner]] entry needs a name")
+    names = [corner["name"] for corner in corners]
+    typical = [corner["name"] for corner in corners if corner.get("process") == "tt"]
+
+    # sampled rows of the figure
+    rows = limits.get("spec", [])
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise FomError(f"{path}: the [[spec]] rows are not tables")
+    figure = re.compile(rf"{re.escape(bench)}\.{re.escape(prefix)}\d+")
+    samples, bench_conditions = {}, {()}
+    for number, row in enumerate(rows, 1):
+        where = f"{path}, [[spec]] {row.get('name', number)}"
+        if not str(row.get("figure", "")).startswith(f"{bench}."):
+            continue
+        row_conditions = conditions(row.get("at", {}), where)
+        bench_conditions.update(row_conditions)
+        if "samples" not in row or not figure.fullmatch(str(row["figure"])):
+            continue
+        count = row["samples"]
+        if type(count) is not int or count < 2:
+            raise FomError(f"{where}: samples = {count!r}, but a sigma needs a whole number of at least two")
+        if "corners" not in row:
+            if len(typical) != 1:
+                raise FomError(f"{where} runs at the typical corner, but {len(typical)} [[corner]] entries have process \"tt\"")
+            row_corners = typical
+        else:
+            row_corners = row["corners"]
+            if not isinstance(row_corners, list) or not row_corners:
+                raise FomError(f"{where}: corners must be a list of corner names, not {row_corners!r}")
+        for corner in row_corners:
+            if corner not in names:
+                raise FomError(f"{where} names the corner {corner!r}, which no [[corner]] entry defines")
+            for condition in row_conditions:
+                point = Point(corner, condition)
+                samples[point] = max(samples.get(point, 0), count)
+    if not samples:
+        raise FomError(f"{path} names no sampled row for {bench}.{prefix}NN, so the sample counts are unknown")
+
+    ordered = dict(sorted(samples.items(), key=lambda item: names.index(item[0].corner)))
+    points = {Point(corner, condition).folder: Point(corner, condition) for corner in names for condition in bench_conditions}
+    return Limits(path, names, ordered, points)
+
+
+def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32, limits=LIMITS):
+    """Bits of each sampled corner and condition of a signoff run, with the figures in percent of full scale by default."""
     folder = Path(run) / "spec" / bench
     if not folder.is_dir():
         raise FomError(f"{folder} is missing; is {run} a signoff run with the bench {bench}?")
+    full_scale = checked_full_scale(full_scale)
+    limits = read_limits(limits, bench, prefix)
 
-    # sample folders
-    groups, nominal = {}, []
+    # folder names
+    found, nominal = {}, []
     for entry in sorted(folder.iterdir()):
         if not entry.is_dir():
             continue
-        match = FOLDER.fullmatch(entry.name)
+        match = SAMPLE.fullmatch(entry.name)
+        point = limits.points.get(match["point"] if match else entry.name)
+        if point is None:
+            raise FomError(f"{entry}: the name is not CORNER, then _NAME_VALUE for each condition, then _sample_N for a "
+                           f"mismatch sample, with a corner ({', '.join(limits.corners)}) and a condition of {limits.path}")
         if not match:
             nominal.append(entry.name)
-            continue
-        seed = read_seed(entry / "run.sp")
-        if seed != int(match["seed"]):
-            raise FomError(f"{entry} holds seed {seed}, not the seed in its name")
-        groups.setdefault(match["corner"], []).append((seed, read_log(entry / "run.log", prefix, codes)))
-    if not groups:
+        elif point not in limits.samples:
+            raise FomError(f"{entry}: {limits.path} samples {bench}.{prefix}NN at "
+                           f"{', '.join(expected.label for expected in limits.samples)}, not at {point.label}")
+        else:
+            found.setdefault(point, {})[int(match["seed"])] = entry
+    if not found:
         raise FomError(f"{folder} holds no mismatch samples (folders CORNER_sample_N)")
 
-    # bits of each corner
-    corners = []
-    for name, samples in sorted(groups.items()):
-        samples.sort()
-        seeds = [seed for seed, _ in samples]
+    # sample counts
+    problems = []
+    for point, count in limits.samples.items():
+        seeds = sorted(found.get(point, {}))
+        if seeds != list(range(1, count + 1)):
+            held = "no samples"
+            if len(seeds) == 1:
+                held = f"1 sample (seed {seeds[0]})"
+            elif seeds:
+                held = f"{len(seeds)} samples (seeds {seed_ranges(seeds)})"
+            problems.append(f"{point.label} has {held} where the limits ask for {count} (seeds 1-{count})")
+    if problems:
+        raise FomError(f"{folder}: the samples do not match {limits.path}: {'; '.join(problems)}")
+
+    # bits of each group
+    groups = []
+    for point, count in limits.samples.items():
+        seeds = list(range(1, count + 1))
+        rows = []
+        for seed in seeds:
+            entry = found[point][seed]
+            written = read_seed(entry / "run.sp")
+            if written != seed:
+                raise FomError(f"{entry} holds seed {written}, not the seed in its name")
+            rows.append(read_log(entry / "run.log", prefix, codes))
+        where = f"{folder}, {point.label}"
         try:
-            found = precision([values for _, values in samples], full_scale, codes)
+            array = currents(rows, codes)
+            mean = float(array[:, -1].mean())
+            if not full_scale / FULL_SCALE_FACTOR <= mean <= full_scale * FULL_SCALE_FACTOR:
+                raise FomError(f"the mean {prefix}{codes - 1:02d} over the samples is {mean:g}, more than a factor of "
+                               f"{FULL_SCALE_FACTOR} from the full scale {full_scale:g}; are the figures in another unit?")
+            result = precision(array, full_scale, codes)
         except FomError as error:
-            raise FomError(f"{folder}, corner {name}: {error}") from None
-        corners.append(Corner(name, seeds, found, seeds[found.worst_sample]))
-    return Run(folder, bench, prefix, codes, corners, nominal)
+            raise FomError(f"{where}: {error}") from None
+        groups.append(Group(point, seeds, mean, result, seeds[result.worst_sample]))
+    return Run(folder, bench, prefix, codes, limits.path, groups, nominal)
 
 
 def seed_ranges(seeds):
@@ -235,27 +377,30 @@ def seed_ranges(seeds):
 
 
 def report(run, full_scale):
-    lines = [f"{run.folder}: {run.prefix}00 to {run.prefix}{run.codes - 1:02d}, full scale {full_scale:g}",
-             f"{'corner':<12} {'samples':>7} {'worst code':>10} {'6 sigma':>9} {'bits':>6} {'worst seed':>10}  seeds"]
-    for corner in run.corners:
-        found = corner.precision
-        lines.append(f"{corner.name:<12} {len(corner.seeds):>7} {found.worst_code:>10} {100 * found.worst_spread:>8.3f}% "
-                     f"{found.bits:>6.2f} {corner.worst_seed:>10}  {seed_ranges(corner.seeds)}")
+    width = max([12] + [len(group.label) for group in run.groups])
+    lines = [f"{run.folder}: {run.prefix}00 to {run.prefix}{run.codes - 1:02d}, full scale {full_scale:g}, "
+             f"sample counts from {run.limits}",
+             f"{'group':<{width}} {'samples':>7} {'worst code':>10} {'6 sigma':>9} {'bits':>6} {'worst seed':>10}  seeds"]
+    for group in run.groups:
+        found = group.precision
+        lines.append(f"{group.label:<{width}} {len(group.seeds):>7} {found.worst_code:>10} {100 * found.worst_spread:>8.3f}% "
+                     f"{found.bits:>6.2f} {group.worst_seed:>10}  {seed_ranges(group.seeds)}")
     if run.nominal:
         lines.append(f"nominal runs, not counted: {', '.join(run.nominal)}")
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m jestile.fom", description="bits of a signoff run, per corner")
+    parser = argparse.ArgumentParser(prog="python -m jestile.fom", description="bits of a signoff run, per corner and condition")
     parser.add_argument("run", help="a signoff output folder, such as build/signoff/dac5")
     parser.add_argument("--bench", default="staircase")
     parser.add_argument("--prefix", default="iout_w")
     parser.add_argument("--full-scale", type=float, default=100.0, help="full scale in the printed unit (100 for percent)")
     parser.add_argument("--codes", type=int, default=32)
+    parser.add_argument("--limits", default=LIMITS, help="locked limits that give the sample count of each corner and condition")
     args = parser.parse_args(argv)
     try:
-        run = read_run(args.run, args.bench, args.prefix, args.full_scale, args.codes)
+        run = read_run(args.run, args.bench, args.prefix, args.full_scale, args.codes, args.limits)
     except FomError as error:
         print(f"fom: {error}", file=sys.stderr)
         return 1

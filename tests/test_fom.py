@@ -1,18 +1,28 @@
 import math
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from jestile import fom
 
+ROOT = Path(__file__).resolve().parent.parent
 RUNS = "fom"
 
 
 @pytest.fixture
 def runs(cases):
     return cases / RUNS
+
+
+def read(runs, case, **options):
+    return fom.read_run(runs / case, codes=4, limits=runs / "limits.toml", **options)
+
+
+def labels(run):
+    return [group.label for group in run.groups]
 
 
 # bits from the worst spread
@@ -55,17 +65,25 @@ def test_spread_uses_the_sample_sigma():
 # worst code and worst sample
 
 def test_worst_code_first_and_last():
-    first = [[0, 10, 20], [3, 11, 20]]
-    last = [[20, 10, 0], [20, 11, 3]]
-    assert fom.worst_code(first, 100) == 0
-    assert fom.worst_code(last, 100) == 2
+    # two samples apart by 3 at code 0 and by 1 at code 3, so the larger outlier leads, then the codes are reversed
+    larger_first = np.array([[0, 10, 20, 30], [3, 10, 20, 31]])
+    larger_last = larger_first[:, ::-1]
+    assert fom.worst_code(larger_first, 100) == 0
+    assert fom.worst_code(larger_last, 100) == 3
+    assert fom.precision(larger_first, 100).worst_code == 0
+    assert fom.precision(larger_last, 100).worst_code == 3
+    assert fom.worst_spread(larger_first, 100) == pytest.approx(6 * 3 / math.sqrt(2) / 100)
+    assert fom.worst_spread(larger_last, 100) == pytest.approx(6 * 3 / math.sqrt(2) / 100)
 
 
 def test_worst_sample_first_and_last():
-    # code 1 has mean 9.875, so the deviations are 0.875, 0.125, 0.625, 0.125
-    first = [[0, 9], [0, 10], [0, 10.5], [0, 10]]
-    assert fom.worst_sample(first) == 0
-    assert fom.worst_sample(first[::-1]) == 3
+    # code 1 has mean 9.875, so the deviations are 0.875, 0.125, 0.125, 0.625
+    larger_first = [[0, 9], [0, 10], [0, 10], [0, 10.5]]
+    larger_last = larger_first[::-1]
+    assert fom.worst_sample(larger_first) == 0
+    assert fom.worst_sample(larger_last) == 3
+    assert fom.precision(larger_first, 20).worst_sample == 0
+    assert fom.precision(larger_last, 20).worst_sample == 3
 
 
 def test_worst_sample_is_the_largest_deviation_at_any_code():
@@ -181,86 +199,211 @@ def test_bad_staircase_fails(staircase):
         fom.monotonic(staircase)
 
 
+# locked limits
+
+def test_points_are_named_as_signoff_names_them():
+    assert fom.conditions({"vdd": [1.62, 1.98], "IFS": 10}, "row") == [
+        (("ifs", "10"), ("vdd", "1.62")), (("ifs", "10"), ("vdd", "1.98"))]
+    point = fom.Point("tt", (("ifs", "10"), ("vdd", "1.62")))
+    assert point.label == "tt ifs=10 vdd=1.62"
+    assert point.folder == "tt_ifs_10_vdd_1.62"
+    assert fom.Point("ss_cold").folder == "ss_cold"
+
+
+def test_locked_limits_give_the_sample_counts():
+    limits = ROOT / fom.LIMITS
+    staircase = fom.read_limits(limits, "staircase", "iout_w")
+    assert {point.label: count for point, count in staircase.samples.items()} == {
+        "tt": 30, "tt ifs=10": 20, "tt ifs=1000": 20, "ss_cold": 30, "ff_hot": 30}
+    assert staircase.points["tt_ifs_1000"] == fom.Point("tt", (("ifs", "1000"),))
+    uncalibrated = fom.read_limits(limits, "uncalibrated", "iout_w")
+    assert {point.label: count for point, count in uncalibrated.samples.items()} == {"tt": 30}
+
+
+def test_small_limits_give_the_sample_counts(runs):
+    staircase = fom.read_limits(runs / "limits.toml", "staircase", "iout_w")
+    assert {point.label: count for point, count in staircase.samples.items()} == {"tt": 3, "ss_cold": 3}
+    uncalibrated = fom.read_limits(runs / "limits.toml", "uncalibrated", "iout_w")
+    assert {point.label: count for point, count in uncalibrated.samples.items()} == {"tt": 3, "tt ifs=10": 2, "tt ifs=1000": 2}
+
+
+@pytest.mark.parametrize("name, words", [
+    ("absent", "the limits file .*absent.toml is missing"),
+    ("not_toml", "not_toml.toml is not TOML"),
+    ("no_sampled_row", "names no sampled row for staircase.iout_wNN"),
+    ("unknown_corner", "precision_w01 names the corner 'fs', which no \\[\\[corner\\]\\] entry defines"),
+    ("one_sample", "samples = 1, but a sigma needs a whole number of at least two"),
+    ("no_typical", "runs at the typical corner, but 0 \\[\\[corner\\]\\] entries have process"),
+])
+def test_reader_fails_on_bad_limits(runs, name, words):
+    with pytest.raises(fom.FomError, match=words):
+        fom.read_run(runs / "good", codes=4, limits=runs / "limits_bad" / f"{name}.toml")
+
+
 # signoff run reader
 
 def test_reader_on_a_small_run(runs):
-    run = fom.read_run(runs / "good", codes=4)
-    assert [corner.name for corner in run.corners] == ["ss_cold", "tt"]
-    assert run.nominal == ["tt"]
-    ss_cold, tt = run.corners
+    run = read(runs, "good")
+    assert labels(run) == ["tt", "ss_cold"]
+    assert run.nominal == ["ff_hot", "tt"]
+    tt, ss_cold = run.groups
 
     # tt, code 1: 24, 27, 24 have mean 25 and sigma sqrt((1 + 4 + 1) / 2)
     assert tt.seeds == [1, 2, 3]
+    assert tt.full_scale_mean == 75
     assert tt.precision.worst_code == 1
     assert tt.worst_seed == 2
     assert tt.precision.worst_spread == pytest.approx(6 * math.sqrt(3) / 100)
     assert tt.precision.bits == pytest.approx(math.log2(100 / (6 * math.sqrt(3))))
 
     # ss_cold, code 2: 50, 54, 50 have mean 51.33 and sigma sqrt(16 / 3)
-    assert ss_cold.seeds == [4, 7, 9]
+    assert ss_cold.seeds == [1, 2, 3]
     assert ss_cold.precision.worst_code == 2
-    assert ss_cold.worst_seed == 7
+    assert ss_cold.worst_seed == 2
     assert ss_cold.precision.bits == pytest.approx(math.log2(100 / (6 * math.sqrt(16 / 3))))
     assert ss_cold.precision.bits < 3 < tt.precision.bits
 
 
-def test_reader_takes_the_uncalibrated_bench(runs):
-    run = fom.read_run(runs / "good", bench="uncalibrated", prefix="iout_w", codes=4)
-    assert [len(corner.seeds) for corner in run.corners] == [3, 3]
-    assert run.nominal == []
+def test_reader_groups_the_uncalibrated_bench_by_condition(runs):
+    # tt takes 3 samples, the larger of its two rows
+    run = read(runs, "good", bench="uncalibrated")
+    assert labels(run) == ["tt", "tt ifs=10", "tt ifs=1000"]
+    assert [group.seeds for group in run.groups] == [[1, 2, 3], [1, 2], [1, 2]]
+    assert [group.precision.worst_code for group in run.groups] == [1, 1, 2]
+    assert run.nominal == ["tt_ifs_10"]
+
+
+def test_reader_picks_the_larger_outlier_first_and_last(runs):
+    # tt, code 1 reads 29, 25, 24 (sigma sqrt(7)) and code 3 reads 75.5, 75, 74.5 (sigma 0.5), so code 1 and seed 1 lead;
+    # ss_cold holds the same figures reversed in code and seed
+    tt, ss_cold = read(runs, "outliers").groups
+    assert (tt.precision.worst_code, tt.worst_seed) == (1, 1)
+    assert (ss_cold.precision.worst_code, ss_cold.worst_seed) == (3, 3)
+    assert tt.precision.worst_spread == pytest.approx(6 * math.sqrt(7) / 100)
+    assert ss_cold.precision.worst_spread == pytest.approx(6 * math.sqrt(7) / 100)
+
+
+def test_reader_takes_the_quit_closing_line(runs):
+    run = read(runs, "quit")
+    assert labels(run) == ["tt", "ss_cold"]
+    log = runs / "quit" / "spec" / "staircase" / "tt_sample_2" / "run.log"
+    assert fom.read_log(log, "iout_w", 4) == [-1.2e-3, 27, 50, 75]
+
+
+@pytest.mark.parametrize("case, mean", [("full_scale_high_inside", 200), ("full_scale_low_inside", 50)])
+def test_full_scale_just_inside_a_factor_of_two(runs, case, mean):
+    tt, ss_cold = read(runs, case).groups
+    assert tt.full_scale_mean == mean
+    assert ss_cold.full_scale_mean == 75
+
+
+FOLDER_NAME = "the name is not CORNER, then _NAME_VALUE for each condition, then _sample_N"
 
 
 @pytest.mark.parametrize("case, words", [
+    # logs
     ("garbled", "cannot read"),
     ("failed_measure", "cannot read"),
     ("nan", "cannot read"),
+    ("cut_short", "tt_sample_3/run.log:10: cannot read 'iout_w03 = 7.50'"),
+    ("cut_exponent", "tt_sample_3/run.log:10: cannot read 'iout_w03 = 7.5000000000e\\+0'"),
+    ("no_closing_line", "tt_sample_3/run.log: the last line is 'iout_w03 = 7.5000000000e\\+01', not ngspice's closing line"),
     ("missing_code", "missing codes \\[3\\]"),
     ("twice", "printed twice"),
     ("error_line", "ngspice reported an error"),
+    ("error_timestep", "tt_sample_3/run.log:7: ngspice reported an error: doAnalyses: TRAN:  Timestep too small"),
+    ("error_interrupted", "ngspice reported an error: transient analysis interrupted"),
+    ("error_no_command", "ngspice reported an error: meas_dc: no such command"),
+    ("error_undefined_parameter", "ngspice reported an error: Undefined parameter"),
+    ("error_aborted", "ngspice reported an error: tran simulation\\(s\\) aborted"),
     ("no_seed", "sets the seed 0 times"),
     ("wrong_seed", "not the seed in its name"),
-    ("one_sample", "two samples"),
     ("no_log", "run.log is missing"),
+    # folder names
     ("empty", "no mismatch samples"),
+    ("sample_bak", f"tt_sample_3.bak: {FOLDER_NAME}"),
+    ("sampel", f"tt_sampel_3: {FOLDER_NAME}"),
+    ("sample_without_seed", f"tt_sample_: {FOLDER_NAME}"),
+    ("sample_zero_padded", f"tt_sample_03: {FOLDER_NAME}"),
+    ("unknown_corner", f"fs_sample_1: {FOLDER_NAME}"),
+    ("unknown_condition", f"tt_ifs_10_sample_1: {FOLDER_NAME}"),
+    ("unknown_nominal", f"ss_hot: {FOLDER_NAME}"),
+    ("unsampled_corner", "ff_hot_sample_1: .* samples staircase.iout_wNN at tt, ss_cold, not at ff_hot"),
+    # sample counts
+    ("one_sample", "tt has 1 sample \\(seed 1\\) where the limits ask for 3 \\(seeds 1-3\\)"),
+    ("ss_cold_short", "ss_cold has 2 samples \\(seeds 1-2\\) where the limits ask for 3"),
+    ("ss_cold_extra", "ss_cold has 4 samples \\(seeds 1-4\\) where the limits ask for 3"),
+    ("seed_gap", "ss_cold has 3 samples \\(seeds 1-2,4\\) where the limits ask for 3 \\(seeds 1-3\\)"),
+    ("no_ss_cold", "ss_cold has no samples where the limits ask for 3"),
+    # full scale
+    ("amperes", "staircase, tt: the mean iout_w03 over the samples is 7.5e-08, more than a factor of 2 from the full scale 100"),
+    ("full_scale_high_outside", "tt: the mean iout_w03 over the samples is 200.01, more than a factor of 2"),
+    ("full_scale_low_outside", "tt: the mean iout_w03 over the samples is 49.99, more than a factor of 2"),
 ])
 def test_reader_fails_on_bad_runs(runs, case, words):
     with pytest.raises(fom.FomError, match=words):
-        fom.read_run(runs / case, codes=4)
+        read(runs, case)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("uncalibrated_ss_cold", "ss_cold_sample_1: .* samples uncalibrated.iout_wNN at tt, tt ifs=10, tt ifs=1000, not at ss_cold"),
+    ("uncalibrated_tt_short", "tt has 2 samples \\(seeds 1-2\\) where the limits ask for 3"),
+    ("hold_short", "tt ifs=1000 has 1 sample \\(seed 1\\) where the limits ask for 2"),
+    ("hold_extra", "tt ifs=10 has 3 samples \\(seeds 1-3\\) where the limits ask for 2"),
+])
+def test_reader_fails_on_bad_uncalibrated_runs(runs, case, words):
+    with pytest.raises(fom.FomError, match=words):
+        read(runs, case, bench="uncalibrated")
 
 
 def test_reader_fails_on_a_missing_folder(runs, tmp_path):
     with pytest.raises(fom.FomError, match="is missing"):
-        fom.read_run(tmp_path / "nothing", codes=4)
+        read(runs, tmp_path / "nothing")
     with pytest.raises(fom.FomError, match="is missing"):
-        fom.read_run(runs / "good", bench="absent", codes=4)
+        read(runs, "good", bench="absent")
 
 
 def test_reader_fails_when_the_code_count_is_wrong(runs):
     with pytest.raises(fom.FomError, match="unexpected codes \\[3\\]"):
-        fom.read_run(runs / "good", codes=3)
+        fom.read_run(runs / "good", codes=3, limits=runs / "limits.toml")
     with pytest.raises(fom.FomError, match="missing codes"):
-        fom.read_run(runs / "good", codes=32)
+        fom.read_run(runs / "good", codes=32, limits=runs / "limits.toml")
 
 
 # command line
 
-def test_command_line_prints_bits_per_corner(runs, capsys):
-    assert fom.main([str(runs / "good"), "--codes", "4"]) == 0
+def test_command_line_prints_bits_per_group(runs, capsys):
+    assert fom.main([str(runs / "good"), "--codes", "4", "--limits", str(runs / "limits.toml")]) == 0
     lines = capsys.readouterr().out.splitlines()
     tt = next(line for line in lines if line.startswith("tt "))
     ss_cold = next(line for line in lines if line.startswith("ss_cold "))
     assert tt.split()[1:6] == ["3", "1", "10.392%", "3.27", "2"]
     assert tt.split()[-1] == "1-3"
-    assert ss_cold.split()[-1] == "4,7,9"
-    assert "nominal runs, not counted: tt" in lines
+    assert ss_cold.split()[-1] == "1-3"
+    assert "nominal runs, not counted: ff_hot, tt" in lines
+
+
+def test_command_line_labels_the_conditions(runs, capsys):
+    assert fom.main([str(runs / "good"), "--bench", "uncalibrated", "--codes", "4", "--limits", str(runs / "limits.toml")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[-1] for line in lines if line.startswith("tt ifs=")] == ["1-2", "1-2"]
+    assert any(line.startswith("tt ifs=1000 ") for line in lines)
 
 
 def test_command_line_fails_on_a_bad_run(runs, capsys):
-    assert fom.main([str(runs / "garbled"), "--codes", "4"]) == 1
+    assert fom.main([str(runs / "garbled"), "--codes", "4", "--limits", str(runs / "limits.toml")]) == 1
     assert "cannot read" in capsys.readouterr().err
 
 
+def test_command_line_reads_the_locked_limits_by_default(runs):
+    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(runs / "good"), "--codes", "4"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert "do not match signoff/dac5.limits.toml" in done.stderr
+    assert "tt has 3 samples (seeds 1-3) where the limits ask for 30" in done.stderr
+
+
 def test_module_runs(runs):
-    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(runs / "good"), "--bench", "uncalibrated", "--codes", "4"],
-                          capture_output=True, text=True, check=True)
-    assert "tt " in done.stdout and "ss_cold " in done.stdout
+    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(runs / "good"), "--bench", "uncalibrated", "--codes", "4",
+                           "--limits", str(runs / "limits.toml")], capture_output=True, text=True, check=True)
+    assert "tt " in done.stdout and "tt ifs=10 " in done.stdout

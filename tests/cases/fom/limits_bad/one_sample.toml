@@ -1,0 +1,9 @@
+[[corner]]
+name = "tt"
+process = "tt"
+
+[[spec]]
+name = "precision_w01"
+figure = "staircase.iout_w01"
+samples = 1
+corners = ["tt"]

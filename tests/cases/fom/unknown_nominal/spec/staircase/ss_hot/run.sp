@@ -1,0 +1,3 @@
+* run at ss_hot
+.option seed=1 
+.end
