@@ -1,9 +1,15 @@
-"""Guard-ring continuity: the drawn P+ ring is one closed band of tap, and every tap segment is there and contacted."""
+"""Guard-ring continuity: the drawn P+ ring is one closed band of implanted tap under a closed li and met1 strap,
+with every tap segment there and contacted."""
 
 import sys
 from pathlib import Path
 
 import klayout.db as db
+
+from .primitives import CONTACT_LI, IMPLANT_MARGIN
+
+OPEN = 1
+CANNOT_RUN = 2
 
 
 class RingError(ValueError):
@@ -32,29 +38,46 @@ def region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
+def loop(x0, y0, x1, y1, inset, width):
+    """A closed band of the given width, inset from the box's edges."""
+    outer = db.Box(x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+    inner = db.Box(x0 + inset + width, y0 + inset + width, x1 - inset - width, y1 - inset - width)
+    return db.Region(outer) - db.Region(inner)
+
+
+def where(box):
+    return f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) to ({box.right / 1000:.3f}, {box.top / 1000:.3f}) um"
+
+
+def uncovered(path, drawn, what):
+    return [f"{what} at {where(gap.bbox())}" for gap in (path - drawn).each()]
+
+
 def faults(layout, top, ring, kit):
     """Places where the drawn ring differs from the placed one, as sentences; empty when it is whole."""
     tap = region(layout, top, kit.layer("tap"))
-    licon = region(layout, top, kit.layer("licon"))
     if tap.is_empty():
         return ["the layout has no tap shapes at all"]
-    found = []
-    band = db.Region(db.Box(ring.x0, ring.y0, ring.x1, ring.y1)) - db.Region(
-        db.Box(ring.x0 + ring.width, ring.y0 + ring.width, ring.x1 - ring.width, ring.y1 - ring.width))
-    gaps = band - tap
-    for gap in gaps.each():
-        box = gap.bbox()
-        found.append(f"the ring is open at ({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) to "
-                     f"({box.right / 1000:.3f}, {box.top / 1000:.3f}) um")
+    box = (ring.x0, ring.y0, ring.x1, ring.y1)
+    band = loop(*box, 0, ring.width)
+
+    # tap, implant and straps along the whole loop
+    found = uncovered(band, tap, "the ring is open")
+    found += uncovered(loop(*box, -IMPLANT_MARGIN, ring.width + 2 * IMPLANT_MARGIN),
+                       region(layout, top, kit.layer("psdm")), "the P+ implant is missing")
+    for name, width in (("li", CONTACT_LI), ("met1", ring.strap)):
+        found += uncovered(loop(*box, (ring.width - width) // 2, width), region(layout, top, kit.layer(name)),
+                           f"the {name} strap is broken")
+
+    # every tap segment contacted to li and met1
+    licon = region(layout, top, kit.layer("licon"))
+    mcon = region(layout, top, kit.layer("mcon"))
     for index, (x0, y0, x1, y1) in enumerate(ring.segments()):
         piece = db.Region(db.Box(x0, y0, x1, y1))
         if not (piece - tap).is_empty():
             found.append(f"tap segment {index} at ({x0 / 1000:.3f}, {y0 / 1000:.3f}) um is missing or cut")
-        elif (piece & licon).is_empty():
+        elif (piece & licon).is_empty() or (piece & mcon).is_empty():
             found.append(f"tap segment {index} at ({x0 / 1000:.3f}, {y0 / 1000:.3f}) um has no contact")
-    loops = [polygon for polygon in (tap & band).merged().each()]
-    if not found and len(loops) != 1:
-        found.append(f"the ring's tap is in {len(loops)} pieces")
     return found
 
 
@@ -70,21 +93,23 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
         print("usage: python -m jestile.layout.ring_check CONFIG GDS", file=sys.stderr)
-        return 2
-    config = configs.load(argv[0])
-    placement = tiler.digimos(config)
+        return CANNOT_RUN
+
+    # A check that cannot run must never read as an open ring, so it has its own status.
     try:
+        config = configs.load(argv[0])
+        placement = tiler.digimos(config)
         found = check(argv[1], placement, config.kit)
-    except RingError as error:
-        print(f"ring check: {error}", file=sys.stderr)
-        return 2
-    segments = len(placement.ring.segments())
+    except ValueError as error:
+        print(f"ring check: cannot run: {error}", file=sys.stderr)
+        return CANNOT_RUN
     if found:
         print(f"ring check: {placement.cell}: ring open or incomplete")
         for line in found:
             print(f"  {line}")
-        return 1
-    print(f"ring check: {placement.cell}: one closed ring of {segments} contacted tap segments")
+        return OPEN
+    print(f"ring check: {placement.cell}: one closed, implanted ring of {len(placement.ring.segments())} contacted "
+          f"tap segments under closed li and met1 straps")
     return 0
 
 
