@@ -18,7 +18,7 @@ signoff: layout
 	signoff run signoff/dac5.toml
 
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxX
 
 clean:
 	rm -rf $(BUILD) spec

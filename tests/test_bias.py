@@ -341,7 +341,7 @@ def test_word_from_iref_and_r_by_hand(ratios_tt):
     assert closest in (25, 26, 27)
 
 
-@pytest.mark.xfail(strict=False, reason="the 2.29 at 27 C and 2.36 at -40 C of Calibrated mini-DAC library on "
+@pytest.mark.xfail(strict=True, reason="the 2.29 at 27 C and 2.36 at -40 C of Calibrated mini-DAC library on "
                                         "SKY130, What the kit does to the circuit, hold for single-finger devices; "
                                         "two 1.5 um fingers against two 3 um fingers give about 2.20 and 2.15")
 def test_plan_ratio_of_the_3um_unit(ratios_tt):

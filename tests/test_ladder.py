@@ -80,7 +80,7 @@ def test_voltage_biased_ladder_current_is_0546(five_bits):
     assert five_bits["whole_spread"] / 0.01 == pytest.approx(0.546, abs=0.005)
 
 
-@pytest.mark.xfail(strict=False, reason="0.546 is the spread of the whole ladder current; "
+@pytest.mark.xfail(strict=True, reason="0.546 is the spread of the whole ladder current; "
                                         "the output at code 31, without the termination, gives about 0.56")
 def test_voltage_biased_full_scale_is_0546(five_bits):
     assert five_bits["full_scale_spread"] / 0.01 == pytest.approx(0.546, abs=0.005)

@@ -69,6 +69,15 @@ def test_lsb_error_finds_one_bad_code_in_either_place():
         assert model.lsb_error(good, bad) == pytest.approx(0.2)
 
 
+def test_lsb_error_takes_the_larger_of_two_errors_in_either_order():
+    good = np.arange(32.0)
+    first, last = good.copy(), good.copy()
+    first[1], first[29] = 1.3, 28.9
+    last[1], last[29] = 1.1, 29.3
+    assert model.lsb_error(first, good) == pytest.approx(0.3)
+    assert model.lsb_error(last, good) == pytest.approx(0.3)
+
+
 def test_unmeasured_width_or_length_is_refused(law):
     with pytest.raises(model.ModelError, match="W = 4.0"):
         law.current(4.0, 6.0, 0.1, 0.0)

@@ -1,5 +1,6 @@
 from collections import Counter
 
+import klayout.db as db
 import pytest
 
 from jestile import config
@@ -100,10 +101,16 @@ def test_switch_pair_has_a_contact_per_gate():
 
 
 def test_guard_ring_segments_close_the_loop():
+    # the merged segments must be exactly the 0.5 um band, so an overlap cannot make up for a gap
     ring = prim.GuardRing(0, 0, 30000, 20000)
     pieces = ring.segments()
-    area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in pieces)
-    assert area == 2 * 30000 * 500 + 2 * (20000 - 1000) * 500
+    merged = db.Region()
+    for piece in pieces:
+        merged.insert(db.Box(*piece))
+    merged.merge()
+    band = db.Region(db.Box(0, 0, 30000, 20000)) - db.Region(db.Box(500, 500, 29500, 19500))
+    assert (merged ^ band).is_empty()
+    assert merged.count() == 1 and next(merged.each()).holes() == 1
     assert len(ring.draw().boxes["tap"]) == len(pieces)
 
 

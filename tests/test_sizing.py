@@ -243,6 +243,13 @@ def test_monte_carlo_of_unit_pairs_meets_the_prediction(kit_mismatch, devices, p
     assert pairs.pairs == 200
     assert pairs.mean_current == pytest.approx(50e-9, rel=0.02)
     ratios = pairs.currents[:, 0] / pairs.currents[:, 1]
-    assert pairs.ratio_sigma == pytest.approx(np.std(np.log(ratios), ddof=1), rel=1e-12)
     assert pairs.device_sigma == pytest.approx(np.std(ratios, ddof=1) / math.sqrt(2), rel=0.01)
     assert pairs.device_sigma == pytest.approx(predicted, rel=0.15)
+
+
+def test_ratio_sigma_of_three_pairs_against_a_hand_value():
+    # ln ratios 0.01, -0.01 and 0.03: mean 0.01, squares 0 + 0.0004 + 0.0004 over n - 1 = 2, so sigma 0.02
+    currents = np.array([[math.exp(0.01), 1.0], [1.0, math.exp(0.01)], [2 * math.exp(0.03), 2.0]]) * 50e-9
+    pairs = sizing.PairMonteCarlo("tt", "tt", 27, 6, 6, 0.5, 1, currents)
+    assert pairs.ratio_sigma == pytest.approx(0.02, rel=1e-9)
+    assert pairs.device_sigma == pytest.approx(0.02 / math.sqrt(2), rel=1e-9)

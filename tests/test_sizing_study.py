@@ -39,12 +39,13 @@ def test_margin_against_a_hand_value():
     assert study.monotonic_margin(values, 0.012, sigmas) == pytest.approx(0.66 / 0.204)
 
 
-def test_margin_takes_the_worst_step_wherever_it_lies():
+def test_margin_takes_the_worst_step_in_either_order():
+    # steps of -0.5 and -0.3 LSB at the two ends, sigma 0.1 LSB: margins 5 and 7, so 5 wherever the -0.5 lies
     sigmas = np.full(31, 10.0)
-    first, last = np.zeros(31), np.zeros(31)
-    first[0], last[-1] = -0.5, -0.5
-    assert study.monotonic_margin(first, 0.01, sigmas) == pytest.approx(5.0)
-    assert study.monotonic_margin(last, 0.01, sigmas) == pytest.approx(5.0)
+    steps = np.zeros(31)
+    steps[0], steps[-1] = -0.5, -0.3
+    assert study.monotonic_margin(steps, 0.01, sigmas) == pytest.approx(5.0)
+    assert study.monotonic_margin(steps[::-1], 0.01, sigmas) == pytest.approx(5.0)
 
 
 def test_margin_refuses_bad_sigmas():

@@ -61,15 +61,30 @@ paper biased its array, with VCAS at 0.74 V, and prints the staircase in percent
 ## Own checks and faults
 
 `python -m jestile.layout.ring_check configs/coarse.toml build/gds/digimos5.gds` (run by `make`) checks that the
-drawn P+ guard ring is one closed band of tap, with every tap segment of the placement present and contacted.
-Signoff cannot see a missing ring segment, because the other taps still hold the substrate in LVS.
+drawn P+ guard ring is one closed band of tap under P+ implant, that its li and met1 straps each run all the way
+round, and that every tap segment of the placement is present and contacted to both. It exits with 1 when the ring
+is open or incomplete and with 2 when it cannot run (no configuration, no layout, a garbled file). Signoff cannot
+see these faults, because the other taps still hold the substrate in LVS, and a gap in the implant or a strap break
+with its contacts left out passes the kit's DRC.
 
-Two faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
+`python -m jestile.fom build/signoff/dac5` (from the repository root) reads every mismatch sample of a run's
+staircase bench and prints the bits, the worst code and the worst seed of each corner. It takes the corners and the
+sample counts from the rows of the locked limits that name the figure (`--limits`), and refuses a run with a sample
+folder it cannot place, a corner short of samples, a log that holds an ngspice error or does not reach ngspice's
+closing line, a value not in ngspice's number form, or a full-scale mean more than a factor of two from the full
+scale. `--bench uncalibrated` reads the uncalibrated bench.
+
+Four faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | branch short | branch drains d1 and d2 joined by a drawn via and stub in the driver row | `lvs` |
 | ring tap removed | the third tap segment of the guard ring left out of the drawing | the ring check |
+| ring implant gap | 1 um of the ring's P+ implant left out across its right side, between two tap contacts | the ring check |
+| ring strap break | 1 um of the ring's li and met1 strap left out across its right side, with the contacts under it | the ring check |
+
+`make test` prints every listed miss with its reason. A listed miss is a test marked as an expected failure
+(strict, so it fails CI once it starts to pass): a case that the project keeps although it fails today.
 
 ## Figures
 
@@ -89,7 +104,7 @@ Each study prints its tables; the reports give every figure with the command tha
 
 | Study | Command | Report |
 |---|---|---|
-| precision figure of merit of a run's staircases | `python -m jestile.fom build/signoff/dac5` | printed only; the staircase bench that feeds it is not written yet |
+| precision figure of merit of a run's staircases | `python -m jestile.fom build/signoff/dac5` | printed only; the staircase bench that feeds it is not written yet, and `--bench uncalibrated` gives 4.21 bits at tt (30 samples) for the uncalibrated digi-MOS on the run of the Figures table |
 | ladder mismatch Monte Carlo, MOS and resistor ladders, 3 to 9 bits | `python -m jestile.ladder` | `doc/ladder_mc.md` |
 | kit constants, one unit at each corner, unit-pair Monte Carlo | `python -m jestile.sizing --monte-carlo` | `doc/sizing.md` |
 | VCAS, calibration unit width, reference current and words | `python -m jestile.study.bias` | `doc/sizing.md` |
