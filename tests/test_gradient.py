@@ -1,0 +1,161 @@
+import math
+
+import numpy as np
+import pytest
+
+from jestile import gradient
+from jestile.layout import primitives as prim
+from jestile.layout import tiler
+
+N = 1.5
+UT = 8.617333e-5 * 300.15  # V at 27 C
+
+
+def finger(name, x, y, nets=("A", "B"), fingers=1, width=1000, length=1000):
+    """An island whose first gate is centred on (x, y), in nm."""
+    island = prim.Island(name, [nets[k % 2] for k in range(fingers + 1)], ["G"] * fingers, width, length, "shunt")
+    island.x = x - prim.CONTACT_REGION - length // 2
+    island.y = y - width // 2
+    return island
+
+
+def two_bit(lift=0):
+    """Unit shunts and a series pair at the origin, with the MSB shunt raised by lift nm."""
+    return [finger("t.shunt1", 0, lift, ("VSS", "d1")),
+            finger("t.series1", 0, 0, ("VSS", "n2"), fingers=2),
+            finger("t.shunt0", 0, 0, ("n2", "d0")),
+            finger("t.termination", 0, 0, ("n2", "dt"))]
+
+
+def three_bit():
+    """Elements scattered over a 40 by 20 um patch."""
+    return [finger("t.shunt2", 3000, 1000, ("VSS", "d2"), fingers=2),
+            finger("t.series1", 31000, 9000, ("VSS", "n2"), fingers=4),
+            finger("t.shunt1", 17000, 19000, ("n2", "d1"), fingers=2),
+            finger("t.series2.a", 8000, 14000, ("n2", "n3"), fingers=2),
+            finger("t.series2.b", 36000, 2000, ("n2", "n3"), fingers=2),
+            finger("t.shunt0", 24000, 5000, ("n3", "d0"), fingers=2),
+            finger("t.termination", 40000, 17000, ("n3", "dt"), fingers=2),
+            finger("t0.dummy_left", 0, 0)]
+
+
+def test_hand_solve_of_a_two_bit_ladder():
+    # shunt1 = e, series 2, shunt0 = termination = 1: node 2 loads 2, node 1 loads e + 1,
+    # so b1 = e / (e + 1), b0 = 1 / (2 (e + 1)), LSB = (e + 1/2) / (3 (e + 1));
+    # steps b0, b1 - b0, b0 give DNL (1 - e), 2 (e - 1), (1 - e), each over e + 1/2
+    chain = gradient.read(two_bit(lift=10000), prefix="t")
+    found = gradient.shift(chain, (0.0, 1e-4), n=N, temperature=27)
+    e = math.exp(-1e-4 * 10 / (N * UT))
+    expected = np.array([1 - e, 2 * (e - 1), 1 - e]) / (e + 0.5)
+    assert found.change == pytest.approx(expected, rel=1e-9)
+    assert found.dnl == pytest.approx(expected, rel=1e-9)
+    assert found.middle_step == 1
+    assert found.middle_change == pytest.approx(-0.03451, abs=1e-5)
+
+
+def test_zero_gradient_changes_nothing(coarse):
+    for islands, prefix in ((three_bit(), "t"), (tiler.digimos(coarse).islands, "ladder")):
+        found = gradient.shift(gradient.read(islands, prefix), (0.0, 0.0))
+        assert np.all(found.change == 0)
+
+
+def test_one_column_sees_no_gradient_in_x():
+    islands = [prim.unit("c.shunt2", "VSS", "d2", "G", 1000, 1000),
+               prim.parallel_group("c.series1", "VSS", "n2", "G", 2000, 1000, units=1),
+               prim.unit("c.shunt1", "n2", "d1", "G", 1000, 1000),
+               prim.parallel_group("c.series2", "n2", "n3", "G", 2000, 1000, units=1),
+               prim.unit("c.shunt0", "n3", "d0", "G", 1000, 1000),
+               prim.unit("c.termination", "n3", "dt", "G", 1000, 1000)]
+    for row, island in enumerate(islands):
+        island.x, island.y = 5000, 4000 * row
+    chain = gradient.read(islands, "c")
+    assert np.abs(gradient.shift(chain, (1e-3, 0.0)).change).max() < 1e-12
+    assert np.abs(gradient.shift(chain, (0.0, 1e-4)).change).max() > 0.01
+
+
+@pytest.mark.parametrize("pair", [(1e-5, 0.0), (0.0, 1e-5), (7e-6, -4e-6)])
+def test_opposite_gradients_give_opposite_changes(pair):
+    chain = gradient.read(three_bit(), "t")
+    plus = gradient.shift(chain, pair).change
+    minus = gradient.shift(chain, (-pair[0], -pair[1])).change
+    assert np.abs(plus).max() > 1e-3
+    assert minus == pytest.approx(-plus, abs=0.03 * np.abs(plus).max())
+
+
+@pytest.mark.parametrize("change, step", [([0.0, -0.6, 0.1, 0.4, 0.0], 1), ([0.0, 0.4, 0.1, -0.6, 0.0], 3),
+                                          ([-0.6, 0.0, 0.0, 0.0, 0.4], 0), ([0.4, 0.0, 0.0, 0.0, -0.6], 4)])
+def test_worst_step_in_either_order(change, step):
+    assert gradient.worst(change) == (step, -0.6)
+
+
+def test_option_fingers_join_their_series_element_on_request():
+    islands = two_bit() + [finger("t.option1", 0, 0, ("VSS", "law1"))]
+    _, series = gradient.strengths(gradient.read(islands, "t"), (0.0, 0.0))
+    assert series == pytest.approx([2.0])
+    _, series = gradient.strengths(gradient.read(islands, "t", options=True), (0.0, 0.0))
+    assert series == pytest.approx([3.0])
+
+
+def test_digimos5_ladder(coarse):
+    chain = gradient.read(tiler.digimos(coarse).islands)
+    assert chain.bits == 5 and len(chain.fingers) == 6 * 2 + 4 * 4
+    shunt, series = gradient.strengths(chain, (0.0, 0.0))
+    assert shunt == pytest.approx([1.0] * 6)
+    assert series == pytest.approx([4 * 2.52 / 6] * 4)
+
+    # doc/sizing.md gives +1.654 LSB from 15 to 16 under the symmetric law; a row gradient adds about 0.9 LSB
+    along = gradient.shift(chain, (1e-4, 0.0))
+    assert along.dnl[15] - along.change[15] == pytest.approx(1.654, abs=1e-3)
+    assert (along.worst_step, along.middle_step) == (15, 15)
+    assert along.middle_change == pytest.approx(0.90, abs=0.02)
+    across = gradient.shift(chain, (0.0, 1e-4))
+    assert abs(across.middle_change) < 0.1
+
+
+def test_command_line(capsys, coarse):
+    assert gradient.main([str(coarse.source)]) == 0
+    printed = capsys.readouterr().out
+    assert "digimos5 ladder: 5 bits" in printed and "n = 1.636" in printed
+    assert "0.1 mV/um in x: largest change +0.891 LSB at 15 to 16" in printed
+    assert gradient.main([str(coarse.source), "--prefix", "output"]) == 1
+    assert "no island of the ladder 'output'" in capsys.readouterr().err
+
+
+# refused ladders and gradients
+
+@pytest.mark.parametrize("islands, bits, message", [
+    (two_bit()[:-1], None, "termination is missing"),
+    (two_bit()[1:], 2, "shunt1 is missing"),
+    (two_bit() + [finger("t.bias", 0, 0)], None, "t.bias names no element"),
+    (two_bit() + [finger("t.shunt1.a.b", 0, 0)], None, "names no element"),
+    (two_bit() + [finger("t.shunt01", 0, 0)], None, "names no element"),
+    ([finger("t0.dummy_left", 0, 0), finger("other.shunt0", 0, 0)], None, "no island of the ladder 't'"),
+    (two_bit() + [finger("t.shunt2", 0, 0, ("VSS", "d2"))], 2, "shunt2 lies outside a ladder of 2 bits"),
+    (two_bit() + [finger("t.series2", 0, 0)], None, "series2 lies outside"),
+    (two_bit() + [finger("t.option2", 0, 0)], None, "option2 lies outside"),
+    (two_bit() + [finger("t.shunt0", 0, 0, ("n2", "d0"))], None, "drawn more than once"),
+    (two_bit() + [finger("t.shunt0.a", 0, 0, ("n2", "d0"))], None, "drawn more than once"),
+    (two_bit()[:1] + prim.series_group("t.series1", "VSS", "n2", "m", "G", 1000, 1000) + two_bit()[2:], None,
+     "stacked parts"),
+    (two_bit()[:3] + [prim.Island("t.termination", ["n2"], [], 1000, 1000, "termination")], None,
+     "termination has no fingers"),
+    ([prim.Island("t.shunt0", ["VSS"], [], 1000, 1000, "shunt"),
+      prim.Island("t.termination", ["VSS"], [], 1000, 1000, "termination")], None, "has no fingers"),
+])
+def test_bad_ladders_are_refused(islands, bits, message):
+    with pytest.raises(gradient.GradientError, match=message):
+        gradient.read(islands, "t", bits)
+
+
+@pytest.mark.parametrize("pair", [(math.nan, 0.0), (0.0, math.inf), ("1e-4", 0.0), (None, 0.0), (True, 0.0),
+                                  (1e-4,), 1e-4, (1e3, 0.0)])
+def test_bad_gradients_are_refused(pair):
+    chain = gradient.read(two_bit(lift=10000), "t")
+    with pytest.raises(gradient.GradientError):
+        gradient.shift(chain, pair)
+
+
+@pytest.mark.parametrize("n, temperature", [(0.0, 27.0), (math.nan, 27.0), (1.6, -300.0), (1.6, "27")])
+def test_bad_slopes_are_refused(n, temperature):
+    with pytest.raises(gradient.GradientError):
+        gradient.shift(gradient.read(two_bit(), "t"), (1e-4, 0.0), n, temperature)
