@@ -8,6 +8,19 @@ from . import kit as kits
 
 MIN_BITS, MAX_BITS = 2, 8
 
+# known keys, top level first
+KEYS = {
+    None: ("name", "kit", "bits", "unit", "series", "cascode", "switch", "calibration", "bias", "layout"),
+    "unit": ("width", "length", "fingers"),
+    "series": ("factor", "unit_fingers", "element_fingers"),
+    "cascode": ("width", "length"),
+    "switch": ("width", "length"),
+    "calibration": ("width", "length", "fingers", "bits"),
+    "bias": ("vcas", "reference_na"),
+    "layout": ("ladder_row_fingers", "cascode_row_fingers"),
+}
+UNCOVERED = "a finger geometry that the sizing did not cover"
+
 
 class ConfigError(ValueError):
     pass
@@ -22,6 +35,12 @@ class Device:
     @property
     def finger_width(self):
         return self.width / self.fingers
+
+
+@dataclass(frozen=True)
+class Geometry:
+    unit_fingers: int      # fingers a unit
+    element_fingers: int   # fingers a series element
 
 
 @dataclass(frozen=True)
@@ -50,10 +69,53 @@ class Config:
     source: Path
     calibration: Calibration = None
     bias: Bias = None
+    sized_geometry: Geometry = None
 
     @property
     def series_unit(self):
         return Device(self.unit.width * self.series_factor, self.unit.length, self.unit.fingers)
+
+    @property
+    def option_width(self):
+        """Width of the option finger of each output series element, in um."""
+        return option_width(self.kit, self.unit.width, self.series_factor, f"{self.source} [unit]")
+
+    @property
+    def calibration_option_width(self):
+        """Width of the option finger of each calibration series element, in um; None without a calibration ladder."""
+        if self.calibration is None:
+            return None
+        return option_width(self.kit, self.calibration.unit.width, self.series_factor, f"{self.source} [calibration]")
+
+
+def option_width(kit, unit_width, factor, where="<text>"):
+    """2 (1 - s) W on the kit grid: with LAW high it widens a series element of two units back to 2 W."""
+    width = kit.snap(2 * (1 - factor) * unit_width)
+    if width < kit.nfet_min_width - 1e-9:
+        raise ConfigError(f"{where}: a series factor of {factor:g} leaves an option finger of {width:g} um, "
+                          f"narrower than the kit's minimum nfet width of {kit.nfet_min_width:g} um")
+    return width
+
+
+def check_geometry(config):
+    """Refuse a configuration whose drawn fingers are not those that its series factor was sized for."""
+    where = str(config.source)
+    record = config.sized_geometry
+    if record is None:
+        raise ConfigError(f"{where}: [series] records no unit_fingers and element_fingers, so its factor of "
+                          f"{config.series_factor:g} is for {UNCOVERED}")
+    ladders = [("[unit]", config.unit.fingers)]
+    if config.calibration is not None:
+        ladders.append(("[calibration]", config.calibration.unit.fingers))
+    for table, fingers in ladders:
+        if (fingers, 2 * fingers) != (record.unit_fingers, record.element_fingers):
+            raise ConfigError(f"{where}: {table} draws units of {fingers} fingers and series elements of "
+                              f"{2 * fingers}, but the series factor was sized for {record.unit_fingers} and "
+                              f"{record.element_fingers}; that is {UNCOVERED}")
+    option_width(config.kit, config.unit.width, config.series_factor, f"{where} [unit]")
+    if config.calibration is not None:
+        option_width(config.kit, config.calibration.unit.width, config.series_factor, f"{where} [calibration]")
+    return config
 
 
 def _number(table, key, where):
@@ -67,9 +129,31 @@ def _number(table, key, where):
 
 def _table(data, key, where):
     table = data.get(key)
-    if not isinstance(table, dict):
+    if table is None:
         raise ConfigError(f"{where}: the table [{key}] is missing")
+    if not isinstance(table, dict):
+        raise ConfigError(f"{where}: '{key}' must be a table, not {table!r}")
     return table
+
+
+def _unknown_keys(data, where):
+    for key in data:
+        if key not in KEYS[None]:
+            raise ConfigError(f"{where}: unknown key '{key}'; the top level takes {', '.join(KEYS[None])}")
+    for name, known in KEYS.items():
+        table = data.get(name) if name else None
+        if not isinstance(table, dict):
+            continue
+        for key in table:
+            if key not in known:
+                raise ConfigError(f"{where}: unknown key '{key}' in [{name}]; [{name}] takes {', '.join(known)}")
+
+
+def _whole(table, key, where, least=1):
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ConfigError(f"{where}: '{key}' must be a whole number of {least} or more, not {value!r}")
+    return value
 
 
 def _device(kit, table, where, fingers=1):
@@ -94,6 +178,7 @@ def parse(text, source=Path("<text>")):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{where} is not valid TOML: {error}") from None
+    _unknown_keys(data, where)
 
     kit = kits.load(data.get("kit", ""))
     bits = _number(data, "bits", where)
@@ -105,13 +190,22 @@ def parse(text, source=Path("<text>")):
     if not isinstance(fingers, int) or fingers < 1:
         raise ConfigError(f"{where}: [unit] fingers must be a whole number of 1 or more")
     unit = _device(kit, unit_table, f"{where} [unit]", fingers)
-    factor = float(_number(_table(data, "series", where), "factor", f"{where} [series]"))
+    series_table = _table(data, "series", where)
+    factor = float(_number(series_table, "factor", f"{where} [series]"))
     if not 0.5 <= factor <= 1.5:
         raise ConfigError(f"{where}: a series factor of {factor:g} is outside 0.5 to 1.5")
     series_finger = unit.width * factor / fingers
     if series_finger < kit.nfet_min_width - 1e-9:
         raise ConfigError(f"{where} [series]: a finger of {series_finger:g} um is narrower than the kit's "
                           f"minimum nfet width of {kit.nfet_min_width:g} um")
+    recorded = [key for key in ("unit_fingers", "element_fingers") if key in series_table]
+    sized = None
+    if len(recorded) == 1:
+        raise ConfigError(f"{where} [series]: unit_fingers and element_fingers go together, but only "
+                          f"'{recorded[0]}' is given")
+    if recorded:
+        sized = Geometry(unit_fingers=_whole(series_table, "unit_fingers", f"{where} [series]"),
+                         element_fingers=_whole(series_table, "element_fingers", f"{where} [series]"))
     cascode = _device(kit, _table(data, "cascode", where), f"{where} [cascode]")
     switch = _device(kit, _table(data, "switch", where), f"{where} [switch]")
 
@@ -142,7 +236,7 @@ def parse(text, source=Path("<text>")):
             raise ConfigError(f"{where}: a reference current of {reference:g} nA is outside 0.1 nA to 10 uA")
         bias = Bias(vcas, reference)
 
-    layout = data.get("layout", {})
+    layout = _table(data, "layout", where) if "layout" in data else {}
     ladder_row = layout.get("ladder_row_fingers", 8)
     cascode_row = layout.get("cascode_row_fingers", 16)
     for key, value in (("ladder_row_fingers", ladder_row), ("cascode_row_fingers", cascode_row)):
@@ -151,7 +245,8 @@ def parse(text, source=Path("<text>")):
 
     return Config(name=data.get("name", Path(where).stem), kit=kit, bits=bits, unit=unit, series_factor=factor,
                   cascode=cascode, switch=switch, ladder_row_fingers=ladder_row,
-                  cascode_row_fingers=cascode_row, source=Path(source), calibration=calibration, bias=bias)
+                  cascode_row_fingers=cascode_row, source=Path(source), calibration=calibration, bias=bias,
+                  sized_geometry=sized)
 
 
 def load(path):

@@ -97,3 +97,80 @@ def test_calibration_and_bias_are_read(cases):
 def test_calibration_and_bias_just_past_their_limits(cases, change, words):
     with pytest.raises(config.ConfigError, match=words):
         biased(cases, **change)
+
+
+def test_sized_configuration_passes_the_geometry_check(cases):
+    parsed = config.check_geometry(config.load(cases / "config_sized.toml"))
+    assert parsed.sized_geometry == config.Geometry(unit_fingers=2, element_fingers=4)
+
+
+def test_written_configurations_pass_the_geometry_check(coarse):
+    assert config.check_geometry(coarse).sized_geometry == config.Geometry(2, 4)
+
+
+@pytest.mark.parametrize("case, key", [
+    ("config_unknown_top.toml", "'bit';"),
+    ("config_unknown_unit.toml", "'finger' in \\[unit\\]"),
+    ("config_unknown_series.toml", "'units_fingers' in \\[series\\]"),
+    ("config_unknown_cascode.toml", "'fingers' in \\[cascode\\]"),
+    ("config_unknown_switch.toml", "'lenght' in \\[switch\\]"),
+    ("config_unknown_calibration.toml", "'bit' in \\[calibration\\]"),
+    ("config_unknown_bias.toml", "'reference' in \\[bias\\]"),
+    ("config_unknown_layout.toml", "'ladder_row' in \\[layout\\]"),
+    ("config_unknown_table.toml", "'option';"),
+    ("config_unknown_subtable.toml", "'option' in \\[unit\\]"),
+])
+def test_unknown_key_is_refused_with_the_key_and_the_file(cases, case, key):
+    with pytest.raises(config.ConfigError, match=f"^{cases / case}: unknown key {key}"):
+        config.load(cases / case)
+
+
+def test_build_writes_nothing_for_an_unknown_key(cases, tmp_path):
+    from jestile.__main__ import main
+    assert main(["build", str(cases / "config_unknown_unit.toml"), "--out", str(tmp_path)]) == 2
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("case, words", [
+    ("config_unrecorded.toml", "records no unit_fingers and element_fingers.*the sizing did not cover"),
+    ("config_three_finger_unit.toml", "\\[unit\\] draws units of 3 fingers.*sized for 2 and 4.*did not cover"),
+    ("config_five_finger_element.toml", "\\[unit\\] draws units of 2 fingers and series elements of 4.*sized for 2 "
+                                        "and 5.*did not cover"),
+    ("config_three_finger_calibration.toml", "\\[calibration\\] draws units of 3 fingers.*did not cover"),
+    ("config_narrow_option.toml", "\\[unit\\]: a series factor of 0.966 leaves an option finger of 0.41 um"),
+    ("config_narrow_calibration_option.toml", "\\[calibration\\]: .* option finger of 0.415 um"),
+])
+def test_geometry_the_sizing_did_not_cover_is_refused(cases, case, words):
+    parsed = config.load(cases / case)
+    with pytest.raises(config.ConfigError, match=words):
+        config.check_geometry(parsed)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("config_half_record.toml", "go together, but only 'unit_fingers' is given"),
+    ("config_zero_fingers_record.toml", "'unit_fingers' must be a whole number of 1 or more, not 0"),
+])
+def test_incomplete_geometry_record_is_refused(cases, case, words):
+    with pytest.raises(config.ConfigError, match=words):
+        config.load(cases / case)
+
+
+def test_option_width_at_084(coarse):
+    # 2 (1 - 0.84) 6 um and 2 (1 - 0.84) 4 um
+    assert coarse.option_width == 1.92
+    assert coarse.calibration_option_width == 1.28
+
+
+def test_option_width_at_the_kit_minimum_is_accepted(cases):
+    parsed = config.check_geometry(config.load(cases / "config_option_at_minimum.toml"))
+    assert parsed.option_width == parsed.calibration_option_width == 0.42
+
+
+def test_option_width_is_snapped_to_the_grid():
+    sky130 = kit.load("sky130A")
+    assert config.option_width(sky130, 6.0, 0.8437) == 1.875
+    assert config.option_width(sky130, 4.0, 0.8437) == 1.25
+
+
+def test_option_width_without_a_calibration_ladder(cases):
+    assert config.load(cases / "equal_series.toml").calibration_option_width is None

@@ -37,23 +37,45 @@ class CornerLadder:
     dnl: dict = field(default_factory=dict)        # series factor -> DNL of every step, in LSB
 
 
-def ladder_devices(unit, factor, length=None):
-    """The ladder fingers that the tiler would place for this unit and series factor."""
+def ladder_config(unit, factor, length=None):
     length = unit if length is None else length
     text = (f'kit = "sky130A"\nbits = {BITS}\n[unit]\nwidth = {unit}\nlength = {length}\nfingers = 2\n'
             f'[series]\nfactor = {factor}\n[cascode]\nwidth = 0.5\nlength = 1.0\n[switch]\nwidth = 0.42\nlength = 0.5\n')
-    config = configs.parse(text)
+    return configs.parse(text)
+
+
+def ladder_devices(unit, factor, length=None):
+    """The ladder fingers that the tiler would place for this unit and series factor."""
     return [ladder.LadderDevice(d.drain, d.gate, d.source, d.width, d.length)
-            for island in tiler.ladder_islands(config) for d in island.devices() if d.drain != d.source]
+            for island in tiler.ladder_islands(ladder_config(unit, factor, length))
+            for d in island.devices() if d.drain != d.source]
 
 
-def measure_corner(corner, unit, gate, drain, factors=SERIES_CANDIDATES):
+def option_devices(unit, factor, length=None):
+    """One option finger across each series element, as LAW high connects it: source low, drain high."""
+    config = ladder_config(unit, factor, length)
+    return [ladder.LadderDevice(island.nets[1], island.gates[0], island.nets[0], config.option_width,
+                                config.unit.length)
+            for island in tiler.ladder_islands(config) if island.role == "series"]
+
+
+def sized_geometry(unit, factor):
+    """Fingers a unit and fingers a series element in the ladder that the study solves."""
+    islands = tiler.ladder_islands(ladder_config(unit, factor))
+    found = {role: {island.fingers for island in islands if island.role == role} for role in ("shunt", "series")}
+    if any(len(fingers) != 1 for fingers in found.values()):
+        raise StudyError(f"the tiler's ladder has units and series elements of several finger counts: {found}")
+    return configs.Geometry(found["shunt"].pop(), found["series"].pop())
+
+
+def measure_corner(corner, unit, gate, drain, factors=SERIES_CANDIDATES, length=None):
     section, temperature = sizing.CORNERS[corner]
-    widths = {d.width for factor in factors for d in ladder_devices(unit, factor)}
-    law = ladder.measure(sorted(widths), unit, gate, corner=section, temperature=temperature)
+    length = unit if length is None else length
+    widths = {d.width for factor in factors for d in ladder_devices(unit, factor, length)}
+    law = ladder.measure(sorted(widths), length, gate, corner=section, temperature=temperature)
     result = CornerLadder(corner, unit, law, drain)
     for factor in factors:
-        steps, _ = ladder.predict(ladder_devices(unit, factor), law, BITS, drain)
+        steps, _ = ladder.predict(ladder_devices(unit, factor, length), law, BITS, drain)
         result.dnl[factor] = fom.dnl(steps)
     return result
 
@@ -82,9 +104,10 @@ def smallest_passing(margins, least=MONOTONIC_MARGIN):
     return min(passing)
 
 
-def unit_sigma(constants, device, unit):
+def unit_sigma(constants, device, unit, length=None):
     """Element sigma of a unit drawn as two fingers of half width."""
-    finger = sizing.current_sigma(constants, unit / 2, unit, device.n, device.temperature)
+    length = unit if length is None else length
+    finger = sizing.current_sigma(constants, unit / 2, length, device.n, device.temperature)
     return finger / np.sqrt(2)
 
 
@@ -111,22 +134,94 @@ def study(drains, units=UNIT_CANDIDATES, workers=WORKERS):
     return devices, ladders, ladder_figures()
 
 
+def corner_rows(devices, ladders, step_sigmas, constants, unit, factor, length=None):
+    """Margins by corner, and a row for each corner: unit, factor, corner, DNL 15-16, min, max, sigma, margin."""
+    margins, rows = {}, []
+    for corner in sizing.CORNERS:
+        steps = ladders[(unit, corner)].dnl[factor]
+        sigma = unit_sigma(constants, devices[corner], unit, length)
+        margins[corner] = monotonic_margin(steps, sigma, step_sigmas, MODEL_ERROR)
+        rows.append((unit, factor, corner, float(steps[2 ** (BITS - 1) - 1]), float(np.min(steps)),
+                     float(np.max(steps)), sigma, margins[corner]))
+    return margins, rows
+
+
 def choose(devices, ladders, figures, constants):
-    worst_per_element, step_sigmas = figures
+    _, step_sigmas = figures
     units = sorted({unit for unit, _ in ladders})
     factors, margins, rows = {}, {}, []
     for unit in units:
-        factor = balancing_factor(ladders[(unit, "tt")].dnl)
-        factors[unit] = factor
-        margins[unit] = {}
-        for corner in sizing.CORNERS:
-            steps = ladders[(unit, corner)].dnl[factor]
-            sigma = unit_sigma(constants, devices[corner], unit)
-            margins[unit][corner] = monotonic_margin(steps, sigma, step_sigmas, MODEL_ERROR)
-            rows.append((unit, factor, corner, float(steps[2 ** (BITS - 1) - 1]), float(np.min(steps)),
-                         float(np.max(steps)), sigma, margins[unit][corner]))
+        factors[unit] = balancing_factor(ladders[(unit, "tt")].dnl)
+        margins[unit], found = corner_rows(devices, ladders, step_sigmas, constants, unit, factors[unit])
+        rows += found
     unit = smallest_passing(margins)
     return unit, factors[unit], rows
+
+
+def calibration_search(devices, drains, figures, constants, width, length, factor, workers=WORKERS):
+    """Series search of the calibration ladder (units of this width and length, two fingers each) at the output's
+    drains; rows at its own balancing factor and at the output ladder's factor."""
+    with ThreadPoolExecutor(workers) as pool:
+        found = list(pool.map(lambda corner: measure_corner(corner, width, devices[corner].gate, drains[corner],
+                                                            length=length), sizing.CORNERS))
+    ladders = {(width, item.corner): item for item in found}
+    balancing = balancing_factor(ladders[(width, "tt")].dnl)
+    rows = []
+    for chosen in sorted({balancing, factor}):
+        rows += corner_rows(devices, ladders, figures[1], constants, width, chosen, length)[1]
+    return balancing, rows
+
+
+def symmetric_dnl(devices, bits=BITS):
+    """DNL of the ladder when every element conducts in proportion to its total width, the symmetric source law."""
+    if len({device.length for device in devices}) != 1:
+        raise StudyError("the symmetric-law ladder needs one length for every finger")
+    nodes = ["VSS"] + [f"n{k}" for k in range(2, bits + 1)]
+    drains = [f"d{bit}" for bit in reversed(range(bits))] + ["dt"]
+    pairs = [{nodes[k], nodes[k + 1]} for k in range(bits - 1)]
+    shunt, series = np.zeros(bits + 1), np.zeros(bits - 1)
+    for device in devices:
+        ends = {device.drain, device.source}
+        placed = [k for k, name in enumerate(drains) if name in ends]
+        if placed:
+            shunt[placed[0]] += device.width
+        elif ends in pairs:
+            series[pairs.index(ends)] += device.width
+        else:
+            raise StudyError(f"a finger between {device.source} and {device.drain} is neither a shunt nor a series element")
+    branches, _, _ = ladder.split(shunt, series)
+    return fom.dnl(ladder.staircase(branches[0]))
+
+
+LAW_SETTINGS = ("low", "high")
+
+
+def law_table(devices, drains, unit, factor, workers=WORKERS):
+    """DNL 15-16 and the largest |DNL| of the output ladder for both LAW settings under both source laws.
+    Rows: LAW, source law, corner (None for the symmetric law), DNL 15-16, largest |DNL|."""
+    low = ladder_devices(unit, factor)
+    by_setting = {"low": low, "high": low + option_devices(unit, factor)}
+    widths = sorted({device.width for device in by_setting["high"]})
+
+    # ladder.measure takes the drain law from the narrowest width, here the option finger, so the LAW-low rows come
+    # out a little apart from the search's rows at the same factor, whose narrowest finger is a series finger.
+    def kit_law(corner):
+        section, temperature = sizing.CORNERS[corner]
+        law = ladder.measure(widths, unit, devices[corner].gate, corner=section, temperature=temperature)
+        return {setting: fom.dnl(ladder.predict(fingers, law, BITS, drains[corner])[0])
+                for setting, fingers in by_setting.items()}
+
+    with ThreadPoolExecutor(workers) as pool:
+        kit = dict(zip(sizing.CORNERS, pool.map(kit_law, sizing.CORNERS)))
+    msb = 2 ** (BITS - 1) - 1
+    rows = []
+    for setting in LAW_SETTINGS:
+        for corner in sizing.CORNERS:
+            steps = kit[corner][setting]
+            rows.append((setting, "kit", corner, float(steps[msb]), float(np.max(np.abs(steps)))))
+        steps = symmetric_dnl(by_setting[setting])
+        rows.append((setting, "symmetric", None, float(steps[msb]), float(np.max(np.abs(steps)))))
+    return rows
 
 
 FULL_SCALES = (10, 100, 1000)   # nA
@@ -155,6 +250,8 @@ fingers = 2
 
 [series]
 factor = {factor}
+unit_fingers = {unit_fingers}
+element_fingers = {element_fingers}
 
 [cascode]
 width = 0.5
@@ -181,12 +278,19 @@ cascode_row_fingers = 32
 
 
 def write_configs(folder, unit, factor, calibration, vcas, reference_coarse, reference_fine):
-    """configs/coarse.toml and configs/fine-trim.toml from the chosen sizes; both are read back to check them."""
-    written = []
+    """configs/coarse.toml and configs/fine-trim.toml from the chosen sizes and the geometry they were sized for."""
+    geometry = sized_geometry(unit, factor)
+    texts = {}
     for name, bits, reference in (("coarse", BITS, reference_coarse), ("fine-trim", BITS + 1, reference_fine)):
-        text = CONFIG.format(name=name, bits=BITS, unit=unit, factor=factor, calibration=calibration,
-                             calibration_bits=bits, vcas=vcas, reference=reference)
-        configs.parse(text)
+        texts[name] = CONFIG.format(name=name, bits=BITS, unit=unit, factor=factor,
+                                    unit_fingers=geometry.unit_fingers, element_fingers=geometry.element_fingers,
+                                    calibration=calibration, calibration_bits=bits, vcas=vcas, reference=reference)
+
+    # Both texts are read back before either file is written, so a refusal leaves the old pair in place.
+    for name, text in texts.items():
+        configs.check_geometry(configs.parse(text, folder / f"{name}.toml"))
+    written = []
+    for name, text in texts.items():
         path = folder / f"{name}.toml"
         path.write_text(text)
         written.append(path)
@@ -202,6 +306,10 @@ def main(argv=None):
     parser.add_argument("--words", type=int, nargs=6, required=True,
                         metavar=("COARSE_TT", "COARSE_SS", "COARSE_FF", "FINE_TT", "FINE_SS", "FINE_FF"),
                         help="calibration words at each corner, coarse then fine-trim")
+    parser.add_argument("--calibration", type=float, metavar="WIDTH_UM",
+                        help="also search the series factor of a calibration ladder of units this wide")
+    parser.add_argument("--law-table", action="store_true",
+                        help="also print the chosen ladder's DNL for both LAW settings under both source laws")
     parser.add_argument("--write", nargs=4, metavar=("CALIBRATION_UM", "VCAS_V", "IREF_COARSE_NA", "IREF_FINE_NA"),
                         help="write configs/coarse.toml and configs/fine-trim.toml with these bias figures")
     args = parser.parse_args(argv)
@@ -240,6 +348,22 @@ def main(argv=None):
     for full_scale, steps in found.items():
         print(f"{full_scale:13d}  {gates[full_scale]:.4f}  {dict(zip(FULL_SCALES, args.full_scale_drain))[full_scale]:.3f}"
               f"   {steps[2 ** (BITS - 1) - 1]:+7.3f} {np.min(steps):+7.3f} {np.max(steps):+7.3f}")
+
+    if args.calibration is not None:
+        balancing, found = calibration_search(devices, drains, figures, constants, args.calibration, unit, factor)
+        print(f"calibration ladder, units of {args.calibration} um by {unit} um in two fingers, at the output's drains: "
+              f"balancing factor {balancing}")
+        print("unit  s     corner   DNL15-16  DNLmin  DNLmax  sigma_e   margin")
+        for row in found:
+            print(f"{row[0]:4.1f}  {row[1]:.2f}  {row[2]:8} {row[3]:+7.3f} {row[4]:+7.3f} {row[5]:+7.3f} "
+                  f"{100 * row[6]:6.3f}%  {row[7]:6.2f}")
+
+    if args.law_table:
+        option = ladder_config(unit, factor).option_width
+        print(f"LAW settings of the chosen ladder, option finger {option} um by {unit} um")
+        print("LAW   source law  corner   DNL15-16  max|DNL|")
+        for setting, law, corner, msb, largest in law_table(devices, drains, unit, factor):
+            print(f"{setting:5} {law:11} {corner or '-':8} {msb:+8.3f}  {largest:7.3f}")
 
     if args.write:
         calibration, vcas, coarse, fine = (float(value) for value in args.write)

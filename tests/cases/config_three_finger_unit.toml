@@ -1,0 +1,29 @@
+# output units drawn as three fingers of 2 um, one more than the sizing covered
+name = "coarse"
+kit = "sky130A"
+bits = 5
+[unit]
+width = 6.0
+length = 6.0
+fingers = 3
+[series]
+factor = 0.84
+unit_fingers = 2
+element_fingers = 4
+[cascode]
+width = 0.5
+length = 1.0
+[switch]
+width = 0.42
+length = 0.5
+[calibration]
+width = 4.0
+length = 6.0
+fingers = 2
+bits = 5
+[bias]
+vcas = 0.74
+reference_na = 55.35
+[layout]
+ladder_row_fingers = 8
+cascode_row_fingers = 32

@@ -7,8 +7,10 @@ yet (open item `release:variant:fine-trim`).
 
 ## Runs
 
-Every figure below names one of these runs. All four were made on 2026-12-23 from commit 727c1e6, with the kit
-under `PDK_ROOT` (`sky130A`), ngspice at one thread a run and fixed seeds.
+Every figure below names one of these runs. Runs K, B, S and L were made on 2026-12-23 from commit 727c1e6. Run G
+was made on 2026-12-24 from commit 2827931 and the uncommitted changes in the working tree that add its
+`--calibration` and `--law-table` options and the geometry record. All five ran with the kit under `PDK_ROOT`
+(`sky130A`), ngspice at one thread a run and fixed seeds.
 
 | Run | Command | What it makes | Time |
 |---|---|---|---|
@@ -16,8 +18,9 @@ under `PDK_ROOT` (`sky130A`), ngspice at one thread a run and fixed seeds.
 | B | `python -m jestile.study.bias` | VCAS, operating points, calibration unit width, reference currents, words | 47 s |
 | S | `python -m jestile.study.sizing_study --drain 0.257 0.172 0.332 --full-scale-drain 0.330 0.257 0.250 --words 26 26 26 16 17 15 --write 4.0 0.74 55.35 49.2` | output unit, series factor, margins, bits, DNL against full scale, both configurations | about 2.5 min |
 | L | `python -m jestile.study.source_law` | the ladder split under the symmetric source law | under 1 s |
+| G | `python -m jestile.study.sizing_study --drain 0.257 0.172 0.332 --full-scale-drain 0.330 0.257 0.250 --words 26 26 26 16 17 15 --calibration 4.0 --law-table --write 4.0 0.74 55.35 49.2` | everything of run S, the series search of the calibration ladder, both LAW settings under both source laws, both configurations with their geometry record | 76 s |
 
-The inputs of run S are outputs of run B: the branch drain voltages are the `d4` column at D = 0.9 V of run B's
+The inputs of runs S and G are outputs of run B: the branch drain voltages are the `d4` column at D = 0.9 V of run B's
 operating points at 100 nA (at each corner) and at tt for 10 nA, 100 nA and, at VCAS = 0.83 V, 1 uA; the words are
 run B's words at each corner.
 
@@ -187,6 +190,74 @@ f(Vs) - f(Vd), equal units split exactly and any narrowing unbalances the ladder
 the kit can tell which law the silicon follows; the choice needs a measured test ladder, which is not built. The
 suggested trimmable strip on each series unit is not built either. This risk stays open in `signoff/pending`.
 
+## Drawn geometry and the switched series option
+
+The tiler draws a ladder unit as two fingers and a series element as two units side by side, four fingers. That is
+the ladder whose fingers runs S and G solve, so the series factor holds only for it. Each configuration records the
+geometry in its `[series]` table as `unit_fingers = 2` and `element_fingers = 4`, and the configuration's geometry
+check refuses a configuration without the record or one whose output or calibration units are drawn with another
+finger count.
+
+**Output ladder.** Run G repeats the search of run S with the same inputs and chooses the same 6 um unit and
+series factor 0.84. Every figure of the table in Output unit and series factor comes out again, except the largest
+DNL of the 7 um unit at ff_hot, which is +0.021 LSB in run G against +0.020 in run S. Run G wrote both
+configurations, which differ from those of run S only by the geometry record.
+
+**Calibration ladder.** Run G also searches the series factor of the calibration ladder, 4 um units of two 2 um
+fingers at L = 6 um, with series fingers of 4 s / 2 um. It uses the same corners, gates and branch drain voltages as
+the output ladder, and the same margin rule with the element sigma of a 4/6 um unit.
+
+| Ladder | s | Corner | DNL 15-16 | DNL min | DNL max | Element sigma | Margin |
+|---|---|---|---|---|---|---|---|
+| calibration, 4 um | 0.84 | tt | +0.012 | -0.025 | +0.066 | 1.771 % | 3.21 |
+| calibration, 4 um | 0.84 | ss_cold | +0.245 | -0.064 | +0.245 | 2.180 % | 3.24 |
+| calibration, 4 um | 0.84 | ff_hot | -0.242 | -0.242 | +0.018 | 1.506 % | 2.77 |
+
+The calibration ladder balances at 0.84 as well (run G), so one series factor serves both ladders and the
+configuration keeps it. At 0.84 its step from 15 to 16 lies 0.075 LSB above that of the output ladder at tt, 0.102
+above at ss_cold and 0.040 above at ff_hot. Its margin at ff_hot is 2.77 sigma, under the 3.3 sigma that the output
+unit was chosen for. This note sets no margin for the calibration ladder. The search covers the 5-bit calibration
+ladder of the coarse variant only, not the 6-bit one of the fine-trim variant.
+
+**The switched series option.** Because the kit's models do not follow the symmetric law, each series element of
+both ladders gets an option finger on the ladder gate. It is one finger of the unit length and of width 2 (1 - s) W,
+which is 1.92 um in the output ladder and 1.28 um in the calibration ladder at s = 0.84. Its source is on the lower
+ladder node and its drain reaches the upper node through a switch (W = 0.42 um, L = 0.5 um) whose gate is the pin
+LAW.
+
+| LAW | Option finger | Series element |
+|---|---|---|
+| low | drain floats | 2 s W, as the benches and the signoff use it |
+| high | in parallel with the element | 2 W |
+
+The switch drops about 30 uV, and the ladder model takes it as a short. The table gives the output ladder's DNL in
+LSB from its drawn fingers (3 um and 2.52 um, option fingers of 1.92 um, all 6 um long) for both LAW settings under
+both source laws (run G). The kit's law is the ladder law measured at each corner, with a source fit for the option
+finger's width as well, at the gates and drains of run S. Under the symmetric law every element conducts in
+proportion to its total width, as in run L, and the split does not depend on the corner.
+
+| LAW | Source law | Corner | DNL 15-16 | Largest abs DNL |
+|---|---|---|---|---|
+| low | kit | tt | -0.049 | 0.049 |
+| low | kit | ss_cold | +0.159 | 0.159 |
+| low | kit | ff_hot | -0.270 | 0.270 |
+| low | symmetric | any | +1.654 | 1.654 |
+| high | kit | tt | -1.640 | 1.640 |
+| high | kit | ss_cold | -1.428 | 1.428 |
+| high | kit | ff_hot | -1.873 | 1.873 |
+| high | symmetric | any | 0.000 | 0.000 |
+
+With LAW low the ladder is that of run S. Its steps differ from the search's rows at 0.84 (-0.063, +0.143 and
+-0.282) by up to 0.016 LSB, because the ladder law takes its drain law from the narrowest finger measured, which is
+now the 1.92 um option finger rather than a 2.34 um series finger. That is well inside the 0.06 LSB model error that
+the margin already allows for.
+
+Each setting is exact under one law and far off under the other. With LAW high, the kit's law turns the step from
+15 to 16 negative at every corner, so the staircase is not monotonic, while the symmetric law splits exactly for
+any series factor. With LAW low the kit's law stays within 0.27 LSB and the symmetric law gives the +1.654 LSB of
+run S. The benches use LAW low, and it is the setting signed off against the kit. LAW high is there for silicon
+that follows the symmetric law, and only a measured test ladder can tell which law the silicon follows.
+
 ## Expected precision
 
 Bits at the worst code from the ladder mismatch (0.270 element sigmas, run S) and a uniform residual of one
@@ -236,10 +307,16 @@ simulation in the tests (`make test`).
 | reference current | `test_coarse_reference_puts_the_word_at_26`, `test_fine_trim_reference_puts_the_word_at_16` |
 | gain sigma and 4-sigma words | `test_gain_sigma_by_hand`, `test_four_sigma_sample_by_hand` |
 | split under the symmetric law | `test_narrowed_series_against_the_hand_solution` (52.7 % for s = 0.85) |
+| both LAW settings under the symmetric law | `test_law_high_symmetric_staircase_is_exact_for_any_factor`, `test_law_low_symmetric_msb_step_against_the_hand_solution` (+1.654 LSB for s = 0.84) |
+| LAW high under the kit's law | `test_law_high_model_against_ngspice`, the ladder model within 0.1 LSB of an ngspice staircase of the same ladder at tt and 0.257 V drains, where ngspice also puts the step from 15 to 16 below -1 LSB |
+| option finger width | `test_option_width_at_084` (1.92 and 1.28 um) |
 
 ## What stays open
 
-- The series factor rests on the kit's source law (case S1): open item `release:study:sizing`.
+- The series factor rests on the kit's source law (case S1): open item `release:study:sizing`. The switched series
+  option gives a setting for each law, but the choice of setting still needs a measured test ladder.
+- The calibration ladder keeps 2.77 sigma of monotonic margin at ff_hot (run G), and no margin has been set for it.
+  The 6-bit calibration ladder of the fine-trim variant has not been searched.
 - VCAS of 0.74 V does not serve 1 uA full scale; 0.83 V would (run B). The cell has one VCAS pin, so a user at
   1 uA must raise it; the 1 uA figures above are at 0.83 V.
 - The output cascode is not saturated with D at 0.25 V at most points (run B); the compliance row rests on the
