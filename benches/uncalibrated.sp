@@ -35,7 +35,7 @@ Xref4 g g 0 reference_eight
 * Code 31 steers 31/32 of that total to D, hence the factor 512/31 for full scale at ifs.
 Iref vdd g {ifs*1e-9*512/31}
 
-Xdut d vdd vdd g vcas 0 b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 digimos5
+Xdut d vdd vdd g vcas 0 b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 0 digimos5
 
 * bits and complements
 Vb4 b4 0 0

@@ -1,4 +1,4 @@
-"""Command line: python -m jestile build CONFIG [--out build]."""
+"""Command line: python -m jestile build CONFIG [--out build] [--cell NAME]."""
 
 import argparse
 import sys
@@ -10,11 +10,12 @@ from .layout import draw, tiler
 
 
 def build(args):
-    config = configs.load(args.config)
-    placement = tiler.digimos(config)
-    gds = draw.write(placement, config.kit, f"{args.out}/gds/{placement.cell}.gds")
-    spice = netlist.write(placement, config.kit, f"{args.out}/netlist/{placement.cell}.spice")
-    print(f"{placement.cell}: {len(placement.devices())} fingers, {placement.area_um2():.1f} um2, {gds}, {spice}")
+    config = configs.check_geometry(configs.load(args.config))
+    for cell in args.cell or list(tiler.CELLS):
+        placement = tiler.CELLS[cell](config)
+        gds = draw.write(placement, config.kit, f"{args.out}/gds/{placement.cell}.gds")
+        spice = netlist.write(placement, config.kit, f"{args.out}/netlist/{placement.cell}.spice")
+        print(f"{placement.cell}: {len(placement.devices())} fingers, {placement.area_um2():.1f} um2, {gds}, {spice}")
 
 
 def main(argv=None):
@@ -23,6 +24,7 @@ def main(argv=None):
     command = commands.add_parser("build", help="draw and netlist a configuration")
     command.add_argument("config")
     command.add_argument("--out", default="build")
+    command.add_argument("--cell", action="append", choices=list(tiler.CELLS), help="a cell to draw (default: every cell)")
     args = parser.parse_args(argv)
     try:
         build(args)

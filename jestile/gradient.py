@@ -14,7 +14,7 @@ from .layout import tiler
 GRADIENT = 1e-4       # V/um
 SLOPE_FACTOR = 1.636  # n of one unit at tt, doc/sizing.md
 TEMPERATURE = sizing.CORNERS["tt"][1]
-BUILDERS = {"digimos5": tiler.digimos}
+PREFIXES = {"digimos5": "ladder", "dac5": "output"}
 ELEMENT = re.compile(r"(shunt|series|option)(0|[1-9]\d*)|termination")
 
 
@@ -195,16 +195,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jestile.gradient",
                                      description="systematic DNL of a drawn ladder under a threshold gradient")
     parser.add_argument("config")
-    parser.add_argument("--cell", choices=sorted(BUILDERS), default="digimos5")
-    parser.add_argument("--prefix", default="ladder")
+    parser.add_argument("--cell", choices=sorted(tiler.CELLS), default="digimos5")
+    parser.add_argument("--prefix", help="island prefix of the ladder (default: the cell's output ladder)")
     parser.add_argument("--gradient", type=float, default=GRADIENT, help="V/um")
     parser.add_argument("--n", type=float, default=SLOPE_FACTOR, help="slope factor")
     parser.add_argument("--temperature", type=float, default=TEMPERATURE, help="C")
     parser.add_argument("--options", action="store_true", help="count the option fingers, as with the LAW switch on")
     args = parser.parse_args(argv)
     try:
-        placement = BUILDERS[args.cell](config.load(args.config))
-        chain = read(placement.islands, args.prefix, options=args.options)
+        placement = tiler.CELLS[args.cell](config.load(args.config))
+        chain = read(placement.islands, args.prefix or PREFIXES[args.cell], options=args.options)
         print(report(chain, placement.cell, args.gradient, args.n, args.temperature))
     except (GradientError, config.ConfigError) as error:
         print(f"gradient: {error}", file=sys.stderr)

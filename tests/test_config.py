@@ -131,6 +131,22 @@ def test_build_writes_nothing_for_an_unknown_key(cases, tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+@pytest.mark.parametrize("case", ["config_unrecorded.toml", "config_three_finger_unit.toml",
+                                  "config_three_finger_calibration.toml"])
+def test_build_refuses_a_geometry_the_sizing_did_not_cover(cases, tmp_path, capsys, case):
+    from jestile.__main__ import main
+    assert main(["build", str(cases / case), "--out", str(tmp_path)]) == 2
+    assert "the sizing did not cover" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_build_draws_both_cells_of_the_sized_configuration(cases, tmp_path):
+    from jestile.__main__ import main
+    assert main(["build", str(cases.parent.parent / "configs" / "coarse.toml"), "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == ["dac5.gds", "digimos5.gds"]
+    assert sorted(path.name for path in (tmp_path / "netlist").iterdir()) == ["dac5.spice", "digimos5.spice"]
+
+
 @pytest.mark.parametrize("case, words", [
     ("config_unrecorded.toml", "records no unit_fingers and element_fingers.*the sizing did not cover"),
     ("config_three_finger_unit.toml", "\\[unit\\] draws units of 3 fingers.*sized for 2 and 4.*did not cover"),

@@ -103,20 +103,28 @@ def test_digimos5_ladder(coarse):
     assert shunt == pytest.approx([1.0] * 6)
     assert series == pytest.approx([4 * 2.52 / 6] * 4)
 
-    # doc/sizing.md gives +1.654 LSB from 15 to 16 under the symmetric law; a row gradient adds about 0.9 LSB
+    # doc/sizing.md gives +1.654 LSB from 15 to 16 under the symmetric law; the series units in point symmetry
+    # keep a row gradient's change under a fifth of an LSB, where one block per element in bit order gave +0.89
     along = gradient.shift(chain, (1e-4, 0.0))
     assert along.dnl[15] - along.change[15] == pytest.approx(1.654, abs=1e-3)
-    assert (along.worst_step, along.middle_step) == (15, 15)
-    assert along.middle_change == pytest.approx(0.90, abs=0.02)
+    assert (along.worst_step, along.middle_step) == (11, 15)
+    assert along.worst_change == pytest.approx(0.161, abs=0.002)
+    assert abs(along.middle_change) < 0.1
     across = gradient.shift(chain, (0.0, 1e-4))
     assert abs(across.middle_change) < 0.1
+
+
+def test_dac5_output_ladder_is_placed_like_the_digimos(coarse):
+    digimos = gradient.shift(gradient.read(tiler.digimos(coarse).islands), (1e-4, 0.0))
+    output = gradient.shift(gradient.read(tiler.dac5(coarse).islands, "output"), (1e-4, 0.0))
+    assert output.change == pytest.approx(digimos.change, abs=1e-9)
 
 
 def test_command_line(capsys, coarse):
     assert gradient.main([str(coarse.source)]) == 0
     printed = capsys.readouterr().out
     assert "digimos5 ladder: 5 bits" in printed and "n = 1.636" in printed
-    assert "0.1 mV/um in x: largest change +0.891 LSB at 15 to 16" in printed
+    assert "0.1 mV/um in x: largest change +0.161 LSB at 11 to 12" in printed
     assert gradient.main([str(coarse.source), "--prefix", "output"]) == 1
     assert "no island of the ladder 'output'" in capsys.readouterr().err
 

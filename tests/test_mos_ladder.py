@@ -26,8 +26,9 @@ def law(ladder):
 
 
 def test_netlist_gives_the_ladder_fingers(ladder):
-    assert len(ladder) == 6 * 2 + 4 * 4
-    assert {(d.width, d.length) for d in ladder} == {(3.0, 6.0), (2.52, 6.0)}
+    assert len(ladder) == 6 * 2 + 4 * 4 + 4
+    assert {(d.width, d.length) for d in ladder} == {(3.0, 6.0), (2.52, 6.0), (1.92, 6.0)}
+    assert sorted(d.drain for d in ladder if d.width == 1.92) == ["o1", "o2", "o3", "o4"]
 
 
 @pytest.mark.parametrize("drain", [0.25, 0.9])

@@ -132,3 +132,24 @@ def test_missing_or_bad_configuration_cannot_run(tmp_path, drawn, cases, capsys,
     error = capsys.readouterr().err
     assert error.startswith("ring check: cannot run:") and words in error
     assert "Traceback" not in error
+
+
+def test_dac5_ring_is_whole_and_a_cut_is_found(coarse, tmp_path, cases, capsys):
+    placement = tiler.dac5(coarse)
+    layout = draw.layout(placement, coarse.kit)
+    path = write(layout, tmp_path)
+    config = str(cases.parent.parent / "configs" / "coarse.toml")
+    assert ring_check.check(path, placement, coarse.kit) == []
+    assert ring_check.main([config, str(path), "--cell", "dac5"]) == 0
+    x0, y0, x1, y1 = placement.ring.segments()[4]
+    cut(layout, coarse.kit, "tap", db.Box(x0, y0, x1, y1))
+    path = write(layout, tmp_path)
+    assert ring_check.main([config, str(path), "--cell", "dac5"]) == ring_check.OPEN
+    assert f"tap segment 4 at ({x0 / 1000:.3f}, {y0 / 1000:.3f}) um is missing or cut" in capsys.readouterr().out
+
+
+def test_unknown_cell_cannot_run(tmp_path, drawn, cases, capsys):
+    _, layout, _ = drawn
+    config = str(cases.parent.parent / "configs" / "coarse.toml")
+    assert ring_check.main([config, str(write(layout, tmp_path)), "--cell", "nocell"]) == ring_check.CANNOT_RUN
+    assert "no cell named nocell" in capsys.readouterr().err

@@ -11,11 +11,9 @@ def shapes_of(placement):
     shapes = Shapes()
     for row in placement.rows:
         for island in row.islands:
-            shapes.extend(island.draw(row.gate_top()))
+            shapes.extend(island.draw())
     shapes.extend(placement.wires)
     shapes.extend(placement.ring.draw())
-    for strap in placement.straps:
-        shapes.extend(strap.draw())
     shapes.box("boundary", *placement.bbox())
     return shapes
 

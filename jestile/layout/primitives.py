@@ -1,29 +1,34 @@
-"""Primitives: finger islands (unit, series and parallel groupings, cascode, switch pair, dummy) and the guard ring."""
+"""Primitives: finger islands (unit, series and parallel groupings, cascode, switch, dummy) and the guard ring."""
 
 from dataclasses import dataclass
 
 from .shapes import Shapes, nm
 
-# Layout pitches in nm, chosen above the kit's minimum rules
-CONTACT_REGION = 450      # source/drain region between gates
-COLUMN_METAL = 320        # met1 over a contact column, wide enough for via1 with 0.085 um all round
-CONTACT_LI = 330          # li over licons, 0.08 um beyond each licon
+# Pitches in nm, at the kit's minimum rules unless said otherwise
+CONTACT_REGION = 280      # between two gates: licon 0.17 with 0.055 to each gate
+END_REGION = 270          # island end: 0.25 of diff beyond the gate, licon 0.04 inside the edge
+SHARED_HALF = CONTACT_REGION // 2
+END_COLUMN = END_REGION - 60 - 85   # an end column's licon: 0.06 from the gate and 0.04 inside the diff edge
 CUT = 170                 # licon and mcon
 CUT_PITCH = 360
 CUT_END = 60              # diff beyond the first and last licon
+CONTACT_LI = 170
+LI_END = 80
+COLUMN_METAL = 320        # met1 over a contact column, wide enough for via1 with 0.085 all round
 VIA = 150
-TRACK = 320
-TRACK_PITCH = 460
-TRACK_INSET = 160         # track centre from the diff edge, so via1 stays inside the column metal
+TRACK = 140
+TRACK_PITCH = 340
+VIA_PAD_LONG = 320        # met2 around a via1, 0.085 beyond it along the track
+VIA_PAD_SHORT = 260
 GATE_EXTENSION = 130
-COMB_GAP = 300
-COMB_HEIGHT = 400
-PAD = 400                 # poly pad of a comb
-GATE_PAD = 370            # poly pad below a lone gate
-GATE_PAD_DROP = 450       # diff bottom to the centre of a lone gate's contact
+PAD = 370                 # poly pad of a lone gate's contact
+GATE_PAD_DROP = 400       # diff bottom to the centre of a lone gate's contact
 NPC = 370
+PAD_LI = 330
+PAD_METAL = 320
+RING_LI = 330
 IMPLANT_MARGIN = 130
-ISLAND_GAP = 400
+ISLAND_GAP = 270
 
 
 @dataclass(frozen=True)
@@ -44,12 +49,16 @@ class Pin:
     x: int
     y0: int
     y1: int
-    kind: str  # "column" or "pad"
+    kind: str  # "column", "pad" or "strap"
 
 
 @dataclass
 class Island:
-    """One diffusion strip: terminals nets[0..n] between n gates, with a shared source/drain region."""
+    """One diffusion strip: terminals nets[0..n] between n gates.
+
+    An island whose end region is shared with its neighbour (same finger width, same net there) has half a contact
+    region at that end, and the left one of the two draws the shared column.
+    """
     name: str
     nets: list
     gates: list
@@ -57,10 +66,12 @@ class Island:
     length: int         # nm
     role: str
     drain_odd: bool = True
-    gate_contact: str = "comb"  # "comb" joins every gate above the strip, "pad" gives each gate its own contact below
+    gate_contact: str = "comb"  # "comb": the tiler joins the gates; "pad": each gate has its own contact below
     x: int = 0
     y: int = 0
     bulk: str = "VSS"
+    shared_left: bool = False
+    shared_right: bool = False
 
     def __post_init__(self):
         if len(self.nets) != len(self.gates) + 1:
@@ -71,21 +82,37 @@ class Island:
         return len(self.gates)
 
     @property
+    def left_end(self):
+        return SHARED_HALF if self.shared_left else END_REGION
+
+    @property
+    def right_end(self):
+        return SHARED_HALF if self.shared_right else END_REGION
+
+    @property
     def width(self):
-        return self.fingers * self.length + (self.fingers + 1) * CONTACT_REGION
+        return self.left_end + self.fingers * self.length + (self.fingers - 1) * CONTACT_REGION + self.right_end
 
     @property
     def height(self):
         return self.finger_width
 
-    def column_x(self, index):
-        return self.x + CONTACT_REGION // 2 + index * (self.length + CONTACT_REGION)
-
     def gate_left(self, index):
-        return self.x + CONTACT_REGION + index * (self.length + CONTACT_REGION)
+        return self.x + self.left_end + index * (self.length + CONTACT_REGION)
 
     def gate_x(self, index):
         return self.gate_left(index) + self.length // 2
+
+    def column_x(self, index):
+        if index == 0:
+            return self.x if self.shared_left else self.x + END_COLUMN
+        if index == self.fingers:
+            return self.x + self.width if self.shared_right else self.x + self.width - END_COLUMN
+        return self.gate_left(index) - CONTACT_REGION // 2
+
+    def drawn_columns(self):
+        """Indices of the columns that this island draws."""
+        return [index for index in range(self.fingers + 1) if not (index == 0 and self.shared_left)]
 
     def devices(self):
         found = []
@@ -100,11 +127,11 @@ class Island:
         return sorted(set(self.nets) | set(self.gates) | {self.bulk})
 
     def pins(self):
-        found = [Pin(net, self.column_x(index), self.y, self.y + self.height, "column")
-                 for index, net in enumerate(self.nets)]
+        found = [Pin(self.nets[index], self.column_x(index), self.y, self.y + self.height, "column")
+                 for index in self.drawn_columns()]
         if self.gate_contact == "pad":
             drop = self.y - GATE_PAD_DROP
-            found += [Pin(gate, self.gate_x(index), drop - COLUMN_METAL // 2, drop + COLUMN_METAL // 2, "pad")
+            found += [Pin(gate, self.gate_x(index), drop - PAD_METAL // 2, drop + PAD_METAL // 2, "pad")
                       for index, gate in enumerate(self.gates)]
         return found
 
@@ -117,35 +144,36 @@ class Island:
         start -= start % 5
         return [start + index * CUT_PITCH for index in range(count)]
 
-    def draw(self, gate_top):
+    def draw(self):
+        """Diff, contact columns and gate poly with both end caps; the tiler adds combs and track metal."""
         shapes = Shapes()
         shapes.box("diff", self.x, self.y, self.x + self.width, self.y + self.height)
         cuts = self.cut_rows()
 
         # contact columns
-        for index in range(len(self.nets)):
+        for index in self.drawn_columns():
             x = self.column_x(index)
             for y in cuts:
                 shapes.centred("licon", x, y, CUT, CUT)
                 shapes.centred("mcon", x, y, CUT, CUT)
-            shapes.box("li", x - CONTACT_LI // 2, cuts[0] - CUT // 2 - 80, x - CONTACT_LI // 2 + CONTACT_LI, cuts[-1] + CUT // 2 + 80)
+            shapes.box("li", x - CONTACT_LI // 2, cuts[0] - CUT // 2 - LI_END, x - CONTACT_LI // 2 + CONTACT_LI,
+                       cuts[-1] + CUT // 2 + LI_END)
             shapes.box("met1", x - COLUMN_METAL // 2, self.y, x + COLUMN_METAL // 2, self.y + self.height)
 
         # gates
         for index in range(self.fingers):
             left = self.gate_left(index)
-            if self.gate_contact == "comb":
-                shapes.box("poly", left, self.y - GATE_EXTENSION, left + self.length, gate_top)
+            shapes.box("poly", left, self.y - GATE_EXTENSION, left + self.length, self.y + self.height + GATE_EXTENSION)
+            if self.gate_contact != "pad":
                 continue
             centre_x, centre_y = self.gate_x(index), self.y - GATE_PAD_DROP
-            pad = max(GATE_PAD, self.length)
-            shapes.box("poly", left, centre_y - GATE_PAD // 2, left + self.length, self.y + self.height + GATE_EXTENSION)
-            shapes.centred("poly", centre_x, centre_y, pad, GATE_PAD)
+            shapes.box("poly", left, centre_y, left + self.length, self.y)
+            shapes.centred("poly", centre_x, centre_y, max(PAD, self.length), PAD)
             shapes.centred("licon", centre_x, centre_y, CUT, CUT)
             shapes.centred("npc", centre_x, centre_y, NPC, NPC)
-            shapes.centred("li", centre_x, centre_y, CONTACT_LI, CONTACT_LI)
+            shapes.centred("li", centre_x, centre_y, PAD_LI, PAD_LI)
             shapes.centred("mcon", centre_x, centre_y, CUT, CUT)
-            shapes.centred("met1", centre_x, centre_y, COLUMN_METAL, COLUMN_METAL)
+            shapes.centred("met1", centre_x, centre_y, PAD_METAL, PAD_METAL)
         return shapes
 
 
@@ -169,9 +197,10 @@ def series_group(name, node_a, node_b, middle, gate, finger_width, length, finge
             unit(f"{name}.b", middle, node_b, gate, finger_width, length, fingers, role)]
 
 
-def cascode(name, source, drain, gate, finger_width, length, units):
-    """Weight-scaled cascode: one finger per unit, alternating source and drain."""
-    return Island(name, _alternate(source, drain, units), [gate] * units, finger_width, length, "cascode")
+def cascode(name, source, drain, gate, finger_width, length, fingers):
+    """Cascode fingers alternating drain and source, starting and ending on the drain when the count is even."""
+    return Island(name, _alternate(drain, source, fingers), [gate] * fingers, finger_width, length, "cascode",
+                  drain_odd=False)
 
 
 def switch_pair(name, common, to_selected, to_dump, select, deselect, finger_width, length):
@@ -180,8 +209,12 @@ def switch_pair(name, common, to_selected, to_dump, select, deselect, finger_wid
                   drain_odd=False, gate_contact="pad")
 
 
+def switch(name, source, drain, gate, finger_width, length):
+    return Island(name, [source, drain], [gate], finger_width, length, "switch", gate_contact="pad")
+
+
 def dummy(name, gate, finger_width, length, rail="VSS"):
-    """One finger at a row end with source and drain on the rail, so it conducts nothing."""
+    """One finger with source and drain on one net, so it conducts nothing."""
     return Island(name, [rail, rail], [gate], finger_width, length, "dummy")
 
 
@@ -236,7 +269,7 @@ class GuardRing:
 
         # implant and straps, as four sides each
         margin = IMPLANT_MARGIN
-        for layer, inset, width in (("psdm", -margin, w + 2 * margin), ("li", (w - CONTACT_LI) // 2, CONTACT_LI),
+        for layer, inset, width in (("psdm", -margin, w + 2 * margin), ("li", (w - RING_LI) // 2, RING_LI),
                                     ("met1", (w - self.strap) // 2, self.strap)):
             x0, y0, x1, y1 = self.x0 + inset, self.y0 + inset, self.x1 - inset, self.y1 - inset
             shapes.box(layer, x0, y0, x1, y0 + width)
@@ -263,33 +296,6 @@ class GuardRing:
         return self.x0 + inset, self.y0 + inset, self.x1 - inset, self.y1 - inset
 
 
-@dataclass
-class TapStrap:
-    """A P+ tap stripe across the cell between two rows, merged with the ring's sides, so no diff lies far from a tap.
-    Its li and met1 run only from the ring's left side to metal_end, to stay clear of the spine."""
-    x0: int
-    y: int
-    x1: int
-    metal_end: int
-    net: str = "VSS"
-    width: int = 500
-    strap: int = 400
 
-    def draw(self):
-        shapes = Shapes()
-        w = self.width
-        shapes.box("tap", self.x0, self.y, self.x1, self.y + w)
-        shapes.box("psdm", self.x0, self.y - IMPLANT_MARGIN, self.x1, self.y + w + IMPLANT_MARGIN)
-        centre = self.y + w // 2
-        x = self.x0 + w + 300
-        while x + 400 <= self.metal_end:
-            shapes.centred("licon", x, centre, CUT, CUT)
-            shapes.centred("mcon", x, centre, CUT, CUT)
-            x += 500
-        shapes.box("li", self.x0, centre - CONTACT_LI // 2, self.metal_end, centre - CONTACT_LI // 2 + CONTACT_LI)
-        shapes.box("met1", self.x0, centre - self.strap // 2, self.metal_end, centre + self.strap // 2)
-        return shapes
-
-
-__all__ = ["TapStrap", "Device", "Pin", "Island", "GuardRing", "unit", "parallel_group", "series_group", "cascode",
-           "switch_pair", "dummy", "nm"]
+__all__ = ["Device", "Pin", "Island", "GuardRing", "unit", "parallel_group", "series_group", "cascode", "switch_pair",
+           "switch", "dummy", "nm"]

@@ -1,12 +1,13 @@
 """Guard-ring continuity: the drawn P+ ring is one closed band of implanted tap under a closed li and met1 strap,
 with every tap segment there and contacted."""
 
+import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from .primitives import CONTACT_LI, IMPLANT_MARGIN
+from .primitives import IMPLANT_MARGIN, RING_LI
 
 OPEN = 1
 CANNOT_RUN = 2
@@ -65,7 +66,7 @@ def faults(layout, top, ring, kit):
     found = uncovered(band, tap, "the ring is open")
     found += uncovered(loop(*box, -IMPLANT_MARGIN, ring.width + 2 * IMPLANT_MARGIN),
                        region(layout, top, kit.layer("psdm")), "the P+ implant is missing")
-    for name, width in (("li", CONTACT_LI), ("met1", ring.strap)):
+    for name, width in (("li", RING_LI), ("met1", ring.strap)):
         found += uncovered(loop(*box, (ring.width - width) // 2, width), region(layout, top, kit.layer(name)),
                            f"the {name} strap is broken")
 
@@ -90,16 +91,23 @@ def main(argv=None):
     from .. import config as configs
     from . import tiler
 
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m jestile.layout.ring_check CONFIG GDS", file=sys.stderr)
+    parser = argparse.ArgumentParser(prog="python -m jestile.layout.ring_check",
+                                     description="guard-ring continuity of a drawn cell against its placement")
+    parser.add_argument("config")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", default="digimos5", help=f"one of {', '.join(tiler.CELLS)}")
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit:
         return CANNOT_RUN
 
     # A check that cannot run must never read as an open ring, so it has its own status.
     try:
-        config = configs.load(argv[0])
-        placement = tiler.digimos(config)
-        found = check(argv[1], placement, config.kit)
+        if args.cell not in tiler.CELLS:
+            raise RingError(f"no cell named {args.cell}; the tiler draws {', '.join(tiler.CELLS)}")
+        config = configs.load(args.config)
+        placement = tiler.CELLS[args.cell](config)
+        found = check(args.gds, placement, config.kit)
     except ValueError as error:
         print(f"ring check: cannot run: {error}", file=sys.stderr)
         return CANNOT_RUN

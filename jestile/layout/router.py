@@ -1,127 +1,328 @@
-"""Router: met2 tracks along each row, met1 stubs into channels, and a met1 spine on the right joining the rows."""
+"""Router: met2 tracks over each row, met1 verticals over the gates joining the rows, poly combs, and the ring."""
+
+from dataclasses import dataclass
 
 from . import primitives as prim
-from .primitives import GuardRing
 from .shapes import Shapes
 
-SPINE_PITCH = 500
-RING_MARGIN = 600
-HALF_TRACK = prim.TRACK // 2
-HALF_METAL = prim.COLUMN_METAL // 2
+COMB = 200                  # poly bar of a gate comb
+POLY_SPACE = 210
+POLY_DIFF_SPACE = 75
+COMB_ZONE = 2 * POLY_DIFF_SPACE + COMB   # between the diff edges of two rows that share a comb
+ENDCAP_GAP = 2 * prim.GATE_EXTENSION + POLY_SPACE
+METAL_SPACE = 140
+VERTICAL_CLEARANCE = 480    # centre to centre, met1 verticals and columns with via pads on adjacent levels
+SEARCH_STEP = 20
+SEARCH_REACH = 40000
+SPINE_WIDTH = 330
+SPINE_GAP = 200             # spine's right edge to the rows, so its contact keeps 0.19 um from diff
+RING_CLEARANCE = 270        # drawn shapes to the ring's tap: diff to tap, and nsdm clear of the ring's psdm
+DRAWN = ("diff", "poly", "licon", "npc", "li", "mcon", "met1", "via", "met2")
+HALF_PAD = prim.VIA_PAD_LONG // 2
 
 
 class RoutingError(ValueError):
     pass
 
 
-def spine_nets(rows, ports):
-    """Comb nets first, then the rail, then every net that two or more rows share."""
-    order = []
-    for row in rows:
-        if row.comb and row.comb not in order:
-            order.append(row.comb)
-    order.append("VSS")
-    seen = {}
-    for row in rows:
-        for net in row.tracks:
-            seen.setdefault(net, []).append(row)
-    for row in rows:
-        for net in row.tracks:
-            if len(seen[net]) > 1 and net not in order:
-                order.append(net)
-    return order
+@dataclass
+class Vertical:
+    net: str
+    x: int
+    top: int      # index of the first row it joins
+    bottom: int   # index of the last row it joins
 
 
-def route(rows, ports):
-    wires = Shapes()
-    spine = spine_nets(rows, ports)
-    start = max(row.right for row in rows) + 1000
-    spine_x = {net: start + index * SPINE_PITCH for index, net in enumerate(spine)}
-    reach = {net: [] for net in spine}
-    labelled = {}
+def level_height(count):
+    return prim.VIA_PAD_LONG + max(0, count - 1) * prim.TRACK_PITCH if count else 0
 
-    pads = {}
+
+def place_x(rows):
+    """Ladder rows left to right; each driver group as near as it can be under its net's column in the ladder rows."""
     for row in rows:
+        if row.kind == "driver":
+            continue
+        x = 0
         for island in row.islands:
-            for pin in island.pins():
-                if pin.kind == "pad":
-                    if pin.net in pads:
-                        raise RoutingError(f"the gate net {pin.net} has two contacts; only single gates are routed")
-                    pads[pin.net] = pin
+            island.x = x
+            x += island.width + (0 if island.shared_right else prim.ISLAND_GAP)
+    above = {}
+    for row in rows:
+        if row.kind != "driver":
+            for pin in row.columns():
+                above.setdefault(pin.net, pin.x)
+    driver = rows[-1]
+    placed, cursor = [], 0
+    for islands, net in sorted(driver.groups, key=lambda group: above.get(group[1], 0)):
+        x = 0
+        for island in islands:
+            island.x = x
+            x += island.width + prim.ISLAND_GAP
+        offset = next(pin.x for island in islands for pin in island.pins() if pin.kind == "column" and pin.net == net)
+        start = max(cursor, above.get(net, 0) - offset)
+        start -= start % 5
+        for island in islands:
+            island.x += start
+        cursor = start + x
+        placed.append(islands)
+
+    # pull back what runs past the ladder rows
+    limit = max(row.right for row in rows[:-1])
+    for islands in reversed(placed):
+        right = islands[-1].x + islands[-1].width
+        if right > limit:
+            for island in islands:
+                island.x -= right - limit
+        limit = islands[0].x - prim.ISLAND_GAP
+    driver.islands = [island for islands in placed for island in islands]
+
+
+def attachments(rows, gate):
+    """Rows in which each net has columns; the gate and the rail are joined otherwise."""
+    found = {}
+    for index, row in enumerate(rows):
+        for pin in row.columns():
+            if pin.net not in (gate, "VSS"):
+                found.setdefault(pin.net, set()).add(index)
+    return found
+
+
+def free(x, net, span, rows, verticals):
+    for index in span:
+        for pin in rows[index].columns():
+            if abs(pin.x - x) < VERTICAL_CLEARANCE and (pin.net != net or pin.x != x):
+                return False
+    for other in verticals:
+        if other.net != net and abs(other.x - x) < VERTICAL_CLEARANCE and \
+                not (other.bottom < span[0] or other.top > span[-1]):
+            return False
+    return True
+
+
+def choose_vertical(net, joined, rows, verticals, preferred=None):
+    top, bottom = min(joined), max(joined)
+    span = list(range(top, bottom + 1))
+    if preferred is None:
+        own = [pin.x for index in joined for pin in rows[index].columns() if pin.net == net]
+        preferred = sorted(own)[len(own) // 2]
+    for distance in range(0, SEARCH_REACH, SEARCH_STEP):
+        for x in (preferred + distance, preferred - distance):
+            if x % 5 == 0 and free(x, net, span, rows, verticals):
+                return Vertical(net, x, top, bottom)
+    raise RoutingError(f"no free place for a vertical of {net} within {SEARCH_REACH / 1000:g} um of its columns")
+
+
+def assign_levels(row, points, ends):
+    """Left-edge track assignment: points[net] are the x of its vias, ends[net] an x its track must reach."""
+    segments = []
+    for net, xs in points.items():
+        reach = list(xs) + ([ends[net]] if net in ends else [])
+        if len(set(reach)) < 2 and net not in ends:
+            continue
+        segments.append((min(reach) - HALF_PAD, max(reach) + HALF_PAD, net))
+    segments.sort()
+    last = []
+    row.levels = {}
+    for left, right, net in segments:
+        for level, end in enumerate(last):
+            if end + METAL_SPACE <= left:
+                last[level] = right
+                row.levels[net] = level
+                break
+        else:
+            row.levels[net] = len(last)
+            last.append(right)
+    row.level_count = len(last)
+    return segments
+
+
+def place_y(rows):
+    """Rows from the top down: ladder rows in pairs about a shared comb, the driver row last."""
+    cursor, previous = 0, None
+    for index, row in enumerate(rows):
+        height = max(row.diff_height, level_height(row.level_count))
+        if row.kind == "ladder" and row.comb == "below":
+            if previous is not None:
+                diff_limit = previous.diff_edge - previous.diff_height - ENDCAP_GAP + (height - row.diff_height)
+                cursor = min(previous.y0 - METAL_SPACE, diff_limit)
+            row.y1, row.y0 = cursor, cursor - height
+            row.diff_edge = row.y0
+            for island in row.islands:
+                island.y = row.diff_edge
+        elif row.kind == "ladder":
+            row.y1 = previous.y0 - COMB_ZONE
+            row.y0 = row.y1 - height
+            row.diff_edge = row.y1
+            for island in row.islands:
+                island.y = row.diff_edge - island.height
+        else:
+            top_diff = previous.diff_edge - previous.diff_height - prim.GATE_EXTENSION - POLY_SPACE - COMB - POLY_DIFF_SPACE
+            row.y0 = min(top_diff - row.diff_height, previous.y0 - METAL_SPACE - height)
+            row.y1 = row.y0 + height
+            row.diff_edge = row.y0
+            for island in row.islands:
+                island.y = row.y0 if island.gate_contact == "pad" else row.y0 + row.diff_height - island.height
+        previous = row
+
+
+def pad(shapes, layer, x, y, size):
+    shapes.centred(layer, x, y, size, size)
+
+
+def poly_contact(shapes, x, y):
+    pad(shapes, "poly", x, y, prim.PAD)
+    pad(shapes, "licon", x, y, prim.CUT)
+    pad(shapes, "npc", x, y, prim.NPC)
+    pad(shapes, "li", x, y, prim.PAD_LI)
+    pad(shapes, "mcon", x, y, prim.CUT)
+    pad(shapes, "met1", x, y, prim.PAD_METAL)
+
+
+def via(shapes, x, y):
+    pad(shapes, "via", x, y, prim.VIA)
+    shapes.centred("met2", x, y, prim.VIA_PAD_LONG, prim.VIA_PAD_SHORT)
+
+
+def route(rows, ports, gate):
+    wires = Shapes()
+    labels = {}
+    place_x(rows)
+    ladder_rows = [row for row in rows if row.kind == "ladder"]
+    driver_index = len(rows) - 1
+    driver = rows[driver_index]
+    spine_x = -SPINE_GAP - SPINE_WIDTH // 2
+
+    # verticals between rows, the gate's on the spine
+    verticals = []
+    joined = attachments(rows, gate)
+    if any(pin.net == gate for pin in driver.columns()):
+        verticals.append(Vertical(gate, spine_x, 0, driver_index))
+    landing = {}
+    for pin in driver.columns():
+        landing.setdefault(pin.net, pin.x)
+    for net in sorted(joined, key=lambda name: (driver_index not in joined[name], landing.get(name, 0), name)):
+        if len(joined[net]) > 1:
+            verticals.append(choose_vertical(net, joined[net], rows, verticals, landing.get(net)))
+
+    # tracks; the rail's reach the ring on the right
+    right_end = max(row.right for row in rows) + 1000
+    for index, row in enumerate(rows):
+        points = {}
+        for pin in row.columns():
+            points.setdefault(pin.net, []).append(pin.x)
+        for vertical in verticals:
+            if vertical.top <= index <= vertical.bottom and (vertical.net in points or vertical.net == gate and row is driver):
+                points.setdefault(vertical.net, []).append(vertical.x)
+        ends = {"VSS": right_end} if "VSS" in points else {}
+        row.segments = assign_levels(row, points, ends)
+    place_y(rows)
+
+    # tracks and their vias
+    rails = []
+    for row in rows:
+        columns = row.columns()
+        for left_x, right_x, net in row.segments:
+            y = row.level_y(row.levels[net])
+            if net == "VSS":
+                right_x = max(pin.x for pin in columns if pin.net == net) + HALF_PAD
+                rails.append((right_x, y))
+            wires.box("met2", left_x, y - prim.TRACK // 2, right_x, y + prim.TRACK // 2)
+            labels.setdefault(net, ("met2", (left_x + right_x) // 2, y))
+            for pin in columns:
+                if pin.net == net:
+                    via(wires, pin.x, y)
+                    wires.box("met1", pin.x - prim.COLUMN_METAL // 2, min(pin.y0, y - HALF_PAD),
+                              pin.x + prim.COLUMN_METAL // 2, max(pin.y1, y + HALF_PAD))
 
     for row in rows:
-        pins = [pin for island in row.islands for pin in island.pins() if pin.kind == "column"]
-        for net, y in row.tracks.items():
-            own = [pin for pin in pins if pin.net == net]
-            if not own:
-                continue
-            left = min(pin.x for pin in own) - HALF_TRACK
-            right = max(pin.x for pin in own) + HALF_TRACK
-            if net in spine_x:
-                right = spine_x[net] + HALF_TRACK
-                wires.centred("via", spine_x[net], y, prim.VIA, prim.VIA)
-                reach[net].append(y)
-            wires.box("met2", left, y - HALF_TRACK, right, y + HALF_TRACK)
-            for pin in own:
-                wires.centred("via", pin.x, y, prim.VIA, prim.VIA)
-                if not row.over_diff:
-                    wires.box("met1", pin.x - HALF_METAL, y - HALF_METAL, pin.x + HALF_METAL, pin.y1)
-            labelled.setdefault(net, ("met2", (left + right) // 2, y))
+        for pin in row.columns():
+            labels.setdefault(pin.net, ("met1", pin.x, (pin.y0 + pin.y1) // 2))
 
-        # comb and its contact on the spine
-        if row.comb:
-            gates = [island.gate_left(0) for island in row.comb_islands()]
-            x_pad, y_comb = spine_x[row.comb], row.comb_y()
-            wires.box("poly", min(gates), y_comb - prim.COMB_HEIGHT // 2, x_pad + prim.PAD // 2,
-                      y_comb + prim.COMB_HEIGHT // 2)
-            wires.centred("poly", x_pad, y_comb, prim.PAD, prim.PAD)
-            wires.centred("licon", x_pad, y_comb, prim.CUT, prim.CUT)
-            wires.centred("npc", x_pad, y_comb, prim.NPC, prim.NPC)
-            wires.centred("li", x_pad, y_comb, prim.CONTACT_LI, prim.CONTACT_LI)
-            wires.centred("mcon", x_pad, y_comb, prim.CUT, prim.CUT)
-            reach[row.comb].append(y_comb)
+    # verticals
+    for vertical in verticals:
+        ys = []
+        for index in range(vertical.top, vertical.bottom + 1):
+            row = rows[index]
+            if vertical.net in row.levels:
+                y = row.level_y(row.levels[vertical.net])
+                via(wires, vertical.x, y)
+                ys.append(y)
+            else:
+                ys += [(pin.y0 + pin.y1) // 2 for pin in row.columns() if pin.net == vertical.net and pin.x == vertical.x]
+        if vertical.net == gate:
+            ys.append(spine_contact_y(ladder_rows))
+        wires.box("met1", vertical.x - prim.COLUMN_METAL // 2, min(ys) - HALF_PAD,
+                  vertical.x + prim.COLUMN_METAL // 2, max(ys) + HALF_PAD)
 
-        # implant over the row
-        diff_top = max(island.y + island.height for island in row.islands)
-        wires.box("nsdm", row.left - prim.IMPLANT_MARGIN, row.y - prim.IMPLANT_MARGIN,
-                  row.right + prim.IMPLANT_MARGIN, diff_top + prim.IMPLANT_MARGIN)
+    # gate combs and the spine
+    combs = []
+    for upper, lower in zip(ladder_rows[::2], ladder_rows[1::2]):
+        gates = [island.gate_left(index) + island.length for row in (upper, lower) for island in row.islands
+                 for index in range(island.fingers)]
+        y = lower.y1 + POLY_DIFF_SPACE
+        wires.box("poly", spine_x - SPINE_WIDTH // 2, y, max(gates), y + COMB)
+        combs.append(y)
+    spine_y = spine_contact_y(ladder_rows)
+    wires.box("poly", spine_x - SPINE_WIDTH // 2, min(combs + [spine_y - prim.PAD // 2]), spine_x + SPINE_WIDTH // 2,
+              max(combs) + COMB)
+    poly_contact(wires, spine_x, spine_y)
+    labels.setdefault(gate, ("met1", spine_x, spine_y))
 
-    for net, pin in pads.items():
-        labelled.setdefault(net, ("met1", pin.x, (pin.y0 + pin.y1) // 2))
+    # cascode comb and its contact
+    cascodes = [island for island in driver.islands if island.gate_contact == "comb"]
+    comb_y = driver.y0 + driver.diff_height + POLY_DIFF_SPACE
+    contact_x = driver.right + 400
+    wires.box("poly", min(island.gate_left(0) for island in cascodes), comb_y, contact_x, comb_y + COMB)
+    poly_contact(wires, contact_x, comb_y + COMB // 2)
+    labels["VCAS"] = ("met1", contact_x, comb_y + COMB // 2)
 
-    # guard ring around everything drawn so far
+    # lone gate contacts: the option switches share one met2 line, the others are pins of their own
+    line_y = driver.y0 - prim.GATE_PAD_DROP
+    pads = [pin for island in driver.islands for pin in island.pins() if pin.kind == "pad"]
+    law = [pin for pin in pads if pin.net == "LAW"]
+    for pin in pads:
+        if pin.net != "LAW":
+            labels.setdefault(pin.net, ("met1", pin.x, line_y))
+    if law:
+        for pin in law:
+            via(wires, pin.x, line_y)
+        wires.box("met2", min(pin.x for pin in law) - HALF_PAD, line_y - prim.TRACK // 2,
+                  max(pin.x for pin in law) + HALF_PAD, line_y + prim.TRACK // 2)
+        labels["LAW"] = ("met2", law[0].x, line_y)
+
+    # implant over every row
+    islands = [island for row in rows for island in row.islands]
+    wires.box("nsdm", min(i.x for i in islands) - prim.IMPLANT_MARGIN, min(i.y for i in islands) - prim.IMPLANT_MARGIN,
+              max(i.x + i.width for i in islands) + prim.IMPLANT_MARGIN,
+              max(i.y + i.height for i in islands) + prim.IMPLANT_MARGIN)
+
+    # ring around everything, the rail's tracks running into its right side
     drawn = Shapes()
     drawn.extend(wires)
-    for row in rows:
-        for island in row.islands:
-            drawn.extend(island.draw(row.gate_top()))
-    for net in spine:
-        if reach[net]:
-            drawn.box("met1", spine_x[net] - HALF_METAL, min(reach[net]), spine_x[net] + HALF_METAL, max(reach[net]))
-    x0, y0, x1, y1 = drawn.bbox()
-    margin = RING_MARGIN
-    ring = GuardRing(x0 - margin - 500, y0 - margin - 500, x1 + margin + 500, y1 + margin + 500)
-    ring = GuardRing(*(value - value % 5 for value in (ring.x0, ring.y0)), *(value + (-value) % 5 for value in (ring.x1, ring.y1)))
-
-    # spine lines; the rail runs into the ring's strap at both ends
-    inner = ring.metal_inner()
-    for net in spine:
-        x = spine_x[net]
-        if net == "VSS":
-            low, high = inner[1] - 100, inner[3] + 100
-        elif reach[net]:
-            low, high = min(reach[net]) - 200, max(reach[net]) + 200
-        else:
-            continue
-        wires.box("met1", x - HALF_METAL, low, x + HALF_METAL, high)
-        labelled[net] = ("met1", x, (low + high) // 2) if net != "VSS" else ("met1", x, min(reach[net] or [low + 1000]))
+    for island in islands:
+        drawn.extend(island.draw())
+    x0, y0, x1, y1 = drawn.bbox(DRAWN)
+    reach = RING_CLEARANCE + prim.GuardRing.width
+    ring = prim.GuardRing(*(value - value % 5 for value in (x0 - reach, y0 - reach)),
+                          *(value + (-value) % 5 for value in (x1 + reach, y1 + reach)))
+    strap_x = ring.x1 - ring.width // 2
+    for right_x, y in rails:
+        wires.box("met2", right_x - HALF_PAD, y - prim.TRACK // 2, strap_x + HALF_PAD, y + prim.TRACK // 2)
+        via(wires, strap_x, y)
 
     # port labels
+    labels["VSS"] = ("met1", ring.x0 + ring.width // 2, (ring.y0 + ring.y1) // 2)
     for port in ports:
-        if port not in labelled:
+        if port not in labels:
             raise RoutingError(f"the port {port} has no metal to carry its label")
-        layer, x, y = labelled[port]
+        layer, x, y = labels[port]
         wires.label(port, f"{layer}.label", x, y)
-        wires.centred(f"{layer}.pin", x, y, prim.TRACK if layer == "met2" else prim.COLUMN_METAL,
-                      prim.TRACK if layer == "met2" else prim.COLUMN_METAL)
+        size = prim.TRACK if layer == "met2" else prim.PAD_METAL
+        wires.centred(f"{layer}.pin", x, y, size, size)
     return wires, ring
+
+
+def spine_contact_y(ladder_rows):
+    """The spine's contact sits in the middle of the first comb zone."""
+    upper, lower = ladder_rows[0], ladder_rows[1]
+    return (upper.y0 + lower.y1) // 2

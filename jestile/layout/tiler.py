@@ -1,46 +1,61 @@
-"""Places primitives into ladders and digi-MOS cells, and routes them, as placement data."""
+"""Places W-2W ladders, their cascodes and switches, and the guard ring, as placement data."""
 
+import math
 from dataclasses import dataclass, field
 
 from . import primitives as prim
-from .primitives import Island, GuardRing
 from .router import route
 from .shapes import Shapes, nm
 
-ROW_GAP = 500
-EDGE = 600
-TAP_REACH = 10000     # farthest diff from a tap, inside the kit's 15 um latch-up distance
-STRAP_CLEARANCE = 600
+MAX_CASCODE_FINGER = 2.0   # um, the driver row's height
+
+
+class TilingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """One ladder of a cell, its unit and where its branches go."""
+    name: str              # island prefix
+    tag: str               # prefix of its inner nets
+    bits: int
+    unit: object           # config.Device
+    series_factor: float
+    option_width: float    # um; 0 draws no option fingers
+    selected: str
+    deselected: str
+    termination: str
+    select: tuple          # switch gate of each switched branch, MSB first
+    deselect: tuple
+    fixed: int = 0         # MSB branches wired to the selected net without a switch
+    spread: bool = False   # series elements split into units placed for gradient cancellation
+
+    def node(self, index):
+        """Ladder node index + 1; node 1 is the source rail."""
+        return "VSS" if index == 0 else f"{self.tag}n{index + 1}"
+
+    def drain(self, bit):
+        return f"{self.tag}d{bit}"
 
 
 @dataclass
 class Row:
     name: str
     islands: list
-    comb: str = None          # gate net joined above the strip, or None for gates with their own contacts
-    y: int = 0
-    tracks: dict = field(default_factory=dict)
-    over_diff: bool = True
+    kind: str                   # "ladder" or "driver"
+    comb: str = None            # "below" or "above": where the gate comb lies (ladder rows)
+    y0: int = 0                 # track band
+    y1: int = 0
+    diff_edge: int = 0          # ladder rows: diff edge on the comb side; driver row: diff bottom
+    levels: dict = field(default_factory=dict)
+    level_count: int = 0
+    segments: list = field(default_factory=list)
+    groups: list = field(default_factory=list)    # driver row: (islands, net from the ladder above)
 
     @property
-    def height(self):
+    def diff_height(self):
         return max(island.height for island in self.islands)
-
-    @property
-    def nets(self):
-        found = []
-        for island in self.islands:
-            for net in island.nets:
-                if net not in found:
-                    found.append(net)
-        return found
-
-    @property
-    def has_pads(self):
-        return any(island.gate_contact == "pad" for island in self.islands)
-
-    def comb_islands(self):
-        return [island for island in self.islands if island.gate_contact == "comb"]
 
     @property
     def left(self):
@@ -50,13 +65,11 @@ class Row:
     def right(self):
         return max(island.x + island.width for island in self.islands)
 
-    def comb_y(self):
-        return self.y + self.height + prim.COMB_GAP + prim.COMB_HEIGHT // 2
+    def columns(self):
+        return [pin for island in self.islands for pin in island.pins() if pin.kind == "column"]
 
-    def gate_top(self):
-        if self.comb:
-            return self.y + self.height + prim.COMB_GAP + prim.COMB_HEIGHT
-        return self.y + self.height + prim.GATE_EXTENSION
+    def level_y(self, level):
+        return self.y0 + prim.VIA_PAD_LONG // 2 + level * prim.TRACK_PITCH
 
 
 @dataclass
@@ -65,9 +78,9 @@ class Placement:
     ports: list
     rows: list
     wires: Shapes
-    ring: GuardRing
+    ring: prim.GuardRing
+    gate: str
     source: str = ""
-    straps: list = field(default_factory=list)
 
     @property
     def islands(self):
@@ -90,138 +103,242 @@ class Placement:
         return (x1 - x0) * (y1 - y0) / 1e6
 
 
-def bit_ports(bits):
-    return [f"B{k}" for k in reversed(range(bits))] + [f"BB{k}" for k in reversed(range(bits))]
+# ladder elements
+
+def _finger(config_kit, width):
+    return nm(config_kit.snap(width))
+
+
+def elements(ladder, kit, gate):
+    """Shunt, series and option islands of one ladder, keyed by element name."""
+    unit, fingers = ladder.unit, ladder.unit.fingers
+    finger = _finger(kit, unit.width / fingers)
+    series_finger = _finger(kit, unit.width * ladder.series_factor / fingers)
+    length = nm(unit.length)
+    found = {}
+    for index in range(ladder.bits):
+        bit = ladder.bits - 1 - index
+        found[f"shunt{bit}"] = prim.unit(f"{ladder.name}.shunt{bit}", ladder.node(index), ladder.drain(bit), gate,
+                                          finger, length, fingers)
+    found["termination"] = prim.unit(f"{ladder.name}.termination", ladder.node(ladder.bits - 1), f"{ladder.tag}dt",
+                                     gate, finger, length, fingers, role="termination")
+    for k in range(1, ladder.bits):
+        low, high = ladder.node(k - 1), ladder.node(k)
+        if ladder.spread:
+            for part in ("a", "b"):
+                found[f"series{k}.{part}"] = prim.unit(f"{ladder.name}.series{k}.{part}", low, high, gate,
+                                                       series_finger, length, fingers, role="series")
+        else:
+            found[f"series{k}"] = prim.parallel_group(f"{ladder.name}.series{k}", low, high, gate, series_finger,
+                                                      length, 2, fingers)
+        if ladder.option_width:
+            found[f"option{k}"] = prim.Island(f"{ladder.name}.option{k}", [low, f"{ladder.tag}o{k}"], [gate],
+                                              _finger(kit, ladder.option_width), length, "option")
+    return found
+
+
+def ladder_islands(config):
+    """The shunt and series islands of the configuration's ladder as the digi-MOS draws it (no option fingers)."""
+    ladder = digimos_ladder(config, option=False, spread=False)
+    return list(elements(ladder, config.kit, "G").values())
+
+
+def _halves(items):
+    middle = (len(items) + 1) // 2
+    return items[:middle], items[middle:]
+
+
+def row_orders(ladder, found):
+    """Element names of the ladder's two rows, left to right."""
+    series = [k for k in range(1, ladder.bits)]
+    shunts = [f"shunt{bit}" for bit in reversed(range(ladder.bits))] + ["termination"]
+    options = [f"option{k}" for k in series] if ladder.option_width else []
+    if not ladder.spread:
+        order = []
+        for index, shunt in enumerate(shunts):
+            order.append(shunt)
+            if index + 1 < ladder.bits:
+                order.append(f"series{index + 1}")
+        half = (sum(found[name].fingers for name in order + options) + 1) // 2
+        total, split = 0, len(order)
+        for index, name in enumerate(order):
+            if total + found[name].fingers > half:
+                split = index
+                break
+            total += found[name].fingers
+        rows = [order[:split], order[split:]]
+        for name in options:
+            sizes = [sum(found[item].fingers for item in row) for row in rows]
+            rows[sizes.index(min(sizes))].append(name)
+        return rows[0], rows[1]
+
+    # Series units in point symmetry between the rows, shunts from the centre outwards by weight.
+    first, second = _halves(series)
+    top_centre, bottom_centre = [], []
+    for index, shunt in enumerate(shunts):
+        pair = index // 2
+        target = top_centre if index % 2 == 0 else bottom_centre
+        if pair == 0:
+            target.append(shunt)
+        elif (pair % 2 == 1) == (index % 2 == 0):
+            target.insert(0, shunt)
+        else:
+            target.append(shunt)
+    low, high = _halves(options)
+    top = ([f"series{k}.a" for k in first] + low[:1] + top_centre + low[1:] + [f"series{k}.a" for k in second])
+    bottom = ([f"series{k}.b" for k in reversed(second)] + high[:1] + bottom_centre + high[1:] +
+              [f"series{k}.b" for k in reversed(first)])
+    return top, bottom
+
+
+def _flippable(island):
+    return island.role in ("series", "dummy") and len(set(island.nets)) == 2
+
+
+def _flip(island):
+    a, b = island.nets[0], island.nets[1]
+    island.nets = [b if net == a else a for net in island.nets]
+
+
+def chain(islands, gate, prefix):
+    """Abut neighbours of one finger width that meet on one net, flipping series units to make them meet, and put a
+    dummy at both ends of the row, on the net of the end it faces."""
+    for index in range(1, len(islands)):
+        before, here = islands[index - 1], islands[index]
+        if before.finger_width != here.finger_width or before.length != here.length:
+            continue
+        if before.nets[-1] != here.nets[0] and _flippable(here) and before.nets[-1] == here.nets[1]:
+            _flip(here)
+        if before.nets[-1] != here.nets[0] and _flippable(before) and index == 1 and before.nets[1] == here.nets[0]:
+            _flip(before)
+        if before.nets[-1] == here.nets[0]:
+            before.shared_right = here.shared_left = True
+    first, last = islands[0], islands[-1]
+    left = prim.dummy(f"{prefix}_left", gate, first.finger_width, first.length, first.nets[0])
+    right = prim.dummy(f"{prefix}_right", gate, last.finger_width, last.length, last.nets[-1])
+    left.shared_right = first.shared_left = True
+    last.shared_right = right.shared_left = True
+    return [left] + islands + [right]
+
+
+def ladder_rows(ladder, kit, gate):
+    found = elements(ladder, kit, gate)
+    rows = []
+    for index, order in enumerate(row_orders(ladder, found)):
+        islands = chain([found[name] for name in order], gate, f"{ladder.name}.dummy{index}")
+        rows.append(Row(f"{ladder.name}{index}", islands, "ladder", comb="below" if index % 2 == 0 else "above"))
+    return rows
+
+
+# drivers
+
+def cascode_fingers(total_width, kit):
+    fingers = max(1, math.ceil(total_width / MAX_CASCODE_FINGER - 1e-9))
+    if fingers % 2 and total_width / (fingers + 1) >= kit.nfet_min_width - 1e-9:
+        fingers += 1
+    width = kit.snap(total_width / fingers)
+    if abs(width * fingers - total_width) > 1e-6:
+        raise TilingError(f"a cascode of {total_width:g} um does not split into {fingers} fingers on the kit's grid")
+    return fingers, width
+
+
+def driver_groups(ladder, config, driver):
+    """Switch pairs and weight-scaled cascodes of each branch, the termination cascode and the option switches, as
+    groups of islands with the net by which each group hangs from the ladder above."""
+    kit = config.kit
+    cascode_length, switch_width, switch_length = nm(config.cascode.length), nm(config.switch.width), nm(config.switch.length)
+    groups = []
+    for index in range(ladder.bits):
+        bit = ladder.bits - 1 - index
+        fingers, width = cascode_fingers(config.cascode.width * 2 ** bit, kit)
+        if index < ladder.fixed:
+            groups.append(([prim.cascode(f"cascode.{driver}bit{bit}", ladder.drain(bit), ladder.selected, "VCAS",
+                                         nm(width), cascode_length, fingers)], ladder.drain(bit)))
+            continue
+        common = f"{ladder.tag}s{bit}"
+        switched = index - ladder.fixed
+        groups.append(([prim.switch_pair(f"switch.{driver}bit{bit}", common, ladder.selected, ladder.deselected,
+                                         ladder.select[switched], ladder.deselect[switched], switch_width, switch_length),
+                        prim.cascode(f"cascode.{driver}bit{bit}", ladder.drain(bit), common, "VCAS", nm(width),
+                                     cascode_length, fingers)], ladder.drain(bit)))
+    fingers, width = cascode_fingers(config.cascode.width, kit)
+    groups.append(([prim.cascode(f"cascode.{driver}termination", f"{ladder.tag}dt", ladder.termination, "VCAS",
+                                 nm(width), cascode_length, fingers)], f"{ladder.tag}dt"))
+    if ladder.option_width:
+        for k in range(1, ladder.bits):
+            groups.append(([prim.switch(f"option_switch.{driver}{k}", f"{ladder.tag}o{k}", ladder.node(k), "LAW",
+                                        switch_width, switch_length)], f"{ladder.tag}o{k}"))
+    return groups
+
+
+# cells
+
+def bit_ports(prefix, complement, bits):
+    return [f"{prefix}{k}" for k in reversed(range(bits))] + [f"{complement}{k}" for k in reversed(range(bits))]
 
 
 def digimos_ports(bits):
-    return ["D", "DUMP", "T", "G", "VCAS", "VSS"] + bit_ports(bits)
+    return ["D", "DUMP", "T", "G", "VCAS", "VSS"] + bit_ports("B", "BB", bits) + ["LAW"]
 
 
-def ladder_islands(config, prefix="ladder"):
-    """Shunts and series pairs of an N-bit W-2W ladder, from its source node (VSS) to its termination."""
-    bits, unit, series = config.bits, config.unit, config.series_unit
-    kit = config.kit
-    unit_finger, length = nm(kit.snap(unit.finger_width)), nm(unit.length)
-    series_finger = nm(kit.snap(series.finger_width))
-    nodes = ["VSS"] + [f"n{k}" for k in range(2, bits + 1)]
-    islands = []
-    for index, node in enumerate(nodes):
-        bit = bits - 1 - index
-        islands.append(prim.unit(f"{prefix}.shunt{bit}", node, f"d{bit}", "G", unit_finger, length, unit.fingers))
-        if index + 1 < len(nodes):
-            islands.append(prim.parallel_group(f"{prefix}.series{index + 1}", node, nodes[index + 1], "G",
-                                               series_finger, length, 2, unit.fingers))
-    islands.append(prim.unit(f"{prefix}.termination", nodes[-1], "dt", "G", unit_finger, length, unit.fingers,
-                             role="termination"))
-    return islands
+def dac5_ports(bits):
+    return (["IREF", "IOUT", "DUMP", "VCAS", "VSS", "LAW"] + bit_ports("W", "WB", bits) + bit_ports("C", "CB", bits))
 
 
-def cascode_islands(config, prefix="cascode"):
-    width, length = nm(config.cascode.width), nm(config.cascode.length)
-    islands = [prim.cascode(f"{prefix}.bit{bit}", f"d{bit}", f"s{bit}", "VCAS", width, length, 2 ** bit)
-               for bit in reversed(range(config.bits))]
-    islands.append(prim.cascode(f"{prefix}.termination", "dt", "T", "VCAS", width, length, 1))
-    return islands
+def option_width(config, calibration=False):
+    """No option finger where the series units are full width already."""
+    if config.series_factor >= 1:
+        return 0.0
+    return config.calibration_option_width if calibration else config.option_width
 
 
-def switch_islands(config, prefix="switch"):
-    width, length = nm(config.switch.width), nm(config.switch.length)
-    return [prim.switch_pair(f"{prefix}.bit{bit}", f"s{bit}", "D", "DUMP", f"B{bit}", f"BB{bit}", width, length)
-            for bit in reversed(range(config.bits))]
+def digimos_ladder(config, option=True, spread=True):
+    return Ladder("ladder", "", config.bits, config.unit, config.series_factor,
+                  option_width(config) if option else 0.0, "D", "DUMP", "T",
+                  tuple(f"B{k}" for k in reversed(range(config.bits))),
+                  tuple(f"BB{k}" for k in reversed(range(config.bits))), spread=spread)
 
 
-def pack(name, islands, capacity, comb, dummies=True):
-    """Greedy rows of whole islands, each row at most capacity fingers, with a dummy at both ends."""
-    rows, current = [], []
-    for island in islands:
-        if current and sum(i.fingers for i in current) + island.fingers > capacity:
-            rows.append(current)
-            current = []
-        current.append(island)
-    if current:
-        rows.append(current)
-    built = []
-    for index, members in enumerate(rows):
-        if dummies:
-            height = max(i.height for i in members)
-            length = members[0].length
-            members = ([prim.dummy(f"{name}{index}.dummy_left", comb, height, length)] + members +
-                       [prim.dummy(f"{name}{index}.dummy_right", comb, height, length)])
-        built.append(Row(f"{name}{index}", members, comb))
-    return built
+def calibration_ladder(config):
+    calibration = config.calibration
+    if calibration is None:
+        raise TilingError(f"{config.source}: a calibrated DAC needs a [calibration] table")
+    fixed = calibration.bits - config.bits
+    termination = "DUMP" if fixed else "IREF"
+    switched = calibration.bits - fixed
+    return Ladder("calibration", "cal_", calibration.bits, calibration.unit, config.series_factor,
+                  option_width(config, calibration=True), "IREF", "DUMP", termination,
+                  tuple(f"C{k}" for k in reversed(range(switched))), tuple(f"CB{k}" for k in reversed(range(switched))),
+                  fixed=fixed)
 
 
-def place_rows(rows):
-    """Islands left to right in each row, rows stacked from the last (bottom) to the first (top).
-    Returns the heights of the tap straps put between rows."""
-    for row in rows:
-        x = EDGE
-        for island in row.islands:
-            island.x = x
-            x += island.width + prim.ISLAND_GAP
-    y, last_tap, straps = 0, -EDGE, []
-    for row in reversed(rows):
-        top = y - row_bottom(row) + row.height
-        if top - last_tap > TAP_REACH:
-            straps.append(y)
-            last_tap = y + 500
-            y = last_tap + STRAP_CLEARANCE
-        row.y = y - row_bottom(row)
-        for island in row.islands:
-            island.y = row.y
-        y = row.y + row_top(row) + ROW_GAP
-    return straps
+def output_ladder(config):
+    return Ladder("output", "out_", config.bits, config.unit, config.series_factor, option_width(config), "IOUT", "DUMP",
+                  "DUMP", tuple(f"W{k}" for k in reversed(range(config.bits))),
+                  tuple(f"WB{k}" for k in reversed(range(config.bits))), spread=True)
 
 
-def track_capacity(row):
-    height = min(island.height for island in row.islands)
-    if height < prim.TRACK:
-        return 0
-    return (height - 2 * prim.TRACK_INSET) // prim.TRACK_PITCH + 1
-
-
-def plan_tracks(row):
-    nets = row.nets
-    row.over_diff = row.comb is not None and not row.has_pads and len(nets) <= track_capacity(row)
-    if row.over_diff:
-        row.tracks = {net: row.y + prim.TRACK_INSET + k * prim.TRACK_PITCH for k, net in enumerate(nets)}
-    else:
-        first = channel_offset(row)
-        row.tracks = {net: row.y - first - k * prim.TRACK_PITCH for k, net in enumerate(nets)}
-
-
-def channel_offset(row):
-    return 900 if row.has_pads else 400
-
-
-def row_bottom(row):
-    """Lowest extent below the diff bottom, as a negative offset."""
-    if row.over_diff:
-        return -prim.GATE_EXTENSION
-    return -(channel_offset(row) + (len(row.nets) - 1) * prim.TRACK_PITCH + prim.TRACK // 2)
-
-
-def row_top(row):
-    return row.gate_top() - row.y
+def tile(cell, ports, ladders, config, gate):
+    """Ladders stacked two rows each on one gate net, with every driver in one row below them."""
+    if not any(ladder.option_width for ladder in ladders):
+        ports = [port for port in ports if port != "LAW"]
+    rows, groups = [], []
+    for ladder in ladders:
+        rows += ladder_rows(ladder, config.kit, gate)
+        groups += driver_groups(ladder, config, ladder.name + "_" if len(ladders) > 1 else "")
+    rows.append(Row("driver", [island for islands, _ in groups for island in islands], "driver", groups=groups))
+    wires, ring = route(rows, ports, gate)
+    return Placement(cell, ports, rows, wires, ring, gate, str(config.source))
 
 
 def digimos(config, cell=None):
-    """One digi-MOS: the ladder, its weight-scaled cascodes and switch pairs, inside a guard ring."""
-    cell = cell or f"digimos{config.bits}"
-    drivers = pack("driver", cascode_islands(config), config.cascode_row_fingers, "VCAS")
-    drivers[-1].islands[:0] = switch_islands(config)
-    rows = pack("ladder", ladder_islands(config), config.ladder_row_fingers, "G") + drivers
-    for row in rows:
-        row.y = 0
-        for island in row.islands:
-            island.y = 0
-        plan_tracks(row)
-    strap_heights = place_rows(rows)
-    for row in rows:
-        plan_tracks(row)
-    ports = digimos_ports(config.bits)
-    wires, ring = route(rows, ports)
-    metal_end = max(row.right for row in rows) + 500
-    straps = [prim.TapStrap(ring.x0, y, ring.x1, metal_end) for y in strap_heights]
-    return Placement(cell, ports, rows, wires, ring, str(config.source), straps)
+    """One digi-MOS: the ladder, its cascodes and switch pairs, inside a guard ring."""
+    return tile(cell or f"digimos{config.bits}", digimos_ports(config.bits), [digimos_ladder(config)], config, "G")
+
+
+def dac5(config, cell="dac5"):
+    """The calibrated DAC: the output ladder and the calibration ladder on the gate net IREF."""
+    return tile(cell, dac5_ports(config.bits), [output_ladder(config), calibration_ladder(config)], config, "IREF")
+
+
+CELLS = {"digimos5": digimos, "dac5": dac5}

@@ -232,7 +232,7 @@ def headroom_deck(corner_name, full_scales, vcas_values, subcircuit, unit, devic
         f"Vdd vdd 0 {place.supply:g}",
         f"Vcas vcas 0 {vcas_values[0]:g}",
         f"Vout d 0 {OUTPUT_HIGH:g}",
-        "Xdut d vdd vdd g vcas 0 vdd vdd vdd vdd vdd 0 0 0 0 0 digimos5",
+        "Xdut d vdd vdd g vcas 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 digimos5",
         "",
         ".control",
         "set num_threads=1",
