@@ -32,8 +32,9 @@ First review
      - serious
      - The coarse calibration ladder's termination goes to the gate net, so the fraction is (c + 1)/32. The
        digi-MOS brings its termination out on its own pin ``T`` so that dac5 can make that connection.
-     - ``test_termination_reaches_its_own_pin``. The staircase bench, whose search includes c = 0, and the
-       Verilog model's tests do not exist yet (open items ``dac5:spec:*`` and ``release:view:verilog``).
+     - ``test_dac5_branches_go_where_the_plan_says`` checks that the calibration termination of ``dac5`` drains
+       into ``IREF``. The staircase bench, whose search includes c = 0, and the Verilog model's tests do not exist
+       yet (open items ``dac5:spec:*`` and ``release:view:verilog``).
    * - R3
      - 510 bench runs at 8.3 s each take 44 minutes on two cores before DRC, LVS, extraction and the tests.
      - serious
@@ -75,7 +76,9 @@ First review
      - A 6-bit calibration ladder has 17 units, not 16, and its fixed half branch needs 32 cascode units.
      - moderate
      - The area table has a fine-trim column, about 100 um2 larger.
-     - Not yet: the fine-trim variant and its area row (``release:variant:fine-trim``).
+     - The fine-trim floorplan draws the 17 units and the 32-unit cascode of the fixed branch in 2347 um2, clean in
+       DRC and LVS outside CI (``doc/layout.md``, run F); ``test_fine_trim_wires_its_first_branch_to_the_gate_net``.
+       Its signoff in CI is open (``release:variant:fine-trim``).
    * - R8
      - At 1 uA full scale the MSB unit is in moderate inversion and the step from 15 to 16 is +1.55 LSB.
      - moderate
@@ -179,3 +182,100 @@ Found while building the digi-MOS
      - minor, fixed
      - The sizing uses the figures measured at each corner (``python -m jestile.sizing``).
      - ``tests/test_sizing.py`` compares the fitted n and coefficient with two points of the same sweep.
+
+Review of the dac5 layout plan and the series option
+----------------------------------------------------
+
+The plan's layout rules, area table and switched series option were reviewed after the first digi-MOS was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The area table summed W x L of the ladders (504 and 367 um2), not their footprint. At 6.28 um a slot and rows
+       of 3.62 and 2.62 um the fingers alone take 727 and 527 um2, so fine-trim came to 2420 to 2700 um2.
+     - serious
+     - The table was rebuilt from slots and row heights, cascodes are drawn as few wide fingers, and both variants
+       were floorplanned before drawing.
+     - The area row of ``dac5`` in ``signoff run`` in CI: 1946.1 um2 for the coarse cell. The fine-trim floorplan
+       measures 2347 um2 and is clean in DRC and LVS outside CI (``doc/layout.md``, runs C and F).
+   * - L2
+     - A unit's two fingers share a drain, so only one unit a row can straddle the axis, and a gradient of 0.1 mV/um
+       leaves about 0.29 LSB with the best shared-drain placement, not the 0.006 LSB first claimed.
+     - moderate
+     - The series elements are drawn as their two units in point symmetry, the shunts from the centre outwards by
+       weight, and the ladder model reports the systematic DNL of the drawn placement.
+     - ``python -m jestile.gradient`` gives +0.161 LSB at most along the rows and -0.072 across them for the output
+       ladder of ``dac5`` (``doc/layout.md``, Gradient); ``tests/test_gradient.py`` holds a closed-form solve.
+   * - L3
+     - A ``dac5`` with the metal link set to the long-device law steps by -1.66 LSB at 15 to 16 in the kit's models,
+       so it could never pass a whole signoff run.
+     - moderate
+     - A switch with gate ``LAW`` in series with each option finger replaces the metal link, so one layout holds
+       both settings and signoff runs it with ``LAW`` low.
+     - The LVS of ``dac5`` in CI, with the eight option switches; the two-by-two table of ``doc/sizing.md`` (run G).
+   * - L4
+     - A chain of cascode fingers ends on its drain at both sides only for an even count, so the one-unit cascodes
+       leave one switch without a shared diffusion.
+     - minor
+     - Every switch pair and cascode is an island of its own; the branch's common node is a short met2 track over
+       the driver row, so no chain and no jumper is needed.
+     - The LVS of ``dac5`` and ``digimos5`` in CI.
+   * - L5
+     - Plain ngspice with the whole kit library spends 14 s before its first operating point, which would make
+       580 runs take 68 minutes on two cores.
+     - moderate, answered
+     - Under signoff the uncalibrated bench ran 30 samples in 33 s on two cores, load included.
+     - The CI time recorded in the README; the staircase budget is rebuilt with the staircase bench.
+
+Found while drawing dac5
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - D1
+     - The first digi-MOS took 2414.5 um2 for one ladder at a gate density of 0.20, so two ladders would take about
+       5150 um2 against the 2500 um2 area row.
+     - serious, fixed
+     - Pitches at the kit's minimum, a shared comb between the two rows of a ladder, tracks over the fingers,
+       verticals over the gates and drivers under their branches: ``dac5`` holds both ladders in 1911 um2 of ring
+       box at a gate density of 0.51.
+     - The area row in CI; ``python -m jestile.layout.report`` (``doc/layout.md``, run R).
+   * - D2
+     - In the first digi-MOS each element was one block in bit order, so a gradient of 0.1 mV/um along the rows
+       moved the step from 15 to 16 by +0.89 LSB.
+     - moderate, fixed
+     - As L2.
+     - ``tests/test_gradient.py`` holds the drawn figure.
+   * - D3
+     - With the cascodes drawn as wide fingers the branch drains no longer sit at one voltage: at tt and 100 nA
+       the LSB drain is 3.9 mV above the MSB drain. The drain law's slope of about 11 %/V makes that 0.04 % of the
+       MSB current, under 0.01 LSB.
+     - minor, open
+     - Left as drawn.
+     - ``tests/test_bias.py``, whose case on drains within 3 mV is a listed miss.
+   * - D4
+     - With ``LAW`` high the kit's models put the step from 15 to 16 at -1.43 to -1.87 LSB, so that setting is not
+       monotonic in simulation.
+     - by design
+     - ``LAW`` high serves silicon that follows the symmetric law; benches and signoff hold it low.
+     - ``doc/sizing.md`` (run G).
+   * - D5
+     - The calibration ladder, in bit order and with 4 um units, keeps 2.77 sigma of monotonic margin at ff_hot and
+       moves by +1.16 LSB at 15 to 16 under a gradient of 0.1 mV/um along its rows.
+     - minor, open
+     - Its steps set only the calibration word's steps, which the staircase bench measures.
+     - ``doc/sizing.md`` (run G) and ``doc/layout.md`` (run D).

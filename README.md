@@ -25,43 +25,48 @@ means that everything that failed is on the open list `signoff/pending`, which C
 
 ## What is built
 
-The first cell is `digimos5`, one cascoded 5-bit ladder with its switches. It is drawn from `configs/coarse.toml`,
-whose sizes the sizing study computes from the kit (`doc/sizing.md`); `configs/fine-trim.toml` is written by the
-same study, but no fine-trim cell is built yet.
+The calibrated DAC `dac5` and the digi-MOS `digimos5` are both drawn from `configs/coarse.toml`, whose sizes the
+sizing study computes from the kit (`doc/sizing.md`). `dac5` holds the output ladder and the calibration ladder on
+one gate net `IREF`, so that the calibration ladder is the input side of a current mirror and the output ladder its
+output side; `IOUT(w) = r IREF w / (c + 1)`. `digimos5` is the output ladder alone with its drivers, for the
+uncalibrated bench and the array experiment. `configs/fine-trim.toml` is written by the same study and floorplanned
+(`doc/layout.md`), but its cell is not signed off yet.
 
-| Device | Size | Count |
+| Device | Size | Count in dac5 |
 |---|---|---|
-| ladder unit (shunt) | W = L = 6 um as two fingers of 3 um | 6 (five branches and the termination) |
-| series element | two units of 0.84 x 6 um, each two fingers | 4 |
-| cascode unit | W = 0.5 um, L = 1 um, gate VCAS | 16, 8, 4, 2, 1 on the branches, 1 on the termination |
-| switch | W = 0.42 um, L = 0.5 um | one pair a branch |
-| dummy | one finger at each row end, source and drain on VSS | 2 a row |
+| output ladder unit (shunt) | W = L = 6 um as two fingers of 3 um | 6 (five branches and the termination) |
+| calibration ladder unit (shunt) | W = 4 um, L = 6 um as two fingers of 2 um | 6 |
+| series element | two units of 0.84 W, four fingers | 4 a ladder |
+| option finger | 2 (1 - s) W: 1.92 um (output), 1.28 um (calibration), L = 6 um | one a series element |
+| cascode | W = 0.5 um a unit, L = 1 um, drawn as fingers of up to 2 um | 16, 8, 4, 2, 1 units on the branches, 1 on the termination, for each ladder |
+| switch | W = 0.42 um, L = 0.5 um | one pair a branch, and one a series element (gate LAW) |
+| dummy | one finger at each row end, source and drain on the net it faces | 2 a ladder row |
 
-| Port | Direction | Meaning |
+| Port | Type | Meaning |
 |---|---|---|
-| D | output | destination of the selected branches |
-| DUMP | supply | destination of the deselected branches |
-| T | output | termination current, through its own cascode |
-| G | bias | common gate of every ladder device |
-| VCAS | bias | cascode gate |
-| VSS | ground | ladder source node, guard ring and substrate |
-| B4 to B0 | digital input | code, B4 steers the weight-16 branch to D |
-| BB4 to BB0 | digital input | complement of the code, steers a branch to DUMP |
+| IREF | current input | reference current; the common gate of both ladders |
+| IOUT | current output | selected output branches |
+| DUMP | supply | unselected branches of both ladders and the output termination, tied to VDD |
+| VCAS | bias | cascode gate, 0.74 V (0.83 V at 1 uA full scale) |
+| VSS | ground | ladder sources, guard ring and substrate |
+| LAW | digital input | series option: low for the kit's source law (signed off), high for the long-device law |
+| W4 to W0, WB4 to WB0 | digital input | output code and its complement |
+| C4 to C0, CB4 to CB0 | digital input | calibration code and its complement; the calibration termination always feeds IREF |
 
-The tiler packs the ladder units into rows of at most eight fingers, and the cascodes and switch pairs into one
-driver row below them. Each row has a poly comb on its gate net (or one contact a gate for the switches), met2
-tracks along the row, and a met1 spine on the right that joins the rows. A P+ guard ring with tap straps between
-rows surrounds the cell, so no diffusion lies more than 10 um from a tap. `python -m jestile build
-configs/coarse.toml` writes `build/gds/digimos5.gds` and `build/netlist/digimos5.spice`.
+`digimos5` has the ports D (selected branches), DUMP, T (termination), G (gate), VCAS, VSS, B4 to B0, BB4 to BB0
+and LAW. `python -m jestile build configs/coarse.toml` writes `build/gds/` and `build/netlist/` for both cells
+(`--cell` picks one); it refuses a configuration whose finger geometry differs from the one its series factor was
+sized for. `doc/layout.md` describes the floorplan, the rows and pitches, the routing and the gradient placement.
 
 The bench `benches/uncalibrated.sp` biases the digi-MOS from a diode-connected reference of 32 units, as the seed
-paper biased its array, with VCAS at 0.74 V, and prints the staircase in percent of the full scale `ifs`. Its stretch row
-`uncalibrated_spread` is measured in CI on the extracted netlist at tt with 30 samples.
+paper biased its array, with VCAS at 0.74 V and LAW low, and prints the staircase in percent of the full scale
+`ifs`. Its stretch row `uncalibrated_spread` is measured in CI on the extracted netlist at tt with 30 samples. No
+bench measures `dac5` yet.
 
 ## Own checks and faults
 
-`python -m jestile.layout.ring_check configs/coarse.toml build/gds/digimos5.gds` (run by `make`) checks that the
-drawn P+ guard ring is one closed band of tap under P+ implant, that its li and met1 straps each run all the way
+`python -m jestile.layout.ring_check configs/coarse.toml build/gds/dac5.gds --cell dac5` (run by `make` for both
+cells) checks that the drawn P+ guard ring is one closed band of tap under P+ implant, that its li and met1 straps each run all the way
 round, and that every tap segment of the placement is present and contacted to both. It exits with 1 when the ring
 is open or incomplete and with 2 when it cannot run (no configuration, no layout, a garbled file). Signoff cannot
 see these faults, because the other taps still hold the substrate in LVS, and a gap in the implant or a strap break
@@ -74,14 +79,19 @@ folder it cannot place, a corner short of samples, a log that holds an ngspice e
 closing line, a value not in ngspice's number form, or a full-scale mean more than a factor of two from the full
 scale. `--bench uncalibrated` reads the uncalibrated bench.
 
-Four faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
+Five faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| branch short | branch drains d1 and d2 joined by a drawn via and stub in the driver row | `lvs` |
+| branch short | the verticals of output branch drains d1 and d2 joined by a drawn met2 wire | `lvs` |
+| calibration switch open | the contact column of the branch-2 calibration switch to IREF left out of the drawing | `lvs` |
 | ring tap removed | the third tap segment of the guard ring left out of the drawing | the ring check |
-| ring implant gap | 1 um of the ring's P+ implant left out across its right side, between two tap contacts | the ring check |
-| ring strap break | 1 um of the ring's li and met1 strap left out across its right side, with the contacts under it | the ring check |
+| ring implant gap | 1 um of the ring's P+ implant left out across its top side, between tap contacts | the ring check |
+| ring strap break | 1 um of the ring's li and met1 strap left out across its top side, with the contacts under it | the ring check |
+
+`python -m jestile.layout.report configs/coarse.toml --cell dac5` prints the box of each row, the gate area and the
+gate density, and `python -m jestile.gradient configs/coarse.toml --cell dac5` the systematic DNL of the drawn output
+ladder under a threshold gradient (`doc/layout.md`).
 
 `make test` prints every listed miss with its reason. A listed miss is a test marked as an expected failure
 (strict, so it fails CI once it starts to pass): a case that the project keeps although it fails today.
@@ -90,13 +100,13 @@ Four faults are planted by `signoff run` in a copy of the project, as patches in
 
 | Figure | Value | Run |
 |---|---|---|
-| digimos5 bounding box | 2414.5 um2 | `signoff run signoff/dac5.toml`, figure `digimos5.area_um2` |
-| uncalibrated spread at full scale (sigma/mean) | 0.0091 | the same run, `spec.uncalibrated_spread`, tt, 30 samples |
-| extracted wiring capacitance | 299 fF | the same run, `digimos5.wiring_fF` |
+| dac5 bounding box | 1946.1 um2, against the specification's 2500 um2 | `make` at commit fdd011d, figure `dac5.area_um2` of `signoff run signoff/dac5.toml` |
+| digimos5 bounding box | 1370.7 um2 | the same run, `digimos5.area_um2` |
+| extracted wiring capacitance | 298.6 fF (dac5), 163.7 fF (digimos5) | the same run, `dac5.wiring_fF` and `digimos5.wiring_fF` |
+| uncalibrated spread at full scale (sigma/mean) | 0.0095 | the same run, `spec.uncalibrated_spread`, tt, 30 samples |
 
-The bounding box is larger than the plan's budget, which counts about 1800 um2 for a whole dac5 with both ladders.
-The driver row's routing channel holds fifteen tracks, and the shorter ladder rows leave space unused. The layout
-has to be packed more tightly before dac5 can meet its 2500 um2 row.
+The uncalibrated spread was 0.0092 on the first digi-MOS drawing; the new drawing has other devices (wide cascode
+fingers, option fingers, new dummies), so the 30 fixed seeds draw other mismatch values.
 
 ## Studies
 
@@ -104,19 +114,23 @@ Each study prints its tables; the reports give every figure with the command tha
 
 | Study | Command | Report |
 |---|---|---|
-| precision figure of merit of a run's staircases | `python -m jestile.fom build/signoff/dac5` | printed only; the staircase bench that feeds it is not written yet, and `--bench uncalibrated` gives 4.21 bits at tt (30 samples) for the uncalibrated digi-MOS on the run of the Figures table |
+| precision figure of merit of a run's staircases | `python -m jestile.fom build/signoff/dac5` | printed only; the staircase bench that feeds it is not written yet, and `--bench uncalibrated` gives 4.17 bits at tt (30 samples, worst seed 10) for the uncalibrated digi-MOS on the run of the Figures table |
 | ladder mismatch Monte Carlo, MOS and resistor ladders, 3 to 9 bits | `python -m jestile.ladder` | `doc/ladder_mc.md` |
 | kit constants, one unit at each corner, unit-pair Monte Carlo | `python -m jestile.sizing --monte-carlo` | `doc/sizing.md` |
 | VCAS, calibration unit width, reference current and words | `python -m jestile.study.bias` | `doc/sizing.md` |
 | output unit, series factor, margins, bits, DNL against full scale | `python -m jestile.study.sizing_study ...` (full command in the report) | `doc/sizing.md` |
 | the series factor under both source laws | `python -m jestile.study.source_law`, `ngspice -b benches/source_law.sp` | `doc/design_review.rst`, case S1 |
+| both LAW settings under both source laws, series search of the calibration ladder | `python -m jestile.study.sizing_study ... --calibration 4.0 --law-table` (full command in the report) | `doc/sizing.md`, run G |
+| floorplan, gate density and gradient of the drawn cells | `python -m jestile.layout.report`, `python -m jestile.gradient` | `doc/layout.md` |
 
 The sizing gives an output unit of W = L = 6 um, a series factor of 0.84, a calibration unit of 4 x 6 um, VCAS
 of 0.74 V and reference currents of 55.35 nA (coarse) and 49.20 nA (fine-trim) at 100 nA full scale, with expected
 precisions of 3.84 to 3.90 bits (coarse) and 4.48 to 4.59 bits (fine-trim) over the three corners (runs S and B of
 `doc/sizing.md`). The series factor cancels a split of the kit's own source law; under the symmetric weak-inversion
 law it would give a step of +1.65 LSB from 15 to 16 (run S). No simulation can settle which law silicon follows,
-so this stays an open item.
+so both ladders carry the switched series option: LAW low gives the kit's balanced ladder, LAW high restores full
+series elements for the symmetric law, and a measured staircase of each setting decides on silicon (run G of
+`doc/sizing.md`). Which law holds stays an open item.
 
 `pip install -e ".[plot]"` adds matplotlib for `python -m jestile.study.ladder_mc_plot`, which draws
 `doc/ladder_mc.png`.

@@ -1,16 +1,16 @@
 # Sizing of the mini-DAC ladders
 
 This note gives the sizes that the project computes from the SKY130 kit, and the runs that computed them. The sizes
-are written to `configs/coarse.toml` and `configs/fine-trim.toml` by the sizing study's generator; the digi-MOS
-layout is drawn from `configs/coarse.toml`. The fine-trim configuration is written, but no fine-trim cell is built
+are written to `configs/coarse.toml` and `configs/fine-trim.toml` by the sizing study's generator; the `dac5` and
+`digimos5` layouts are drawn from `configs/coarse.toml`. The fine-trim configuration is written, but no fine-trim cell is built
 yet (open item `release:variant:fine-trim`).
 
 ## Runs
 
 Every figure below names one of these runs. Runs K, B, S and L were made on 2026-12-23 from commit 727c1e6. Run G
-was made on 2026-12-24 from commit 2827931 and the uncommitted changes in the working tree that add its
-`--calibration` and `--law-table` options and the geometry record. All five ran with the kit under `PDK_ROOT`
-(`sky130A`), ngspice at one thread a run and fixed seeds.
+was made on 2026-12-24 from commit fdd011d, whose sizing code is that of commit addb419, the commit that adds its
+`--calibration` and `--law-table` options and the geometry record; it rewrote both configurations unchanged. All
+five ran with the kit under `PDK_ROOT` (`sky130A`), ngspice at one thread a run and fixed seeds.
 
 | Run | Command | What it makes | Time |
 |---|---|---|---|
@@ -18,7 +18,7 @@ was made on 2026-12-24 from commit 2827931 and the uncommitted changes in the wo
 | B | `python -m jestile.study.bias` | VCAS, operating points, calibration unit width, reference currents, words | 47 s |
 | S | `python -m jestile.study.sizing_study --drain 0.257 0.172 0.332 --full-scale-drain 0.330 0.257 0.250 --words 26 26 26 16 17 15 --write 4.0 0.74 55.35 49.2` | output unit, series factor, margins, bits, DNL against full scale, both configurations | about 2.5 min |
 | L | `python -m jestile.study.source_law` | the ladder split under the symmetric source law | under 1 s |
-| G | `python -m jestile.study.sizing_study --drain 0.257 0.172 0.332 --full-scale-drain 0.330 0.257 0.250 --words 26 26 26 16 17 15 --calibration 4.0 --law-table --write 4.0 0.74 55.35 49.2` | everything of run S, the series search of the calibration ladder, both LAW settings under both source laws, both configurations with their geometry record | 76 s |
+| G | `python -m jestile.study.sizing_study --drain 0.257 0.172 0.332 --full-scale-drain 0.330 0.257 0.250 --words 26 26 26 16 17 15 --calibration 4.0 --law-table --write 4.0 0.74 55.35 49.2` | everything of run S, the series search of the calibration ladder, both LAW settings under both source laws, both configurations with their geometry record | 89 s |
 
 The inputs of runs S and G are outputs of run B: the branch drain voltages are the `d4` column at D = 0.9 V of run B's
 operating points at 100 nA (at each corner) and at tt for 10 nA, 100 nA and, at VCAS = 0.83 V, 1 uA; the words are
@@ -192,7 +192,8 @@ suggested trimmable strip on each series unit is not built either. This risk sta
 
 ## Drawn geometry and the switched series option
 
-The tiler draws a ladder unit as two fingers and a series element as two units side by side, four fingers. That is
+The tiler draws a ladder unit as two fingers and a series element as two units, four fingers (side by side in the
+calibration ladder, and apart in point symmetry in the output ladder of `dac5`, which changes no width). That is
 the ladder whose fingers runs S and G solve, so the series factor holds only for it. Each configuration records the
 geometry in its `[series]` table as `unit_fingers = 2` and `element_fingers = 4`, and the configuration's geometry
 check refuses a configuration without the record or one whose output or calibration units are drawn with another

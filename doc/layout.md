@@ -1,0 +1,138 @@
+# Layout of the mini-DAC cells
+
+The tiler draws every cell from its configuration as a stack of ladder rows above one driver row, inside a P+ guard
+ring. Each ladder takes two rows that face each other across a shared poly comb on the ladder gate. The calibrated
+DAC `dac5` stacks the output ladder (6 um units) above the calibration ladder (4 um units), both on the gate net
+`IREF`, and puts all their cascodes and switches in the driver row. The digi-MOS `digimos5` is the same with the
+output ladder alone, gate net `G`. The netlister writes the SPICE subcircuit from the same placement, and signoff's
+LVS compares the two.
+
+## Runs
+
+Every figure below names one of these runs. All were made on 2026-12-24 from commit fdd011d, with the kit under
+`PDK_ROOT` (`sky130A`).
+
+| Run | Command | What it makes |
+|---|---|---|
+| R | `python -m jestile.layout.report configs/coarse.toml --cell dac5` (and `--cell digimos5`, and `configs/fine-trim.toml`) | the box of each row, the gate area and density |
+| D | `python -m jestile.gradient configs/coarse.toml --cell dac5` (and `--options`, `--prefix calibration`) | systematic DNL under a threshold gradient of 0.1 mV/um |
+| C | `make` (the layout, the ring check and `signoff run signoff/dac5.toml`) | DRC, LVS, extraction, the area row and the faults |
+| F | the fine-trim `dac5` drawn by `tiler.dac5` under the name `dac5fine`, and `signoff run --only drc,lvs` on a configuration of that one cell in `build/` | DRC and LVS of the fine-trim floorplan, outside CI |
+
+## Rows and pitches
+
+The ladder fingers are 6 um long, so a finger that shares its diffusion with its neighbour takes a slot of 6.28 um:
+the gate and one contact region of 0.28 um (a 0.17 um licon with 0.055 um to each gate). An island ends 0.27 um
+past its last gate, and two islands stand 0.27 um apart, so a diffusion break costs 0.53 um more than a shared
+region. The tiler abuts neighbours of one finger width that meet on one net, and turns series units round to make
+them meet. Every ladder row ends in a dummy finger at each side, on the net of the end it faces.
+
+| Step | Height (um) | Why |
+|---|---|---|
+| output row | 3.00 | two fingers of 3 um a unit; its tracks fit over the fingers |
+| shared comb zone | 0.35 | a 0.2 um poly bar with 0.075 um to the diff on either side |
+| second output row | 3.00 | faces the first across the comb |
+| gap between ladders | 0.47 | two poly end caps of 0.13 um and 0.21 um of poly space |
+| calibration rows and their comb | 2.00 + 0.35 + 2.00 | two fingers of 2 um a unit |
+| gap to the driver row | 0.615 | an end cap, poly space, the cascode comb and its space to the diff |
+| driver row | 2.00 + 0.585 | the 2 um cascode fingers, and the switch gate contacts below |
+| ring, both sides | 2 x (0.27 + 0.50) | tap 0.5 um wide, 0.27 um from anything drawn |
+
+These add up to 15.91 um for the coarse `dac5`, against 16.04 um drawn (run R). Across, the 18 slots of an output
+row come to 113.0 um, and their ends and breaks bring the row to 117.0 um; the poly spine on the left (0.53 um) and
+the ring make the cell 119.14 um wide (run R).
+
+Tracks run in met2 at a pitch of 0.34 um over each row, 0.14 um wide, with 0.32 by 0.26 um pads at their vias.
+Each contact column of a finger is a met1 strip 0.32 um wide that reaches the track of its net. Nets that two rows
+share are joined by met1 verticals over the gates, at least 0.48 um from any column or other vertical, so no
+channel and no spine column is needed. The ladder gate is one poly net: the combs of all ladder pairs join a poly
+spine on the left, whose one contact carries the `IREF` (or `G`) label and, in `dac5`, a vertical down to the
+calibration outputs in the driver row. The rail's tracks run into the ring's met1 strap on the right.
+
+## Drivers
+
+Each branch has a switch pair (0.42 by 0.5 um) and a cascode of its weight in 0.5 um units, drawn as few wide
+fingers. The driver row places each branch's group under its branch drain in the ladder rows, so that the vertical
+from the ladder lands on the cascode's drain column.
+
+| Branch | Cascode | Fingers |
+|---|---|---|
+| 16 | 8 um | four of 2 um |
+| 8 | 4 um | two of 2 um |
+| 4 | 2 um | two of 1 um |
+| 2 | 1 um | two of 0.5 um |
+| 1 and termination | 0.5 um | one of 0.5 um |
+
+Each series element carries one option finger (1.92 um in the output ladder, 1.28 um in the calibration ladder),
+whose drain reaches the upper ladder node through a switch in the driver row. The eight switch gates share a met2
+line below the row, labelled `LAW`. The other switch gates each have a contact of their own, labelled with their pin.
+
+## Area
+
+The specification's area row holds `dac5` to 2500 um2. Signoff's box includes the ring's implant, 0.13 um beyond
+the tap on each side.
+
+| Cell | Ring box (um2, run R) | Signoff's box (um2, run C) | Gate area (um2, run R) | Gate density |
+|---|---|---|---|---|
+| `dac5`, coarse | 1911 | 1946.1 | 975.8 | 0.511 |
+| `digimos5` | 1337 | 1370.7 | 583.4 | 0.436 |
+| `dac5`, fine-trim | 2305 | 2347 (run F) | 1068.3 | 0.463 |
+
+The coarse `dac5` by part (run R):
+
+| Part | Fingers | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|---|
+| output rows | 36 | 117.0 | 2 x 3.00 | 700 |
+| calibration rows | 36 | 116.5 | 2 x 2.00 | 465 |
+| driver row with its gate contacts | 52 | 102.6 | 2.58 | 265 |
+| combs, spine, contacts, gaps and ring | | | | 480 |
+| ring box | 124 | 119.14 | 16.04 | 1911 |
+
+The first digi-MOS took 2414.5 um2 for one ladder at a gate density of 0.20. Its pitches were above the kit's
+minimum, its driver row had a channel of fifteen met2 tracks, and a met1 spine joined the rows.
+
+## Fine-trim
+
+The fine-trim calibration ladder has 6 bits: seven shunt units, five series elements and five option fingers, 39
+fingers, plus four dummies. Both configurations were floorplanned with the same tiler before the fine-trim cell was
+chosen. Kept in its own two rows and balanced by finger count (22 and 21 fingers with the dummies), the calibration
+ladder makes those rows 141.6 um long, and the cell 143.7 um wide and 2347 um2 by signoff's box (runs R and F),
+about 6 % under the area row. It is clean in DRC and LVS as drawn (run F). So neither way out of the plan is
+needed: the calibration unit stays 4 um wide, which keeps the `cal_holds` stretch row at its 1.28 % ratio drift,
+and the calibration fingers stay out of the output rows. Sharing the output rows at 20 slots a row remains the
+fallback, at about 130 um of width and some 200 um2 less. The coarse layout is the same tiler and floorplan with
+shorter calibration rows, so the two stay compatible. The fine-trim cell is signed off in CI once it has its own
+configuration of signoff (open item `release:variant:fine-trim`).
+
+## Gradient
+
+The output ladder's series elements are drawn as their two units, placed in point symmetry about the centre of the
+two output rows, so a linear threshold gradient in x or y cancels in every series element. The shunt units, whose
+two fingers share a drain, are placed from the centre outwards by weight, the MSB in the middle of the upper row and
+the next in the middle of the lower row. The ladder model gives the systematic change in DNL from the finger
+positions of the placement, under the symmetric weak-inversion law with n = 1.636 at 27 C.
+
+| Ladder | Gradient of 0.1 mV/um | Largest change (LSB) | At the step | Change at 15 to 16 (LSB) |
+|---|---|---|---|---|
+| first `digimos5`, one block per element in bit order (commit 11c6569) | along the rows | +0.891 | 15 to 16 | +0.891 |
+| first `digimos5` (commit 11c6569) | across the rows | -0.084 | 7 to 8 | -0.034 |
+| `dac5` output ladder, LAW low (run D) | along the rows | +0.161 | 11 to 12 | -0.046 |
+| `dac5` output ladder, LAW low (run D) | across the rows | -0.072 | 15 to 16 | -0.072 |
+| `dac5` output ladder, LAW high (run D) | along the rows | +0.171 | 3 to 4 | -0.090 |
+| `dac5` calibration ladder, LAW low (run D) | along the rows | +1.158 | 15 to 16 | +1.158 |
+
+The first two rows are `python -m jestile.gradient configs/coarse.toml` on the tiler of commit 11c6569. The
+`digimos5` now drawn has the same output ladder as `dac5`. The model is compared with a closed-form solve of a
+two-bit ladder in `tests/test_gradient.py`. A plausible gradient is one to two orders of magnitude below 0.1 mV/um.
+The calibration ladder keeps its elements in bit order, because it has no room for the extra tracks in its 2 um
+rows; its gradient moves only the calibration steps.
+
+## Faults of the layout
+
+| Fault | Patch | Caught by (run C) |
+|---|---|---|
+| branch short | the verticals of `out_d1` and `out_d2` joined by a met2 wire across the calibration comb zone | `lvs` |
+| calibration switch open | the column of the branch-2 calibration switch to `IREF` left out | `lvs` |
+| ring tap removed | the third tap segment of the ring left out | the ring check |
+| ring implant gap | 1 um of the ring's P+ implant left out on its top side | the ring check |
+| ring strap break | 1 um of the ring's li and met1 strap left out on its top side, with the contacts under it | the ring check |
