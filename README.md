@@ -15,8 +15,8 @@ On a fresh machine of the project's kind, from the repository root:
 `make` needs `python3 -m pip install -e ".[test]"` first (numpy, klayout and pytest), which `.ci/run` does. The
 build needs `PDK_ROOT` pointing at the folder that holds `sky130A`.
 
-A whole `.ci/run` on a clean clone of commit 9fb4375, pinned to two cores with `taskset -c 0,1`, took 1 min 17 s
-on 2026-12-23, of which the tests took 41 s; the CI limit is 60 minutes.
+A whole `.ci/run` on a clean clone of commit a174825, pinned to two cores with `taskset -c 0,1`, took 1 min 30 s
+on 2026-12-24, of which the tests took 49 s and signoff's benches 28 s; the CI limit is 60 minutes.
 
 The project needs the machine's sign-off command, `signoff` (read `signoff help`). It runs the kit's DRC in KLayout
 and Magic, LVS in netgen, extraction in Magic, and our benches on the extracted netlists over the corners and
