@@ -23,9 +23,9 @@ First review
      - serious
      - Every ladder unit is two parallel fingers of half width, so the weight-4 branch is itself a pair. Cutting it
        to one finger gives a step of -1.2 LSB from code 3 to 4. The series cut stays as a second fault on DNL.
-     - ``test_ladder_devices`` checks two fingers a unit. The ``pair_cut`` and ``series_cut`` fault entries do not
-       exist yet; they come with the dac5 layout and the staircase bench (open items ``release:fault:pair-cut``
-       and ``release:fault:series-cut``).
+     - ``test_ladder_devices`` checks two fingers a unit. The ``pair_cut`` fault fails ``spec:dnl`` (2.24 LSB at
+       tt) and ``spec:monotonic`` (every one of 90 samples), and ``series_cut`` fails ``spec:dnl`` (2.90 LSB), in
+       ``signoff run`` in CI.
    * - R2
      - With calibration word 0 no branch of the calibration ladder reaches the gate net, IREF has no DC path and
        the output sinks 15 to 25 uA.
@@ -33,15 +33,16 @@ First review
      - The coarse calibration ladder's termination goes to the gate net, so the fraction is (c + 1)/32. The
        digi-MOS brings its termination out on its own pin ``T`` so that dac5 can make that connection.
      - ``test_dac5_branches_go_where_the_plan_says`` checks that the calibration termination of ``dac5`` drains
-       into ``IREF``. The staircase bench, whose search includes c = 0, and the Verilog model's tests do not exist
-       yet (open items ``dac5:spec:*`` and ``release:view:verilog``).
+       into ``IREF``, and the staircase bench's search runs every word from c = 0 in CI. The Verilog model's tests
+       do not exist yet (``release:view:verilog``).
    * - R3
      - 510 bench runs at 8.3 s each take 44 minutes on two cores before DRC, LVS, extraction and the tests.
      - serious
      - Benches step codes and calibration words with ``alter`` on the bit sources (4.3 s a run), and the budget
        is recounted with every step.
-     - The uncalibrated bench steps its code with ``alter``. The README records the time of a whole ``.ci/run``;
-       the full budget can only be timed once the staircase, compliance and drift benches exist.
+     - Both benches step words and codes with ``alter``. One staircase run on the extracted ``dac5`` takes 7.4 s of
+       one core with the model load; the README records the time of a whole ``.ci/run`` with the staircase rows
+       and their faults. The compliance and drift benches are not written yet.
    * - R4
      - The LSB branch and the termination sit at the highest ladder node and had only 3.2 to 3.5 UT at ss_cold
        with VCAS at 0.70 V. At IOUT = 0.25 V the output cascode leaves saturation at tt and ff_hot.
@@ -85,13 +86,15 @@ First review
      - DNL is quoted for 10 to 100 nA full scale, and the 1 uA figures are reported as measured.
      - ``python -m jestile.study.sizing_study`` gives the step from 15 to 16 of the chosen ladder as +0.014,
        -0.065 and +1.534 LSB at 10 nA, 100 nA and 1 uA full scale (``doc/sizing.md``, DNL against full scale).
-       The stretch rows ``hold_*`` need the staircase bench (``dac5:spec:*``).
+       The staircase bench gives 1.35 to 2.23 LSB of DNL over 20 samples at 1 uA and tt, reported as measured in
+       the README.
    * - smaller
      - The monotonic margin at ff_hot is 3.35 sigma, not 3.7.
      - minor
      - The budget table was corrected.
      - The sizing study finds 3.32 sigma at ff_hot for the chosen 6 um unit and 0.84 series factor, counting the
-       ladder model's error (``doc/sizing.md``). The corner Monte Carlo of the staircase bench is not written yet.
+       ladder model's error (``doc/sizing.md``). The staircase bench finds every one of 30 samples monotonic at
+       each corner on the extracted ``dac5``.
 
 Second reading of the plan
 --------------------------
@@ -149,12 +152,12 @@ Found while building the digi-MOS
        while the last ladder node sits at 0.10 V, so the upper shunts leave saturation. Full scale falls to
        92.6 % of the target and the step from 15 to 16 is about +1.3 LSB
        (``signoff sim signoff/dac5.toml uncalibrated --schematic --samples 0 --at ifs=10,1000``).
-     - moderate, open
+     - moderate, fixed in the benches
      - The stretch rows ``hold_*`` run at 1 uA. VCAS must rise to about 0.85 to 0.9 V there, or follow the
        reference current. The sizing study sets it.
      - ``python -m jestile.study.bias`` finds that 1 uA needs VCAS = 0.83 V, and the cell keeps 0.74 V for 10 to
-       100 nA; the staircase bench must apply 0.83 V at 1 uA (open item ``release:study:sizing``). Even there the
-       LSB unit at ff_hot keeps 120.9 mV against 4 UT of 123.5 mV with D at 0.25 V.
+       100 nA; the staircase bench applies 0.83 V above 500 nA full scale. Even there the LSB unit at ff_hot keeps
+       120.9 mV against 4 UT of 123.5 mV with D at 0.25 V.
    * - B2
      - Magic's latch-up rule (LU.2, n-diffusion within 15 um of a P+ tap) failed on the first drawing, whose
        only tap was the guard ring.

@@ -60,8 +60,16 @@ sized for. `doc/layout.md` describes the floorplan, the rows and pitches, the ro
 
 The bench `benches/uncalibrated.sp` biases the digi-MOS from a diode-connected reference of 32 units, as the seed
 paper biased its array, with VCAS at 0.74 V and LAW low, and prints the staircase in percent of the full scale
-`ifs`. Its stretch row `uncalibrated_spread` is measured in CI on the extracted netlist at tt with 30 samples. No
-bench measures `dac5` yet.
+`ifs`. Its stretch row `uncalibrated_spread` is measured in CI on the extracted netlist at tt with 30 samples.
+
+The bench `benches/staircase.sp` measures `dac5`, one sample a run. It feeds `IREF` with 0.5535 times the full scale
+`ifs` (55.35 nA at 100 nA), holds `IOUT` at 0.9 V, `LAW` low and VCAS at 0.74 V (0.83 V above 500 nA), and
+sets the output code to 31. It then steps the calibration word through all 32 values with `alter` on the bit
+sources, so the sample keeps its mismatch, keeps the word whose full scale lies nearest the target, and steps the
+code from 0 to 31. It prints `cal_word`, `cal_found` (1 when two adjacent words bracket the target), `monotonic`,
+`dnl_max` and `inl_max` in endpoint LSB, I(31)/31, and `iout_w00` to `iout_w31` in percent of `ifs`. Signoff runs it
+on the extracted `dac5` with 30 samples at tt, ss_cold and ff_hot, nominally at tt for the DNL row, and with 20
+samples at tt for 10 nA and 1 uA full scale.
 
 ## Own checks and faults
 
@@ -79,12 +87,14 @@ folder it cannot place, a corner short of samples, a log that holds an ngspice e
 closing line, a value not in ngspice's number form, or a full-scale mean more than a factor of two from the full
 scale. `--bench uncalibrated` reads the uncalibrated bench.
 
-Five faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
+Eight faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | branch short | the verticals of output branch drains d1 and d2 joined by a drawn met2 wire | `lvs` |
 | calibration switch open | the contact column of the branch-2 calibration switch to IREF left out of the drawing | `lvs` |
+| pair cut (two entries) | the weight-4 unit of the output ladder keeps one of its two fingers in the placement data | `spec:dnl` and `spec:monotonic` |
+| series cut | the series element between output nodes 2 and 3 keeps one of its two units in the placement data | `spec:dnl` |
 | ring tap removed | the third tap segment of the guard ring left out of the drawing | the ring check |
 | ring implant gap | 1 um of the ring's P+ implant left out across its top side, between tap contacts | the ring check |
 | ring strap break | 1 um of the ring's li and met1 strap left out across its top side, with the contacts under it | the ring check |
@@ -98,12 +108,48 @@ ladder under a threshold gradient (`doc/layout.md`).
 
 ## Figures
 
+The figures below come from one `make` (the layout, the ring check and `signoff run signoff/dac5.toml`) at commit
+STAIRCASE_COMMIT, the commit that adds the staircase bench, on the extracted netlists with the specification's fixed
+seeds 1 to 30 (1 to 20 for the 10 nA and 1 uA rows).
+
+| Row | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| monotonic | 1 in every sample | 1 in all 90 samples | tt, ss_cold, ff_hot, 30 samples each | met in every sample |
+| cal_found | 1 in every sample | 1 in all 90 samples (words 25 to 27) | tt, ss_cold, ff_hot | met in every sample |
+| dnl | 0.5 LSB | 0.057 LSB | tt, nominal | 0.443 LSB |
+| precision_w01 to w31 | sigma 2.0833 % of full scale | 1.101 % at code 31 | ff_hot, worst seed 10 | 0.982 %, so 6 sigma is 6.61 % (3.92 bits) against 12.5 % |
+| area | 2500 um2 | 1946.1 um2 | the bounding box of dac5 | 554 um2 |
+
+The precision in bits of each corner, from `python -m jestile.fom build/signoff/dac5` on the same run:
+
+| Corner | Samples | Worst code | 6 sigma | Bits | Worst seed |
+|---|---|---|---|---|---|
+| tt | 30 | 31 | 6.086 % | 4.04 | 15 |
+| ss_cold | 30 | 31 | 5.818 % | 4.10 | 27 |
+| ff_hot | 30 | 31 | 6.606 % | 3.92 | 10 |
+| tt, 10 nA full scale | 20 | 31 | 6.114 % | 4.03 | 15 |
+| tt, 1 uA full scale | 20 | 31 | 4.981 % | 4.33 | 12 |
+
+At ff_hot signoff's sigma of code 31 is 1.100963 %, so 6 sigma is 6.606 % and the precision is
+log2(100 / 6.606) = 3.92 bits, which is what the figure-of-merit module prints. The stretch rows of the same run:
+
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| precision4 | sigma 1.0417 % | 1.101 % at code 31, ff_hot (1.0406 % at code 30) | missed at code 31 only |
+| hold at 10 nA and 1 uA | sigma 2.0833 % | 1.019 % (10 nA, code 31) | met |
+| dnl_mc | 0.5 LSB | 0.697 LSB, tt sample 11 | missed |
+| inl | printed | 0.031 LSB, tt nominal | measured |
+| uncalibrated_spread | printed | 0.0095 (sigma/mean at code 31, tt) | measured |
+
+Across the samples DNL reaches 0.70 LSB at tt, 1.07 LSB at ss_cold and 0.57 LSB at ff_hot, and every sample stays
+monotonic. At 1 uA full scale, with VCAS at 0.83 V, DNL is 1.35 to 2.23 LSB over the 20 samples, because the MSB
+unit is in moderate inversion there (design review R8); it is reported as measured, since the specification holds
+DNL at the typical corner and 100 nA. These per-sample figures are read from the run's sample logs.
+
 | Figure | Value | Run |
 |---|---|---|
-| dac5 bounding box | 1946.1 um2, against the specification's 2500 um2 | `make` at commit fdd011d, figure `dac5.area_um2` of `signoff run signoff/dac5.toml` |
 | digimos5 bounding box | 1370.7 um2 | the same run, `digimos5.area_um2` |
 | extracted wiring capacitance | 298.6 fF (dac5), 163.7 fF (digimos5) | the same run, `dac5.wiring_fF` and `digimos5.wiring_fF` |
-| uncalibrated spread at full scale (sigma/mean) | 0.0095 | the same run, `spec.uncalibrated_spread`, tt, 30 samples |
 
 The uncalibrated spread was 0.0092 on the first digi-MOS drawing; the new drawing has other devices (wide cascode
 fingers, option fingers, new dummies), so the 30 fixed seeds draw other mismatch values.
@@ -114,7 +160,7 @@ Each study prints its tables; the reports give every figure with the command tha
 
 | Study | Command | Report |
 |---|---|---|
-| precision figure of merit of a run's staircases | `python -m jestile.fom build/signoff/dac5` | printed only; the staircase bench that feeds it is not written yet, and `--bench uncalibrated` gives 4.17 bits at tt (30 samples, worst seed 10) for the uncalibrated digi-MOS on the run of the Figures table |
+| precision figure of merit of a run's staircases | `python -m jestile.fom build/signoff/dac5` | the Figures table above; `--bench uncalibrated` gives 4.17 bits at tt (30 samples, worst seed 10) for the uncalibrated digi-MOS on the same run |
 | ladder mismatch Monte Carlo, MOS and resistor ladders, 3 to 9 bits | `python -m jestile.ladder` | `doc/ladder_mc.md` |
 | kit constants, one unit at each corner, unit-pair Monte Carlo | `python -m jestile.sizing --monte-carlo` | `doc/sizing.md` |
 | VCAS, calibration unit width, reference current and words | `python -m jestile.study.bias` | `doc/sizing.md` |
