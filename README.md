@@ -15,8 +15,12 @@ On a fresh machine of the project's kind, from the repository root:
 `make` needs `python3 -m pip install -e ".[test]"` first (numpy, klayout and pytest), which `.ci/run` does. The
 build needs `PDK_ROOT` pointing at the folder that holds `sky130A`.
 
-A whole `.ci/run` on a clean clone of commit a174825, pinned to two cores with `taskset -c 0,1`, took 1 min 30 s
-on 2026-12-24, of which the tests took 49 s and signoff's benches 28 s; the CI limit is 60 minutes.
+A whole `.ci/run` on a clean clone of commit 7d41660, pinned to two cores with `taskset -c 0,1`, took 17 min 31 s
+on 2026-12-24: 7 min 14 s for signoff's benches (the 131 staircase runs on the extracted `dac5` and the 30
+uncalibrated runs), 9 min 15 s for its eight faults (the monotonic fault alone reruns 90 staircase runs), 56 s for
+the tests, and about 1 min 40 s for the installs, the build, DRC, LVS and extraction. One staircase run, with its
+32 calibration words and 32 codes, takes 7.4 s of one core with the model load (`signoff sim signoff/dac5.toml
+staircase --corner tt --samples 0`). The CI limit is 60 minutes.
 
 The project needs the machine's sign-off command, `signoff` (read `signoff help`). It runs the kit's DRC in KLayout
 and Magic, LVS in netgen, extraction in Magic, and our benches on the extracted netlists over the corners and
@@ -108,8 +112,8 @@ ladder under a threshold gradient (`doc/layout.md`).
 
 ## Figures
 
-The figures below come from one `make` (the layout, the ring check and `signoff run signoff/dac5.toml`) at commit
-STAIRCASE_COMMIT, the commit that adds the staircase bench, on the extracted netlists with the specification's fixed
+The figures below come from the `make` (the layout, the ring check and `signoff run signoff/dac5.toml`) of a
+`.ci/run` on a clean clone of commit 7d41660, the commit that adds the staircase bench, on the extracted netlists with the specification's fixed
 seeds 1 to 30 (1 to 20 for the 10 nA and 1 uA rows).
 
 | Row | Limit | Worst | Where | Margin |
