@@ -22,6 +22,7 @@ It must end with exit status 0. It installs the package and its test extra with 
 | `jestile/` | the package: kit facts, configuration, layout, netlister, studies |
 | `configs/` | one configuration a variant |
 | `benches/` | ngspice decks |
+| `schematics/` | xschem schematics, written by `python -m jestile.schematic` and never edited |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `tests/cases/` | test inputs that we write |
 | `tests/fixtures/` | files taken from elsewhere |

@@ -80,6 +80,23 @@ is open or incomplete and with 2 when it cannot run (no configuration, no layout
 see these faults, because the other taps still hold the substrate in LVS, and a gap in the implant or a strap break
 with its contacts left out passes the kit's DRC.
 
+`schematics/` holds xschem schematics of `digimos5`, `dac5` and the fine-trim `dac5` (`dac5_fine_trim.sch`; xschem
+names the top subcircuit after the file, so the check below exports a copy named `dac5.sch`).
+`python -m jestile.schematic configs/coarse.toml` writes the first two and
+`python -m jestile.schematic configs/fine-trim.toml --cell dac5` the third, from the circuit description and the
+configuration's sizes, without the tiler. Each ladder element is one `nfet_01v8` of the kit at its total width with
+the configuration's finger count as `nf`; each cascode and switch is one device. Every pin carries a net label, so
+the schematics have no wires.
+
+`python -m jestile.parity schematics/dac5.sch build/netlist/dac5.spice` exports the schematic's netlist with xschem
+and compares it with the netlister's in netgen under the kit's setup, which merges the netlister's parallel fingers.
+It exits with 0 only when netgen reports a unique match without property errors and the two port orders agree, with
+1 on any difference, and with 2 when it cannot run (xschem or netgen missing, a missing file, a device line it cannot
+read, a report without a final result). netgen keeps the row-end dummies, so every finger whose source and drain are
+one net is left out of both sides (4 in `digimos5`, 8 in `dac5`). `tests/test_schematic.py` runs it on the three
+schematics and on planted differences: a renamed net, two swapped bit gates, a wrong width, a finger missing from
+the netlister's netlist and a changed port order.
+
 `python -m jestile.fom build/signoff/dac5` (from the repository root) reads every mismatch sample of a run's
 staircase bench and prints the bits, the worst code and the worst seed of each corner. It takes the corners and the
 sample counts from the rows of the locked limits that name the figure (`--limits`), and refuses a run with a sample
