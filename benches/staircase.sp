@@ -1,7 +1,6 @@
 dac5 staircase: calibration search at full code, then the 32 codes
 
 .param ifs=100
-.param iref_ratio=0.5535
 .param vcas={ifs > 500 ? 0.83 : 0.74}
 
 * copies for .control, which can't read .param values
@@ -13,6 +12,7 @@ Vdd vdd 0 {vdd}
 Vcas vcas 0 {vcas}
 Vout iout 0 0.9
 Vlaw law 0 0
+* iref_ratio is the variant's, from benches/coarse.spice or benches/fine-trim.spice, which signoff includes
 Iref vdd iref {ifs*1e-9*iref_ratio}
 
 Xdut iref iout vdd vcas 0 law w4 w3 w2 w1 w0 wb4 wb3 wb2 wb1 wb0 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 dac5

@@ -54,8 +54,8 @@ First review
        100 nA full scale at every corner, with D at 0.9 V and at 0.25 V; at 0.70 V the LSB unit at ss_cold and
        100 nA keeps 69.5 mV against 80.4 mV, as found. With D at 0.25 V the output cascode is out of saturation
        at five of the six points, so the compliance row rests on the ladder unit (``doc/sizing.md``, VCAS).
-       ``tests/test_bias.py`` tests the rule at 4 UT and one millivolt short of it. The compliance bench is not
-       written yet (``release:bench:compliance``).
+       ``tests/test_bias.py`` tests the rule at 4 UT and one millivolt short of it. The compliance bench measures
+       at most 0.62 % over 0.25 to 1.6 V at the three corners for both variants in CI.
    * - R5
      - With 6 um output units and 3 um calibration units a word found at 27 C moves the full scale from 100.5 nA
        to 112.8 nA at -40 C and 92.9 nA at 85 C.
@@ -64,7 +64,8 @@ First review
        drift. The stretch row ``cal_holds`` measures it.
      - ``python -m jestile.study.bias`` picks a 4 x 6 um calibration unit, whose current ratio to the output unit
        moves 1.28 % over -40 to 85 C against 2.57 % for 3 um (``doc/sizing.md``, Calibration unit width). The
-       drift bench is not written yet (``release:bench:drift``).
+       drift bench gives the stretch row ``cal_holds`` at most 2.32 % (coarse) and 1.90 % (fine-trim) over 30
+       samples at tt in CI, under the 3.23 % of one LSB.
    * - R6
      - A 6 um ladder biased from one gate voltage spreads by 0.546 element sigmas (4.5 bits) on one die, better
        than the coarse calibrated figure, so the seed paper's 47 % cannot appear from local mismatch alone.
@@ -77,9 +78,8 @@ First review
      - A 6-bit calibration ladder has 17 units, not 16, and its fixed half branch needs 32 cascode units.
      - moderate
      - The area table has a fine-trim column, about 100 um2 larger.
-     - The fine-trim floorplan draws the 17 units and the 32-unit cascode of the fixed branch in 2347 um2, clean in
-       DRC and LVS outside CI (``doc/layout.md``, run F); ``test_fine_trim_wires_its_first_branch_to_the_gate_net``.
-       Its signoff in CI is open (``release:variant:fine-trim``).
+     - The fine-trim ``dac5`` draws the 17 units and the 32-unit cascode of the fixed branch in 2347.0 um2 and is
+       signed off in CI with its own area row; ``test_fine_trim_wires_its_first_branch_to_the_gate_net``.
    * - R8
      - At 1 uA full scale the MSB unit is in moderate inversion and the step from 15 to 16 is +1.55 LSB.
      - moderate
@@ -206,8 +206,8 @@ The plan's layout rules, area table and switched series option were reviewed aft
      - serious
      - The table was rebuilt from slots and row heights, cascodes are drawn as few wide fingers, and both variants
        were floorplanned before drawing.
-     - The area row of ``dac5`` in ``signoff run`` in CI: 1946.1 um2 for the coarse cell. The fine-trim floorplan
-       measures 2347 um2 and is clean in DRC and LVS outside CI (``doc/layout.md``, runs C and F).
+     - The area row of ``dac5`` in ``signoff run`` in CI: 1946.1 um2 for the coarse cell. The fine-trim ``dac5``
+       measures 2347.0 um2 in its own signoff run in CI.
    * - L2
      - A unit's two fingers share a drain, so only one unit a row can straddle the axis, and a gradient of 0.1 mV/um
        leaves about 0.29 LSB with the best shared-drain placement, not the 0.006 LSB first claimed.

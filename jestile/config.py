@@ -15,7 +15,7 @@ KEYS = {
     "series": ("factor", "unit_fingers", "element_fingers"),
     "cascode": ("width", "length"),
     "switch": ("width", "length"),
-    "calibration": ("width", "length", "fingers", "bits"),
+    "calibration": ("width", "length", "fingers", "bits", "fixed"),
     "bias": ("vcas", "reference_na"),
     "layout": ("ladder_row_fingers", "cascode_row_fingers"),
 }
@@ -47,6 +47,7 @@ class Geometry:
 class Calibration:
     unit: Device
     bits: int
+    fixed: int = 0   # MSB branches wired to the gate net for good
 
 
 @dataclass(frozen=True)
@@ -220,10 +221,17 @@ def parse(text, source=Path("<text>")):
             raise ConfigError(f"{where}: the calibration unit is {cal_unit.length:g} um long but the output unit "
                               f"{unit.length:g} um; both ladders must share one unit length")
         cal_bits = _number(table, "bits", f"{where} [calibration]")
-        if cal_bits not in (bits, bits + 1):
-            raise ConfigError(f"{where}: a calibration ladder of {cal_bits} bits; it has {bits} (coarse) or "
-                              f"{bits + 1} (fine-trim)")
-        calibration = Calibration(cal_unit, cal_bits)
+        fixed = table.get("fixed", 0)
+        if isinstance(fixed, bool) or fixed not in (0, 1):
+            raise ConfigError(f"{where}: [calibration] fixed = {fixed!r}; it is 0 (coarse) or 1 (fine-trim, the "
+                              f"first branch wired to the gate net)")
+        if fixed and cal_bits != bits + 1:
+            raise ConfigError(f"{where}: a fine-trim calibration ladder with its first branch fixed needs {bits + 1} "
+                              f"bits, one more than the output ladder, not {cal_bits}")
+        if not fixed and cal_bits != bits:
+            raise ConfigError(f"{where}: a calibration ladder of {cal_bits} bits without a fixed first branch; a coarse "
+                              f"ladder has {bits} bits, and a fine-trim ladder of {bits + 1} needs fixed = 1")
+        calibration = Calibration(cal_unit, cal_bits, fixed)
 
     bias = None
     if "bias" in data:

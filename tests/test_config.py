@@ -65,6 +65,7 @@ width = {cal_width}
 length = {cal_length}
 fingers = 2
 bits = {cal_bits}
+fixed = {fixed}
 
 [bias]
 vcas = {vcas}
@@ -72,10 +73,11 @@ reference_na = {reference}
 """
 
 
-def biased(cases, cal_width=3.0, cal_length=6.0, cal_bits=5, vcas=0.72, reference=38.0):
+def biased(cases, cal_width=3.0, cal_length=6.0, cal_bits=5, vcas=0.72, reference=38.0, fixed=None):
     text = (cases / "equal_series.toml").read_text()
+    fixed = int(cal_bits == 6) if fixed is None else fixed
     return config.parse(text + BIASED.format(cal_width=cal_width, cal_length=cal_length, cal_bits=cal_bits,
-                                             vcas=vcas, reference=reference))
+                                             vcas=vcas, reference=reference, fixed=fixed))
 
 
 def test_calibration_and_bias_are_read(cases):
@@ -190,3 +192,20 @@ def test_option_width_is_snapped_to_the_grid():
 
 def test_option_width_without_a_calibration_ladder(cases):
     assert config.load(cases / "equal_series.toml").calibration_option_width is None
+
+
+@pytest.mark.parametrize("case, words", [
+    ("config_fine_trim_short.toml", "first branch fixed needs 6 bits, one more than the output ladder, not 5"),
+    ("config_fine_trim_unfixed.toml", "6 bits without a fixed first branch"),
+    ("config_fine_trim_two_fixed.toml", "fixed = 2"),
+])
+def test_fine_trim_needs_one_more_bit_and_its_fixed_branch(cases, case, words):
+    with pytest.raises(config.ConfigError, match=words):
+        config.load(cases / case)
+
+
+def test_both_variants_read_their_calibration_ladder(cases):
+    configs = cases.parent.parent / "configs"
+    coarse, fine = config.load(configs / "coarse.toml"), config.load(configs / "fine-trim.toml")
+    assert (coarse.calibration.bits, coarse.calibration.fixed) == (5, 0)
+    assert (fine.calibration.bits, fine.calibration.fixed) == (6, 1)

@@ -303,7 +303,7 @@ def calibration_ladder(config):
     calibration = config.calibration
     if calibration is None:
         raise TilingError(f"{config.source}: a calibrated DAC needs a [calibration] table")
-    fixed = calibration.bits - config.bits
+    fixed = calibration.fixed
     termination = "DUMP" if fixed else "IREF"
     switched = calibration.bits - fixed
     return Ladder("calibration", "cal_", calibration.bits, calibration.unit, config.series_factor,

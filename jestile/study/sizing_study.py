@@ -266,6 +266,7 @@ width = {calibration}
 length = {unit}
 fingers = 2
 bits = {calibration_bits}
+fixed = {fixed}
 
 [bias]
 vcas = {vcas}
@@ -284,7 +285,8 @@ def write_configs(folder, unit, factor, calibration, vcas, reference_coarse, ref
     for name, bits, reference in (("coarse", BITS, reference_coarse), ("fine-trim", BITS + 1, reference_fine)):
         texts[name] = CONFIG.format(name=name, bits=BITS, unit=unit, factor=factor,
                                     unit_fingers=geometry.unit_fingers, element_fingers=geometry.element_fingers,
-                                    calibration=calibration, calibration_bits=bits, vcas=vcas, reference=reference)
+                                    calibration=calibration, calibration_bits=bits, fixed=bits - BITS, vcas=vcas,
+                                    reference=reference)
 
     # Both texts are read back before either file is written, so a refusal leaves the old pair in place.
     for name, text in texts.items():

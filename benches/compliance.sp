@@ -1,0 +1,93 @@
+dac5 output compliance: calibrated at full code, IOUT swept from 0.25 V to 1.6 V
+
+.param ifs=100
+.param vcas={ifs > 500 ? 0.83 : 0.74}
+
+* copies for .control, which can't read .param values
+.csparam full={ifs}
+.csparam high={vdd}
+
+* supplies, bias and output
+Vdd vdd 0 {vdd}
+Vcas vcas 0 {vcas}
+Vout iout 0 0.9
+Vlaw law 0 0
+* iref_ratio is the variant's, from benches/coarse.spice or benches/fine-trim.spice, which signoff includes
+Iref vdd iref {ifs*1e-9*iref_ratio}
+
+Xdut iref iout vdd vcas 0 law w4 w3 w2 w1 w0 wb4 wb3 wb2 wb1 wb0 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 dac5
+
+* output code and its complement, full code to start
+Vw4 w4 0 {vdd}
+Vw3 w3 0 {vdd}
+Vw2 w2 0 {vdd}
+Vw1 w1 0 {vdd}
+Vw0 w0 0 {vdd}
+Vwb4 wb4 0 0
+Vwb3 wb3 0 0
+Vwb2 wb2 0 0
+Vwb1 wb1 0 0
+Vwb0 wb0 0 0
+
+* calibration code and its complement
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vcb4 cb4 0 {vdd}
+Vcb3 cb3 0 {vdd}
+Vcb2 cb2 0 {vdd}
+Vcb1 cb1 0 {vdd}
+Vcb0 cb0 0 {vdd}
+
+.control
+set num_threads=1
+
+* Every vector is made here, before the first analysis: one made after an analysis lives in that analysis's plot
+* and is lost at the next one.
+let target = full*1e-9
+let scale = vector(32)
+let word = 0
+let weight = 16
+let level = 0
+let cal_word = 0
+let change_pct = 0
+
+* calibration search at full code and IOUT at 0.9 V, as in the staircase bench
+repeat 32
+  let weight = 16
+  foreach bit 4 3 2 1 0
+    let level = high*(floor(word/weight) % 2)
+    alter vc$bit dc = $&level
+    let level = high - level
+    alter vcb$bit dc = $&level
+    let weight = weight/2
+  end
+  op
+  let scale[word] = -i(vout)
+  let word = word + 1
+end
+let word = 1
+repeat 31
+  if abs(scale[word] - target) < abs(scale[cal_word] - target)
+    let cal_word = word
+  end
+  let word = word + 1
+end
+let weight = 16
+foreach bit 4 3 2 1 0
+  let level = high*(floor(cal_word/weight) % 2)
+  alter vc$bit dc = $&level
+  let level = high - level
+  alter vcb$bit dc = $&level
+  let weight = weight/2
+end
+
+* output node from 0.25 V to 1.6 V; the spread in percent of the output at 1.6 V
+dc vout 0.25 1.6 0.01
+let output = -i(vout)
+let change_pct = 100*(vecmax(output) - vecmin(output))/output[length(output) - 1]
+print cal_word
+print change_pct
+.endc

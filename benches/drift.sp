@@ -1,0 +1,111 @@
+dac5 calibration drift: word found at 27 C, full scale read at -40 C and 85 C
+
+.param ifs=100
+.param vcas={ifs > 500 ? 0.83 : 0.74}
+
+* copies for .control, which can't read .param values
+.csparam full={ifs}
+.csparam high={vdd}
+
+* supplies, bias and output
+Vdd vdd 0 {vdd}
+Vcas vcas 0 {vcas}
+Vout iout 0 0.9
+Vlaw law 0 0
+* iref_ratio is the variant's, from benches/coarse.spice or benches/fine-trim.spice, which signoff includes
+Iref vdd iref {ifs*1e-9*iref_ratio}
+
+Xdut iref iout vdd vcas 0 law w4 w3 w2 w1 w0 wb4 wb3 wb2 wb1 wb0 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 dac5
+
+* output code and its complement, full code to start
+Vw4 w4 0 {vdd}
+Vw3 w3 0 {vdd}
+Vw2 w2 0 {vdd}
+Vw1 w1 0 {vdd}
+Vw0 w0 0 {vdd}
+Vwb4 wb4 0 0
+Vwb3 wb3 0 0
+Vwb2 wb2 0 0
+Vwb1 wb1 0 0
+Vwb0 wb0 0 0
+
+* calibration code and its complement
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Vcb4 cb4 0 {vdd}
+Vcb3 cb3 0 {vdd}
+Vcb2 cb2 0 {vdd}
+Vcb1 cb1 0 {vdd}
+Vcb0 cb0 0 {vdd}
+
+.control
+set num_threads=1
+
+* Every vector is made here, before the first analysis: one made after an analysis lives in that analysis's plot
+* and is lost at the next one.
+let target = full*1e-9
+let scale = vector(32)
+let word = 0
+let weight = 16
+let level = 0
+let cal_word = 0
+let found = 0
+let cold = 0
+let hot = 0
+let fs_cold_pct = 0
+let fs_hot_pct = 0
+let fs_change_pct = 0
+
+* calibration search at 27 C, full code and IOUT at 0.9 V, as in the staircase bench
+repeat 32
+  let weight = 16
+  foreach bit 4 3 2 1 0
+    let level = high*(floor(word/weight) % 2)
+    alter vc$bit dc = $&level
+    let level = high - level
+    alter vcb$bit dc = $&level
+    let weight = weight/2
+  end
+  op
+  let scale[word] = -i(vout)
+  let word = word + 1
+end
+let word = 1
+repeat 31
+  if abs(scale[word] - target) < abs(scale[cal_word] - target)
+    let cal_word = word
+  end
+  let word = word + 1
+end
+let weight = 16
+foreach bit 4 3 2 1 0
+  let level = high*(floor(cal_word/weight) % 2)
+  alter vc$bit dc = $&level
+  let level = high - level
+  alter vcb$bit dc = $&level
+  let weight = weight/2
+end
+
+* full scale with the word kept, at 27 C and at both ends of the range; the sample keeps its mismatch
+op
+let found = -i(vout)
+option temp=-40
+op
+let cold = -i(vout)
+option temp=85
+op
+let hot = -i(vout)
+let fs_cold_pct = 100*(cold/found - 1)
+let fs_hot_pct = 100*(hot/found - 1)
+let fs_change_pct = abs(fs_cold_pct)
+if abs(fs_hot_pct) > fs_change_pct
+  let fs_change_pct = abs(fs_hot_pct)
+end
+print cal_word
+print fs_cold_pct
+print fs_hot_pct
+print fs_change_pct
+.endc

@@ -9,8 +9,12 @@ both to `signoff`.
 
 On a fresh machine of the project's kind, from the repository root:
 
-    make        # builds every layout and netlist into build/ and runs signoff run signoff/dac5.toml
+    make        # builds both variants into build/coarse and build/fine-trim and signs each off
     make test   # runs the tests
+
+Each configuration in `configs/` is a variant of `dac5`: `coarse` (5-bit calibration ladder) and `fine-trim` (6-bit,
+its first branch wired to `IREF`). `make VARIANT=fine-trim check-ring signoff` builds and signs off one of them;
+signoff runs `signoff/dac5.toml -D variant=NAME` and leaves its reports in `build/signoff/dac5-NAME`.
 
 `make` needs `python3 -m pip install -e ".[test]"` first (numpy, klayout and pytest), which `.ci/run` does. The
 build needs `PDK_ROOT` pointing at the folder that holds `sky130A`.
@@ -33,8 +37,9 @@ The calibrated DAC `dac5` and the digi-MOS `digimos5` are both drawn from `confi
 sizing study computes from the kit (`doc/sizing.md`). `dac5` holds the output ladder and the calibration ladder on
 one gate net `IREF`, so that the calibration ladder is the input side of a current mirror and the output ladder its
 output side; `IOUT(w) = r IREF w / (c + 1)`. `digimos5` is the output ladder alone with its drivers, for the
-uncalibrated bench and the array experiment. `configs/fine-trim.toml` is written by the same study and floorplanned
-(`doc/layout.md`), but its cell is not signed off yet.
+uncalibrated bench and the array experiment. `configs/fine-trim.toml`, written by the same study, gives the
+fine-trim `dac5`, whose 6-bit calibration ladder has its first branch wired to `IREF` for good, so that
+`IOUT(w) = r IREF (w / 32) 64 / (32 + c)`.
 
 | Device | Size | Count in dac5 |
 |---|---|---|
@@ -58,7 +63,7 @@ uncalibrated bench and the array experiment. `configs/fine-trim.toml` is written
 | C4 to C0, CB4 to CB0 | digital input | calibration code and its complement; the calibration termination always feeds IREF |
 
 `digimos5` has the ports D (selected branches), DUMP, T (termination), G (gate), VCAS, VSS, B4 to B0, BB4 to BB0
-and LAW. `python -m jestile build configs/coarse.toml` writes `build/gds/` and `build/netlist/` for both cells
+and LAW. `python -m jestile build configs/coarse.toml --out build/coarse` writes `gds/` and `netlist/` for both cells
 (`--cell` picks one); it refuses a configuration whose finger geometry differs from the one its series factor was
 sized for. `doc/layout.md` describes the floorplan, the rows and pitches, the routing and the gradient placement.
 
@@ -73,12 +78,20 @@ sources, so the sample keeps its mismatch, keeps the word whose full scale lies 
 code from 0 to 31. It prints `cal_word`, `cal_found` (1 when two adjacent words bracket the target), `monotonic`,
 `dnl_max` and `inl_max` in endpoint LSB, I(31)/31, and `iout_w00` to `iout_w31` in percent of `ifs`. Signoff runs it
 on the extracted `dac5` with 30 samples at tt, ss_cold and ff_hot, nominally at tt for the DNL row, and with 20
-samples at tt for 10 nA and 1 uA full scale.
+samples at tt for 10 nA and 1 uA full scale. The reference is the variant's: `benches/coarse.spice` and
+`benches/fine-trim.spice` each set the fraction `iref_ratio` (0.5535 and 0.492), and signoff includes the one of the
+variant it runs.
+
+`benches/compliance.sp` calibrates the same way, holds code 31 and sweeps `IOUT` from 0.25 V to 1.6 V in 10 mV steps.
+It prints `change_pct`, the spread of the output over the sweep in percent of its value at 1.6 V, at every corner.
+`benches/drift.sp` calibrates at 27 C, keeps the word, reads the full scale again at -40 C and 85 C in the same run,
+so the sample keeps its mismatch, and prints `fs_change_pct`, the larger of the two changes from the 27 C value,
+for the stretch row `cal_holds` (30 samples at tt).
 
 ## Own checks and faults
 
-`python -m jestile.layout.ring_check configs/coarse.toml build/gds/dac5.gds --cell dac5` (run by `make` for both
-cells) checks that the drawn P+ guard ring is one closed band of tap under P+ implant, that its li and met1 straps each run all the way
+`python -m jestile.layout.ring_check configs/coarse.toml build/coarse/gds/dac5.gds --cell dac5` (run by `make` for
+every cell of both variants) checks that the drawn P+ guard ring is one closed band of tap under P+ implant, that its li and met1 straps each run all the way
 round, and that every tap segment of the placement is present and contacted to both. It exits with 1 when the ring
 is open or incomplete and with 2 when it cannot run (no configuration, no layout, a garbled file). Signoff cannot
 see these faults, because the other taps still hold the substrate in LVS, and a gap in the implant or a strap break
@@ -101,7 +114,7 @@ one net is left out of both sides (4 in `digimos5`, 8 in `dac5`). `tests/test_sc
 schematics and on planted differences: a renamed net, two swapped bit gates, a wrong width, a finger missing from
 the netlister's netlist and a changed port order.
 
-`python -m jestile.fom build/signoff/dac5` (from the repository root) reads every mismatch sample of a run's
+`python -m jestile.fom build/signoff/dac5-coarse` (from the repository root) reads every mismatch sample of a run's
 staircase bench and prints the bits, the worst code and the worst seed of each corner. It takes the corners and the
 sample counts from the rows of the locked limits that name the figure (`--limits`), and refuses a run with a sample
 folder it cannot place, a corner short of samples, a log that holds an ngspice error or does not reach ngspice's
@@ -129,48 +142,52 @@ ladder under a threshold gradient (`doc/layout.md`).
 
 ## Figures
 
-The figures below come from the `make` (the layout, the ring check and `signoff run signoff/dac5.toml`) of a
-`.ci/run` on a clean clone of commit 7d41660, the commit that adds the staircase bench, on the extracted netlists with the specification's fixed
-seeds 1 to 30 (1 to 20 for the 10 nA and 1 uA rows).
+The figures below come from the `make` of a `.ci/run` on a clean clone of commit FIGURES_COMMIT (both variants: the
+layout, the ring check and `signoff run signoff/dac5.toml -D variant=NAME`), on the extracted netlists with the
+specification's fixed seeds 1 to 30 (1 to 20 for the 10 nA and 1 uA rows). Signoff's last line was SIGNOFF PASS
+for both variants.
 
-| Row | Limit | Worst | Where | Margin |
+| Row | Limit | coarse: worst, where | fine-trim: worst, where | Least margin |
 |---|---|---|---|---|
-| monotonic | 1 in every sample | 1 in all 90 samples | tt, ss_cold, ff_hot, 30 samples each | met in every sample |
-| cal_found | 1 in every sample | 1 in all 90 samples (words 25 to 27) | tt, ss_cold, ff_hot | met in every sample |
-| dnl | 0.5 LSB | 0.057 LSB | tt, nominal | 0.443 LSB |
-| precision_w01 to w31 | sigma 2.0833 % of full scale | 1.101 % at code 31 | ff_hot, worst seed 10 | 0.982 %, so 6 sigma is 6.61 % (3.92 bits) against 12.5 % |
-| area | 2500 um2 | 1946.1 um2 | the bounding box of dac5 | 554 um2 |
+| monotonic | 1 in every sample | 1 in all 90 samples | 1 in all 90 samples | met in every sample |
+| cal_found | 1 in every sample | 1 in all 90 (words 25 to 27) | 1 in all 90 (words 14 to 19) | met in every sample |
+| dnl | 0.5 LSB | 0.057 LSB, tt | 0.057 LSB, tt | 0.443 LSB |
+| precision_w01 to w31 | sigma 2.0833 % of full scale | 1.101 % at code 31, ff_hot, worst seed 10 | 0.834 % at code 24, ss_cold | 0.982 % (coarse: 6 sigma is 6.61 %, 3.92 bits, against 12.5 %) |
+| compliance | 2 % | 0.618 %, ff_hot | 0.614 %, ff_hot | 1.38 % |
+| area | 2500 um2 | 1946.1 um2 | 2347.0 um2 | 153 um2 (fine-trim) |
 
-The precision in bits of each corner, from `python -m jestile.fom build/signoff/dac5` on the same run:
+The precision in bits of each corner, from `python -m jestile.fom build/signoff/dac5-NAME` on the same run:
 
-| Corner | Samples | Worst code | 6 sigma | Bits | Worst seed |
-|---|---|---|---|---|---|
-| tt | 30 | 31 | 6.086 % | 4.04 | 15 |
-| ss_cold | 30 | 31 | 5.818 % | 4.10 | 27 |
-| ff_hot | 30 | 31 | 6.606 % | 3.92 | 10 |
-| tt, 10 nA full scale | 20 | 31 | 6.114 % | 4.03 | 15 |
-| tt, 1 uA full scale | 20 | 31 | 4.981 % | 4.33 | 12 |
+| Corner | coarse: 6 sigma, bits (worst code, worst seed) | fine-trim: 6 sigma, bits (worst code, worst seed) |
+|---|---|---|
+| tt | 6.086 %, 4.04 (31, 15) | 3.164 %, 4.98 (31, 27) |
+| ss_cold | 5.818 %, 4.10 (31, 27) | 5.001 %, 4.32 (24, 20) |
+| ff_hot | 6.606 %, 3.92 (31, 10) | 4.124 %, 4.60 (31, 17) |
+| tt, 10 nA full scale | 6.114 %, 4.03 (31, 15) | 4.379 %, 4.51 (16, 6) |
+| tt, 1 uA full scale | 4.981 %, 4.33 (31, 12) | 5.805 %, 4.11 (31, 2) |
 
-At ff_hot signoff's sigma of code 31 is 1.100963 %, so 6 sigma is 6.606 % and the precision is
+At ff_hot signoff's sigma of code 31 of the coarse cell is 1.100963 %, so 6 sigma is 6.606 % and the precision is
 log2(100 / 6.606) = 3.92 bits, which is what the figure-of-merit module prints. The stretch rows of the same run:
 
-| Row | Limit | Worst | Status |
+| Row | Limit | coarse | fine-trim |
 |---|---|---|---|
-| precision4 | sigma 1.0417 % | 1.101 % at code 31, ff_hot (1.0406 % at code 30) | missed at code 31 only |
-| hold at 10 nA and 1 uA | sigma 2.0833 % | 1.019 % (10 nA, code 31) | met |
-| dnl_mc | 0.5 LSB | 0.697 LSB, tt sample 11 | missed |
-| inl | printed | 0.031 LSB, tt nominal | measured |
-| uncalibrated_spread | printed | 0.0095 (sigma/mean at code 31, tt) | measured |
+| precision4 | sigma 1.0417 % | missed at code 31 only: 1.101 %, ff_hot (1.0406 % at code 30) | met: 0.834 % at most |
+| hold at 10 nA and 1 uA | sigma 2.0833 % | met: 1.019 % at most (10 nA) | met: 0.968 % at most |
+| cal_holds | 3.2258 % | met: 2.32 % at most, tt sample 7 | met: 1.90 % at most, tt sample 22 |
+| dnl_mc | 0.5 LSB | missed: 0.697 LSB, tt sample 11 | missed: 0.551 LSB, tt sample 2 |
+| inl | printed | 0.031 LSB, tt nominal | 0.031 LSB, tt nominal |
+| uncalibrated_spread | printed | 0.0095 (sigma/mean at code 31, tt) | the same digi-MOS, 0.0095 |
 
-Across the samples DNL reaches 0.70 LSB at tt, 1.07 LSB at ss_cold and 0.57 LSB at ff_hot, and every sample stays
-monotonic. At 1 uA full scale, with VCAS at 0.83 V, DNL is 1.35 to 2.23 LSB over the 20 samples, because the MSB
-unit is in moderate inversion there (design review R8); it is reported as measured, since the specification holds
-DNL at the typical corner and 100 nA. These per-sample figures are read from the run's sample logs.
+Across the samples DNL reaches 0.70, 1.07 and 0.57 LSB (coarse) and 0.55, 0.81 and 0.71 LSB (fine-trim) at tt,
+ss_cold and ff_hot, and every sample stays monotonic. At 1 uA full scale, with VCAS at 0.83 V, DNL is 1.35 to 2.23
+LSB (coarse) and 1.21 to 2.06 LSB (fine-trim) over the 20 samples, because the MSB unit is in moderate inversion
+there (design review R8); it is reported as measured, since the specification holds DNL at the typical corner and
+100 nA. These per-sample figures are read from the run's sample logs.
 
 | Figure | Value | Run |
 |---|---|---|
 | digimos5 bounding box | 1370.7 um2 | the same run, `digimos5.area_um2` |
-| extracted wiring capacitance | 298.6 fF (dac5), 163.7 fF (digimos5) | the same run, `dac5.wiring_fF` and `digimos5.wiring_fF` |
+| extracted wiring capacitance | 298.6 fF (coarse dac5), 335.2 fF (fine-trim dac5), 163.7 fF (digimos5) | the same run, `dac5.wiring_fF` and `digimos5.wiring_fF` |
 
 The uncalibrated spread was 0.0092 on the first digi-MOS drawing; the new drawing has other devices (wide cascode
 fingers, option fingers, new dummies), so the 30 fixed seeds draw other mismatch values.
@@ -181,7 +198,7 @@ Each study prints its tables; the reports give every figure with the command tha
 
 | Study | Command | Report |
 |---|---|---|
-| precision figure of merit of a run's staircases | `python -m jestile.fom build/signoff/dac5` | the Figures table above; `--bench uncalibrated` gives 4.17 bits at tt (30 samples, worst seed 10) for the uncalibrated digi-MOS on the same run |
+| precision figure of merit of a run's staircases | `python -m jestile.fom build/signoff/dac5-coarse` | the Figures table above; `--bench uncalibrated` gives 4.17 bits at tt (30 samples, worst seed 10) for the uncalibrated digi-MOS on the same run |
 | ladder mismatch Monte Carlo, MOS and resistor ladders, 3 to 9 bits | `python -m jestile.ladder` | `doc/ladder_mc.md` |
 | kit constants, one unit at each corner, unit-pair Monte Carlo | `python -m jestile.sizing --monte-carlo` | `doc/sizing.md` |
 | VCAS, calibration unit width, reference current and words | `python -m jestile.study.bias` | `doc/sizing.md` |

@@ -101,8 +101,8 @@ about 6 % under the area row. It is clean in DRC and LVS as drawn (run F). So ne
 needed: the calibration unit stays 4 um wide, which keeps the `cal_holds` stretch row at its 1.28 % ratio drift,
 and the calibration fingers stay out of the output rows. Sharing the output rows at 20 slots a row remains the
 fallback, at about 130 um of width and some 200 um2 less. The coarse layout is the same tiler and floorplan with
-shorter calibration rows, so the two stay compatible. The fine-trim cell is signed off in CI once it has its own
-configuration of signoff (open item `release:variant:fine-trim`).
+shorter calibration rows, so the two stay compatible. Both variants are now signed off in CI, where the fine-trim
+`dac5` measures 2347.0 um2 as well (README, Figures).
 
 ## Gradient
 

@@ -2,8 +2,7 @@
 
 This note gives the sizes that the project computes from the SKY130 kit, and the runs that computed them. The sizes
 are written to `configs/coarse.toml` and `configs/fine-trim.toml` by the sizing study's generator; the `dac5` and
-`digimos5` layouts are drawn from `configs/coarse.toml`. The fine-trim configuration is written, but no fine-trim cell is built
-yet (open item `release:variant:fine-trim`).
+`digimos5` layouts are drawn from `configs/coarse.toml`. The fine-trim `dac5` is drawn from `configs/fine-trim.toml`.
 
 ## Runs
 
@@ -321,5 +320,5 @@ simulation in the tests (`make test`).
 - VCAS of 0.74 V does not serve 1 uA full scale; 0.83 V would (run B). The cell has one VCAS pin, so a user at
   1 uA must raise it; the 1 uA figures above are at 0.83 V.
 - The output cascode is not saturated with D at 0.25 V at most points (run B); the compliance row rests on the
-  ladder unit and is measured once the compliance bench exists (`release:bench:compliance`).
-- The fine-trim configuration is written but its cell is not built (`release:variant:fine-trim`).
+  ladder unit. The compliance bench measures 0.62 % at most on the extracted cells (README, Figures), so the
+  unit carries it.
