@@ -19,11 +19,12 @@ signoff runs `signoff/dac5.toml -D variant=NAME` and leaves its reports in `buil
 `make` needs `python3 -m pip install -e ".[test]"` first (numpy, klayout and pytest), which `.ci/run` does. The
 build needs `PDK_ROOT` pointing at the folder that holds `sky130A`.
 
-A whole `.ci/run` on a clean clone of commit 7d41660, pinned to two cores with `taskset -c 0,1`, took 17 min 31 s
-on 2026-12-24: 7 min 14 s for signoff's benches (the 131 staircase runs on the extracted `dac5` and the 30
-uncalibrated runs), 9 min 15 s for its eight faults (the monotonic fault alone reruns 90 staircase runs), 56 s for
-the tests, and about 1 min 40 s for the installs, the build, DRC, LVS and extraction. One staircase run, with its
-32 calibration words and 32 codes, takes 7.4 s of one core with the model load (`signoff sim signoff/dac5.toml
+A whole `.ci/run` on a clean clone of commit 21e2bd1, pinned to two cores with `taskset -c 0,1`, took 36 min 3 s
+on 2026-12-24, both variants signed off in turn. Signoff's benches took 7 min 40 s (coarse) and 8 min 41 s
+(fine-trim): for each, 131 staircase runs, 3 compliance runs, 30 drift runs and 30 uncalibrated runs. Its eight
+faults took 8 min 38 s and 10 min 0 s (the monotonic fault alone reruns 90 staircase runs), the tests 55 s, and the
+installs, the builds, DRC, LVS and extraction the remaining minute or so. One staircase run, with its 32
+calibration words and 32 codes, takes 7.4 s of one core with the model load (`signoff sim signoff/dac5.toml
 staircase --corner tt --samples 0`). The CI limit is 60 minutes.
 
 The project needs the machine's sign-off command, `signoff` (read `signoff help`). It runs the kit's DRC in KLayout
@@ -142,7 +143,7 @@ ladder under a threshold gradient (`doc/layout.md`).
 
 ## Figures
 
-The figures below come from the `make` of a `.ci/run` on a clean clone of commit FIGURES_COMMIT (both variants: the
+The figures below come from the `make` of a `.ci/run` on a clean clone of commit 21e2bd1 (both variants: the
 layout, the ring check and `signoff run signoff/dac5.toml -D variant=NAME`), on the extracted netlists with the
 specification's fixed seeds 1 to 30 (1 to 20 for the 10 nA and 1 uA rows). Signoff's last line was SIGNOFF PASS
 for both variants.
