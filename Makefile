@@ -4,10 +4,14 @@ VARIANTS := coarse fine-trim
 BUILD := build/$(VARIANT)
 SOURCES := $(wildcard jestile/*.py jestile/layout/*.py)
 CELLS := dac5 digimos5
+LADDERS ?= 20
+SEED ?= 1
+ARRAY := build/array
+ROWS := row_digimos row_small row_coarse row_fine
 
-.PHONY: all variants layout netlist check-ring signoff test clean
+.PHONY: all variants layout netlist check-ring signoff array array-layout test clean
 
-all: variants
+all: variants array
 
 # each variant is built and signed off in a make of its own
 variants:
@@ -23,6 +27,16 @@ check-ring: layout
 
 signoff: layout
 	signoff run signoff/dac5.toml -D variant=$(VARIANT)
+
+array-layout:
+	$(PYTHON) -m jestile.study.array build --ladders $(LADDERS) --out $(ARRAY)
+
+# the array experiment: rows drawn, checked in DRC and LVS, extracted and simulated; a new SEED is a new draw
+array: array-layout
+	signoff run signoff/array.toml --only drc,lvs,faults
+	signoff extract signoff/array.toml $(ROWS)
+	$(PYTHON) -m jestile.study.array run --ladders $(LADDERS) --seed $(SEED) --out $(ARRAY)/run-$(LADDERS)-$(SEED) \
+		--report $(ARRAY)/report-$(LADDERS)-$(SEED).md
 
 test:
 	$(PYTHON) -m pytest -q -rxX

@@ -26,6 +26,7 @@ class Kit:
     nfet_min_length: float
     model_library: str
     pdk: str = field(default="")
+    magic_tech: str = field(default="")
 
     def layer(self, name):
         return self.layers[name]
@@ -46,6 +47,24 @@ class Kit:
         if not path.is_dir():
             raise KitError(f"the kit {self.pdk} is not installed under {base}")
         return path
+
+    def sheet_resistance(self, layer, variant="()"):
+        """Ohms per square of a routing layer, from the extraction style of the kit's Magic technology file: the
+        typical values are under the variant (), the high ones under (hrhc)."""
+        path = self.root() / self.magic_tech
+        if not path.is_file():
+            raise KitError(f"the kit's Magic technology file is missing at {path}")
+        found, chosen = [], False
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words[:1] == ["variants"]:
+                chosen = variant in "".join(words[1:]).split(",")
+            elif chosen and len(words) == 3 and words[0] == "resist" and words[1].startswith(f"(all{layer})/"):
+                found.append(words[2])
+        if len(found) != 1:
+            raise KitError(f"{path}: expected one sheet resistance of {layer} under the variant {variant}, "
+                           f"found {len(found)}")
+        return int(found[0]) / 1000
 
 
 # GDS layer and datatype
@@ -121,6 +140,7 @@ KITS = {
         nfet_min_width=0.42,
         nfet_min_length=0.15,
         model_library="libs.tech/combined/sky130.lib.spice",
+        magic_tech="libs.tech/magic/sky130A.tech",
     ),
 }
 

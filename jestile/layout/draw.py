@@ -8,6 +8,8 @@ from .shapes import Shapes
 
 
 def shapes_of(placement):
+    if hasattr(placement, "shapes"):
+        return placement.shapes()
     shapes = Shapes()
     for row in placement.rows:
         for island in row.islands:

@@ -271,7 +271,13 @@ def route(rows, ports, gate):
     # cascode comb and its contact
     cascodes = [island for island in driver.islands if island.gate_contact == "comb"]
     comb_y = driver.y0 + driver.diff_height + POLY_DIFF_SPACE
+    # The contact sits where no vertical down to the driver row crosses the comb.
     contact_x = driver.right + 400
+    crossing = sorted(vertical.x for vertical in verticals if vertical.top < driver_index <= vertical.bottom)
+    for x in crossing:
+        if abs(x - contact_x) < VERTICAL_CLEARANCE:
+            contact_x = x + VERTICAL_CLEARANCE
+    contact_x += (-contact_x) % 5
     wires.box("poly", min(island.gate_left(0) for island in cascodes), comb_y, contact_x, comb_y + COMB)
     poly_contact(wires, contact_x, comb_y + COMB // 2)
     labels["VCAS"] = ("met1", contact_x, comb_y + COMB // 2)
