@@ -72,8 +72,9 @@ First review
      - moderate
      - The expected one-die figures are stated, and the array study adds arms for a per-cell reference mirror, a
        gradient, small units and one gate voltage across corners.
-     - The uncalibrated bench prints the stretch row ``uncalibrated_spread`` on the extracted digi-MOS in CI. The
-       array study does not exist yet (``release:bench:array-experiment``).
+     - The uncalibrated bench prints the stretch row ``uncalibrated_spread`` on the extracted digi-MOS in CI, and
+       the array study runs every arm on extracted rows of 20 ladders in CI (``doc/array.md``, run A20: 0.78 %
+       sigma at full scale, 4.4 bits).
    * - R7
      - A 6-bit calibration ladder has 17 units, not 16, and its fixed half branch needs 32 cascode units.
      - moderate
@@ -282,3 +283,39 @@ Found while drawing dac5
      - minor, open
      - Its steps set only the calibration word's steps, which the staircase bench measures.
      - ``doc/sizing.md`` (run G) and ``doc/layout.md`` (run D).
+
+Found while building the array
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - A1
+     - The digi-MOS of 3 um units failed LVS: ``VCAS`` was joined to ladder node 3, because the cascode comb's
+       contact, placed 0.4 um right of the driver row, landed on the met1 vertical that brings node 3 down to its
+       option switch. In the 6 um cells the ladder rows end short of that place, so nothing crossed it.
+     - serious, fixed
+     - The router moves the contact right until it is 0.48 um clear of every vertical that crosses the comb.
+       ``dac5`` and ``digimos5`` of both variants are unchanged, shape for shape.
+     - LVS of ``row_small`` in ``make array`` (CI).
+   * - A2
+     - A row of blocks fed only through its shared guard ring rises above its feeds with the row's current: 69 uV
+       for 50 digi-MOS ladders and 0.66 mV if the same ladders stood side by side, where the ring carries the
+       current 119 um a block. A rise of 1 mV moves a weak-inversion current by 2.3 %.
+     - moderate, fixed
+     - Rows are stacked so that the current runs along the short side of each block, ``VSS`` is fed at both
+       ends, and the tiler refuses a row that rises more than 100 uV (61 digi-MOS ladders and more).
+     - ``tests/test_array.py`` (the closed form of a row fed at both ends, a row just past the limit).
+   * - A3
+     - On one die the coarse calibration step (about 3.7 % of full scale) is wider than the local spread of a
+       pair, so every coarse pair of the 20-ladder row keeps word 26 and calibration corrects nothing there.
+     - by design
+     - The coarse range is for the spread between dies and temperatures (arm (f): 8.3 to 383 nA on one held gate
+       voltage); the fine-trim step spreads the words over 15 to 17.
+     - ``doc/array.md`` (runs A20 and A50).

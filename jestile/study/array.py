@@ -33,8 +33,7 @@ MODEL_SAMPLES = 20000
 MODEL_SEED = 1
 TIMEOUT = 3600
 
-# arms of the 6 um row, in the bench's order, and the rows that ride along with the plain arm
-ROW_ARMS = ("plain", "low", "high", "forced", "copied")
+# current-biased arms of the 6 um row, and the pair rows
 FORCED_ARMS = ("forced", "copied")
 PAIR_ROWS = ("coarse", "fine")
 GRADIENTS = {"low": 1e-6, "high": 1e-5}      # V/um, as in the bench
@@ -653,8 +652,10 @@ def report(study, run_name):
              "Seed paper |",
              "|---|---|---|---|---|---|---|---|"]
     for found in study.arms + list(study.held.values()):
-        scale = "" if found.name == "normalised" else f"{found.mean_full_scale * 1e9:.2f}"
-        lines.append(f"| {found.label} | {found.ladders} | {scale} | {_percent(found.full_scale_spread)} | "
+        own = found.name == "normalised"
+        scale = "" if own else f"{found.mean_full_scale * 1e9:.2f}"
+        spread = "" if own else _percent(found.full_scale_spread)
+        lines.append(f"| {found.label} | {found.ladders} | {scale} | {spread} | "
                      f"{found.precision.worst_code} | {_percent(found.precision.worst_spread)} | {found.bits:.2f} | "
                      f"{paper_figure(found.paper)} |")
     lines += ["",

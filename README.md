@@ -9,8 +9,9 @@ both to `signoff`.
 
 On a fresh machine of the project's kind, from the repository root:
 
-    make        # builds both variants into build/coarse and build/fine-trim and signs each off
+    make        # builds both variants into build/coarse and build/fine-trim, signs each off, runs the array
     make test   # runs the tests
+    make array LADDERS=50 SEED=1   # the array experiment with the seed paper's 50 ladders
 
 Each configuration in `configs/` is a variant of `dac5`: `coarse` (5-bit calibration ladder) and `fine-trim` (6-bit,
 its first branch wired to `IREF`). `make VARIANT=fine-trim check-ring signoff` builds and signs off one of them;
@@ -67,6 +68,14 @@ fine-trim `dac5`, whose 6-bit calibration ladder has its first branch wired to `
 and LAW. `python -m jestile build configs/coarse.toml --out build/coarse` writes `gds/` and `netlist/` for both cells
 (`--cell` picks one); it refuses a configuration whose finger geometry differs from the one its series factor was
 sized for. `doc/layout.md` describes the floorplan, the rows and pitches, the routing and the gradient placement.
+
+The array experiment stacks copies of `digimos5` or `dac5` into rows that share their guard ring sides
+(`jestile.layout.array`), with every block's ports brought out under the block's index. `python -m
+jestile.study.array build --ladders 20` draws four rows of 20 ladders: 6 um digi-MOS ladders, 3 um ones
+(`configs/small.toml`), and coarse and fine-trim calibrated pairs. It refuses a ladder count below 2 or odd, and a
+row whose guard ring, the only `VSS` conductor, would rise more than 100 uV above its feeds (61 digi-MOS ladders and
+more). `benches/array.sp` biases every ladder of a row in one ngspice run with mismatch, and `python -m
+jestile.study.array run` prints the spread and bits of each arm beside the seed paper's figures (`doc/array.md`).
 
 The bench `benches/uncalibrated.sp` biases the digi-MOS from a diode-connected reference of 32 units, as the seed
 paper biased its array, with VCAS at 0.74 V and LAW low, and prints the staircase in percent of the full scale
@@ -133,6 +142,12 @@ Eight faults are planted by `signoff run` in a copy of the project, as patches i
 | ring tap removed | the third tap segment of the guard ring left out of the drawing | the ring check |
 | ring implant gap | 1 um of the ring's P+ implant left out across its top side, between tap contacts | the ring check |
 | ring strap break | 1 um of the ring's li and met1 strap left out across its top side, with the contacts under it | the ring check |
+
+`signoff/array.toml` names the four rows of the array experiment (`doc/array.md`), which `make array` checks with
+`signoff run signoff/array.toml --only drc,lvs,faults` (so its last line is SIGNOFF PARTIAL) and extracts with
+`signoff extract`. Its one fault, `row_gap` (`tests/faults/row_gap.patch`), stacks the blocks of each row 1 um apart,
+so that the inner blocks lose `VSS`; LVS must fail. The array study itself refuses a run whose figures disagree with
+their second computation (`doc/array.md`, Second computations).
 
 `python -m jestile.layout.report configs/coarse.toml --cell dac5` prints the box of each row, the gate area and the
 gate density, and `python -m jestile.gradient configs/coarse.toml --cell dac5` the systematic DNL of the drawn output
@@ -207,6 +222,7 @@ Each study prints its tables; the reports give every figure with the command tha
 | the series factor under both source laws | `python -m jestile.study.source_law`, `ngspice -b benches/source_law.sp` | `doc/design_review.rst`, case S1 |
 | both LAW settings under both source laws, series search of the calibration ladder | `python -m jestile.study.sizing_study ... --calibration 4.0 --law-table` (full command in the report) | `doc/sizing.md`, run G |
 | floorplan, gate density and gradient of the drawn cells | `python -m jestile.layout.report`, `python -m jestile.gradient` | `doc/layout.md` |
+| the array experiment: uncalibrated ladders against calibrated pairs, an arm for each source of spread | `make array LADDERS=20 SEED=1` (in CI) and `LADDERS=50` | `doc/array.md` |
 
 The sizing gives an output unit of W = L = 6 um, a series factor of 0.84, a calibration unit of 4 x 6 um, VCAS
 of 0.74 V and reference currents of 55.35 nA (coarse) and 49.20 nA (fine-trim) at 100 nA full scale, with expected

@@ -1,0 +1,179 @@
+# The array experiment
+
+We repeat the array measurement of "Compact low-power calibration mini-DACs for neural arrays with programmable
+weights" (IEEE Transactions on Neural Networks, 2003, sections II to IV) on our own extracted layouts. The paper
+measured 50 digi-MOS ladders of W = L = 3 um units in a linear array 2.6 mm long, every gate tied to one reference
+transistor, and found a full-scale spread of 47 % (1.1 bits). Normalised to each ladder's own total it was 4.8 bits,
+calibrated in pairs 3.8 bits, and with the finer calibration step 4.4 bits. Here each source of that spread gets an
+arm of its own, so that we can see which of them our 6 um ladders on one die actually suffer from.
+
+The tiler stacks copies of a drawn block into a row, a digi-MOS (`digimos5`) or a calibrated pair (`dac5`). Signoff
+checks each row in DRC and LVS and extracts it, and one ngspice run with the kit's mismatch biases every ladder of a
+row. The study module reads what the runs print and makes the table below.
+
+    make array                      # 20 ladders, seed 1, as in CI
+    make array LADDERS=50 SEED=1    # the paper's count
+
+A different `SEED` is a new mismatch draw and is reported under its own name. The report goes to
+`build/array/report-LADDERS-SEED.md`, and the run folders, one a part of the bench, to `build/array/run-LADDERS-SEED/`.
+
+## Rows
+
+A row is built by `jestile.layout.array.stack` from one block placement. The blocks are stacked downwards so that
+the bottom side of each block's guard ring is the top side of the next one's, and the two side straps of the rings
+join into two straps that run the length of the row. Every port of a block except `VSS` becomes a port of the row
+with the block's index as a suffix (`D_3`, `G_3`, `B4_3`, ...), so the bench decides what is shared. `VSS` is
+labelled on the right ring side of the first and the last block, where the row is fed.
+
+| Row | Block | Configuration | Pitch (um) | Width (um) | Length, 20 ladders (um) | Length, 50 ladders (um) |
+|---|---|---|---|---|---|---|
+| `row_digimos` | `digimos5`, one ladder | `configs/coarse.toml` | 10.72 | 119.1 | 214.9 | 536.5 |
+| `row_small` | `digimos5`, one ladder | `configs/small.toml` | 8.16 | 65.1 | 163.6 | 408.3 |
+| `row_coarse` | `dac5`, a pair | `configs/coarse.toml` | 15.54 | 119.1 | 155.9 | 389.0 |
+| `row_fine` | `dac5`, a pair | `configs/fine-trim.toml` | 15.54 | 143.7 | 155.9 | 389.0 |
+
+`configs/small.toml` is the coarse configuration with units of W = L = 3 um, the size of the paper's array. Its
+series factor of 0.84 was sized for the 6 um unit and was not searched again for this one.
+
+The ring is the only conductor that brings `VSS` to the blocks, and we draw no straps over it. Each block draws at
+most its ladders' whole current at the full scale, 103.2 nA a ladder. `jestile.layout.array.ring_drop` solves the
+two side straps (met1 0.4 um and li 0.33 um each, at the kit's high sheet resistances of 0.145 and 17.0 ohm per
+square, read from the `(hrhc)` extraction style of the kit's Magic technology file) with a horizontal ring side
+across each block, and the tiler refuses a row that rises more than 100 uV above its feeds. With the slope of
+43 mV per e-fold measured below, 100 uV moves a weak-inversion current by 0.23 %, under a third of the local
+full-scale sigma of one 6 um ladder. The rise is 12.6 uV for 20 digi-MOS ladders and 69.3 uV for 50. Sixty
+ladders (98.0 uV) is the longest 6 um row, and 61 is refused with a message that names the missing straps. Side by
+side, as in the paper's array, the ring would carry the current 119 um a block, and the same rule stops at 19
+ladders, which is why the rows are stacked. Magic's extraction for our benches keeps no wire resistance, so the
+simulated rows do not see this drop. It is a drawing rule only.
+
+`make array` runs `signoff run signoff/array.toml --only drc,lvs,faults` on the four rows before it extracts them.
+Signoff's last line is then SIGNOFF PARTIAL, because the rows are checked, not signed off as a block. The planted
+fault `row_gap` (`tests/faults/row_gap.patch`) stacks the blocks 1 um apart, so that each keeps a ring of its own
+and the inner blocks lose `VSS`; LVS must fail, and does. The small-unit row first failed LVS because the cascode
+comb's contact landed on a met1 vertical of ladder node 3; the router now moves that contact clear of every
+vertical that crosses the comb (case A1 of `doc/design_review.rst`). The cells `dac5` and `digimos5` of both
+variants are unchanged by this, shape for shape.
+
+## The bench
+
+`benches/array.sp` holds the supplies, the output code and the control script. The study puts the model library
+(the kit's `_mm` sections, so every device draws its own mismatch), the seed, the corner, the extracted row and a
+generated netlist of instances, ammeters and references in front of it. Each row runs on its own, because ngspice's
+set-up time for the kit's mismatch models grows faster than the device count: a deck of about 4000 devices spent
+6.7 minutes before its first operating point, one of 1300 about 30 s. The output code is one swept voltage that
+behavioural sources decode into the bits, so a staircase is one `dc` sweep and each code starts from the solution of
+the one before. Every drain sits at 0.9 V, VCAS at 0.74 V and LAW low, as in the signed-off benches.
+
+| Part | Run folder | Row | What it does |
+|---|---|---|---|
+| 1 | `tt_row` | `row_digimos` | arms (a), (b), (c) and (g) in turn on the same ladders, and 100 single units on the common gate |
+| 2 | `tt_small` | `row_small` | arm (e) |
+| 3 | `tt_coarse`, `tt_fine` | `row_coarse`, `row_fine` | arm (d): the calibration search, then the staircase |
+| 4 | `held_tt`, `held_ss_cold`, `held_ff_hot` | `row_digimos` | arm (f), one seed, so the same ladders are seen at each corner |
+
+The arms are these.
+
+- (a) One gate voltage. A diode of 32 units fed with 512/31 of the full scale sets the common gate, as in
+  `benches/uncalibrated.sp`, and each ladder's gate hangs from it through a source of 0 V.
+- (b) A linear threshold gradient along the row. The gate sources are set to -g y about the row's centre, so the
+  threshold rises by g per um towards the first ladder. We use g = 1 and 10 uV/um, the ends of the range that
+  `doc/layout.md` calls plausible (one to two orders of magnitude below 0.1 mV/um). It is an assumed value, since
+  the kit's models carry no spatial gradient. Across the 20-ladder row (204 um between the outer ladders) it is 0.2
+  and 2.0 mV, across 50 ladders 0.5 and 5.3 mV. The paper fitted a third-order polynomial to the current of one
+  transistor of each ladder along its 2.6 mm (its Fig. 12) and left a random part of 3.8 %. The size of the fitted
+  curve is only in that figure, which our plain-text copy of the paper does not hold, so its gradient cannot be set
+  beside ours as a number.
+- (c) Current bias. The bench steps each ladder's gate source six times, on an assumed slope of 35 mV per e-fold,
+  until the ladder's whole current (D, DUMP and T) is 32/31 of the full scale, and refuses a residual above 1e-4.
+  This stands in for the loop of the paper's Fig. 6.
+- (d) Calibrated pairs. Each `dac5` of a pair row has its own reference source (55.35 nA coarse, 49.2 nA
+  fine-trim). The bench sweeps the calibration word of every pair together at full code, keeps for each pair the
+  word whose full scale is nearest 100 nA, sets it, and steps the code. The study checks each kept word against the
+  printed search.
+- (e) Small units. The row of 3 um ladders on a diode of 32 units of its own size.
+- (f) One gate voltage held across the corners. The typical run's common gate voltage (0.4769 V) drives the 6 um row
+  at tt, ss_cold and ff_hot.
+- (g) Mirror copies. A diode of 16 units fed with 8 times the ladder current sets a copy gate, and each ladder has a
+  mirror device of two units on it. Each ladder's whole current is then forced to its own copy, as in (c).
+
+The full-scale spread is 6 sigma of I(31) over the row's mean I(31). The precision is the worst 6 sigma over the 32
+codes as a fraction of the full scale, and the bits are log2(1 / precision), as in the specification. The full scale
+is the row's own mean I(31), and 100 nA for the calibrated pairs.
+
+## Results
+
+| Run | Command | Commit | Time |
+|---|---|---|---|
+| A20 | `make array` (20 ladders, seed 1) in a clean clone | e7e0ca1 | 7 min 18 s on two cores, of which 6 min for the simulation |
+| A50 | `make array LADDERS=50 SEED=1` in a clean clone | e7e0ca1 | @A50TIME@ |
+
+CI runs A20 as part of `make`. Both runs used the kit under `PDK_ROOT` (`sky130A`) on 2026-12-24.
+
+| Arm | A20: full-scale spread | A20: worst 6 sigma (code), bits | A50: full-scale spread | A50: worst 6 sigma (code), bits | Seed paper |
+|---|---|---|---|---|---|
+@A20A50@
+
+In A20 the six corner-held figures pool to a full-scale spread of 594 % over the three corners (the mean full scale
+is 8.3 nA at ss_cold, 97.4 nA at tt and 382.7 nA at ff_hot), which is below zero bits; in A50 @A50POOLED@.
+
+### Beside the signed-off rows
+
+| Figure | Value | Run |
+|---|---|---|
+| `uncalibrated_spread` (stretch row), sigma/mean of the digi-MOS at code 31, tt, 30 samples | 0.0095 (6 sigma 5.7 %) | the CI run of commit 21e2bd1 (README) |
+| arm (a), sigma/mean at code 31 | 0.0078 (A20), @A50SIGMA@ (A50) | A20, A50 |
+| `dac5` coarse at tt, worst 6 sigma | 6.09 % (4.04 bits) | the CI run of commit 21e2bd1 |
+| arm (d) coarse, worst 6 sigma | 4.80 % (A20), @A50COARSE@ (A50) | A20, A50 |
+| `dac5` fine-trim at tt, worst 6 sigma | 3.16 % (4.98 bits) | the CI run of commit 21e2bd1 |
+| arm (d) fine-trim, worst 6 sigma | 3.90 % (A20), @A50FINE@ (A50) | A20, A50 |
+
+The signed-off rows take 30 fixed seeds of one cell; the array takes one seed of a row of cells, so the two agree
+only within their sampling errors (about 13 % of a sigma for 30 samples, 16 % for 20).
+
+### Second computations
+
+Each figure that signoff does not simulate is set against a second computation in the same run, and the study
+refuses the run when the two are a factor of two apart (5 % for the gradient).
+
+| Figure | Second computation | A20 | A50 |
+|---|---|---|---|
+| arm (a), sigma/mean at code 31 | the numpy ladder Monte Carlo (`jestile.ladder`, 20000 samples, seed 1) at the unit sigma of 100 single units on the common gate | 0.78 % against 0.75 % (unit sigma 1.33 %) | @A50MODEL@ |
+| arm (b), d ln(I31)/dy | -g / (n UT), with n UT from arm (c)'s gate offsets against the log of target over the unforced current (43.0 mV) | -0.0233 and -0.2327 against -0.0233 and -0.2325 per mm | @A50SLOPE@ |
+| arm (g), sigma/mean at code 31 | arm (c)'s sigma and the copies' own sigma, added in quadrature | 0.84 % against 0.85 % (copies 0.85 %) | @A50COPY@ |
+
+`tests/test_array.py` recomputes arm (a)'s full-scale spread by hand from the printed currents of a committed
+4-ladder run (`tests/fixtures/array/ladders4_seed1`), holds the numpy model to the propagation-of-error value of
+0.561 element sigmas of `doc/ladder_mc.md`, and checks the ring drop against the closed form of a row fed at both
+ends.
+
+## What the arms show
+
+With 6 um units and local mismatch alone the voltage-biased row gives 4.4 bits, near the 4.45 bits that
+`doc/ladder_mc.md` predicts, and the paper's 47 % does not appear. Units of 3 um double the unit sigma and give
+3.1 bits, still far from it. A gradient at the top of the plausible range costs a bit over 20 ladders and more over
+50, because it grows with the row's length. Only a gate voltage carried across corners reaches spreads of the
+paper's size: the same ladders give 8.3 nA at ss_cold and 383 nA at ff_hot for a nominal 97 nA. That is what a
+voltage-biased array meets across dies and temperature, and it is what calibration, or the current bias that the
+calibrated pair provides, takes away.
+
+Forcing each ladder's total to the reference gives 5.3 bits, better than the paper's 4.8 bits, because our units
+are four times larger in area. A mirror copy per ladder costs most of that again (4.3 bits), as the copies' own
+0.85 % sigma adds to the full scale.
+
+Every coarse pair kept word 26 in A20. The coarse calibration step is about 1/27 of full scale, 3.7 %, which is
+wider than the local spread it would correct, so on one die the coarse calibration corrects nothing and the pairs
+spread as two uncalibrated ladders do. The fine-trim step is about half as wide and spreads the words over 15 to
+17, which brings the pairs to 4.7 bits. On a real array the calibration's task is the spread between dies and
+temperatures of arm (f) (case A3 of `doc/design_review.rst`).
+
+## Limits of the study
+
+- One seed at each size. Twenty ladders give a sigma to about 16 %, ten pairs to about 24 %.
+- The gradient is applied ladder by ladder at each ladder's centre, not finger by finger inside it; the drawn
+  ladder's own response to a gradient is the subject of `doc/layout.md`.
+- The bench's references, copies, sources and bit decoders are ideal elements or plain kit devices outside the
+  extracted rows. The rows themselves are the extracted layouts.
+- The held-gate runs draw other mismatch values than the typical run of part 1, whose reference devices come
+  first in its netlist, so arm (f) at tt is a second draw of arm (a), not a repeat.
+- The ring drop is a drawing rule. The simulated rows have no wire resistance.
