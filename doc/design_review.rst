@@ -314,7 +314,8 @@ Found while building the array
      - ``tests/test_array.py`` (the closed form of a row fed at both ends, a row just past the limit).
    * - A3
      - On one die the coarse calibration step (about 3.7 % of full scale) is wider than the local spread of a
-       pair, so every coarse pair of the 20-ladder row keeps word 26 and calibration corrects nothing there.
+       pair, so every coarse pair of the 20-ladder row keeps word 26, and 19 of the 25 pairs of the 50-ladder row,
+and calibration corrects little there.
      - by design
      - The coarse range is for the spread between dies and temperatures (arm (f): 8.3 to 383 nA on one held gate
        voltage); the fine-trim step spreads the words over 15 to 17.

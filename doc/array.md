@@ -106,27 +106,39 @@ is the row's own mean I(31), and 100 nA for the calibrated pairs.
 | Run | Command | Commit | Time |
 |---|---|---|---|
 | A20 | `make array` (20 ladders, seed 1) in a clean clone | e7e0ca1 | 7 min 18 s on two cores, of which 6 min for the simulation |
-| A50 | `make array LADDERS=50 SEED=1` in a clean clone | e7e0ca1 | @A50TIME@ |
+| A50 | `make array LADDERS=50 SEED=1` in a clean clone | e7e0ca1 | 26 min 57 s on two cores, of which about 24 min for the simulation |
 
 CI runs A20 as part of `make`. Both runs used the kit under `PDK_ROOT` (`sky130A`) on 2026-12-24.
 
 | Arm | A20: full-scale spread | A20: worst 6 sigma (code), bits | A50: full-scale spread | A50: worst 6 sigma (code), bits | Seed paper |
 |---|---|---|---|---|---|
-@A20A50@
+| (a) one gate voltage, local mismatch | 4.69 % | 4.84 % (21), 4.37 | 6.00 % | 6.00 % (31), 4.06 | 47.00 % (1.1 bits, voltage-biased) |
+| (a) divided by each ladder's own full scale | none, by construction | 2.61 % (15), 5.26 | none, by construction | 2.38 % (15), 5.40 | 3.59 % (4.8 bits, current-biased) |
+| (b) gradient of 1 uV/um | 4.96 % | 4.99 % (21), 4.33 | 6.33 % | 6.33 % (31), 3.98 |  |
+| (b) gradient of 10 uV/um | 10.85 % | 10.85 % (31), 3.20 | 22.48 % | 22.48 % (31), 2.15 |  |
+| (c) current-biased, total forced to the reference | 0.25 % | 2.60 % (16), 5.26 | 0.38 % | 2.47 % (16), 5.34 | 3.59 % (4.8 bits, current-biased) |
+| (d) calibrated pairs, coarse | 4.80 % | 4.80 % (31), 4.38 | 6.33 % | 6.33 % (31), 3.98 | 7.18 % (3.8 bits, calibrated) |
+| (d) calibrated pairs, fine-trim | 3.60 % | 3.90 % (19), 4.68 | 3.38 % | 3.49 % (29), 4.84 | 4.80 % (4.4 bits, finer step) |
+| (e) W = L = 3 um units, one gate voltage | 10.56 % | 11.63 % (25), 3.10 | 10.79 % | 10.79 % (31), 3.21 | 47.00 % (1.1 bits, voltage-biased) |
+| (g) each ladder on its own mirror copy | 5.03 % | 5.03 % (31), 4.31 | 6.04 % | 6.04 % (31), 4.05 |  |
+| (f) gate held, tt | 4.27 % | 4.56 % (29), 4.45 | 3.82 % | 4.26 % (26), 4.55 |  |
+| (f) gate held, ss_cold | 5.86 % | 6.24 % (29), 4.00 | 5.23 % | 5.80 % (26), 4.11 |  |
+| (f) gate held, ff_hot | 3.46 % | 3.70 % (29), 4.76 | 3.13 % | 3.49 % (26), 4.84 |  |
 
-In A20 the six corner-held figures pool to a full-scale spread of 594 % over the three corners (the mean full scale
-is 8.3 nA at ss_cold, 97.4 nA at tt and 382.7 nA at ff_hot), which is below zero bits; in A50 @A50POOLED@.
+In A20 the corner-held full scales pool to a full-scale spread of 594 % over the three corners (the mean full scale
+is 8.3 nA at ss_cold, 97.4 nA at tt and 382.7 nA at ff_hot), which is below zero bits, and in A50 to 591 % (8.2,
+97.3 and 382.2 nA). In both runs signoff passed DRC, LVS and the `row_gap` fault on all four rows.
 
 ### Beside the signed-off rows
 
 | Figure | Value | Run |
 |---|---|---|
 | `uncalibrated_spread` (stretch row), sigma/mean of the digi-MOS at code 31, tt, 30 samples | 0.0095 (6 sigma 5.7 %) | the CI run of commit 21e2bd1 (README) |
-| arm (a), sigma/mean at code 31 | 0.0078 (A20), @A50SIGMA@ (A50) | A20, A50 |
+| arm (a), sigma/mean at code 31 | 0.0078 (A20), 0.0100 (A50) | A20, A50 |
 | `dac5` coarse at tt, worst 6 sigma | 6.09 % (4.04 bits) | the CI run of commit 21e2bd1 |
-| arm (d) coarse, worst 6 sigma | 4.80 % (A20), @A50COARSE@ (A50) | A20, A50 |
+| arm (d) coarse, worst 6 sigma | 4.80 % (A20), 6.33 % (A50) | A20, A50 |
 | `dac5` fine-trim at tt, worst 6 sigma | 3.16 % (4.98 bits) | the CI run of commit 21e2bd1 |
-| arm (d) fine-trim, worst 6 sigma | 3.90 % (A20), @A50FINE@ (A50) | A20, A50 |
+| arm (d) fine-trim, worst 6 sigma | 3.90 % (A20), 3.49 % (A50) | A20, A50 |
 
 The signed-off rows take 30 fixed seeds of one cell; the array takes one seed of a row of cells, so the two agree
 only within their sampling errors (about 13 % of a sigma for 30 samples, 16 % for 20).
@@ -138,9 +150,9 @@ refuses the run when the two are a factor of two apart (5 % for the gradient).
 
 | Figure | Second computation | A20 | A50 |
 |---|---|---|---|
-| arm (a), sigma/mean at code 31 | the numpy ladder Monte Carlo (`jestile.ladder`, 20000 samples, seed 1) at the unit sigma of 100 single units on the common gate | 0.78 % against 0.75 % (unit sigma 1.33 %) | @A50MODEL@ |
-| arm (b), d ln(I31)/dy | -g / (n UT), with n UT from arm (c)'s gate offsets against the log of target over the unforced current (43.0 mV) | -0.0233 and -0.2327 against -0.0233 and -0.2325 per mm | @A50SLOPE@ |
-| arm (g), sigma/mean at code 31 | arm (c)'s sigma and the copies' own sigma, added in quadrature | 0.84 % against 0.85 % (copies 0.85 %) | @A50COPY@ |
+| arm (a), sigma/mean at code 31 | the numpy ladder Monte Carlo (`jestile.ladder`, 20000 samples, seed 1) at the unit sigma of 100 single units on the common gate | 0.78 % against 0.75 % (unit sigma 1.33 %) | 1.00 % against 0.81 % (unit sigma 1.43 %) |
+| arm (b), d ln(I31)/dy | -g / (n UT), with n UT from arm (c)'s gate offsets against the log of target over the unforced current (43.0 mV) | -0.0233 and -0.2327 against -0.0233 and -0.2325 per mm | -0.0233 and -0.2326 against -0.0233 and -0.2326 per mm |
+| arm (g), sigma/mean at code 31 | arm (c)'s sigma and the copies' own sigma, added in quadrature | 0.84 % against 0.85 % (copies 0.85 %) | 1.01 % against 1.00 % (copies 1.00 %) |
 
 `tests/test_array.py` recomputes arm (a)'s full-scale spread by hand from the printed currents of a committed
 4-ladder run (`tests/fixtures/array/ladders4_seed1`), holds the numpy model to the propagation-of-error value of
@@ -149,22 +161,23 @@ ends.
 
 ## What the arms show
 
-With 6 um units and local mismatch alone the voltage-biased row gives 4.4 bits, near the 4.45 bits that
-`doc/ladder_mc.md` predicts, and the paper's 47 % does not appear. Units of 3 um double the unit sigma and give
-3.1 bits, still far from it. A gradient at the top of the plausible range costs a bit over 20 ladders and more over
-50, because it grows with the row's length. Only a gate voltage carried across corners reaches spreads of the
+With 6 um units and local mismatch alone the voltage-biased row gives 4.4 bits over 20 ladders and 4.1 over 50,
+near the 4.45 bits that `doc/ladder_mc.md` predicts for a 1.36 % unit, and the paper's 47 % does not appear. Units
+of 3 um double the unit sigma and give 3.1 and 3.2 bits, still far from it. A gradient at the top of the plausible
+range costs 1.2 bits over 20 ladders and 1.9 over 50, because it grows with the row's length. Only a gate voltage carried across corners reaches spreads of the
 paper's size: the same ladders give 8.3 nA at ss_cold and 383 nA at ff_hot for a nominal 97 nA. That is what a
 voltage-biased array meets across dies and temperature, and it is what calibration, or the current bias that the
 calibrated pair provides, takes away.
 
-Forcing each ladder's total to the reference gives 5.3 bits, better than the paper's 4.8 bits, because our units
-are four times larger in area. A mirror copy per ladder costs most of that again (4.3 bits), as the copies' own
-0.85 % sigma adds to the full scale.
+Forcing each ladder's total to the reference gives 5.3 bits, better than the paper's 4.8 bits; our units are
+four times larger in area. A mirror copy per ladder costs most of that again (4.3 and 4.1 bits), as the copies' own
+sigma of 0.85 to 1.00 % adds to the full scale.
 
-Every coarse pair kept word 26 in A20. The coarse calibration step is about 1/27 of full scale, 3.7 %, which is
-wider than the local spread it would correct, so on one die the coarse calibration corrects nothing and the pairs
-spread as two uncalibrated ladders do. The fine-trim step is about half as wide and spreads the words over 15 to
-17, which brings the pairs to 4.7 bits. On a real array the calibration's task is the spread between dies and
+Every coarse pair kept word 26 in A20, and 19 of the 25 in A50 (four kept 25 and two 27). The coarse calibration
+step is about 1/27 of full scale, 3.7 %, which is wider than the local spread it would correct, so on one die the
+coarse calibration corrects little and the pairs spread about as two uncalibrated ladders do (4.4 and 4.0 bits).
+The fine-trim step is about half as wide and spreads the words over 15 to 17, which brings the pairs to 4.7 and
+4.8 bits. On a real array the calibration's task is the spread between dies and
 temperatures of arm (f) (case A3 of `doc/design_review.rst`).
 
 ## Limits of the study
