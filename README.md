@@ -20,13 +20,14 @@ signoff runs `signoff/dac5.toml -D variant=NAME` and leaves its reports in `buil
 `make` needs `python3 -m pip install -e ".[test]"` first (numpy, klayout and pytest), which `.ci/run` does. The
 build needs `PDK_ROOT` pointing at the folder that holds `sky130A`.
 
-A whole `.ci/run` on a clean clone of commit 21e2bd1, pinned to two cores with `taskset -c 0,1`, took 36 min 3 s
-on 2026-12-24, both variants signed off in turn. Signoff's benches took 7 min 40 s (coarse) and 8 min 41 s
-(fine-trim): for each, 131 staircase runs, 3 compliance runs, 30 drift runs and 30 uncalibrated runs. Its eight
-faults took 8 min 38 s and 10 min 0 s (the monotonic fault alone reruns 90 staircase runs), the tests 55 s, and the
-installs, the builds, DRC, LVS and extraction the remaining minute or so. One staircase run, with its 32
-calibration words and 32 codes, takes 7.4 s of one core with the model load (`signoff sim signoff/dac5.toml
-staircase --corner tt --samples 0`). The CI limit is 60 minutes.
+A whole `.ci/run` on a clean clone of commit a162e6b, pinned to two cores with `taskset -c 0,1` while a second
+`.ci/run` used two other cores, took 50 min 31 s on 2026-12-24. Signoff's benches took 9 min 8 s (coarse) and
+11 min 8 s (fine-trim): for each, 131 staircase runs, 3 compliance runs, 30 drift runs and 30 uncalibrated runs.
+Its eight faults took 10 min 53 s and 12 min 18 s (the monotonic fault alone reruns 90 staircase runs). The array
+experiment of 20 ladders took about 7 minutes (7 min 18 s alone, run A20 of `doc/array.md`), the tests 64 s, and
+the installs, the builds, DRC, LVS and extraction the rest. One staircase run, with its 32 calibration words and 32
+codes, takes 7.4 s of one core with the model load (`signoff sim signoff/dac5.toml staircase --corner tt
+--samples 0`). The CI limit is 60 minutes.
 
 The project needs the machine's sign-off command, `signoff` (read `signoff help`). It runs the kit's DRC in KLayout
 and Magic, LVS in netgen, extraction in Magic, and our benches on the extracted netlists over the corners and
