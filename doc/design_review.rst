@@ -306,11 +306,13 @@ Found while building the array
      - LVS of ``row_small`` in ``make array`` (CI).
    * - A2
      - A row of blocks fed only through its shared guard ring rises above its feeds with the row's current: 69 uV
-       for 50 digi-MOS ladders and 0.66 mV if the same ladders stood side by side, where the ring carries the
-       current 119 um a block. A rise of 1 mV moves a weak-inversion current by 2.3 %.
+       for 50 digi-MOS ladders (``doc/array.md``, run B) and 0.66 mV if the same ladders stood side by side, where
+       the ring carries the current 119 um a block (``ring_drop`` with a pitch of 118.6 um and 11.2 um across; no
+       such row was drawn). A rise of 1 mV moves a weak-inversion current by 2.3 %.
      - moderate, fixed
      - Rows are stacked so that the current runs along the short side of each block, ``VSS`` is fed at both
-       ends, and the tiler refuses a row that rises more than 100 uV (61 digi-MOS ladders and more).
+       ends, and the tiler refuses a row that rises more than 100 uV (``doc/array.md``, run B: 98 uV at 60 digi-MOS
+       ladders, 104 uV at 62).
      - ``tests/test_array.py`` (the closed form of a row fed at both ends, a row just past the limit).
    * - A3
      - On one die the coarse calibration step (about 3.7 % of full scale) is wider than the local spread of a

@@ -5,7 +5,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import primitives as prim
-from .draw import shapes_of
 from .shapes import Shapes
 
 FULL_SCALE = 100e-9          # A
@@ -42,6 +41,7 @@ class Array:
     block: object            # tiler.Placement
     count: int
     ladders_per_block: int
+    rise: float = None       # V, the ring's largest rise above its feeds, set by stack
 
     @property
     def source(self):
@@ -73,6 +73,11 @@ class Array:
         """Height of each block's centre above the first block's, in um (zero and falling)."""
         return [self.offset(index) / 1000 for index in range(self.count)]
 
+    def positions_um(self):
+        """Height of each block's centre about the row's centre, in um."""
+        centres = np.array(self.centres_um())
+        return centres - centres.mean()
+
     def devices(self):
         found = []
         for index in range(self.count):
@@ -92,7 +97,7 @@ class Array:
         return (x1 - x0) * (y1 - y0) / 1e6
 
     def shapes(self):
-        block = shapes_of(self.block)
+        block = self.block.shapes()
         rail = [label for label in block.labels if label.text == "VSS"]
         pins = {layer: [box for box in boxes if not any(box[0] <= label.x <= box[2] and box[1] <= label.y <= box[3]
                                                         for label in rail)]
@@ -170,8 +175,8 @@ def stack(cell, block, count, ladders_per_block, kit, limit=RING_DROP_LIMIT):
         raise ArrayError(f"an array needs a whole number of blocks, not {count!r}")
     array = Array(cell, block, int(count), ladders_per_block)
     x0, _, x1, _ = block.bbox()
-    drop = ring_drop(array.count, array.pitch / 1000, (x1 - x0) / 1000, block_current(array),
-                     strap_conductance(kit))
+    drop = array.rise = ring_drop(array.count, array.pitch / 1000, (x1 - x0) / 1000, block_current(array),
+                                  strap_conductance(kit))
     if drop > limit:
         raise ArrayError(f"{cell}: {array.ladders} ladders in {count} blocks raise the ring {drop * 1e6:.0f} uV above "
                          f"its feeds, more than the {limit * 1e6:.0f} uV that the ring's taps may carry without VSS "

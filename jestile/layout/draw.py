@@ -4,20 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .shapes import Shapes
 
 
 def shapes_of(placement):
-    if hasattr(placement, "shapes"):
-        return placement.shapes()
-    shapes = Shapes()
-    for row in placement.rows:
-        for island in row.islands:
-            shapes.extend(island.draw())
-    shapes.extend(placement.wires)
-    shapes.extend(placement.ring.draw())
-    shapes.box("boundary", *placement.bbox())
-    return shapes
+    return placement.shapes()
 
 
 def layout(placement, kit):

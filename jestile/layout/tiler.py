@@ -102,6 +102,15 @@ class Placement:
         x0, y0, x1, y1 = self.bbox()
         return (x1 - x0) * (y1 - y0) / 1e6
 
+    def shapes(self):
+        shapes = Shapes()
+        for island in self.islands:
+            shapes.extend(island.draw())
+        shapes.extend(self.wires)
+        shapes.extend(self.ring.draw())
+        shapes.box("boundary", *self.bbox())
+        return shapes
+
 
 # ladder elements
 

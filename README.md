@@ -74,9 +74,10 @@ The array experiment stacks copies of `digimos5` or `dac5` into rows that share 
 (`jestile.layout.array`), with every block's ports brought out under the block's index. `python -m
 jestile.study.array build --ladders 20` draws four rows of 20 ladders: 6 um digi-MOS ladders, 3 um ones
 (`configs/small.toml`), and coarse and fine-trim calibrated pairs. It refuses a ladder count below 2 or odd, and a
-row whose guard ring, the only `VSS` conductor, would rise more than 100 uV above its feeds (61 digi-MOS ladders and
-more). `benches/array.sp` biases every ladder of a row in one ngspice run with mismatch, and `python -m
-jestile.study.array run` prints the spread and bits of each arm beside the seed paper's figures (`doc/array.md`).
+row whose guard ring, the only `VSS` conductor, would rise more than 100 uV above its feeds (60 digi-MOS ladders are
+the most; `doc/array.md`, run B). `benches/array.sp` biases every ladder of a row in one ngspice run with mismatch,
+and `python -m jestile.study.array run` prints the spread and bits of each arm beside the seed paper's figures
+(`doc/array.md`).
 
 The bench `benches/uncalibrated.sp` biases the digi-MOS from a diode-connected reference of 32 units, as the seed
 paper biased its array, with VCAS at 0.74 V and LAW low, and prints the staircase in percent of the full scale

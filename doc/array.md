@@ -25,6 +25,9 @@ join into two straps that run the length of the row. Every port of a block excep
 with the block's index as a suffix (`D_3`, `G_3`, `B4_3`, ...), so the bench decides what is shared. `VSS` is
 labelled on the right ring side of the first and the last block, where the row is fed.
 
+The pitches, sizes and ring rises below are printed by `python -m jestile.study.array build --ladders N` for N of
+20, 50, 60 and 62 (run B, on the tree of this report's last commit; the rows are the same shapes as at e7e0ca1).
+
 | Row | Block | Configuration | Pitch (um) | Width (um) | Length, 20 ladders (um) | Length, 50 ladders (um) |
 |---|---|---|---|---|---|---|
 | `row_digimos` | `digimos5`, one ladder | `configs/coarse.toml` | 10.72 | 119.1 | 214.9 | 536.5 |
@@ -39,13 +42,15 @@ The ring is the only conductor that brings `VSS` to the blocks, and we draw no s
 most its ladders' whole current at the full scale, 103.2 nA a ladder. `jestile.layout.array.ring_drop` solves the
 two side straps (met1 0.4 um and li 0.33 um each, at the kit's high sheet resistances of 0.145 and 17.0 ohm per
 square, read from the `(hrhc)` extraction style of the kit's Magic technology file) with a horizontal ring side
-across each block, and the tiler refuses a row that rises more than 100 uV above its feeds. With the slope of
-43 mV per e-fold measured below, 100 uV moves a weak-inversion current by 0.23 %, under a third of the local
-full-scale sigma of one 6 um ladder. The rise is 12.6 uV for 20 digi-MOS ladders and 69.3 uV for 50. Sixty
-ladders (98.0 uV) is the longest 6 um row, and 61 is refused with a message that names the missing straps. Side by
-side, as in the paper's array, the ring would carry the current 119 um a block, and the same rule stops at 19
-ladders, which is why the rows are stacked. Magic's extraction for our benches keeps no wire resistance, so the
-simulated rows do not see this drop. It is a drawing rule only.
+across each block, and the tiler refuses a row that rises more than 100 uV above its feeds. With the slope of 43 mV
+per e-fold measured below, 100 uV moves a weak-inversion current by 0.23 %, under a third of the local full-scale
+sigma of one 6 um ladder. The rise is 12.6 uV for 20 digi-MOS ladders and 69.3 uV for 50 (run B). Sixty ladders
+(98.0 uV) is the longest 6 um row. The build command takes even counts only, and 62 is refused (104 uV) with a
+message that names the missing straps. `tests/test_array.py` holds the limit at 60 against 70. Side by side, as in
+the paper's array, the ring would carry the current 119 um a block: `ring_drop` with a pitch of 118.6 um and 11.2 um
+across gives 90.2 uV for 19 ladders and 100.2 uV for 20, so the same rule would stop at 19. No such row was drawn;
+this is why the rows are stacked. Magic's extraction for our benches keeps no wire resistance, so the simulated rows
+do not see this drop. It is a drawing rule only.
 
 `make array` runs `signoff run signoff/array.toml --only drc,lvs,faults` on the four rows before it extracts them.
 Signoff's last line is then SIGNOFF PARTIAL, because the rows are checked, not signed off as a block. The planted
@@ -57,13 +62,15 @@ variants are unchanged by this, shape for shape.
 
 ## The bench
 
-`benches/array.sp` holds the supplies, the output code and the control script. The study puts the model library
-(the kit's `_mm` sections, so every device draws its own mismatch), the seed, the corner, the extracted row and a
+`benches/array.sp` holds the supplies, the output code and the control script. The study puts the model library (the
+kit's `_mm` sections, so every device draws its own mismatch), the seed, the corner, the extracted row and a
 generated netlist of instances, ammeters and references in front of it. Each row runs on its own, because ngspice's
-set-up time for the kit's mismatch models grows faster than the device count: a deck of about 4000 devices spent
-6.7 minutes before its first operating point, one of 1300 about 30 s. The output code is one swept voltage that
-behavioural sources decode into the bits, so a staircase is one `dc` sweep and each code starts from the solution of
-the one before. Every drain sits at 0.9 V, VCAS at 0.74 V and LAW low, as in the signed-off benches.
+set-up time for the kit's mismatch models grows faster than the device count. With a first version of the bench, in
+which the pairs and the small row shared one deck, `ngspice -b` spent 6.7 minutes before the first operating point
+of the 20-ladder deck (about 4000 devices) and about 30 s on the 4-ladder deck (about 1300). The output code is one
+swept voltage that behavioural sources decode into the bits, so a staircase is one `dc` sweep and each code starts
+from the solution of the one before. Every drain sits at 0.9 V, VCAS at 0.74 V and LAW low, as in the signed-off
+benches.
 
 | Part | Run folder | Row | What it does |
 |---|---|---|---|
@@ -107,6 +114,7 @@ is the row's own mean I(31), and 100 nA for the calibrated pairs.
 |---|---|---|---|
 | A20 | `make array` (20 ladders, seed 1) in a clean clone | e7e0ca1 | 7 min 18 s on two cores, of which 6 min for the simulation |
 | A50 | `make array LADDERS=50 SEED=1` in a clean clone | e7e0ca1 | 26 min 57 s on two cores, of which about 24 min for the simulation |
+| B | `python -m jestile.study.array build --ladders N`, N of 20, 50, 60 and 62 | the last commit of this report | seconds |
 
 CI runs A20 as part of `make`. Both runs used the kit under `PDK_ROOT` (`sky130A`) on 2026-12-24.
 
@@ -161,13 +169,13 @@ ends.
 
 ## What the arms show
 
-With 6 um units and local mismatch alone the voltage-biased row gives 4.4 bits over 20 ladders and 4.1 over 50,
-near the 4.45 bits that `doc/ladder_mc.md` predicts for a 1.36 % unit, and the paper's 47 % does not appear. Units
-of 3 um double the unit sigma and give 3.1 and 3.2 bits, still far from it. A gradient at the top of the plausible
-range costs 1.2 bits over 20 ladders and 1.9 over 50, because it grows with the row's length. Only a gate voltage carried across corners reaches spreads of the
-paper's size: the same ladders give 8.3 nA at ss_cold and 383 nA at ff_hot for a nominal 97 nA. That is what a
-voltage-biased array meets across dies and temperature, and it is what calibration, or the current bias that the
-calibrated pair provides, takes away.
+With 6 um units and local mismatch alone the voltage-biased row gives 4.4 bits over 20 ladders and 4.1 over 50, near
+the 4.45 bits that `doc/ladder_mc.md` predicts for a 1.36 % unit, and the paper's 47 % does not appear. Units of 3
+um double the unit sigma and give 3.1 and 3.2 bits, still far from it. A gradient at the top of the plausible range
+costs 1.2 bits over 20 ladders and 1.9 over 50, because it grows with the row's length. Only a gate voltage carried
+across corners reaches spreads of the paper's size: the same ladders give 8.3 nA at ss_cold and 383 nA at ff_hot for
+a nominal 97 nA. That is what a voltage-biased array meets across dies and temperature, and it is what calibration,
+or the current bias that the calibrated pair provides, takes away.
 
 Forcing each ladder's total to the reference gives 5.3 bits, better than the paper's 4.8 bits; our units are
 four times larger in area. A mirror copy per ladder costs most of that again (4.3 and 4.1 bits), as the copies' own
