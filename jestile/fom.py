@@ -14,6 +14,12 @@ import numpy as np
 SIGMAS = 6
 LIMITS = "signoff/dac5.limits.toml"
 FULL_SCALE_FACTOR = 2
+
+# A leakage at code 0 can print a little below zero, so we refuse only currents below -0.1 % of the full scale.
+NEGATIVE_FLOOR = 1e-3
+
+# signoff sim --seed S numbers the samples from (S mod 100000) * 10000 + 1, and without --seed from 1.
+DRAW = 10_000
 SAMPLE = re.compile(r"(?P<point>.+)_sample_(?P<seed>[1-9]\d*)")
 UNSAFE = re.compile(r"[^A-Za-z0-9_.+-]")
 SEED = re.compile(r"(?im)^\s*\.option\b.*\bseed\s*=\s*(\d+)")
@@ -80,6 +86,9 @@ class Run:
     limits: Path
     groups: list
     nominal: list
+    seeds_from_run: bool = False
+    samples: int = None
+    left_out: list = dataclasses.field(default_factory=list)
 
 
 # array checks
@@ -299,19 +308,116 @@ def read_limits(path, bench="staircase", prefix="iout_w"):
     return Limits(path, names, ordered, points)
 
 
-def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32, limits=LIMITS):
-    """Bits of each sampled corner and condition of a signoff run, with the figures in percent of full scale by default."""
+def chosen_conditions(at):
+    """The conditions that --at names, as a Point holds them; none for the runs at the deck's own values."""
+    if at is None:
+        return None
+    texts = [at] if isinstance(at, str) else list(at)
+    if texts == ["none"]:
+        return ()
+    if "none" in texts:
+        raise FomError("--at none stands alone")
+    chosen = {}
+    for text in texts:
+        name, equals, value = str(text).partition("=")
+        name, value = name.strip().lower(), value.strip()
+        if not equals or not name or not value:
+            raise FomError(f"--at takes NAME=VALUE or none, not {text!r}")
+        if name in chosen:
+            raise FomError(f"--at names {name} twice")
+        chosen[name] = value
+    return tuple(sorted(chosen.items()))
+
+
+def asked_count(samples):
+    if samples is not None and (type(samples) is not int or samples < 2):
+        raise FomError(f"--samples {samples!r}: a sigma needs a whole number of at least two")
+    return samples
+
+
+def held(seeds):
+    if not seeds:
+        return "no samples"
+    if len(seeds) == 1:
+        return f"1 sample (seed {seeds[0]})"
+    return f"{len(seeds)} samples (seeds {seed_ranges(seeds)})"
+
+
+def check_seeds(found, asked, samples, limits, seeds_from_run):
+    """Refuse a group that does not hold exactly the seeds that signoff draws for the asked count."""
+    problems, starts = [], {}
+    for point, count in asked.items():
+        seeds = sorted(found.get(point, {}))
+        source = f"the limits ask for {count}" if samples is None else f"--samples asks for {count}"
+        if not seeds_from_run:
+            if seeds != list(range(1, count + 1)):
+                problems.append(f"{point.label} has {held(seeds)} where {source} (seeds 1-{count})")
+        elif len(seeds) != count:
+            problems.append(f"{point.label} has {held(seeds)} where {source}")
+        elif (seeds[0] - 1) % DRAW or seeds != list(range(seeds[0], seeds[0] + count)):
+            problems.append(f"{point.label} has seeds {seed_ranges(seeds)}, not {count} seeds in a row from a multiple "
+                            f"of {DRAW} plus 1 as signoff sim draws them")
+        else:
+            starts[point] = seeds[0]
+    if problems:
+        hint = ""
+        if not seeds_from_run and any(seed > DRAW for seeds in found.values() for seed in seeds):
+            hint = "; a run drawn with signoff sim --seed needs --seeds-from-run"
+        where = limits.path if samples is None else f"--samples {samples}"
+        raise FomError(f"the samples do not match {where}: {'; '.join(problems)}{hint}")
+    if len(set(starts.values())) > 1:
+        first, *others = starts.items()
+        raise FomError(f"the samples come from more than one draw: {first[0].label} starts at seed {first[1]}, "
+                       + ", ".join(f"{point.label} at seed {start}" for point, start in others if start != first[1]))
+
+
+def check_full_scale(array, seeds, full_scale, prefix):
+    """Refuse currents below zero and staircases whose last code is far from the full scale."""
+    codes = array.shape[1]
+    below = np.argwhere(array < -NEGATIVE_FLOOR * full_scale)
+    if below.size:
+        sample, code = below[0]
+        raise FomError(f"seed {seeds[sample]} prints {prefix}{code:02d} = {array[sample, code]:g}, below zero by more than "
+                       f"{100 * NEGATIVE_FLOOR:g} % of the full scale")
+
+    # mean, then each sample
+    low, high = full_scale / FULL_SCALE_FACTOR, full_scale * FULL_SCALE_FACTOR
+    mean = float(array[:, -1].mean())
+    if not low <= mean <= high:
+        raise FomError(f"the mean {prefix}{codes - 1:02d} over the samples is {mean:g}, more than a factor of "
+                       f"{FULL_SCALE_FACTOR} from the full scale {full_scale:g}; are the figures in another unit?")
+    outside = [(seed, value) for seed, value in zip(seeds, array[:, -1]) if not low <= value <= high]
+    if outside:
+        names = " and ".join(f"{seed}" for seed, _ in outside)
+        values = ", ".join(f"{value:g}" for _, value in outside)
+        several = len(outside) > 1
+        raise FomError(f"{prefix}{codes - 1:02d} of seed{'s' * several} {names} {'are' if several else 'is'} {values}, more than "
+                       f"a factor of {FULL_SCALE_FACTOR} from the full scale {full_scale:g}; are the figures in another unit?")
+    return mean
+
+
+def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32, limits=LIMITS,
+             seeds_from_run=False, samples=None, corners=None, at=None):
+    """Bits of each sampled corner and condition of a signoff run, with the figures in percent of full scale by default.
+
+    seeds_from_run takes the seeds of a run drawn with signoff sim --seed from its folders, in place of 1 to N.
+    """
     folder = Path(run) / "spec" / bench
     if not folder.is_dir():
         raise FomError(f"{folder} is missing; is {run} a signoff run with the bench {bench}?")
     full_scale = checked_full_scale(full_scale)
+    samples = asked_count(samples)
+    chosen = chosen_conditions(at)
     limits = read_limits(limits, bench, prefix)
+    for corner in corners or []:
+        if corner not in limits.corners:
+            raise FomError(f"--corner names {corner!r}, which no [[corner]] entry of {limits.path} defines")
 
     # folder names
     found, nominal = {}, []
     for entry in sorted(folder.iterdir()):
         if not entry.is_dir():
-            continue
+            raise FomError(f"{entry}: a file, where signoff writes only run folders")
         match = SAMPLE.fullmatch(entry.name)
         point = limits.points.get(match["point"] if match else entry.name)
         if point is None:
@@ -327,24 +433,33 @@ def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32
     if not found:
         raise FomError(f"{folder} holds no mismatch samples (folders CORNER_sample_N)")
 
-    # sample counts
-    problems = []
-    for point, count in limits.samples.items():
-        seeds = sorted(found.get(point, {}))
-        if seeds != list(range(1, count + 1)):
-            held = "no samples"
-            if len(seeds) == 1:
-                held = f"1 sample (seed {seeds[0]})"
-            elif seeds:
-                held = f"{len(seeds)} samples (seeds {seed_ranges(seeds)})"
-            problems.append(f"{point.label} has {held} where the limits ask for {count} (seeds 1-{count})")
-    if problems:
-        raise FomError(f"{folder}: the samples do not match {limits.path}: {'; '.join(problems)}")
+    # groups to read
+    def order(point):
+        return limits.corners.index(point.corner), point.conditions
+
+    held_conditions = sorted({point.conditions for point in found})
+    if chosen is None and seeds_from_run:
+        if len(held_conditions) > 1:
+            shown = ", ".join(point.label for point in sorted(found, key=order))
+            raise FomError(f"{folder}: the run holds samples at more than one full scale or condition ({shown}); "
+                           f"pick one with --at NAME=VALUE, or --at none for the deck's own values")
+        chosen = held_conditions[0]
+    asked = {point: samples or count for point, count in limits.samples.items()
+             if (chosen is None or point.conditions == chosen) and (not corners or point.corner in corners)}
+    if not asked:
+        wanted = " with ".join(filter(None, [f"corner {', '.join(corners)}" if corners else "",
+                                             " ".join(f"{name}={value}" for name, value in chosen or ())]))
+        raise FomError(f"the limits do not sample {bench}.{prefix}NN at {wanted}")
+    try:
+        check_seeds(found, asked, samples, limits, seeds_from_run)
+    except FomError as error:
+        raise FomError(f"{folder}: {error}") from None
+    left_out = [f"{point.label} ({len(found[point])} samples)" for point in sorted(found, key=order) if point not in asked]
 
     # bits of each group
     groups = []
-    for point, count in limits.samples.items():
-        seeds = list(range(1, count + 1))
+    for point in asked:
+        seeds = sorted(found[point])
         rows = []
         for seed in seeds:
             entry = found[point][seed]
@@ -355,15 +470,12 @@ def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32
         where = f"{folder}, {point.label}"
         try:
             array = currents(rows, codes)
-            mean = float(array[:, -1].mean())
-            if not full_scale / FULL_SCALE_FACTOR <= mean <= full_scale * FULL_SCALE_FACTOR:
-                raise FomError(f"the mean {prefix}{codes - 1:02d} over the samples is {mean:g}, more than a factor of "
-                               f"{FULL_SCALE_FACTOR} from the full scale {full_scale:g}; are the figures in another unit?")
+            mean = check_full_scale(array, seeds, full_scale, prefix)
             result = precision(array, full_scale, codes)
         except FomError as error:
             raise FomError(f"{where}: {error}") from None
         groups.append(Group(point, seeds, mean, result, seeds[result.worst_sample]))
-    return Run(folder, bench, prefix, codes, limits.path, groups, nominal)
+    return Run(folder, bench, prefix, codes, limits.path, groups, nominal, seeds_from_run, samples, left_out)
 
 
 def seed_ranges(seeds):
@@ -378,13 +490,16 @@ def seed_ranges(seeds):
 
 def report(run, full_scale):
     width = max([12] + [len(group.label) for group in run.groups])
-    lines = [f"{run.folder}: {run.prefix}00 to {run.prefix}{run.codes - 1:02d}, full scale {full_scale:g}, "
-             f"sample counts from {run.limits}",
+    seeds = "seeds from the run" if run.seeds_from_run else "seeds 1 to N"
+    counts = f"{run.samples} samples asked" if run.samples else f"sample counts from {run.limits}"
+    lines = [f"{run.folder}: {run.prefix}00 to {run.prefix}{run.codes - 1:02d}, full scale {full_scale:g}, {seeds}, {counts}",
              f"{'group':<{width}} {'samples':>7} {'worst code':>10} {'6 sigma':>9} {'bits':>6} {'worst seed':>10}  seeds"]
     for group in run.groups:
         found = group.precision
         lines.append(f"{group.label:<{width}} {len(group.seeds):>7} {found.worst_code:>10} {100 * found.worst_spread:>8.3f}% "
                      f"{found.bits:>6.2f} {group.worst_seed:>10}  {seed_ranges(group.seeds)}")
+    if run.left_out:
+        lines.append(f"samples not read: {', '.join(run.left_out)}")
     if run.nominal:
         lines.append(f"nominal runs, not counted: {', '.join(run.nominal)}")
     return "\n".join(lines)
@@ -398,9 +513,17 @@ def main(argv=None):
     parser.add_argument("--full-scale", type=float, default=100.0, help="full scale in the printed unit (100 for percent)")
     parser.add_argument("--codes", type=int, default=32)
     parser.add_argument("--limits", default=LIMITS, help="locked limits that give the sample count of each corner and condition")
+    parser.add_argument("--seeds-from-run", action="store_true",
+                        help="take the seeds from the run's folders, for a run drawn with signoff sim --seed")
+    parser.add_argument("--samples", type=int, help="samples asked of each group, in place of the limits' count")
+    parser.add_argument("--corner", help="these corners only, with commas between them")
+    parser.add_argument("--at", action="append", metavar="NAME=VALUE",
+                        help="read the samples at this condition only (such as ifs=10), or none for the deck's own values")
     args = parser.parse_args(argv)
+    corners = args.corner.split(",") if args.corner is not None else None
     try:
-        run = read_run(args.run, args.bench, args.prefix, args.full_scale, args.codes, args.limits)
+        run = read_run(args.run, args.bench, args.prefix, args.full_scale, args.codes, args.limits,
+                       args.seeds_from_run, args.samples, corners, args.at)
     except FomError as error:
         print(f"fom: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import config, fom, ladder, sizing
+from . import config, fom, kit, ladder, sizing
 from .layout import tiler
 
 GRADIENT = 1e-4       # V/um
@@ -49,10 +49,28 @@ class Shift:
     middle_change: float
 
 
-def read(islands, prefix="ladder", bits=None, options=False):
-    """Fingers of one ladder; bits defaults to one more than the highest shunt.
+def _listed(names, one, many):
+    return f"{', '.join(names)} {one if len(names) == 1 else many}"
 
-    An option finger counts as part of its series element only when options is set (the LAW switch on).
+
+def bits_of(loaded, prefix):
+    """Bits of the ladder drawn under prefix, as the configuration gives them."""
+    if prefix in ("ladder", "output"):
+        return loaded.bits
+    if prefix == "calibration":
+        if loaded.calibration is None:
+            raise GradientError(f"{loaded.source}: no [calibration] table, so no calibration ladder")
+        return loaded.calibration.bits
+    raise GradientError(f"the configuration gives no bit count for a ladder {prefix!r}; "
+                        f"the ladders are ladder, output and calibration")
+
+
+def read(islands, prefix="ladder", bits=None, options=False):
+    """Fingers of one ladder of the given bits.
+
+    Without bits the count is guessed from the highest shunt, which takes a ladder short of its top bit for a
+    smaller one. The command passes the count from the configuration. An option finger counts as part of its
+    series element only when options is set (the LAW switch on).
     """
     owners = {}
     for island in islands:
@@ -73,10 +91,10 @@ def read(islands, prefix="ladder", bits=None, options=False):
     expected = {f"shunt{bit}" for bit in range(bits)} | {f"series{k}" for k in range(1, bits)} | {"termination"}
     stray = sorted(set(owners) - expected - {f"option{k}" for k in range(1, bits)})
     if stray:
-        raise GradientError(f"{prefix}: {', '.join(stray)} lies outside a ladder of {bits} bits")
+        raise GradientError(f"{prefix}: {_listed(stray, 'lies', 'lie')} outside a ladder of {bits} bits")
     missing = sorted(expected - set(owners))
     if missing:
-        raise GradientError(f"{prefix}: {', '.join(missing)} is missing")
+        raise GradientError(f"{prefix}: {_listed(missing, 'is', 'are')} missing from a ladder of {bits} bits")
 
     # parts of one element
     for name, members in owners.items():
@@ -203,10 +221,13 @@ def main(argv=None):
     parser.add_argument("--options", action="store_true", help="count the option fingers, as with the LAW switch on")
     args = parser.parse_args(argv)
     try:
-        placement = tiler.CELLS[args.cell](config.load(args.config))
-        chain = read(placement.islands, args.prefix or PREFIXES[args.cell], options=args.options)
+        loaded = config.load(args.config)
+        prefix = args.prefix or PREFIXES[args.cell]
+        bits = bits_of(loaded, prefix)
+        placement = tiler.CELLS[args.cell](loaded)
+        chain = read(placement.islands, prefix, bits, options=args.options)
         print(report(chain, placement.cell, args.gradient, args.n, args.temperature))
-    except (GradientError, config.ConfigError) as error:
+    except (GradientError, config.ConfigError, kit.KitError, tiler.TilingError) as error:
         print(f"gradient: {error}", file=sys.stderr)
         return 1
     return 0

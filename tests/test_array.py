@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -20,6 +21,7 @@ from jestile.study import array as study
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "tests", "fixtures", "array", "ladders4_seed1")
 PARTS = ("tt_row", "tt_small", "tt_coarse", "tt_fine", "held_tt", "held_ss_cold", "held_ff_hot")
+CASES = os.path.join(ROOT, "tests", "cases", "array")
 
 
 # The study opens configs/ and benches/ relative to the working directory, so every test runs from the repository
@@ -357,6 +359,100 @@ def test_unrelated_lines_are_skipped():
     assert record.gate == [0.47] and not record.staircases
 
 
+# ngspice's own failures in a log
+
+@pytest.mark.parametrize("case, part", [("measurement_failed.txt", "tt_row"), ("measurement_failed.txt", "held_ff_hot"),
+                                        ("simulation_aborted.txt", "tt_fine"),
+                                        ("simulation_aborted.txt", "held_ss_cold"), ("checkvalid.txt", "tt_small")])
+def test_log_with_an_ngspice_failure_fails(run_copy, case, part):
+    with open(os.path.join(CASES, case)) as planted:
+        failure = planted.read()
+    edit(run_copy, part, lambda text: text + failure)
+    with pytest.raises(study.ArrayStudyError, match=f"{part}.*ngspice reported"):
+        study.read(run_copy, 4, 1)
+
+
+def test_error_line_anywhere_in_the_log_fails():
+    with pytest.raises(study.ArrayStudyError, match="line 2"):
+        study.parse("gate plain 0.47\n  Error: measurement failed\nunit 0 5.3e-08\n")
+    with pytest.raises(study.ArrayStudyError, match="line 1"):
+        study.parse("simulation aborted\n")
+
+
+def test_warnings_and_notes_that_are_not_failures_are_skipped():
+    record = study.parse("Warning: Eta0 = -0.00264158 is negative.\nNote: Dynamic gmin stepping completed\n"
+                         "errors 0\nNo simulations aborted here\ngate plain 0.47\n")
+    assert record.gate == [0.47]
+
+
+def test_command_refuses_a_log_with_an_error_line(run_copy):
+    edit(run_copy, "tt_coarse", lambda text: text + "Error: measurement failed\n")
+    result = command("read", "--ladders", "4", "--seed", "1", "--out", str(run_copy))
+    assert result.returncode == 1
+    assert result.stderr.startswith("array: ") and "ngspice reported" in result.stderr
+    assert "Traceback" not in result.stderr and len(result.stderr.splitlines()) == 1
+
+
+# the seed of a run
+
+def test_every_part_of_the_fixture_holds_its_seed():
+    for part in PARTS:
+        with open(os.path.join(RUN, part, "seed")) as seed:
+            assert seed.read() == "1\n", part
+
+
+@pytest.mark.parametrize("seed", [2, 7])
+def test_read_with_another_seed_fails(seed):
+    with pytest.raises(study.ArrayStudyError, match=f"seed 1, not {seed}"):
+        study.read(RUN, 4, seed)
+
+
+@pytest.mark.parametrize("part", ["tt_row", "held_ff_hot"])
+@pytest.mark.parametrize("content, message", [("2\n", "seed 2, not 1"), ("1.5\n", "whole number"), ("", "whole number"),
+                                              ("seed=1\n", "whole number"), ("0\n", "whole number")])
+def test_part_with_a_wrong_or_garbled_seed_fails(run_copy, part, content, message):
+    (run_copy / part / "seed").write_text(content)
+    with pytest.raises(study.ArrayStudyError, match=message):
+        study.read(run_copy, 4, 1)
+
+
+@pytest.mark.parametrize("part", ["tt_row", "tt_fine", "held_ff_hot"])
+def test_part_without_a_seed_file_fails(run_copy, part):
+    (run_copy / part / "seed").unlink()
+    with pytest.raises(study.ArrayStudyError, match="no seed file"):
+        study.read(run_copy, 4, 1)
+
+
+@pytest.mark.parametrize("seed", ["7", "2"])
+def test_command_refuses_another_seed(seed):
+    result = command("read", "--ladders", "4", "--seed", seed, "--out", RUN)
+    assert result.returncode == 1
+    assert result.stderr.startswith("array: ") and f"seed 1, not {seed}" in result.stderr
+    assert "Traceback" not in result.stderr and len(result.stderr.splitlines()) == 1
+
+
+@pytest.mark.parametrize("seed", [1, 3])
+def test_run_writes_the_seed_into_every_part(monkeypatch, tmp_path, four_rows, seed):
+    # ngspice is stood in for by the fixture's logs, so only what run writes around them is tested
+    def execute(text, folder, timeout):
+        assert f".option seed={seed}" in text.splitlines()
+        log = Path(RUN, folder.name, "run.log").read_text()
+        (folder / "run.log").write_text(log)
+        return log
+
+    monkeypatch.setattr(study, "_paths", lambda found, extracted, ladders: {kind.cell: f"{kind.cell}.spice"
+                                                                            for kind in study.ROWS})
+    monkeypatch.setattr(study.spice, "execute", execute)
+    out = tmp_path / "run"
+    assert study.run(4, seed, out).seed == seed
+    assert sorted(path.name for path in out.iterdir()) == sorted(PARTS)
+    for part in PARTS:
+        assert (out / part / "seed").read_text() == f"{seed}\n"
+    study.read(out, 4, seed)
+    with pytest.raises(study.ArrayStudyError, match=f"seed {seed}, not {seed + 1}"):
+        study.read(out, 4, seed + 1)
+
+
 # figures
 
 @pytest.mark.parametrize("full_scales", [(99.0, 101.0), (101.0, 99.0)])
@@ -496,6 +592,136 @@ def test_residuals_of_a_missing_arm_fail(missing):
     del record.residuals[missing]
     with pytest.raises(study.ArrayStudyError, match="no residual"):
         study.residuals(record)
+
+
+@pytest.mark.parametrize("measured, expected", [(1.0, math.inf), (math.inf, 1.0), (math.inf, math.inf),
+                                                (1.0, math.nan), (1e-300, 1e300), (1e300, 1e-300)])
+def test_agreement_refuses_infinite_and_far_apart_figures_with_a_message(measured, expected):
+    with pytest.raises(study.ArrayStudyError, match="test"):
+        study.agreement(measured, expected, "test")
+
+
+@pytest.mark.parametrize("name", study.FORCED_ARMS)
+@pytest.mark.parametrize("value", [-1e-12, -0.9e-4, math.nan])
+def test_negative_or_nan_residual_fails(name, value):
+    record = study.Record(residuals={"forced": 0.9e-4, "copied": 0.9e-4, name: value})
+    with pytest.raises(study.ArrayStudyError, match=name):
+        study.residuals(record)
+
+
+def test_zero_residual_passes():
+    study.residuals(study.Record(residuals={"forced": 0.0, "copied": 0.0}))
+
+
+def copies_record(values):
+    record = study.Record()
+    record.targets["copied"] = dict(enumerate(values))
+    return record
+
+
+@pytest.mark.parametrize("values", [(-103.1e-9, -104.2e-9, -102.7e-9, -103.5e-9), (0.0, 0.0, 0.0, 0.0),
+                                    (103.1e-9, -104.2e-9, -102.7e-9, 103.5e-9), (103.1e-9, 104.2e-9, 102.7e-9, -1e-15)])
+def test_copy_sigma_refuses_copies_that_are_not_positive(values):
+    with pytest.raises(study.ArrayStudyError, match="copies"):
+        study.copy_sigma(copies_record(values), 4)
+
+
+def test_copy_sigma_of_positive_copies():
+    values = (103.1e-9, 104.2e-9, 102.7e-9, 103.5e-9)
+    assert study.copy_sigma(copies_record(values), 4) == pytest.approx(np.std(values, ddof=1) / np.mean(values))
+
+
+def study_with(copy_sigma, forced_spread):
+    forced = study.Arm("forced", "(c)", 4, 100e-9, forced_spread, None)
+    return study.Study(4, 1, [forced], {}, 0.0, 0.0, 0.0, 0.0, {}, 0.0, copy_sigma, {}, POSITIONS)
+
+
+@pytest.mark.parametrize("copy_sigma, forced_spread", [(-0.0087, 0.0019), (-1e-12, 0.0019), (0.0087, -0.0019),
+                                                       (math.nan, 0.0019), (0.0087, math.inf)])
+def test_copied_expected_refuses_a_negative_or_non_finite_sigma(copy_sigma, forced_spread):
+    with pytest.raises(study.ArrayStudyError, match="sigma"):
+        study_with(copy_sigma, forced_spread).copied_expected
+
+
+def test_copied_expected_adds_in_quadrature():
+    assert study_with(0.0087, 0.0019).copied_expected == pytest.approx(math.hypot(0.0019 / 6, 0.0087))
+    assert study_with(0.0, 0.0019).copied_expected == pytest.approx(0.0019 / 6)
+
+
+def good_slopes():
+    return {name: -gradient / N_UT for name, gradient in study.GRADIENTS.items()}
+
+
+@pytest.mark.parametrize("name", list(study.GRADIENTS))
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_non_finite_slope_fails(name, bad):
+    slopes = dict(good_slopes(), **{name: bad})
+    with pytest.raises(study.ArrayStudyError, match=name):
+        study.check_slopes(slopes, N_UT)
+
+
+def test_no_slopes_fail():
+    with pytest.raises(study.ArrayStudyError, match="no gradient"):
+        study.check_slopes({}, N_UT)
+
+
+def test_slope_of_an_unknown_arm_fails():
+    with pytest.raises(study.ArrayStudyError, match="middle"):
+        study.check_slopes(dict(good_slopes(), middle=-0.1), N_UT)
+
+
+@pytest.mark.parametrize("voltage", [-N_UT, 0.0, -1e-12, math.nan, math.inf])
+def test_slopes_against_a_slope_voltage_that_is_not_positive_fail(voltage):
+    flipped = {name: -slope for name, slope in good_slopes().items()}
+    with pytest.raises(study.ArrayStudyError, match="n UT"):
+        study.check_slopes(flipped, voltage)
+
+
+def forced_record(totals):
+    record = study.Record()
+    record.totals["forced"] = dict(enumerate(totals))
+    record.targets["forced"] = {k: 103.2e-9 for k in range(len(totals))}
+    record.offsets["forced"] = {k: 0.001 * k for k in range(len(totals))}
+    return record
+
+
+@pytest.mark.parametrize("totals", [(-100.6e-9, 101.6e-9, 100.5e-9, 101.1e-9), (100.6e-9, 101.6e-9, 100.5e-9, -1e-18),
+                                    (100.6e-9, 0.0, 100.5e-9, 101.1e-9)])
+def test_slope_voltage_refuses_a_total_that_is_not_positive(totals):
+    with pytest.raises(study.ArrayStudyError, match="forced"):
+        study.slope_voltage(forced_record(totals), 4)
+
+
+def test_slope_voltage_refuses_a_target_that_is_not_positive():
+    record = forced_record((100.6e-9, 101.6e-9, 100.5e-9, 101.1e-9))
+    record.targets["forced"][2] = -103.2e-9
+    with pytest.raises(study.ArrayStudyError, match="forced"):
+        study.slope_voltage(record, 4)
+
+
+@pytest.mark.parametrize("arm_name, ladder", [("low", 0), ("low", 3), ("plain", 0), ("plain", 3)])
+def test_gradient_slope_refuses_a_full_scale_that_is_not_positive(arm_name, ladder):
+    plain, moved = graded(study.GRADIENTS["low"])
+    arms = {"plain": plain, "low": moved}
+    arms[arm_name] = arms[arm_name].copy()
+    arms[arm_name][ladder, -1] = -arms[arm_name][ladder, -1]
+    with pytest.raises(study.ArrayStudyError, match=arm_name):
+        study.gradient_slope(record_of(**arms), "low", 4, POSITIONS)
+
+
+@pytest.mark.parametrize("part, pattern, replacement, message", [
+    ("tt_row", r"(?m)^(residual forced) \S+$", r"\1 -1e-05", "residual"),
+    ("tt_row", r"(?m)^(residual copied) \S+$", r"\1 -1e-05", "residual"),
+    ("tt_row", r"(?m)^(total forced 0) \S+$", r"\1 -1.006e-07", "forced"),
+    ("tt_row", r"(?m)^(target copied \d+) (\S+)$", r"\1 -\2", "copies"),
+    ("tt_row", r"(?m)^(offset forced \d+) (\S+)$", r"\1 -\2", "n UT"),
+])
+def test_command_refuses_an_impossible_sign(run_copy, part, pattern, replacement, message):
+    edit(run_copy, part, lambda text: re.sub(pattern, replacement, text))
+    result = command("read", "--ladders", "4", "--seed", "1", "--out", str(run_copy))
+    assert result.returncode == 1, result.stdout
+    assert result.stderr.startswith("array: ") and message in result.stderr, result.stderr
+    assert "Traceback" not in result.stderr and len(result.stderr.splitlines()) == 1
 
 
 # sheet resistances

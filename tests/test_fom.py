@@ -297,6 +297,30 @@ def test_full_scale_just_inside_a_factor_of_two(runs, case, mean):
     assert ss_cold.full_scale_mean == 75
 
 
+@pytest.mark.parametrize("case, mean", [("full_scale_one_high_inside", (200 + 75 + 75) / 3),
+                                        ("full_scale_one_low_inside", (50 + 75 + 75) / 3)])
+def test_one_full_scale_just_inside_a_factor_of_two(runs, case, mean):
+    tt, ss_cold = read(runs, case).groups
+    assert tt.full_scale_mean == pytest.approx(mean)
+    assert tt.precision.worst_code == 3
+
+
+def test_every_sample_past_a_factor_of_two_is_named():
+    # the mean 116.67 is inside, seeds 7 and 9 are not
+    with pytest.raises(fom.FomError, match="iout_w01 of seeds 7 and 9 are 210, 40, more than a factor of 2"):
+        fom.check_full_scale(np.array([[0, 210.0], [0, 100.0], [0, 40.0]]), [7, 8, 9], 100, "iout_w")
+    with pytest.raises(fom.FomError, match="iout_w01 of seed 7 is 210, more than a factor of 2"):
+        fom.check_full_scale(np.array([[0, 210.0], [0, 100.0], [0, 100.0]]), [7, 8, 9], 100, "iout_w")
+    assert fom.check_full_scale(np.array([[0, 200.0], [0, 100.0], [0, 50.0]]), [7, 8, 9], 100, "iout_w") == pytest.approx(350 / 3)
+
+
+def test_negative_current_just_inside_the_floor(runs):
+    # tt, code 0 reads 0, -0.1, 0: a leakage a little below zero, at exactly 0.1 % of the full scale
+    tt, ss_cold = read(runs, "negative_floor_inside").groups
+    assert tt.precision.worst_code == 1
+    assert tt.worst_seed == 2
+
+
 FOLDER_NAME = "the name is not CORNER, then _NAME_VALUE for each condition, then _sample_N"
 
 
@@ -335,10 +359,17 @@ FOLDER_NAME = "the name is not CORNER, then _NAME_VALUE for each condition, then
     ("ss_cold_extra", "ss_cold has 4 samples \\(seeds 1-4\\) where the limits ask for 3"),
     ("seed_gap", "ss_cold has 3 samples \\(seeds 1-2,4\\) where the limits ask for 3 \\(seeds 1-3\\)"),
     ("no_ss_cold", "ss_cold has no samples where the limits ask for 3"),
+    ("stray_file", "tt_sample_4: a file, where signoff writes only run folders"),
     # full scale
     ("amperes", "staircase, tt: the mean iout_w03 over the samples is 7.5e-08, more than a factor of 2 from the full scale 100"),
     ("full_scale_high_outside", "tt: the mean iout_w03 over the samples is 200.01, more than a factor of 2"),
     ("full_scale_low_outside", "tt: the mean iout_w03 over the samples is 49.99, more than a factor of 2"),
+    ("amperes_one", "staircase, tt: iout_w03 of seed 2 is 7.5e-08, more than a factor of 2 from the full scale 100"),
+    ("full_scale_one_high_outside", "tt: iout_w03 of seed 1 is 200.01, more than a factor of 2"),
+    ("full_scale_one_low_outside", "tt: iout_w03 of seed 1 is 49.99, more than a factor of 2"),
+    # negative currents
+    ("negative_current", "staircase, tt: seed 2 prints iout_w02 = -50, below zero by more than 0.1 % of the full scale"),
+    ("negative_floor_outside", "tt: seed 2 prints iout_w00 = -0.1001, below zero by more than 0.1 % of the full scale"),
 ])
 def test_reader_fails_on_bad_runs(runs, case, words):
     with pytest.raises(fom.FomError, match=words):
@@ -354,6 +385,158 @@ def test_reader_fails_on_bad_runs(runs, case, words):
 def test_reader_fails_on_bad_uncalibrated_runs(runs, case, words):
     with pytest.raises(fom.FomError, match=words):
         read(runs, case, bench="uncalibrated")
+
+
+# runs drawn with signoff sim --seed
+
+FRESH = 550910000
+
+
+def fresh(runs, case, **options):
+    return read(runs, case, seeds_from_run=True, **options)
+
+
+def test_reader_takes_the_seeds_from_the_run(runs):
+    run = fresh(runs, "fresh_good")
+    assert labels(run) == ["tt", "ss_cold"]
+    tt, ss_cold = run.groups
+    assert tt.seeds == ss_cold.seeds == [FRESH + 1, FRESH + 2, FRESH + 3]
+
+    # the figures of the good run, with the seeds renamed
+    good = read(runs, "good")
+    for group, locked in zip(run.groups, good.groups):
+        assert group.precision.bits == locked.precision.bits
+        assert group.precision.worst_code == locked.precision.worst_code
+        assert group.worst_seed == FRESH + locked.worst_seed
+
+
+def test_reader_takes_the_locked_seeds_from_the_run(runs):
+    # a run without --seed draws seeds 1 to N
+    tt, ss_cold = fresh(runs, "good").groups
+    assert tt.seeds == [1, 2, 3]
+
+
+def test_fresh_reader_picks_the_larger_outlier_first_and_last(runs):
+    tt, ss_cold = fresh(runs, "fresh_outliers").groups
+    assert (tt.precision.worst_code, tt.worst_seed) == (1, FRESH + 1)
+    assert (ss_cold.precision.worst_code, ss_cold.worst_seed) == (3, FRESH + 3)
+
+
+def test_sample_count_on_the_command_line(runs):
+    assert [group.seeds for group in fresh(runs, "fresh_good", samples=3).groups] == [[FRESH + 1, FRESH + 2, FRESH + 3]] * 2
+    with pytest.raises(fom.FomError, match=f"tt has 3 samples \\(seeds {FRESH + 1}-{FRESH + 3}\\) where --samples asks for 4"):
+        fresh(runs, "fresh_good", samples=4)
+    with pytest.raises(fom.FomError, match="tt has 3 samples .* where --samples asks for 2"):
+        fresh(runs, "fresh_good", samples=2)
+    with pytest.raises(fom.FomError, match="tt has 3 samples \\(seeds 1-3\\) where --samples asks for 4 \\(seeds 1-4\\)"):
+        read(runs, "good", samples=4)
+
+
+@pytest.mark.parametrize("samples", [1, 0, -3, 2.5, "3"])
+def test_bad_sample_count_fails(runs, samples):
+    with pytest.raises(fom.FomError, match="--samples"):
+        fresh(runs, "fresh_good", samples=samples)
+
+
+def test_locked_seeds_point_to_the_fresh_option(runs):
+    with pytest.raises(fom.FomError, match="where the limits ask for 3 \\(seeds 1-3\\).*--seeds-from-run"):
+        read(runs, "fresh_good")
+
+
+def test_one_full_scale_at_a_time(runs):
+    # the uncalibrated bench holds samples at tt, tt ifs=10 and tt ifs=1000
+    with pytest.raises(fom.FomError, match="samples at more than one full scale or condition \\(tt, tt ifs=10, tt ifs=1000\\); "
+                                           "pick one with --at"):
+        fresh(runs, "fresh_good", bench="uncalibrated")
+    run = fresh(runs, "fresh_good", bench="uncalibrated", at=["ifs=10"])
+    assert labels(run) == ["tt ifs=10"]
+    assert run.groups[0].seeds == [FRESH + 1, FRESH + 2]
+    assert run.left_out == ["tt (3 samples)", "tt ifs=1000 (2 samples)"]
+    assert labels(fresh(runs, "fresh_good", bench="uncalibrated", at=["none"])) == ["tt"]
+    assert labels(fresh(runs, "fresh_good", bench="uncalibrated", at=["IFS=1000"])) == ["tt ifs=1000"]
+
+
+def test_at_picks_a_full_scale_of_a_locked_run(runs):
+    run = read(runs, "good", bench="uncalibrated", at=["ifs=1000"])
+    assert labels(run) == ["tt ifs=1000"]
+    assert run.groups[0].seeds == [1, 2]
+
+
+@pytest.mark.parametrize("at, words", [
+    (["ifs=300"], "the limits do not sample uncalibrated.iout_wNN at ifs=300"),
+    (["ifs"], "--at takes NAME=VALUE or none, not 'ifs'"),
+    (["none", "ifs=10"], "--at none stands alone"),
+    (["ifs=10", "ifs=1000"], "--at names ifs twice"),
+])
+def test_bad_at_fails(runs, at, words):
+    with pytest.raises(fom.FomError, match=words):
+        fresh(runs, "fresh_good", bench="uncalibrated", at=at)
+
+
+def test_corner_picks_the_corners(runs):
+    run = fresh(runs, "fresh_good", corners=["tt"])
+    assert labels(run) == ["tt"]
+    assert run.left_out == ["ss_cold (3 samples)"]
+    with pytest.raises(fom.FomError, match="--corner names 'fs', which no \\[\\[corner\\]\\] entry of .*limits.toml defines"):
+        fresh(runs, "fresh_good", corners=["fs"])
+    with pytest.raises(fom.FomError, match="the limits do not sample staircase.iout_wNN at corner ff_hot"):
+        fresh(runs, "fresh_good", corners=["ff_hot"])
+
+
+@pytest.mark.parametrize("case, words", [
+    ("fresh_short_sample", f"ss_cold has 2 samples \\(seeds {FRESH + 1}-{FRESH + 2}\\) where the limits ask for 3"),
+    ("fresh_short_log", f"tt_sample_{FRESH + 2}/run.log: the last line is 'iout_w02 = 5.0000000000e\\+01', not ngspice's closing line"),
+    ("fresh_garbled", f"tt_sample_{FRESH + 2}/run.log:9: cannot read 'iout_w02 = 5.0000000000e\\+O1'"),
+    ("fresh_seed_gap", f"ss_cold has seeds {FRESH + 1}-{FRESH + 2},{FRESH + 4}, not 3 seeds in a row from a multiple of 10000 "
+                       "plus 1 as signoff sim draws them"),
+    ("fresh_two_draws", f"the samples come from more than one draw: tt starts at seed {FRESH + 1}, ss_cold at seed 123450001"),
+    ("stray_file", "tt_sample_4: a file, where signoff writes only run folders"),
+    ("negative_current", "seed 2 prints iout_w02 = -50"),
+    ("amperes_one", "iout_w03 of seed 2 is 7.5e-08"),
+])
+def test_fresh_reader_fails_on_bad_runs(runs, case, words):
+    with pytest.raises(fom.FomError, match=words):
+        fresh(runs, case)
+
+
+def test_fresh_reader_fails_on_a_short_sample_count_from_the_command_line(runs):
+    with pytest.raises(fom.FomError, match="ss_cold has 2 samples .* where --samples asks for 3"):
+        fresh(runs, "fresh_short_sample", samples=3)
+
+
+# a real run drawn with signoff sim --seed 520955091 --samples 3 --corner tt
+
+def read_fresh_fixture(fixtures, **options):
+    return fom.read_run(fixtures / "fom_fresh_seeds", limits=ROOT / fom.LIMITS, seeds_from_run=True, **options)
+
+
+@pytest.mark.parametrize("at, folder, label", [(["none"], "tt", "tt"), (["ifs=10"], "tt_ifs_10", "tt ifs=10")])
+def test_real_fresh_run(fixtures, at, folder, label):
+    run = read_fresh_fixture(fixtures, samples=3, corners=["tt"], at=at)
+    assert labels(run) == [label]
+    group = run.groups[0]
+    assert group.seeds == [FRESH + 1, FRESH + 2, FRESH + 3]
+
+    # a second computation from the logs
+    staircase = fixtures / "fom_fresh_seeds" / "spec" / "staircase"
+    rows = np.array([fom.read_log(staircase / f"{folder}_sample_{seed}" / "run.log", "iout_w", 32) for seed in group.seeds])
+    sigma = rows.std(axis=0, ddof=1)
+    assert group.precision.worst_code == int(np.argmax(sigma))
+    assert group.precision.bits == pytest.approx(math.log2(100 / (6 * sigma.max())))
+    deviation = np.abs(rows - rows.mean(axis=0)).max(axis=1)
+    assert group.worst_seed == group.seeds[int(np.argmax(deviation))]
+    assert 3 < group.precision.bits < 8
+
+
+@pytest.mark.parametrize("options, words", [
+    ({"samples": 3, "corners": ["tt"]}, "more than one full scale or condition \\(tt, tt ifs=10\\)"),
+    ({"samples": 3, "at": ["none"]}, "ss_cold has no samples where --samples asks for 3"),
+    ({"corners": ["tt"], "at": ["none"]}, "tt has 3 samples .* where the limits ask for 30"),
+    ({"samples": 4, "corners": ["tt"], "at": ["ifs=10"]}, "tt ifs=10 has 3 samples .* where --samples asks for 4"),
+])
+def test_real_fresh_run_refuses_what_it_does_not_hold(fixtures, options, words):
+    with pytest.raises(fom.FomError, match=words):
+        read_fresh_fixture(fixtures, **options)
 
 
 def test_reader_fails_on_a_missing_folder(runs, tmp_path):
@@ -401,6 +584,45 @@ def test_command_line_reads_the_locked_limits_by_default(runs):
     assert done.returncode == 1
     assert "do not match signoff/dac5.limits.toml" in done.stderr
     assert "tt has 3 samples (seeds 1-3) where the limits ask for 30" in done.stderr
+
+
+def test_command_line_takes_the_seeds_from_the_run(runs, capsys):
+    assert fom.main([str(runs / "fresh_good"), "--codes", "4", "--limits", str(runs / "limits.toml"), "--seeds-from-run",
+                     "--samples", "3", "--corner", "tt,ss_cold"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "seeds from the run, 3 samples asked" in lines[0]
+    tt = next(line for line in lines if line.startswith("tt "))
+    assert tt.split()[1:6] == ["3", "1", "10.392%", "3.27", str(FRESH + 2)]
+    assert tt.split()[-1] == f"{FRESH + 1}-{FRESH + 3}"
+
+
+def test_command_line_lists_what_it_left_out(runs, capsys):
+    assert fom.main([str(runs / "fresh_good"), "--bench", "uncalibrated", "--codes", "4", "--limits", str(runs / "limits.toml"),
+                     "--seeds-from-run", "--at", "ifs=10"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "samples not read: tt (3 samples), tt ifs=1000 (2 samples)" in lines
+
+
+@pytest.mark.parametrize("options, words", [
+    (["--at", "ifs"], "--at takes NAME=VALUE or none, not 'ifs'"),
+    (["--samples", "1"], "--samples"),
+    ([], "more than one full scale or condition"),
+])
+def test_command_line_fails_in_one_line(runs, options, words):
+    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(runs / "fresh_good"), "--bench", "uncalibrated", "--codes", "4",
+                           "--limits", str(runs / "limits.toml"), "--seeds-from-run", *options],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1 and words in done.stderr
+
+
+def test_command_line_reads_the_real_fresh_run(fixtures):
+    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(fixtures / "fom_fresh_seeds"), "--seeds-from-run",
+                           "--samples", "3", "--corner", "tt", "--at", "ifs=10"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert any(line.startswith("tt ifs=10 ") for line in done.stdout.splitlines())
+    assert "samples not read: tt (3 samples)" in done.stdout
 
 
 def test_module_runs(runs):

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -167,3 +168,90 @@ def test_bad_gradients_are_refused(pair):
 def test_bad_slopes_are_refused(n, temperature):
     with pytest.raises(gradient.GradientError):
         gradient.shift(gradient.read(two_bit(), "t"), (1e-4, 0.0), n, temperature)
+
+
+# bit count from the configuration
+
+def fine_trim(coarse):
+    return coarse.source.parent / "fine-trim.toml"
+
+
+def plant(monkeypatch, prefix, drop=(), variant=None):
+    """Have the command draw dac5 from variant (default the configuration it loads), less the named elements."""
+    def kept(island):
+        fields = island.name.split(".")
+        return not (fields[0] == prefix and len(fields) > 1 and fields[1] in drop)
+
+    def cell(loaded):
+        placement = tiler.dac5(variant or loaded)
+        rows = [dataclasses.replace(row, islands=[island for island in row.islands if kept(island)])
+                for row in placement.rows]
+        return dataclasses.replace(placement, rows=rows)
+    monkeypatch.setitem(tiler.CELLS, "dac5", cell)
+
+
+def refused(capsys, argv, *words):
+    assert gradient.main(argv) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("gradient: ")
+    for word in words:
+        assert word in lines[0]
+
+
+@pytest.mark.parametrize("drop, words", [
+    (("shunt4", "series4", "option4"), ("shunt4", "series4", "missing", "5 bits")),
+    (("shunt2", "series2", "option2"), ("shunt2", "series2", "missing", "5 bits")),
+    (("shunt0",), ("shunt0 is missing", "5 bits")),
+], ids=["top bit", "middle bit", "lowest shunt"])
+def test_command_refuses_an_output_ladder_short_of_a_bit(monkeypatch, capsys, coarse, drop, words):
+    plant(monkeypatch, "output", drop)
+    refused(capsys, [str(coarse.source), "--cell", "dac5"], *words)
+
+
+def test_command_refuses_an_output_ladder_with_an_extra_bit(monkeypatch, capsys, coarse):
+    six = dataclasses.replace(coarse, bits=6, calibration=dataclasses.replace(coarse.calibration, bits=6))
+    plant(monkeypatch, "output", variant=six)
+    refused(capsys, [str(coarse.source), "--cell", "dac5"], "shunt5", "series5", "outside a ladder of 5 bits")
+
+
+def test_command_takes_the_calibration_bits_from_their_own_table(monkeypatch, capsys, coarse):
+    # fine-trim: a 5-bit output ladder and a 6-bit calibration ladder
+    plant(monkeypatch, "calibration", ("shunt5", "series5", "option5"))
+    refused(capsys, [str(fine_trim(coarse)), "--cell", "dac5", "--prefix", "calibration"],
+            "shunt5", "series5", "missing", "6 bits")
+    assert gradient.main([str(fine_trim(coarse)), "--cell", "dac5"]) == 0
+    assert "dac5 output: 5 bits" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("variant, extra, expected", [
+    ("coarse", [], ["dac5 output: 5 bits, 28 fingers",
+                    "0.1 mV/um in x: largest change +0.161 LSB at 11 to 12; change at 15 to 16 -0.046 LSB",
+                    "0.1 mV/um in y: largest change -0.072 LSB at 15 to 16; change at 15 to 16 -0.072 LSB"]),
+    ("coarse", ["--options"], ["dac5 output: 5 bits, 32 fingers",
+                               "0.1 mV/um in x: largest change +0.171 LSB at 3 to 4; change at 15 to 16 -0.090 LSB"]),
+    ("coarse", ["--prefix", "calibration"], ["dac5 calibration: 5 bits, 28 fingers",
+                                             "0.1 mV/um in x: largest change +1.158 LSB at 15 to 16"]),
+    ("fine-trim", [], ["dac5 output: 5 bits, 28 fingers",
+                       "0.1 mV/um in x: largest change +0.161 LSB at 11 to 12; change at 15 to 16 -0.046 LSB"]),
+    # figure as printed at 7a50fe9, not in the layout document
+    ("fine-trim", ["--prefix", "calibration"], ["dac5 calibration: 6 bits, 34 fingers",
+                                                "0.1 mV/um in x: largest change +2.615 LSB at 31 to 32"]),
+])
+def test_command_keeps_the_figures_of_whole_ladders(capsys, coarse, variant, extra, expected):
+    assert gradient.main([str(coarse.source.parent / f"{variant}.toml"), "--cell", "dac5"] + extra) == 0
+    printed = capsys.readouterr().out
+    for line in expected:
+        assert line in printed
+
+
+@pytest.mark.parametrize("name, argv, words", [
+    ("nope.toml", [], ("no configuration file",)),
+    ("garbled.toml", [], ("not valid TOML",)),
+    ("nokit.toml", [], ("nokit",)),
+    ("plan_sizes.toml", [], ("[calibration]",)),
+    ("../../configs/coarse.toml", ["--prefix", "bias"], ("'bias'",)),
+])
+def test_command_refuses_bad_input_in_one_line(capsys, cases, name, argv, words):
+    refused(capsys, [str(cases / name), "--cell", "dac5"] + argv, *words)

@@ -172,3 +172,156 @@ def test_verdict(report, faults):
 def test_report_without_final_result_cannot_be_read():
     with pytest.raises(parity.ParityError, match="no final result"):
         parity.verdict("Circuit 1 contains 34 devices, Circuit 2 contains 34 devices.\n")
+
+
+# row-end dummies and planted fingers
+
+SERIES_FINGER = "XM2 VSS IREF out_n2 VSS sky130_fd_pr__nfet_01v8 L=6"
+
+
+def planted(source, tmp_path, line):
+    text = source.read_text()
+    assert text.count("\n.ends") == 1
+    path = tmp_path / source.name
+    path.write_text(text.replace("\n.ends", f"\n{line}\n.ends"))
+    return path
+
+
+def without_line(source, tmp_path, start):
+    lines = source.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(start)]
+    assert len(kept) == len(lines) - 1
+    path = tmp_path / source.name
+    path.write_text("".join(kept))
+    return path
+
+
+def test_planted_shorted_finger_fails(kit, netlists, tmp_path, capsys):
+    copy = planted(netlist(netlists, "coarse", "digimos5"), tmp_path,
+                   "XM99 d4 B4 d4 VSS sky130_fd_pr__nfet_01v8 L=6 W=3")
+    result = parity.compare(SCHEMATICS / "digimos5.sch", copy, work=tmp_path / "netgen", kit=kit)
+    assert result.dummies == (0, 4)
+    assert any("XM99" in fault for fault in result.finger_faults)
+    assert parity.main([str(SCHEMATICS / "digimos5.sch"), str(copy)]) == parity.MISMATCH
+    assert "differ" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("old, new", [
+    ("\n.ends", "\nXM99 n2 G n2 n2 sky130_fd_pr__nfet_01v8 L=6 W=2.52\n.ends"),
+    ("XM1 n2 G n2 VSS ", "XM1 n2 G n2 n2 "),
+])
+def test_shorted_finger_on_signal_bulk_fails(old, new, kit, netlists, tmp_path):
+    copy = edited(netlist(netlists, "coarse", "digimos5"), tmp_path, old, new)
+    result = parity.compare(SCHEMATICS / "digimos5.sch", copy, work=tmp_path / "netgen", kit=kit)
+    assert not result.matched
+    assert any("n2 to n2, bulk n2" in fault for fault in result.finger_faults)
+    assert parity.main([str(SCHEMATICS / "digimos5.sch"), str(copy)]) == parity.MISMATCH
+
+
+def test_missing_dummy_fails(kit, netlists, tmp_path):
+    copy = without_line(netlist(netlists, "coarse", "dac5"), tmp_path, "XM37 VSS IREF VSS VSS ")
+    result = parity.compare(SCHEMATICS / "dac5.sch", copy, work=tmp_path / "netgen", kit=kit)
+    assert result.dummies == (0, 7)
+    assert result.faults == ("dac5.spice holds 7 row-end dummies, but its placement has 8 (two a ladder row)",)
+    assert result.finger_faults == ()
+
+
+def test_extra_dummy_fails(kit, netlists, tmp_path):
+    source = netlist(netlists, "coarse", "digimos5")
+    first = next(line for line in source.read_text().splitlines() if line.startswith("XM1 "))
+    copy = planted(source, tmp_path, first)
+    result = parity.compare(SCHEMATICS / "digimos5.sch", copy, work=tmp_path / "netgen", kit=kit)
+    assert result.dummies == (0, 5)
+    assert result.faults == ("digimos5.spice holds 5 row-end dummies, but its placement has 4 (two a ladder row)",)
+
+
+def test_finger_wide_by_one_percent_fails(kit, netlists, tmp_path):
+    copy = edited(netlist(netlists, "coarse", "dac5"), tmp_path, f"{SERIES_FINGER} W=2.52\n",
+                  f"{SERIES_FINGER} W=2.5528\n")
+    result = parity.compare(SCHEMATICS / "dac5.sch", copy, work=tmp_path / "netgen", kit=kit)
+    assert result.faults == ()
+    assert len(result.finger_faults) == 1
+    assert result.finger_faults[0].startswith("XMout_series1 against XM")
+
+
+@pytest.mark.parametrize("width, matched", [("2.5209", True), ("2.5211", False)])
+def test_finger_width_limit(width, matched, kit, netlists, tmp_path):
+    copy = edited(netlist(netlists, "coarse", "dac5"), tmp_path, f"{SERIES_FINGER} W=2.52\n",
+                  f"{SERIES_FINGER} W={width}\n")
+    result = parity.compare(SCHEMATICS / "dac5.sch", copy, work=tmp_path / "netgen", kit=kit)
+    assert result.faults == ()
+    assert result.matched == matched
+
+
+@pytest.mark.parametrize("width, matched", [("10.0809", True), ("10.0811", False)])
+def test_total_width_limit(width, matched, exported, kit, netlists, tmp_path):
+    copy = edited(exported, tmp_path, "XMout_series1 out_n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=10.08 ",
+                  f"XMout_series1 out_n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W={width} ")
+    result = parity.compare(copy, netlist(netlists, "coarse", "dac5"), work=tmp_path / "netgen", kit=kit)
+    assert result.faults == ()
+    assert result.matched == matched
+
+
+def test_finger_count_is_compared(exported, kit, netlists, tmp_path):
+    copy = edited(exported, tmp_path, "XMout_series1 out_n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=10.08 nf=4 ",
+                  "XMout_series1 out_n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=10.08 nf=2 ")
+    result = parity.compare(copy, netlist(netlists, "coarse", "dac5"), work=tmp_path / "netgen", kit=kit)
+    assert result.faults == ()
+    assert result.finger_faults[0].startswith("XMout_series1 against XM")
+    assert "2 fingers of 5.04 um against 4 fingers of 2.52 um" in result.finger_faults[0]
+
+
+def test_split_cascode_fingers_must_be_equal(kit, netlists, tmp_path):
+    source = netlist(netlists, "coarse", "dac5")
+    lines = source.read_text().splitlines(keepends=True)
+    cascode = [index for index, line in enumerate(lines) if line.split()[1:4] in (["out_s4", "VCAS", "out_d4"],
+                                                                                     ["out_d4", "VCAS", "out_s4"])]
+    assert len(cascode) == 4
+    lines[cascode[0]] = lines[cascode[0]].replace(" W=2\n", " W=2.0011\n")
+    lines[cascode[1]] = lines[cascode[1]].replace(" W=2\n", " W=1.9989\n")
+    copy = tmp_path / "dac5.spice"
+    copy.write_text("".join(lines))
+    result = parity.compare(SCHEMATICS / "dac5.sch", copy, work=tmp_path / "netgen", kit=kit)
+    assert result.faults == ()
+    assert len(result.finger_faults) == 1
+    assert result.finger_faults[0].startswith("XMout_cascode4 against XM")
+
+
+def test_netlist_without_header_needs_config(kit, netlists, tmp_path, capsys):
+    source = netlist(netlists, "coarse", "digimos5")
+    copy = tmp_path / "digimos5.spice"
+    copy.write_text("".join(line for line in source.read_text().splitlines(keepends=True) if not line.startswith("*")))
+    assert parity.main([str(SCHEMATICS / "digimos5.sch"), str(copy)]) == parity.CANNOT_RUN
+    assert "does not name the configuration it was built from (give it with --config)" in capsys.readouterr().err
+    assert parity.main([str(SCHEMATICS / "digimos5.sch"), str(copy),
+                        "--config", str(ROOT / "configs" / "coarse.toml")]) == parity.MATCH
+
+
+def test_missing_configuration_cannot_run(kit, netlists, tmp_path, capsys):
+    missing = tmp_path / "gone.toml"
+    copy = edited(netlist(netlists, "coarse", "digimos5"), tmp_path, str(ROOT / "configs" / "coarse.toml"),
+                  str(missing))
+    assert parity.main([str(SCHEMATICS / "digimos5.sch"), str(copy)]) == parity.CANNOT_RUN
+    assert f"no configuration at {missing}" in capsys.readouterr().err
+
+
+def test_garbled_width_cannot_run(exported, netlists, tmp_path, capsys):
+    copy = edited(exported, tmp_path, "XMout_series1 out_n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=10.08 ",
+                  "XMout_series1 out_n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=10.o8 ")
+    assert parity.main([str(copy), str(netlist(netlists, "coarse", "dac5"))]) == parity.CANNOT_RUN
+    assert "W=10.o8 is not a number" in capsys.readouterr().err
+
+
+def test_element_drawn_as_one_finger_fails(exported, kit, netlists, tmp_path):
+    copy = edited(exported, tmp_path, "XMout_series1 out_n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=10.08 nf=4 ",
+                  "XMout_series1 out_n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=10.08 nf=1 ")
+    result = parity.compare(copy, netlist(netlists, "coarse", "dac5"), work=tmp_path / "netgen", kit=kit)
+    assert result.faults == ()
+    assert "1 finger of 10.08 um against 4 fingers of 2.52 um" in result.finger_faults[0]
+
+
+def test_garbled_configuration_cannot_run(cases, netlists, capsys):
+    status = parity.main([str(SCHEMATICS / "digimos5.sch"), str(netlist(netlists, "coarse", "digimos5")),
+                          "--config", str(cases / "garbled.toml")])
+    assert status == parity.CANNOT_RUN
+    assert "garbled.toml is not valid TOML" in capsys.readouterr().err

@@ -32,6 +32,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 MODEL_SAMPLES = 20000
 MODEL_SEED = 1
 TIMEOUT = 3600
+SEED_FILE = "seed"           # in each part's folder, written by run
 
 # current-biased arms of the 6 um row, and the pair rows
 FORCED_ARMS = ("forced", "copied")
@@ -269,6 +270,9 @@ def deck(corner, seed, extracted, rows_file, bench=BENCH, kit=None):
 
 LINE = re.compile(r"^(array|calibration|word|target|residual|gate|unit|offset|total)\b(.*)$")
 
+# what spice.execute refuses in a run, and ngspice's note of an aborted analysis
+FAILURE = re.compile(r"^\s*error\b|^Warning from checkvalid|simulation(\(s\))? aborted", re.IGNORECASE)
+
 
 @dataclass
 class Record:
@@ -320,6 +324,8 @@ def parse(log):
     repeats an earlier point, fails."""
     record = Record()
     for number, line in enumerate(log.splitlines(), start=1):
+        if FAILURE.search(line):
+            raise ArrayStudyError(f"line {number}: ngspice reported {line.strip()!r}")
         match = LINE.match(line.strip())
         if not match:
             continue
@@ -441,31 +447,53 @@ def model_spread(sigma, samples=MODEL_SAMPLES, seed=MODEL_SEED):
 
 def gradient_slope(record, arm_name, count, positions):
     """d ln(I31) / dy of an arm against the plain arm on the same ladders, in 1/um."""
-    ratio = np.log(staircases(record, arm_name, count)[:, -1] / staircases(record, "plain", count)[:, -1])
-    return float(np.polyfit(positions, ratio, 1)[0])
+    full = {name: _positive(staircases(record, name, count)[:, -1], f"full-scale currents of the arm '{name}'")
+            for name in (arm_name, "plain")}
+    return float(np.polyfit(positions, np.log(full[arm_name] / full["plain"]), 1)[0])
+
+
+def _positive(values, what):
+    """The values, refused unless every one is a positive current."""
+    bad = np.flatnonzero(~(values > 0))
+    if bad.size:
+        raise ArrayStudyError(f"{what}: ladder {bad[0]} has {values[bad[0]]:.4g} A, not a positive current")
+    return values
 
 
 def slope_voltage(record, count):
     """n UT in V, from the forced arm: its gate offsets against the log of target over the unforced total."""
     offsets = _indexed(record.offsets.get("forced", {}), count, "offsets of the forced arm")
-    targets = _indexed(record.targets.get("forced", {}), count, "targets of the forced arm")
-    totals = _indexed(record.totals.get("forced", {}), count, "unforced totals of the forced arm")
+    targets = _positive(_indexed(record.targets.get("forced", {}), count, "targets of the forced arm"),
+                        "targets of the forced arm")
+    totals = _positive(_indexed(record.totals.get("forced", {}), count, "unforced totals of the forced arm"),
+                       "unforced totals of the forced arm")
     return float(np.polyfit(np.log(targets / totals), offsets, 1)[0])
 
 
 def agreement(measured, expected, what):
     """The ratio of a measured figure to its second computation, refused when a factor of AGREEMENT apart."""
-    if not (measured > 0 and expected > 0):
-        raise ArrayStudyError(f"{what}: {measured!r} against {expected!r}, not two positive figures")
+    if not (0 < measured < math.inf and 0 < expected < math.inf):
+        raise ArrayStudyError(f"{what}: {measured!r} against {expected!r}, not two finite positive figures")
     ratio = measured / expected
     if not 1 / AGREEMENT < ratio < AGREEMENT:
-        raise ArrayStudyError(f"{what}: {measured:.4g} against {expected:.4g}, a factor of {max(ratio, 1 / ratio):.2f}")
+        # the ratio can underflow to zero between very unequal figures, so the factor takes the larger quotient
+        factor = max(ratio, expected / measured)
+        raise ArrayStudyError(f"{what}: {measured:.4g} against {expected:.4g}, a factor of {factor:.2f}")
     return ratio
 
 
 def check_slopes(slopes, voltage):
     """Each gradient arm's fitted slope against -g / (n UT); a wrong sign or size of the gradient fails."""
+    if not 0 < voltage < math.inf:
+        raise ArrayStudyError(f"n UT from the forced arm's gate offsets is {voltage:.4g} V, not a finite positive "
+                              f"voltage")
+    if not slopes:
+        raise ArrayStudyError("no gradient arm's slope to check")
     for name, slope in slopes.items():
+        if name not in GRADIENTS:
+            raise ArrayStudyError(f"no gradient is defined for an arm '{name}'")
+        if not math.isfinite(slope):
+            raise ArrayStudyError(f"the {name} gradient arm's fitted slope is {slope:.4g} per um")
         expected = -GRADIENTS[name] / voltage
         if abs(slope / expected - 1) > SLOPE_TOLERANCE:
             raise ArrayStudyError(f"the {name} gradient arm moves ln(I31) by {slope * 1e3:.4f} per mm, but a threshold "
@@ -473,7 +501,7 @@ def check_slopes(slopes, voltage):
 
 
 def copy_sigma(record, count):
-    copies = _indexed(record.targets.get("copied", {}), count, "mirror copies")
+    copies = _positive(_indexed(record.targets.get("copied", {}), count, "mirror copies"), "mirror copies")
     return float(copies.std(ddof=1) / copies.mean())
 
 
@@ -481,9 +509,13 @@ def residuals(record):
     for name in FORCED_ARMS:
         if name not in record.residuals:
             raise ArrayStudyError(f"the run printed no residual of the arm '{name}'")
-        if record.residuals[name] > RESIDUAL_LIMIT:
-            raise ArrayStudyError(f"the arm '{name}' forced its totals only to {record.residuals[name]:.2e}, more "
-                                  f"than {RESIDUAL_LIMIT:g}")
+        value = record.residuals[name]
+        if not value >= 0:
+            raise ArrayStudyError(f"the arm '{name}' printed a residual of {value:.2e}; the bench prints the largest "
+                                  f"relative error, which is never negative")
+        if value > RESIDUAL_LIMIT:
+            raise ArrayStudyError(f"the arm '{name}' forced its totals only to {value:.2e}, more than "
+                                  f"{RESIDUAL_LIMIT:g}")
 
 
 @dataclass
@@ -509,6 +541,11 @@ class Study:
     def copied_expected(self):
         """sigma over mean of the copied arm's full scale from the forced arm's and the copies' own."""
         forced = self.arm("forced").full_scale_spread / fom.SIGMAS
+
+        # hypot drops the signs, so an impossible negative sigma is refused before it can pass
+        for what, sigma in (("the forced arm's full-scale sigma", forced), ("the copies' sigma", self.copy_sigma)):
+            if not 0 <= sigma < math.inf:
+                raise ArrayStudyError(f"arm (g): {what} is {sigma:.4g}, not a finite figure of 0 or more")
         return math.hypot(forced, self.copy_sigma)
 
 
@@ -572,8 +609,9 @@ def _paths(found, extracted, ladders):
     return paths
 
 
-def _execute(text, rows_text, folder, timeout):
+def _execute(text, rows_text, folder, seed, timeout):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / SEED_FILE).write_text(f"{seed}\n")
     (folder / "rows.spice").write_text(rows_text)
     return parse(spice.execute(text, folder, timeout))
 
@@ -592,7 +630,7 @@ def run(ladders, seed, out, extracted=EXTRACTED, limits=LIMITS, timeout=TIMEOUT,
     def submit(pool, part, corner="tt", gate=None):
         name = f"{corner}_{part}" if part != "held" else f"held_{corner}"
         text = deck(defined[corner], seed, [paths[cells[part]]], "rows.spice")
-        return pool.submit(_execute, text, row_netlist(found, part, held_gate=gate), out / name, timeout)
+        return pool.submit(_execute, text, row_netlist(found, part, held_gate=gate), out / name, seed, timeout)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         typical = submit(pool, "row")
@@ -609,6 +647,7 @@ def run(ladders, seed, out, extracted=EXTRACTED, limits=LIMITS, timeout=TIMEOUT,
 def read(out, ladders, seed, found=None):
     """The study from the logs of a finished run folder."""
     ladders = arrays.ladder_count(ladders, pairs=True)
+    seed = seed_value(seed)
     found = found or rows(ladders)
     out = Path(out)
 
@@ -616,13 +655,30 @@ def read(out, ladders, seed, found=None):
         path = out / name / "run.log"
         if not path.is_file():
             raise ArrayStudyError(f"no log at {path}")
-        return parse(path.read_text())
+        drawn = run_seed(out / name)
+        if drawn != seed:
+            raise ArrayStudyError(f"{out / name} was run with seed {drawn}, not {seed}")
+        try:
+            return parse(path.read_text())
+        except ArrayStudyError as error:
+            raise ArrayStudyError(f"{path}: {error}") from None
 
     record = log("tt_row")
     for part in ("small", "coarse", "fine"):
         record.merge(log(f"tt_{part}"))
     held = {corner: log(f"held_{corner}") for corner in CORNERS}
-    return evaluate(record, held, ladders, seed_value(seed), found["row_digimos"][0].positions_um())
+    return evaluate(record, held, ladders, seed, found["row_digimos"][0].positions_um())
+
+
+def run_seed(folder):
+    """The seed that run wrote into a part's folder."""
+    path = Path(folder) / SEED_FILE
+    if not path.is_file():
+        raise ArrayStudyError(f"no seed file at {path}, so the run's seed can't be checked")
+    try:
+        return seed_value(path.read_text().strip())
+    except ArrayStudyError as error:
+        raise ArrayStudyError(f"{path}: {error}") from None
 
 
 # the report

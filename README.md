@@ -119,19 +119,35 @@ the schematics have no wires.
 
 `python -m jestile.parity schematics/dac5.sch build/netlist/dac5.spice` exports the schematic's netlist with xschem
 and compares it with the netlister's in netgen under the kit's setup, which merges the netlister's parallel fingers.
-It exits with 0 only when netgen reports a unique match without property errors and the two port orders agree, with
-1 on any difference, and with 2 when it cannot run (xschem or netgen missing, a missing file, a device line it cannot
-read, a report without a final result). netgen keeps the row-end dummies, so every finger whose source and drain are
-one net is left out of both sides (4 in `digimos5`, 8 in `dac5`). `tests/test_schematic.py` runs it on the three
-schematics and on planted differences: a renamed net, two swapped bit gates, a wrong width, a finger missing from
-the netlister's netlist and a changed port order.
+The schematic cannot draw the row-end dummies, so they are left out of the netlister's netlist before the comparison.
+A dummy is recognised by the placement, not by its shorted source and drain. The check rebuilds the placement from the
+configuration that the netlist's header names (a relative path is read from the current folder) or from `--config`,
+and leaves out only the lines that the netlister writes for the placement's islands of role `dummy`
+(`output.dummy0_left` and so on). There must be two of them in each ladder row (4 in `digimos5`, 8 in `dac5`), and
+every other finger, shorted or not, is compared. Because netgen allows 1 % on the merged width, the check also
+compares the finger lists itself. Devices are grouped by model, gate, source and drain, bulk and length, and a
+schematic device of `nf` fingers stands for `nf` fingers of `W/nf`. Each finger's width and each group's total width
+must agree within 1 nm, and the finger counts must be equal. A cascode is one device of `nf=1` in the schematic, so a
+single finger that faces several is first split by the tiler's cascode rule (fingers of at most 2 um). The check exits
+with 0 only when netgen reports a unique match without property errors, the two port orders agree, the dummy count is
+right and the finger lists agree. It exits with 1 on any difference, and with 2 when it cannot run (xschem or netgen
+missing, a missing file or configuration, a device line it cannot read, a report without a final result).
+`tests/test_schematic.py` runs it on the three schematics and on planted differences: a renamed net, two swapped bit
+gates, a wrong width, a finger missing from the netlister's netlist, a changed port order, extra shorted fingers, a
+missing and an extra dummy, and widths just inside and just past the 1 nm limit.
 
 `python -m jestile.fom build/signoff/dac5-coarse` (from the repository root) reads every mismatch sample of a run's
-staircase bench and prints the bits, the worst code and the worst seed of each corner. It takes the corners and the
-sample counts from the rows of the locked limits that name the figure (`--limits`), and refuses a run with a sample
-folder it cannot place, a corner short of samples, a log that holds an ngspice error or does not reach ngspice's
-closing line, a value not in ngspice's number form, or a full-scale mean more than a factor of two from the full
-scale. `--bench uncalibrated` reads the uncalibrated bench.
+staircase bench and prints the bits, the worst code and the worst seed of each corner. It takes the corners, the seeds
+1 to N and the sample counts from the rows of the locked limits that name the figure (`--limits`). It refuses a run
+with a file or a sample folder that it cannot place, a corner short of samples, a log that holds an ngspice error or
+does not reach ngspice's closing line, a value not in ngspice's number form, a current more than 0.1 % of the full
+scale below zero (a code-0 leakage may print a little below zero), or a last code, in the mean or in any one sample,
+more than a factor of two from the full scale. A design review draws new samples with
+`signoff sim signoff/dac5.toml staircase --corner tt --seed S --samples 30`, which numbers the sample folders from
+(S mod 100000) × 10000 + 1. Such a run is read with `--seeds-from-run --samples 30 --corner tt --at none`, which takes
+the seeds from the folders and asks for exactly 30 samples of one draw in each group. The run also holds samples at the
+10 nA and 1 uA full scales of the locked rows, so `--at` picks one full scale (`ifs=10`, or `none` for the deck's own).
+`--bench uncalibrated` reads the uncalibrated bench.
 
 Eight faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
 

@@ -9,13 +9,16 @@ arm of its own, so that we can see which of them our 6 um ladders on one die act
 
 The tiler stacks copies of a drawn block into a row, a digi-MOS (`digimos5`) or a calibrated pair (`dac5`). Signoff
 checks each row in DRC and LVS and extracts it, and one ngspice run with the kit's mismatch biases every ladder of a
-row. The study module reads what the runs print and makes the table below.
+row. The study module reads what the runs print and makes the table below. It refuses a log in which ngspice
+reported an error, a checkvalid warning or an aborted simulation.
 
     make array                      # 20 ladders, seed 1, as in CI
     make array LADDERS=50 SEED=1    # the paper's count
 
 A different `SEED` is a new mismatch draw and is reported under its own name. The report goes to
 `build/array/report-LADDERS-SEED.md`, and the run folders, one a part of the bench, to `build/array/run-LADDERS-SEED/`.
+Each run folder holds a file `seed` with the seed of its draw, and `read` refuses a folder without one or with
+another seed than its `--seed`.
 
 ## Rows
 
@@ -154,7 +157,10 @@ only within their sampling errors (about 13 % of a sigma for 30 samples, 16 % fo
 ### Second computations
 
 Each figure that signoff does not simulate is set against a second computation in the same run, and the study
-refuses the run when the two are a factor of two apart (5 % for the gradient).
+refuses the run when the two are a factor of two apart (5 % for the gradient). It also refuses figures that no run
+can give. A residual or sigma must not be negative, and n UT must be positive. The mirror copies, the forced arm's
+targets and unforced totals and the full scales of the gradient arms must be positive currents. Every gradient slope
+must be finite and belong to a known arm, and both figures of a comparison must be finite and positive.
 
 | Figure | Second computation | A20 | A50 |
 |---|---|---|---|
