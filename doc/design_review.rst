@@ -317,8 +317,118 @@ Found while building the array
    * - A3
      - On one die the coarse calibration step (about 3.7 % of full scale) is wider than the local spread of a
        pair, so every coarse pair of the 20-ladder row keeps word 26, and 19 of the 25 pairs of the 50-ladder row,
-and calibration corrects little there.
+       and calibration corrects little there.
      - by design
      - The coarse range is for the spread between dies and temperatures (arm (f): 8.3 to 383 nA on one held gate
        voltage); the fine-trim step spreads the words over 15 to 17.
      - ``doc/array.md`` (runs A20 and A50).
+
+Third review: own checks, the open list and the CI budget
+---------------------------------------------------------
+
+The third review ran the project's own checks on bad input (probes on main at 7a50fe9), read the documents against
+the drawn cells, and recounted the CI time. The figures themselves held. Each case was written as a test before the
+mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - T1
+     - ``jestile.parity`` left out every finger whose source and drain are one net, so an extra device planted in
+       the netlist (``XM99 d4 B4 d4 VSS ... W=3``, or one with its bulk on a signal net) still matched uniquely.
+     - serious, fixed
+     - Only the lines that the netlister writes for the placement's islands of role ``dummy`` are left out, and
+       their count must be two a ladder row (4 in ``digimos5``, 8 in ``dac5``).
+     - ``tests/test_schematic.py``: ``test_planted_shorted_finger_fails``,
+       ``test_shorted_finger_on_signal_bulk_fails``, ``test_missing_dummy_fails``, ``test_extra_dummy_fails``.
+   * - T2
+     - One finger 1.3 % too wide passed, because the kit's netgen setup allows 1 % on the merged width of parallel
+       fingers.
+     - moderate, fixed
+     - The check compares the finger lists itself: each finger's width and each group's total width within 1 nm,
+       and equal finger counts. The README states the limit.
+     - ``test_finger_wide_by_one_percent_fails``, ``test_finger_width_limit`` and ``test_total_width_limit`` (0.9
+       and 1.1 nm), ``test_finger_count_is_compared``.
+   * - T3
+     - ``jestile.fom`` printed negative bits with exit 0 for a negative current in one sample and for one sample
+       printed in amperes among samples in percent, and skipped a file named like a sample folder.
+     - serious, fixed
+     - A current more than 0.1 % of full scale below zero, a last code more than a factor of two from the full
+       scale in any one sample, and a stray file are refused.
+     - ``tests/test_fom.py``: ``test_reader_fails_on_bad_runs`` (cases ``negative_current``, ``amperes_one``,
+       ``stray_file``, ``full_scale_one_high_outside``, ``full_scale_one_low_outside``) and the cases just inside.
+   * - T4
+     - ``jestile.study.array read`` accepted a log with ngspice error lines and read a seed-1 run as seed 7.
+     - moderate, fixed
+     - Error lines, checkvalid warnings and aborted simulations are refused. ``run`` writes the seed into every run
+       folder and ``read`` refuses a missing or other seed. The fixture was regenerated with its seed (same report).
+     - ``tests/test_array.py``: ``test_log_with_an_ngspice_failure_fails``, ``test_read_with_another_seed_fails``,
+       ``test_part_without_a_seed_file_fails``, ``test_command_refuses_another_seed``.
+   * - T5
+     - The array study's second computations passed a negative copies sigma, a negative residual, and NaN, an empty
+       set or a sign flip in the slopes, and ended in a traceback for ``agreement(1.0, inf)`` or a negative forced
+       total.
+     - moderate, fixed
+     - Each is refused with one line and exit 1.
+     - ``test_copy_sigma_refuses_copies_that_are_not_positive``, ``test_negative_or_nan_residual_fails``,
+       ``test_non_finite_slope_fails``, ``test_no_slopes_fail``,
+       ``test_slopes_against_a_slope_voltage_that_is_not_positive_fail``,
+       ``test_agreement_refuses_infinite_and_far_apart_figures_with_a_message``,
+       ``test_command_refuses_an_impossible_sign``.
+   * - T6
+     - ``jestile.fom`` could not read a run with fresh seeds (``signoff sim ... --seed S --samples 30``) and stopped
+       at the first folder of another full scale.
+     - moderate, fixed
+     - ``--seeds-from-run`` takes the seeds from the folders and asks for exactly ``--samples`` of one draw, and
+       ``--at`` reads one full scale at a time.
+     - ``test_reader_takes_the_seeds_from_the_run``, ``test_fresh_reader_fails_on_bad_runs``,
+       ``test_one_full_scale_at_a_time``, ``test_real_fresh_run`` on a committed run of three fresh samples.
+   * - T7
+     - ``jestile.gradient`` took the bit count from the highest shunt present, so a ladder missing its top bit read
+       as a 4-bit ladder.
+     - moderate, fixed
+     - The bit count comes from the configuration, and a missing or extra bit is refused.
+     - ``tests/test_gradient.py``: ``test_command_refuses_an_output_ladder_short_of_a_bit``,
+       ``test_command_refuses_an_output_ladder_with_an_extra_bit``.
+   * - T8
+     - ``doc/layout.md`` placed the ``IREF`` label on the spine contact. It sits on a met2 track of the driver row.
+     - minor, fixed
+     - The layout report gives where each label sits, read from the GDS.
+     - ``doc/layout.md``, Routing.
+   * - T9
+     - The README gave the CI limit as 60 minutes.
+     - minor, fixed
+     - The project's budget is 90 minutes on two cores, and the README says so with the time of a named run.
+     - README, Set-up and use.
+   * - T10
+     - The new lock adds the stretch rows ``cal_range`` (bench parameter ``iref_pct``) and ``dnl_range``, and the
+       staircase bench had no ``iref_pct``, so ``signoff sim`` refused the deck.
+     - moderate, fixed
+     - The lock is copied, and the three dac5 benches scale ``IREF`` by (1 + ``iref_pct``/100).
+     - ``tests/test_calibration_search.py``: ``test_iref_line_uses_the_offset`` and
+       ``test_reference_offset_moves_the_word`` (25 % low finds word 19, 25 % high ends at word 31), and the
+       ``lock`` check of every ``signoff run``.
+   * - T11
+     - Unmet stretch rows stood in the open list only under ``release:stretch:*``.
+     - minor, fixed
+     - ``signoff/pending`` holds one row for each unmet stretch row with its best figure: ``precision4`` of the
+       coarse cell, ``dnl_mc`` of both, ``cal_range`` of the coarse cell (25 % high) and ``dnl_range``.
+     - ``.ci/run`` prints the list.
+   * - T12
+     - CI took 45 to 52 minutes on two cores with dac5 alone, against the plan's 50 minutes for dac5 and 90 for
+       all blocks. A staircase run spent 32 of its 64 operating points on the calibration search, and every
+       operating point tried a plain Newton solution that always failed before gmin stepping.
+     - serious, fixed
+     - ``digimos5`` and its uncalibrated bench are signed off in the coarse run only. The three dac5 benches find
+       the calibration word by bisection and read the words beside its bracket (6 to 8 operating points), and skip
+       the plain Newton attempt. On the 131 staircase runs of each variant at 7a50fe9 the new deck kept every
+       word and printed the same currents. A dip of the calibration ladder deeper than one step, more than two
+       words from the bracket, would be missed.
+     - ``tests/test_calibration_search.py`` (steps back on both sides of the bracket; the deep dip is a listed
+       miss), ``test_digimos_is_drawn_the_same_from_both_variants``, and the CI time in the README.

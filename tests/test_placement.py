@@ -1,11 +1,12 @@
 from collections import Counter, defaultdict
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from jestile import config
+from jestile import config, netlist
 from jestile.layout import primitives as prim
-from jestile.layout import tiler
+from jestile.layout import draw, tiler
 
 
 @pytest.fixture
@@ -255,3 +256,21 @@ def test_any_number_of_ladders_stack_on_one_gate_net(coarse):
         own = [d for d in devices if d.island.startswith(f"ladder{k}.") and "dummy" not in d.island]
         assert len(own) == 6 * 2 + 4 * 4 + 4 and {d.gate for d in own} == {"G"}
         assert {d.drain for d in own if ".shunt" in d.island} == {f"l{k}_d{b}" for b in range(5)}
+
+
+def test_digimos_is_drawn_the_same_from_both_variants(coarse):
+    # signoff checks digimos5 in the coarse run only, which holds while both configurations draw it alike
+    fine_trim = config.load(Path(__file__).resolve().parent.parent / "configs" / "fine-trim.toml")
+    drawings = [draw.layout(tiler.digimos(each), each.kit) for each in (coarse, fine_trim)]
+    assert db.LayoutDiff().compare(*drawings)
+    netlists = [netlist.subcircuit(tiler.digimos(each), each.kit) for each in (coarse, fine_trim)]
+    assert netlists[0] == netlists[1]
+
+
+def test_drawing_comparison_sees_an_added_shape(coarse):
+    placement = tiler.digimos(coarse)
+    changed = draw.layout(placement, coarse.kit)
+    top = changed.top_cell()
+    layer = changed.layer(*coarse.kit.layer("poly"))
+    top.shapes(layer).insert(db.Box(0, 0, 150, 150))
+    assert not db.LayoutDiff().compare(draw.layout(placement, coarse.kit), changed)

@@ -15,7 +15,10 @@ On a fresh machine of the project's kind, from the repository root:
 
 Each configuration in `configs/` is a variant of `dac5`: `coarse` (5-bit calibration ladder) and `fine-trim` (6-bit,
 its first branch wired to `IREF`). `make VARIANT=fine-trim check-ring signoff` builds and signs off one of them;
-signoff runs `signoff/dac5.toml -D variant=NAME` and leaves its reports in `build/signoff/dac5-NAME`.
+signoff runs `signoff/dac5.toml -D variant=NAME` and leaves its reports in `build/signoff/dac5-NAME`. The
+configuration includes `signoff/variants/NAME.toml`. The digi-MOS `digimos5` is drawn the same from both
+configurations (`tests/test_placement.py` compares the two drawings), so it and its uncalibrated bench are signed
+off in the coarse run only, and the fine-trim run notes the stretch row `uncalibrated_spread` as not measured.
 
 `make` needs `python3 -m pip install -e ".[test]"` first (numpy, klayout and pytest), which `.ci/run` does. The
 build needs `PDK_ROOT` pointing at the folder that holds `sky130A`.
@@ -81,20 +84,34 @@ and `python -m jestile.study.array run` prints the spread and bits of each arm b
 
 The bench `benches/uncalibrated.sp` biases the digi-MOS from a diode-connected reference of 32 units, as the seed
 paper biased its array, with VCAS at 0.74 V and LAW low, and prints the staircase in percent of the full scale
-`ifs`. Its stretch row `uncalibrated_spread` is measured in CI on the extracted netlist at tt with 30 samples.
+`ifs`. Its stretch row `uncalibrated_spread` is measured in CI on the extracted netlist at tt with 30 samples, in
+the coarse run.
 
 The bench `benches/staircase.sp` measures `dac5`, one sample a run. It feeds `IREF` with 0.5535 times the full scale
-`ifs` (55.35 nA at 100 nA), holds `IOUT` at 0.9 V, `LAW` low and VCAS at 0.74 V (0.83 V above 500 nA), and
-sets the output code to 31. It then steps the calibration word through all 32 values with `alter` on the bit
-sources, so the sample keeps its mismatch, keeps the word whose full scale lies nearest the target, and steps the
-code from 0 to 31. It prints `cal_word`, `cal_found` (1 when two adjacent words bracket the target), `monotonic`,
-`dnl_max` and `inl_max` in endpoint LSB, I(31)/31, and `iout_w00` to `iout_w31` in percent of `ifs`. Signoff runs it
-on the extracted `dac5` with 30 samples at tt, ss_cold and ff_hot, nominally at tt for the DNL row, and with 20
-samples at tt for 10 nA and 1 uA full scale. The reference is the variant's: `benches/coarse.spice` and
-`benches/fine-trim.spice` each set the fraction `iref_ratio` (0.5535 and 0.492), and signoff includes the one of the
-variant it runs.
+`ifs` (55.35 nA at 100 nA), scaled by (1 + `iref_pct`/100), holds `IOUT` at 0.9 V, `LAW` low and VCAS at 0.74 V
+(0.83 V above 500 nA), and sets the output code to 31. It then searches the calibration word with `alter` on the bit
+sources, so the sample keeps its mismatch. The full scale falls as the word rises, so a bisection finds the last
+word at or above the target in at most six operating points, and the words from one below to two above that word are
+read as well, so that a local step back of the calibration ladder beside the bracket cannot hide a nearer word. The
+bench keeps the word nearest the target among those read and steps the code from 0 to 31. It prints `cal_word`,
+`cal_found` (1 when two adjacent words bracket the target), `monotonic`, `dnl_max` and `inl_max` in endpoint LSB,
+I(31)/31, and `iout_w00` to `iout_w31` in percent of `ifs`. Signoff runs it on the extracted `dac5` with 30 samples
+at tt, ss_cold and ff_hot, nominally at tt for the DNL row, and with 20 samples at tt for 10 nA and 1 uA full scale.
+The stretch row `cal_range` runs it nominally at every corner with `iref_pct` at -25 and +25, and `dnl_range` at tt
+for 10, 300 and 1000 nA. The reference is the variant's: `benches/coarse.spice` and `benches/fine-trim.spice` each
+set the fraction `iref_ratio` (0.5535 and 0.492), and signoff includes the one of the variant it runs.
 
-`benches/compliance.sp` calibrates the same way, holds code 31 and sweeps `IOUT` from 0.25 V to 1.6 V in 10 mV steps.
+The narrowed search reads 6 to 8 words instead of 32. On the 131 staircase runs of each variant's signoff (both
+variants at commit 7a50fe9, rerun with the new deck on the same extracted netlists and seeds), it kept the same word
+and gave the same printed currents as the search over all 32 words. `tests/test_calibration_search.py` runs the
+search of all three benches on a behavioural stand-in for `dac5` with a known full scale for every word, with the
+reference 25 % low and high and with planted steps back on either side of the bracket. A dip deeper than a
+calibration step, more than two words from the bracket at a word that the bisection does not read, is missed; that
+case is a listed miss. Every operating point of the cell needs gmin stepping from the zero start, so the benches set
+`.option noopiter` to skip the plain Newton attempt before it, which only cost time (the printed values are the
+same).
+
+`benches/compliance.sp` calibrates with the same search, holds code 31 and sweeps `IOUT` from 0.25 V to 1.6 V in 10 mV steps.
 It prints `change_pct`, the spread of the output over the sweep in percent of its value at 1.6 V, at every corner.
 `benches/drift.sp` calibrates at 27 C, keeps the word, reads the full scale again at -40 C and 85 C in the same run,
 so the sample keeps its mismatch, and prints `fs_change_pct`, the larger of the two changes from the 27 C value,

@@ -46,8 +46,17 @@ Tracks run in met2 at a pitch of 0.34 um over each row, 0.14 um wide, with 0.32 
 Each contact column of a finger is a met1 strip 0.32 um wide that reaches the track of its net. Nets that two rows
 share are joined by met1 verticals over the gates, at least 0.48 um from any column or other vertical, so no
 channel and no spine column is needed. The ladder gate is one poly net: the combs of all ladder pairs join a poly
-spine on the left, whose one contact carries the `IREF` (or `G`) label and, in `dac5`, a vertical down to the
-calibration outputs in the driver row. The rail's tracks run into the ring's met1 strap on the right.
+spine on the left, whose one contact carries, in `dac5`, a vertical down to the calibration outputs in the driver
+row. The rail's tracks run into the ring's met1 strap on the right.
+
+Every port is labelled inside the ring, on the first metal of its net that the router draws. In `dac5` the labels
+of `IREF`, `IOUT` and `DUMP` sit on their met2 tracks of the driver row (y = -13.625, -13.285 and -12.945 um),
+`LAW` on its met2 line below that row, each bit pin on the met1 pad of its switch gate at y = -14.185 um, `VCAS` on
+the met1 contact of the cascode comb at the right end of the driver row, and `VSS` on the ring's met1 strap at the
+left. In `digimos5` the gate `G` is labelled on the met1 contact of the poly spine, `T` on a met1 column of its
+net, and `D` and `DUMP` on their met2 tracks. These are the positions of the coarse build of commit 7a50fe9, read
+from its GDS. Most of them cannot be reached by a wire from outside the cell, so the open item
+`release:view:pin-access` brings every port to the cell's edge.
 
 ## Drivers
 
