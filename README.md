@@ -23,14 +23,16 @@ off in the coarse run only, and the fine-trim run notes the stretch row `uncalib
 `make` needs `python3 -m pip install -e ".[test]"` first (numpy, klayout and pytest), which `.ci/run` does. The
 build needs `PDK_ROOT` pointing at the folder that holds `sky130A`.
 
-A whole `.ci/run` on a clean clone of commit a162e6b, pinned to two cores with `taskset -c 0,1` while a second
-`.ci/run` used two other cores, took 50 min 31 s on 2026-12-24. Signoff's benches took 9 min 8 s (coarse) and
-11 min 8 s (fine-trim): for each, 131 staircase runs, 3 compliance runs, 30 drift runs and 30 uncalibrated runs.
-Its eight faults took 10 min 53 s and 12 min 18 s (the monotonic fault alone reruns 90 staircase runs). The array
-experiment of 20 ladders took about 7 minutes (7 min 18 s alone, run A20 of `doc/array.md`), the tests 64 s, and
-the installs, the builds, DRC, LVS and extraction the rest. One staircase run, with its 32 calibration words and 32
-codes, takes 7.4 s of one core with the model load (`signoff sim signoff/dac5.toml staircase --corner tt
---samples 0`). The CI limit is 60 minutes.
+The project's CI budget is 90 minutes on two cores, of which the two dac5 variants with their faults may take 50.
+A whole `.ci/run` on a clean clone of commit c55650d, pinned to two cores with `taskset -c 0,1` and alone on them,
+took 43 min 9 s on 2026-12-24 (run C1). The coarse variant took 16 min 38 s with its build (benches 8 min 23 s,
+faults 8 min 14 s), the fine-trim variant 15 min 19 s (benches 6 min 51 s, faults 8 min 26 s), the array experiment
+of 20 ladders 8 min 8 s and the tests 2 min 51 s. Each variant runs 140 staircase runs, 3 compliance runs and 30 drift
+runs, and the coarse variant also the 30 uncalibrated runs of `digimos5`. A staircase run reads at most 8 calibration
+words and the 32 codes, 40 operating points at most where it read 64 before. The tt run of the staircase bench took
+5.3 to 5.6 s of one core with the model load, against 12.2 to 13.1 s for the deck of commit 7a50fe9 on the same
+extracted netlist (each run twice, one after the other, on one idle core, from the folders that
+`signoff sim signoff/dac5.toml staircase --corner tt --samples 0` leaves).
 
 The project needs the machine's sign-off command, `signoff` (read `signoff help`). It runs the kit's DRC in KLayout
 and Magic, LVS in netgen, extraction in Magic, and our benches on the extracted netlists over the corners and
@@ -101,7 +103,7 @@ The stretch row `cal_range` runs it nominally at every corner with `iref_pct` at
 for 10, 300 and 1000 nA. The reference is the variant's: `benches/coarse.spice` and `benches/fine-trim.spice` each
 set the fraction `iref_ratio` (0.5535 and 0.492), and signoff includes the one of the variant it runs.
 
-The narrowed search reads 6 to 8 words instead of 32. On the 131 staircase runs of each variant's signoff (both
+The narrowed search reads at most 8 words instead of 32. On the 131 staircase runs of each variant's signoff (both
 variants at commit 7a50fe9, rerun with the new deck on the same extracted netlists and seeds), it kept the same word
 and gave the same printed currents as the search over all 32 words. `tests/test_calibration_search.py` runs the
 search of all three benches on a behavioural stand-in for `dac5` with a known full scale for every word, with the
@@ -193,10 +195,11 @@ ladder under a threshold gradient (`doc/layout.md`).
 
 ## Figures
 
-The figures below come from the `make` of a `.ci/run` on a clean clone of commit 21e2bd1 (both variants: the
-layout, the ring check and `signoff run signoff/dac5.toml -D variant=NAME`), on the extracted netlists with the
+The figures below come from the `make` of run C1, the `.ci/run` on a clean clone of commit c55650d (both variants:
+the layout, the ring check and `signoff run signoff/dac5.toml -D variant=NAME`), on the extracted netlists with the
 specification's fixed seeds 1 to 30 (1 to 20 for the 10 nA and 1 uA rows). Signoff's last line was SIGNOFF PASS
-for both variants.
+for both variants. Every figure that the earlier run of commit 21e2bd1 gave is unchanged, because the narrowed
+calibration search keeps the same words and currents.
 
 | Row | Limit | coarse: worst, where | fine-trim: worst, where | Least margin |
 |---|---|---|---|---|
@@ -227,7 +230,9 @@ log2(100 / 6.606) = 3.92 bits, which is what the figure-of-merit module prints. 
 | cal_holds | 3.2258 % | met: 2.32 % at most, tt sample 7 | met: 1.90 % at most, tt sample 22 |
 | dnl_mc | 0.5 LSB | missed: 0.697 LSB, tt sample 11 | missed: 0.551 LSB, tt sample 2 |
 | inl | printed | 0.031 LSB, tt nominal | 0.031 LSB, tt nominal |
-| uncalibrated_spread | printed | 0.0095 (sigma/mean at code 31, tt) | the same digi-MOS, 0.0095 |
+| uncalibrated_spread | printed | 0.0095 (sigma/mean at code 31, tt) | not measured in this run: the same digi-MOS, signed off in the coarse run |
+| cal_range | cal_found 1 with the reference 25 % low and high, every corner | missed: 25 % high ends at word 31 with cal_found 0 at all three corners (full scale 105.6 % at tt); 25 % low finds word 19 | met: words 4 (25 % low) to 27, 28 and 29 (25 % high, at ff_hot, tt and ss_cold) |
+| dnl_range | 0.5 LSB at 10, 300 and 1000 nA, tt | missed: 0.031, 0.555 and 1.673 LSB | missed: 0.031, 0.551 and 1.696 LSB |
 
 Across the samples DNL reaches 0.70, 1.07 and 0.57 LSB (coarse) and 0.55, 0.81 and 0.71 LSB (fine-trim) at tt,
 ss_cold and ff_hot, and every sample stays monotonic. At 1 uA full scale, with VCAS at 0.83 V, DNL is 1.35 to 2.23
@@ -237,7 +242,7 @@ there (design review R8); it is reported as measured, since the specification ho
 
 | Figure | Value | Run |
 |---|---|---|
-| digimos5 bounding box | 1370.7 um2 | the same run, `digimos5.area_um2` |
+| digimos5 bounding box | 1370.7 um2 | the same run, `digimos5.area_um2` of the coarse run |
 | extracted wiring capacitance | 298.6 fF (coarse dac5), 335.2 fF (fine-trim dac5), 163.7 fF (digimos5) | the same run, `dac5.wiring_fF` and `digimos5.wiring_fF` |
 
 The uncalibrated spread was 0.0092 on the first digi-MOS drawing; the new drawing has other devices (wide cascode
