@@ -432,3 +432,48 @@ mend.
        words from the bracket, would be missed.
      - ``tests/test_calibration_search.py`` (steps back on both sides of the bracket; the deep dip is a listed
        miss), ``test_digimos_is_drawn_the_same_from_both_variants``, and the CI time in the README.
+
+Pins at the boundary
+--------------------
+
+A review that rendered the signed-off ``dac5`` and tried a via landing on every pin found that a chip could not wire
+to it. These are that finding and the cases met while mending it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - P1
+     - Every pin was labelled inside the closed guard ring, on met1 gate pads and met2 tracks. The met2 ``LAW``
+       line ran at the height of the bit pads and over 16 of the 20 bit pins (18 in fine-trim), and ``IOUT`` was a
+       0.14 um track in a bundle at 0.34 um pitch that takes neither a via2 nor a via1 landing. The array
+       experiment relabels ports and never wires to them, so nothing caught it.
+     - serious, fixed
+     - Every port is a met3 pin on the bottom edge over the ring (``doc/layout.md``, Pins). ``LAW`` joins its pads
+       in met4. ``dac5_wired`` and ``digimos5_wired`` wire every pin out to their own edge.
+     - Signoff's DRC and LVS of both wrappers in CI; the ``pins_blocked`` fault (the ``LAW`` line drawn back in
+       met2 over the pads) fails ``lvs`` of ``dac5_wired``; ``tests/test_pins.py``.
+   * - P2
+     - ``IOUT`` runs between ``IREF`` and ``DUMP`` over its whole length in the driver row, so at the 0.34 um
+       track pitch a via2 pad (0.28 um across) comes 0.13 um from both neighbours, under the kit's 0.14 um.
+     - moderate, fixed
+     - The driver row's tracks are 0.35 um apart. Its height is set by the 2 um cascode fingers, so the cell's box
+       does not change.
+     - Signoff's DRC of ``dac5``; ``test_search_keeps_met2_clear_of_other_nets`` holds the clearance at its limit.
+   * - P3
+     - In a digi-MOS of 2 or 3 bits the termination pin ``T`` found no place: its one column lies under driver-row
+       tracks of other nets, so a via stack on it would touch them.
+     - moderate, fixed
+     - A port with a lone column in the driver row gets a 1.5 um track beside it, and its via2 lands there.
+     - ``test_every_bit_count_places`` (2 to 8 bits) builds the digi-MOS with its pins.
+   * - P4
+     - Magic's ``lef write -hide`` puts obstruction rectangles on ``nwell`` and ``pwell`` into the LEF, although
+       the cell draws no well.
+     - minor, open
+     - Left as Magic writes it; signoff's ``lef`` check passes the abstract.
+     - The committed LEF files under ``lef/``.

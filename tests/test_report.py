@@ -25,3 +25,15 @@ def test_command_line(capsys, cases):
     assert "gate density" in capsys.readouterr().out
     assert report.main([str(cases / "absent.toml")]) == 2
     assert "no configuration file" in capsys.readouterr().err
+
+
+def test_pin_table_runs_left_to_right_from_the_ring_edge(coarse):
+    placement = tiler.dac5(coarse)
+    lines = report.pin_table(placement).splitlines()[2:]
+    names = [line.split("|")[1].strip() for line in lines]
+    xs = [float(line.split("|")[4]) for line in lines]
+    assert sorted(names) == sorted(placement.ports)
+    assert xs == sorted(xs)
+    # W0 hangs under its gate pad at 73.53 um, and the ring's left edge is at -1.32 um
+    assert xs[names.index("W0")] == pytest.approx(73.53 + 1.32, abs=1e-9)
+    assert float(lines[names.index("IOUT")].split("|")[5]) == 0.5

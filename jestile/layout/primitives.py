@@ -18,6 +18,9 @@ COLUMN_METAL = 320        # met1 over a contact column, wide enough for via1 wit
 VIA = 150
 TRACK = 140
 TRACK_PITCH = 340
+# A via2 pad (0.28 um across) lands on a driver-row track only with 0.14 um to the tracks beside it, so that row
+# is 10 nm wider a level.
+DRIVER_TRACK_PITCH = 350
 VIA_PAD_LONG = 320        # met2 around a via1, 0.085 beyond it along the track
 VIA_PAD_SHORT = 260
 GATE_EXTENSION = 130

@@ -1,4 +1,4 @@
-"""Floorplan of a drawn cell: each row's box, the gate area and the gate density."""
+"""Floorplan of a drawn cell: each row's box, the gate area and the gate density, or its pin table."""
 
 import argparse
 import sys
@@ -53,10 +53,21 @@ def table(placement):
     return "\n".join(lines)
 
 
+def pin_table(placement):
+    """Every pin on the bottom edge, left to right: layer, x of its centre from the ring's left edge, and width."""
+    ring = placement.ring
+    lines = ["| Pin | Layer | Edge | x (um) | Width (um) |", "|---|---|---|---|---|"]
+    for port in sorted(placement.pins, key=lambda name: placement.pins[name][0]):
+        x0, y0, x1, y1 = placement.pins[port]
+        lines.append(f"| {port} | met3 | bottom | {((x0 + x1) / 2 - ring.x0) / 1000:.3f} | {(x1 - x0) / 1000:.2f} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jestile.layout.report", description="floorplan of a drawn cell")
     parser.add_argument("config")
     parser.add_argument("--cell", default="dac5", choices=list(tiler.CELLS))
+    parser.add_argument("--pins", action="store_true", help="print the pin table instead")
     args = parser.parse_args(argv)
     try:
         placement = tiler.CELLS[args.cell](configs.load(args.config))
@@ -64,7 +75,7 @@ def main(argv=None):
         print(f"report: {error}", file=sys.stderr)
         return 2
     print(f"{placement.cell} from {args.config}")
-    print(table(placement))
+    print(pin_table(placement) if args.pins else table(placement))
     return 0
 
 

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from . import pins as pin_wiring
 from . import primitives as prim
 from .shapes import Shapes
 
@@ -19,6 +20,7 @@ SPINE_GAP = 200             # spine's right edge to the rows, so its contact kee
 RING_CLEARANCE = 270        # drawn shapes to the ring's tap: diff to tap, and nsdm clear of the ring's psdm
 DRAWN = ("diff", "poly", "licon", "npc", "li", "mcon", "met1", "via", "met2")
 HALF_PAD = prim.VIA_PAD_LONG // 2
+PORT_STUB = 1500            # track length beyond a port's lone column in the driver row
 
 
 class RoutingError(ValueError):
@@ -33,8 +35,8 @@ class Vertical:
     bottom: int   # index of the last row it joins
 
 
-def level_height(count):
-    return prim.VIA_PAD_LONG + max(0, count - 1) * prim.TRACK_PITCH if count else 0
+def level_height(count, pitch=prim.TRACK_PITCH):
+    return prim.VIA_PAD_LONG + max(0, count - 1) * pitch if count else 0
 
 
 def place_x(rows):
@@ -140,7 +142,7 @@ def place_y(rows):
     """Rows from the top down: ladder rows in pairs about a shared comb, the driver row last."""
     cursor, previous = 0, None
     for index, row in enumerate(rows):
-        height = max(row.diff_height, level_height(row.level_count))
+        height = max(row.diff_height, level_height(row.level_count, row.pitch))
         if row.kind == "ladder" and row.comb == "below":
             if previous is not None:
                 diff_limit = previous.diff_edge - previous.diff_height - ENDCAP_GAP + (height - row.diff_height)
@@ -178,14 +180,16 @@ def poly_contact(shapes, x, y):
     pad(shapes, "met1", x, y, prim.PAD_METAL)
 
 
-def via(shapes, x, y):
+def via(shapes, x, y, layers=None, net=None):
     pad(shapes, "via", x, y, prim.VIA)
     shapes.centred("met2", x, y, prim.VIA_PAD_LONG, prim.VIA_PAD_SHORT)
+    if layers is not None:
+        layers.add_metal2(net, pin_wiring.centred(x, y, prim.VIA_PAD_LONG, prim.VIA_PAD_SHORT))
 
 
 def route(rows, ports, gate):
     wires = Shapes()
-    labels = {}
+    layers = pin_wiring.Layers()
     place_x(rows)
     ladder_rows = [row for row in rows if row.kind == "ladder"]
     driver_index = len(rows) - 1
@@ -214,6 +218,11 @@ def route(rows, ports, gate):
             if vertical.top <= index <= vertical.bottom and (vertical.net in points or vertical.net == gate and row is driver):
                 points.setdefault(vertical.net, []).append(vertical.x)
         ends = {"VSS": right_end} if "VSS" in points else {}
+        # A port with one column in the driver row gets a short track too, where its pin's via2 can land.
+        if row is driver:
+            for net, xs in points.items():
+                if net in ports and net != "VSS" and len(set(xs)) == 1:
+                    ends[net] = xs[0] + PORT_STUB
         row.segments = assign_levels(row, points, ends)
     place_y(rows)
 
@@ -227,16 +236,12 @@ def route(rows, ports, gate):
                 right_x = max(pin.x for pin in columns if pin.net == net) + HALF_PAD
                 rails.append((right_x, y))
             wires.box("met2", left_x, y - prim.TRACK // 2, right_x, y + prim.TRACK // 2)
-            labels.setdefault(net, ("met2", (left_x + right_x) // 2, y))
+            layers.add_metal2(net, (left_x, y - prim.TRACK // 2, right_x, y + prim.TRACK // 2))
             for pin in columns:
                 if pin.net == net:
-                    via(wires, pin.x, y)
+                    via(wires, pin.x, y, layers, net)
                     wires.box("met1", pin.x - prim.COLUMN_METAL // 2, min(pin.y0, y - HALF_PAD),
                               pin.x + prim.COLUMN_METAL // 2, max(pin.y1, y + HALF_PAD))
-
-    for row in rows:
-        for pin in row.columns():
-            labels.setdefault(pin.net, ("met1", pin.x, (pin.y0 + pin.y1) // 2))
 
     # verticals
     for vertical in verticals:
@@ -245,7 +250,7 @@ def route(rows, ports, gate):
             row = rows[index]
             if vertical.net in row.levels:
                 y = row.level_y(row.levels[vertical.net])
-                via(wires, vertical.x, y)
+                via(wires, vertical.x, y, layers, vertical.net)
                 ys.append(y)
             else:
                 ys += [(pin.y0 + pin.y1) // 2 for pin in row.columns() if pin.net == vertical.net and pin.x == vertical.x]
@@ -266,7 +271,6 @@ def route(rows, ports, gate):
     wires.box("poly", spine_x - SPINE_WIDTH // 2, min(combs + [spine_y - prim.PAD // 2]), spine_x + SPINE_WIDTH // 2,
               max(combs) + COMB)
     poly_contact(wires, spine_x, spine_y)
-    labels.setdefault(gate, ("met1", spine_x, spine_y))
 
     # cascode comb and its contact
     cascodes = [island for island in driver.islands if island.gate_contact == "comb"]
@@ -280,21 +284,7 @@ def route(rows, ports, gate):
     contact_x += (-contact_x) % 5
     wires.box("poly", min(island.gate_left(0) for island in cascodes), comb_y, contact_x, comb_y + COMB)
     poly_contact(wires, contact_x, comb_y + COMB // 2)
-    labels["VCAS"] = ("met1", contact_x, comb_y + COMB // 2)
-
-    # lone gate contacts: the option switches share one met2 line, the others are pins of their own
-    line_y = driver.y0 - prim.GATE_PAD_DROP
-    pads = [pin for island in driver.islands for pin in island.pins() if pin.kind == "pad"]
-    law = [pin for pin in pads if pin.net == "LAW"]
-    for pin in pads:
-        if pin.net != "LAW":
-            labels.setdefault(pin.net, ("met1", pin.x, line_y))
-    if law:
-        for pin in law:
-            via(wires, pin.x, line_y)
-        wires.box("met2", min(pin.x for pin in law) - HALF_PAD, line_y - prim.TRACK // 2,
-                  max(pin.x for pin in law) + HALF_PAD, line_y + prim.TRACK // 2)
-        labels["LAW"] = ("met2", law[0].x, line_y)
+    contacts = {gate: [(spine_x, spine_y)], "VCAS": [(contact_x, comb_y + COMB // 2)]}
 
     # implant over every row
     islands = [island for row in rows for island in row.islands]
@@ -314,18 +304,15 @@ def route(rows, ports, gate):
     strap_x = ring.x1 - ring.width // 2
     for right_x, y in rails:
         wires.box("met2", right_x - HALF_PAD, y - prim.TRACK // 2, strap_x + HALF_PAD, y + prim.TRACK // 2)
-        via(wires, strap_x, y)
+        layers.add_metal2("VSS", (right_x - HALF_PAD, y - prim.TRACK // 2, strap_x + HALF_PAD, y + prim.TRACK // 2))
+        via(wires, strap_x, y, layers, "VSS")
 
-    # port labels
-    labels["VSS"] = ("met1", ring.x0 + ring.width // 2, (ring.y0 + ring.y1) // 2)
-    for port in ports:
-        if port not in labels:
-            raise RoutingError(f"the port {port} has no metal to carry its label")
-        layer, x, y = labels[port]
-        wires.label(port, f"{layer}.label", x, y)
-        size = prim.TRACK if layer == "met2" else prim.PAD_METAL
-        wires.centred(f"{layer}.pin", x, y, size, size)
-    return wires, ring
+    # every port at the bottom edge
+    try:
+        pins = pin_wiring.bring_out(wires, layers, rows, ring, ports, gate, contacts)
+    except pin_wiring.PinError as error:
+        raise RoutingError(str(error)) from None
+    return wires, ring, pins
 
 
 def spine_contact_y(ladder_rows):

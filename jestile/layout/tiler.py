@@ -52,6 +52,7 @@ class Row:
     level_count: int = 0
     segments: list = field(default_factory=list)
     groups: list = field(default_factory=list)    # driver row: (islands, net from the ladder above)
+    pitch: int = prim.TRACK_PITCH
 
     @property
     def diff_height(self):
@@ -69,7 +70,7 @@ class Row:
         return [pin for island in self.islands for pin in island.pins() if pin.kind == "column"]
 
     def level_y(self, level):
-        return self.y0 + prim.VIA_PAD_LONG // 2 + level * prim.TRACK_PITCH
+        return self.y0 + prim.VIA_PAD_LONG // 2 + level * self.pitch
 
 
 @dataclass
@@ -81,6 +82,8 @@ class Placement:
     ring: prim.GuardRing
     gate: str
     source: str = ""
+    pins: dict = field(default_factory=dict)   # met3 pin box of each port on the bottom edge
+    children: tuple = ()
 
     @property
     def islands(self):
@@ -335,9 +338,10 @@ def tile(cell, ports, ladders, config, gate):
     for ladder in ladders:
         rows += ladder_rows(ladder, config.kit, gate)
         groups += driver_groups(ladder, config, ladder.name + "_" if len(ladders) > 1 else "")
-    rows.append(Row("driver", [island for islands, _ in groups for island in islands], "driver", groups=groups))
-    wires, ring = route(rows, ports, gate)
-    return Placement(cell, ports, rows, wires, ring, gate, str(config.source))
+    rows.append(Row("driver", [island for islands, _ in groups for island in islands], "driver", groups=groups,
+                    pitch=prim.DRIVER_TRACK_PITCH))
+    wires, ring, pins = route(rows, ports, gate)
+    return Placement(cell, ports, rows, wires, ring, gate, str(config.source), pins)
 
 
 def digimos(config, cell=None):

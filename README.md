@@ -71,8 +71,21 @@ fine-trim `dac5`, whose 6-bit calibration ladder has its first branch wired to `
 | C4 to C0, CB4 to CB0 | digital input | calibration code and its complement; the calibration termination always feeds IREF |
 
 `digimos5` has the ports D (selected branches), DUMP, T (termination), G (gate), VCAS, VSS, B4 to B0, BB4 to BB0
-and LAW. `python -m jestile build configs/coarse.toml --out build/coarse` writes `gds/` and `netlist/` for both cells
-(`--cell` picks one); it refuses a configuration whose finger geometry differs from the one its series factor was
+and LAW.
+
+Every port of both cells is a met3 pin on the cell's bottom edge, over the guard ring, in the order of the driver
+row: 0.5 um wide for the current and supply pins and 0.34 um for the others (`doc/layout.md`, Pins, gives the
+table). The build also writes `dac5_wired` and `digimos5_wired`, which place the cell and draw a met3 wire from
+every pin 2 um down to their own edge; signoff checks them in DRC and LVS like the cells. `make views` writes the
+LEF abstract of each signed-off cell with Magic's `lef write -hide` (the script is `lef/lef.tcl`, run by
+`python -m jestile.views.lef`, which refuses a missing layout, a port without a met3 pin label and a LEF without a
+pin of the port list). The committed copies are `lef/coarse/dac5.lef`, `lef/coarse/digimos5.lef` and
+`lef/fine-trim/dac5.lef`; signoff's `lef` check holds each to its layout, and its `rebuilt` check holds the
+committed copy to the one just written. After a layout change, `make views VARIANT=NAME` and a copy of
+`build/NAME/lef/*.lef` into `lef/NAME/` renew them.
+
+`python -m jestile build configs/coarse.toml --out build/coarse` writes `gds/` and `netlist/` for both cells and
+their wrappers (`--cell` picks one); it refuses a configuration whose finger geometry differs from the one its series factor was
 sized for. `doc/layout.md` describes the floorplan, the rows and pitches, the routing and the gradient placement.
 
 The array experiment stacks copies of `digimos5` or `dac5` into rows that share their guard ring sides
@@ -136,6 +149,19 @@ configuration's sizes, without the tiler. Each ladder element is one `nfet_01v8`
 the configuration's finger count as `nf`; each cascode and switch is one device. Every pin carries a net label, so
 the schematics have no wires.
 
+`schematics/dac5.sym` and `schematics/digimos5.sym` are xschem symbols of the two cells, for placing them in
+testbenches. xschem writes an instance's pins in the order they appear in the symbol, so the generator writes them in
+the netlister's port order, which it takes from the tiler. `python -m jestile.symbol configs/coarse.toml` writes both
+symbols, and with `--cell dac5 --bench benches/staircase.sp` it also writes `dac5_staircase_tb.sch`. That testbench
+places `dac5` on the nets of the deck's `Xdut` line, draws the deck's sources and holds the rest of the deck as text.
+The symbol stops xschem from descending into `dac5.sch` (`spice_sym_def`), so the netlist holds no `dac5` of its own.
+A simulation includes the netlister's `dac5.spice`, the kit's models, `vdd` and the variant's `iref_ratio`, as signoff
+does for the deck. xschem looks for `dac5.sym` in its working folder, so the testbench is opened from `schematics/`. `tests/test_symbol.py` compares the pin order of both
+symbols from both configurations with the netlister's `.subckt` lines and with xschem's netlist. It also runs the
+exported testbench and `benches/staircase.sp` in ngspice at tt without mismatch, and every code's current must agree
+within 0.01 LSB and the calibration word must be the same. With the `W0` and `W1` pins swapped the currents differ by
+far more.
+
 `python -m jestile.parity schematics/dac5.sch build/netlist/dac5.spice` exports the schematic's netlist with xschem
 and compares it with the netlister's in netgen under the kit's setup, which merges the netlister's parallel fingers.
 The schematic cannot draw the row-end dummies, so they are left out of the netlister's netlist before the comparison.
@@ -168,7 +194,7 @@ the seeds from the folders and asks for exactly 30 samples of one draw in each g
 10 nA and 1 uA full scales of the locked rows, so `--at` picks one full scale (`ifs=10`, or `none` for the deck's own).
 `--bench uncalibrated` reads the uncalibrated bench.
 
-Eight faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
+Nine faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -179,6 +205,7 @@ Eight faults are planted by `signoff run` in a copy of the project, as patches i
 | ring tap removed | the third tap segment of the guard ring left out of the drawing | the ring check |
 | ring implant gap | 1 um of the ring's P+ implant left out across its top side, between tap contacts | the ring check |
 | ring strap break | 1 um of the ring's li and met1 strap left out across its top side, with the contacts under it | the ring check |
+| pins blocked | the `LAW` line drawn again in met2 at the height of the gate pads, over the bit pins' stubs | `lvs` of `dac5_wired` |
 
 `signoff/array.toml` names the four rows of the array experiment (`doc/array.md`), which `make array` checks with
 `signoff run signoff/array.toml --only drc,lvs,faults` (so its last line is SIGNOFF PARTIAL) and extracts with

@@ -9,8 +9,8 @@ LVS compares the two.
 
 ## Runs
 
-Every figure below names one of these runs. All were made on 2026-12-24 from commit fdd011d, with the kit under
-`PDK_ROOT` (`sky130A`).
+Every figure below names one of these runs. Runs R, D, C and F were made on 2026-12-24 from commit fdd011d, and
+run P on the commit that brings the pins to the edge, with the kit under `PDK_ROOT` (`sky130A`).
 
 | Run | Command | What it makes |
 |---|---|---|
@@ -18,6 +18,7 @@ Every figure below names one of these runs. All were made on 2026-12-24 from com
 | D | `python -m jestile.gradient configs/coarse.toml --cell dac5` (and `--options`, `--prefix calibration`) | systematic DNL under a threshold gradient of 0.1 mV/um |
 | C | `make` (the layout, the ring check and `signoff run signoff/dac5.toml`) | DRC, LVS, extraction, the area row and the faults |
 | F | the fine-trim `dac5` drawn by `tiler.dac5` under the name `dac5fine`, and `signoff run --only drc,lvs` on a configuration of that one cell in `build/` | DRC and LVS of the fine-trim floorplan, outside CI |
+| P | `python -m jestile.layout.report configs/coarse.toml --cell dac5 --pins` (and `--cell digimos5`, and `configs/fine-trim.toml`), on the commit that brings the pins to the edge | the pin table |
 
 ## Rows and pitches
 
@@ -42,21 +43,125 @@ These add up to 15.91 um for the coarse `dac5`, against 16.04 um drawn (run R). 
 row come to 113.0 um, and their ends and breaks bring the row to 117.0 um; the poly spine on the left (0.53 um) and
 the ring make the cell 119.14 um wide (run R).
 
-Tracks run in met2 at a pitch of 0.34 um over each row, 0.14 um wide, with 0.32 by 0.26 um pads at their vias.
+Tracks run in met2 at a pitch of 0.34 um over each ladder row and 0.35 um over the driver row, 0.14 um wide, with
+0.32 by 0.26 um pads at their vias.
 Each contact column of a finger is a met1 strip 0.32 um wide that reaches the track of its net. Nets that two rows
 share are joined by met1 verticals over the gates, at least 0.48 um from any column or other vertical, so no
 channel and no spine column is needed. The ladder gate is one poly net: the combs of all ladder pairs join a poly
 spine on the left, whose one contact carries, in `dac5`, a vertical down to the calibration outputs in the driver
 row. The rail's tracks run into the ring's met1 strap on the right.
 
-Every port is labelled inside the ring, on the first metal of its net that the router draws. In `dac5` the labels
-of `IREF`, `IOUT` and `DUMP` sit on their met2 tracks of the driver row (y = -13.625, -13.285 and -12.945 um),
-`LAW` on its met2 line below that row, each bit pin on the met1 pad of its switch gate at y = -14.185 um, `VCAS` on
-the met1 contact of the cascode comb at the right end of the driver row, and `VSS` on the ring's met1 strap at the
-left. In `digimos5` the gate `G` is labelled on the met1 contact of the poly spine, `T` on a met1 column of its
-net, and `D` and `DUMP` on their met2 tracks. These are the positions of the coarse build of commit 7a50fe9, read
-from its GDS. Most of them cannot be reached by a wire from outside the cell, so the open item
-`release:view:pin-access` brings every port to the cell's edge.
+## Pins
+
+Every port leaves the cell on its bottom edge as a met3 pin over the guard ring, so a router reaches it from below
+without crossing the cell. A pin starts at the ring's outer edge and is 0.75 um tall. The current and supply pins
+(`IREF`, `IOUT`, `DUMP`, `VCAS`, `VSS`, and `D`, `T` and `G` in `digimos5`) are 0.5 um wide and the others 0.34 um,
+the least that encloses a via2. The pins sit in the order of the driver row, because each hangs from its own
+metal:
+
+- each switch gate pad takes a via1 and a met2 stub that runs down over the ring's met1 strap to a via2 under its
+  pin, so a bit pin lies exactly under its pad;
+- the `LAW` pads take a via stack up to a met4 line that joins them, and the pin hangs from the first of them;
+- `IREF`, `IOUT`, `DUMP` and `D` take a via2 on their driver-row track, `T` on a short track beside its column,
+  `VCAS` a via1 and via2 on the cascode comb's contact, and `G` on the spine's contact; a met3 drop runs from there
+  to the pin;
+- `VSS` takes a via1 and via2 on the ring's bottom strap.
+
+The driver row's tracks are 0.35 um apart, so that a via2 pad (0.28 um across) lands on a track with 0.14 um to
+the tracks beside it. The router searches each track from its middle outwards for a place where the via2 pad keeps
+0.14 um from every other net's met2 and the drop keeps 0.3 um from every other net's met3, and refuses a cell where
+a port finds none. Nothing but the pin wiring uses met3 and met4, and the ring stays closed in li and met1. The
+ring box of each cell is the same as before the pins (1910.9, 2305.3 and 1336.7 um2, as `python -m jestile build`
+prints them).
+
+`dac5_wired` and `digimos5_wired` place the cell and draw a met3 wire from every pin 2 um down to their own bottom
+edge, where the wire is labelled. Signoff checks both wrappers in DRC and LVS, so every pin can be reached without
+a short. The pin table below is printed by `python -m jestile.layout.report CONFIG --cell CELL --pins` (run P); x is
+the pin's centre from the ring's left edge.
+
+Coarse `dac5`:
+
+| Pin | x (um) | Width (um) |
+|---|---|---|
+| VSS | 1.000 | 0.50 |
+| C4 | 11.030 | 0.34 |
+| CB4 | 11.810 | 0.34 |
+| C1 | 36.680 | 0.34 |
+| CB1 | 37.460 | 0.34 |
+| LAW | 41.860 | 0.34 |
+| W2 | 44.480 | 0.34 |
+| WB2 | 45.260 | 0.34 |
+| IREF | 46.215 | 0.50 |
+| C3 | 51.470 | 0.34 |
+| CB3 | 52.250 | 0.34 |
+| DUMP | 53.665 | 0.50 |
+| W4 | 56.650 | 0.34 |
+| WB4 | 57.430 | 0.34 |
+| IOUT | 59.270 | 0.50 |
+| W3 | 64.390 | 0.34 |
+| WB3 | 65.170 | 0.34 |
+| W1 | 69.670 | 0.34 |
+| WB1 | 70.450 | 0.34 |
+| W0 | 74.850 | 0.34 |
+| WB0 | 75.630 | 0.34 |
+| C0 | 78.750 | 0.34 |
+| CB0 | 79.530 | 0.34 |
+| C2 | 91.875 | 0.34 |
+| CB2 | 92.655 | 0.34 |
+| VCAS | 113.485 | 0.50 |
+
+Fine-trim `dac5`:
+
+| Pin | x (um) | Width (um) |
+|---|---|---|
+| VSS | 1.000 | 0.50 |
+| C1 | 36.680 | 0.34 |
+| CB1 | 37.460 | 0.34 |
+| LAW | 41.860 | 0.34 |
+| W2 | 44.480 | 0.34 |
+| WB2 | 45.260 | 0.34 |
+| C4 | 51.470 | 0.34 |
+| CB4 | 52.250 | 0.34 |
+| W4 | 59.210 | 0.34 |
+| WB4 | 59.990 | 0.34 |
+| IOUT | 60.880 | 0.50 |
+| IREF | 63.905 | 0.50 |
+| W3 | 66.950 | 0.34 |
+| WB3 | 67.730 | 0.34 |
+| W1 | 72.130 | 0.34 |
+| WB1 | 72.910 | 0.34 |
+| W0 | 77.310 | 0.34 |
+| WB0 | 78.090 | 0.34 |
+| C0 | 81.210 | 0.34 |
+| CB0 | 81.990 | 0.34 |
+| DUMP | 84.200 | 0.50 |
+| C3 | 91.875 | 0.34 |
+| CB3 | 92.655 | 0.34 |
+| C2 | 127.250 | 0.34 |
+| CB2 | 128.030 | 0.34 |
+| VCAS | 133.350 | 0.50 |
+
+`digimos5` (both configurations):
+
+| Pin | x (um) | Width (um) |
+|---|---|---|
+| G | 0.955 | 0.50 |
+| VSS | 1.760 | 0.50 |
+| LAW | 40.060 | 0.34 |
+| B2 | 43.490 | 0.34 |
+| BB2 | 44.270 | 0.34 |
+| T | 49.025 | 0.50 |
+| B4 | 56.580 | 0.34 |
+| BB4 | 57.360 | 0.34 |
+| D | 58.775 | 0.50 |
+| DUMP | 61.325 | 0.50 |
+| B3 | 64.320 | 0.34 |
+| BB3 | 65.100 | 0.34 |
+| B1 | 69.670 | 0.34 |
+| BB1 | 70.450 | 0.34 |
+| B0 | 74.850 | 0.34 |
+| BB0 | 75.630 | 0.34 |
+| VCAS | 88.370 | 0.50 |
 
 ## Drivers
 
@@ -145,3 +250,4 @@ rows; its gradient moves only the calibration steps.
 | ring tap removed | the third tap segment of the ring left out | the ring check |
 | ring implant gap | 1 um of the ring's P+ implant left out on its top side | the ring check |
 | ring strap break | 1 um of the ring's li and met1 strap left out on its top side, with the contacts under it | the ring check |
+| pins blocked | the `LAW` line drawn again in met2 at the height of the gate pads, over the bit pins' stubs | `lvs` of `dac5_wired` |
