@@ -10,13 +10,13 @@ SEED ?= 1
 ARRAY := build/array
 ROWS := row_digimos row_small row_coarse row_fine
 
-.PHONY: all variants layout netlist views check-ring signoff array array-layout test clean
+.PHONY: all variants layout netlist views check-ring signoff proof crossings array array-layout test clean
 
 all: variants array
 
 # each variant is built and signed off in a make of its own
 variants:
-	status=0; for variant in $(VARIANTS); do $(MAKE) VARIANT=$$variant check-ring signoff || status=1; done; exit $$status
+	status=0; for variant in $(VARIANTS); do $(MAKE) VARIANT=$$variant check-ring signoff proof || status=1; done; exit $$status
 
 layout netlist: $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds)
 
@@ -33,6 +33,26 @@ check-ring: layout
 
 signoff: layout views
 	signoff run signoff/dac5.toml -D variant=$(VARIANT)
+
+# the ladder model from the extracted netlist against the signed-off staircases, and against the pair-cut fault's
+proof:
+	status=0; \
+	$(PYTHON) -m jestile.study.proof build/signoff/dac5-$(VARIANT) > build/signoff/proof-$(VARIANT).md || status=1; \
+	$(PYTHON) -m jestile.study.proof build/signoff/dac5-$(VARIANT) --fault pair_cut_dnl >> build/signoff/proof-$(VARIANT).md \
+		|| status=1; \
+	cat build/signoff/proof-$(VARIANT).md; exit $$status
+
+# the staircase bench at the crossings of the specification's ranges, outside CI; one run folder a corner
+CROSSINGS := ss_hot ff_cold sf fs tt_cold tt_hot
+CROSSINGS_SAMPLES ?= 30
+crossings: layout
+	set -e; for corner in $(CROSSINGS); do \
+		signoff sim signoff/crossings.toml staircase --corner $$corner --samples $(CROSSINGS_SAMPLES) -D variant=$(VARIANT); \
+		rm -rf build/crossings/$(VARIANT)/$$corner; mkdir -p build/crossings/$(VARIANT); \
+		cp -r build/signoff/crossings-$(VARIANT).sim.staircase/spec/staircase build/crossings/$(VARIANT)/$$corner; \
+	done
+	$(PYTHON) -m jestile.study.crossings build/crossings/$(VARIANT) $(CROSSINGS) --samples $(CROSSINGS_SAMPLES) \
+		> build/crossings/$(VARIANT)/report.md; status=$$?; cat build/crossings/$(VARIANT)/report.md; exit $$status
 
 array-layout:
 	$(PYTHON) -m jestile.study.array build --ladders $(LADDERS) --out $(ARRAY)

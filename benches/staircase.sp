@@ -179,6 +179,16 @@ repeat 31
   end
   let code = code + 1
 end
+* gate and branch drain voltages of the output ladder, at the last code, for the ladder model
+let gate_v = v(iref)
+let drain_vt = v(xdut.out_dt)
+print gate_v
+print drain_vt
+foreach bit 4 3 2 1 0
+  let drain_v$bit = v(xdut.out_d$bit)
+  print drain_v$bit
+end
+
 print cal_word
 print cal_found
 print monotonic

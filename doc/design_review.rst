@@ -477,3 +477,39 @@ to it. These are that finding and the cases met while mending it.
      - minor, open
      - Left as Magic writes it; signoff's ``lef`` check passes the abstract.
      - The committed LEF files under ``lef/``.
+
+Found while proving the ladder model
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - M1
+     - The ladder model took one drain law, measured with the source at 0 V, for every finger. The kit's models are
+       not separable in source and drain (at the 1 uA gate a 2.52 um finger passes 0.106 of its saturated current
+       at 5 mV with the source at 0 V and 0.139 with it at 50 mV), so the model missed the extracted cell's nominal
+       staircases by 0.07 to 0.08 LSB at 100 nA and by up to 0.31 LSB at 1 uA.
+     - serious, fixed
+     - The drain law is tabulated at seven source voltages from 0 to 150 mV. The model now comes within 0.039 LSB
+       at every nominal run of a signoff run and within 0.097 LSB at 10 nA and ff_hot, which no signoff row runs.
+     - ``make proof`` in CI (exit 1 past 0.1 LSB); ``tests/test_proof.py`` on the kept logs of runs M1 and M2
+       (``doc/proof.md``).
+   * - M2
+     - Against one more operating point in an ngspice run that has already loaded the kit, the model is about
+       100 to 300 times faster a staircase, not 1000.
+     - minor, open
+     - The model is 1484 times faster than a run of one operating point, as a bench sample runs, and 185 777
+       times in a batch of 10 000; the marginal time is reported beside them.
+     - ``python -m jestile.study.model_speed`` (run M4).
+   * - M3
+     - At 10 nA and ff_hot an LSB is 0.32 nA, and the model leaves out the drains' junction leakage and the off
+       switches' leakage; it comes within 0.003 LSB of the 0.1 LSB limit there.
+     - minor, open
+     - No signoff row runs that point, so CI does not meet it.
+     - ``doc/proof.md``, Comparison.

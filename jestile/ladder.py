@@ -144,9 +144,11 @@ SOURCE_SPAN = 0.15     # V, source sweep of the law
 SOURCE_STEP = 0.002
 DRAIN_SPAN = 0.9       # V, drain sweep and the drain of the source sweep
 DRAIN_STEP = 0.002
+DRAIN_ROWS = 7        # source voltages of the drain law, 25 mV apart
 POLYNOMIAL = 3
 NEWTON_STEPS = 200
 NEWTON_CLAMP = 0.01    # V a step
+NEWTON_TOLERANCE = 1e-10   # V, a current error of about 4e-9 of its value
 
 
 class ModelError(ValueError):
@@ -164,14 +166,24 @@ class LadderDevice:
 
 @dataclass
 class DeviceLaw:
-    """I = F_W(V_low) G(V_high - V_low) at one gate voltage, with F fitted per finger width and G tabulated."""
+    """I = F_W(V_low) G(V_high - V_low; V_low) at one gate voltage: F fitted per finger width at a drain-source
+    voltage of DRAIN_SPAN, and G tabulated against the drain-source voltage at a few source voltages, because in the
+    kit's models the drain law's shape moves with the source (by a third at 5 mV and 1 uA from 0 to 50 mV)."""
     corner: str
     temperature: float
     gate: float
     length: float
-    source_fits: dict    # width -> polynomial coefficients of ln F(Vs), current in A
-    drain_volts: np.ndarray
-    drain_log: np.ndarray  # ln of I(Vds) / I(DRAIN_SPAN) at Vs = 0
+    source_fits: dict        # width -> polynomial coefficients of ln F(Vs), current in A
+    drain_volts: np.ndarray  # drain-source voltages of the table
+    drain_log: np.ndarray    # ln of I(Vds) / I(DRAIN_SPAN), one row a source voltage
+    drain_sources: np.ndarray = None   # source voltage of each row
+
+    def __post_init__(self):
+        self.drain_log = np.atleast_2d(self.drain_log)
+        if self.drain_sources is None:
+            self.drain_sources = np.zeros(1)
+        if len(self.drain_sources) != self.drain_log.shape[0]:
+            raise ModelError("the drain law needs one source voltage a row")
 
     def source_law(self, width, voltage):
         if width not in self.source_fits:
@@ -180,53 +192,116 @@ class DeviceLaw:
             raise ModelError(f"a source voltage of {np.max(voltage):.3f} V lies outside the measured 0 to {SOURCE_SPAN} V")
         return np.exp(np.polyval(self.source_fits[width], voltage))
 
-    def drain_law(self, vds):
-        vds = np.asarray(vds, dtype=float)
-        first = self.drain_volts[1]
-        inside = np.exp(np.interp(np.clip(vds, first, None), self.drain_volts[1:], self.drain_log[1:]))
-        slope = (self.drain_log[-1] - self.drain_log[-50]) / (self.drain_volts[-1] - self.drain_volts[-50])
-        beyond = np.exp(self.drain_log[-1] + slope * (vds - self.drain_volts[-1]))
-        value = np.where(vds > self.drain_volts[-1], beyond, inside)
-        return np.where(vds < first, value * np.clip(vds, 0, None) / first, value)
+    def _tables(self):
+        """Segment slopes of every row and the end slopes, worked out once."""
+        if getattr(self, "_segments", None) is None:
+            volts, logs = self.drain_volts, self.drain_log
+            self._segments = np.ascontiguousarray(np.diff(logs, axis=1) / np.diff(volts))
+            self._end_slopes = (logs[:, -1] - logs[:, -50]) / (volts[-1] - volts[-50])
+            steps = np.diff(volts[1:])
+            self._uniform = bool(np.allclose(steps, steps[0], rtol=1e-6, atol=0))
+        return self._segments, self._end_slopes
+
+    def _index(self, vds):
+        """The table segment of each point, and the point clipped into the table."""
+        volts = self.drain_volts
+        self._tables()
+        inside = np.clip(vds, volts[1], volts[-1])
+        if self._uniform:
+            index = ((inside - volts[1]) * (1.0 / (volts[2] - volts[1]))).astype(np.intp) + 1
+        else:
+            index = np.searchsorted(volts, inside) - 1
+        return np.clip(index, 1, len(volts) - 2), inside
+
+    def _row(self, vds, row, index, inside):
+        """G and dG/dVds along one table row for each point (row an index array)."""
+        volts, logs = self.drain_volts, self.drain_log
+        segments, end_slopes = self._tables()
+        count = logs.shape[1]
+        segment = np.take(segments.ravel(), row * (count - 1) + index)
+        value = np.exp(np.take(logs.ravel(), row * count + index) + segment * (inside - np.take(volts, index)))
+        slope = value * segment
+        first, last = volts[1], volts[-1]
+        above = vds > last
+        if np.any(above):
+            end_slope = end_slopes[row]
+            value = np.where(above, np.exp(logs[row, -1] + end_slope * (vds - last)), value)
+            slope = np.where(above, value * end_slope, slope)
+        below = vds < first
+        if np.any(below):
+            at_first = np.exp(logs[row, 1])
+            value = np.where(below, at_first * np.clip(vds, 0, None) / first, value)
+            slope = np.where(below, at_first / first, slope)
+        return value, slope
+
+    def drain_terms(self, vds, vs):
+        """G(Vds; Vs) with its derivatives by Vds and by Vs, linear between the table's source voltages."""
+        vds, vs = np.broadcast_arrays(np.asarray(vds, dtype=float), np.asarray(vs, dtype=float))
+        index, inside = self._index(vds)
+        rows = self.drain_sources
+        if len(rows) == 1:
+            value, slope = self._row(vds, np.zeros(vds.shape, dtype=np.intp), index, inside)
+            return value, slope, np.zeros_like(value)
+        spacing = rows[1] - rows[0]
+        clipped = np.clip(vs, rows[0], rows[-1])
+        row = np.minimum(((clipped - rows[0]) * (1.0 / spacing)).astype(np.intp), len(rows) - 2)
+        share = (clipped - rows[0]) * (1.0 / spacing) - row
+        lower, lower_slope = self._row(vds, row, index, inside)
+        upper, upper_slope = self._row(vds, row + 1, index, inside)
+        value = lower + share * (upper - lower)
+        slope = lower_slope + share * (upper_slope - lower_slope)
+        by_source = (upper - lower) * (1.0 / spacing)
+        outside = (vs < rows[0]) | (vs > rows[-1])
+        if np.any(outside):
+            by_source = np.where(outside, 0.0, by_source)
+        return value, slope, by_source
+
+    def drain_law(self, vds, vs=0.0):
+        return self.drain_terms(vds, vs)[0]
 
     def current(self, width, length, drain, source):
         """Current into the terminal named drain; negative when the other terminal is higher."""
         if abs(length - self.length) > 1e-9:
             raise ModelError(f"the law was measured at L = {self.length} um, not {length} um")
         low, high = np.minimum(drain, source), np.maximum(drain, source)
-        magnitude = self.source_law(width, low) * self.drain_law(high - low)
+        magnitude = self.source_law(width, low) * self.drain_law(high - low, low)
         return np.where(drain >= source, magnitude, -magnitude)
 
 
 def measure(widths, length, gate, corner="tt", temperature=27.0, keep=None):
-    """Measure the law in ngspice: a source sweep for each finger width and a drain sweep for the first."""
+    """Measure the law in ngspice: a source sweep for each finger width at a drain-source voltage of DRAIN_SPAN,
+    and drain sweeps of the narrowest width at DRAIN_ROWS source voltages from 0 to SOURCE_SPAN."""
     widths = sorted(set(widths))
     if not widths or any(w <= 0 for w in widths) or length <= 0:
         raise ModelError("widths and length must be positive")
     lines = [f"source and drain laws of nfet_01v8 at L = {length} um", spice.library(corner),
              f"vg g 0 {gate}", "vs s 0 0"]
     for index, width in enumerate(widths):
-        lines.append(f"vd{index} d{index} 0 {DRAIN_SPAN}")
+        lines.append(f"vd{index} d{index} s {DRAIN_SPAN}")
         lines.append(f"XM{index} d{index} g s 0 sky130_fd_pr__nfet_01v8 L={length} W={width}")
     currents = " ".join(f"i(vd{index})" for index in range(len(widths)))
+    sources = np.linspace(0.0, SOURCE_SPAN, DRAIN_ROWS)
     lines += [".control", "set num_threads=1", f"option temp={temperature}", "set wr_singlescale", "set wr_vecnames",
-              f"dc vs 0 {SOURCE_SPAN} {SOURCE_STEP}", f"wrdata source.txt {currents}",
-              "alter vs dc=0", f"dc vd0 0 {DRAIN_SPAN} {DRAIN_STEP}", "wrdata drain.txt i(vd0)",
-              ".endc", ".end"]
-    _, tables = spice.run("\n".join(lines) + "\n", keep=keep, tables={"source.txt": 1 + len(widths), "drain.txt": 2})
-    source, drain = tables["source.txt"], tables["drain.txt"]
-    drain_volts, drain_current = np.array(drain[0]), -np.array(drain[1])
-    if np.any(drain_current[1:] <= 0):
-        raise ModelError("the drain sweep gave a current that is not positive")
-    drain_log = np.log(np.clip(drain_current, 1e-30, None) / drain_current[-1])
-    law = DeviceLaw(corner, temperature, gate, length, {}, drain_volts, drain_log)
-    volts = np.array(source[0])
+              f"dc vs 0 {SOURCE_SPAN} {SOURCE_STEP}", f"wrdata source.txt {currents}"]
+    for row, source in enumerate(sources):
+        lines += [f"alter vs dc={source:.6f}", f"dc vd0 0 {DRAIN_SPAN} {DRAIN_STEP}", f"wrdata drain{row}.txt i(vd0)"]
+    lines += [".endc", ".end"]
+    tables = {"source.txt": 1 + len(widths), **{f"drain{row}.txt": 2 for row in range(DRAIN_ROWS)}}
+    _, tables = spice.run("\n".join(lines) + "\n", keep=keep, tables=tables)
+    drain_volts = np.array(tables["drain0.txt"][0])
+    logs = []
+    for row in range(DRAIN_ROWS):
+        volts, current = np.array(tables[f"drain{row}.txt"][0]), -np.array(tables[f"drain{row}.txt"][1])
+        if len(volts) != len(drain_volts) or np.any(current[1:] <= 0):
+            raise ModelError(f"the drain sweep at a source of {sources[row]:.3f} V gave a current that is not positive")
+        logs.append(np.log(np.clip(current, 1e-30, None) / current[-1]))
+    law = DeviceLaw(corner, temperature, gate, length, {}, drain_volts, np.array(logs), sources)
+    volts = np.array(tables["source.txt"][0])
     for index, width in enumerate(widths):
-        current = -np.array(source[1 + index])
+        current = -np.array(tables["source.txt"][1 + index])
         if np.any(current <= 0):
             raise ModelError(f"the source sweep of W = {width} um gave a current that is not positive")
-        saturated = np.log(current) - np.log(law.drain_law(DRAIN_SPAN - volts))
-        law.source_fits[width] = np.polyfit(volts, saturated, POLYNOMIAL)
+        law.source_fits[width] = np.polyfit(volts, np.log(current), POLYNOMIAL)
     return law
 
 
@@ -252,46 +327,116 @@ def read_netlist(path, gate="G"):
     return devices
 
 
-def solve(devices, law, fixed):
-    """Node voltages and the current into each fixed node, by Newton on the free nodes."""
-    nodes = sorted({n for d in devices for n in (d.drain, d.source)} - set(fixed))
-    index = {node: k for k, node in enumerate(nodes)}
-    voltage = np.full(len(nodes), 0.02)
+class Network:
+    """Devices of one law between free and fixed nodes, solved by Newton with an analytic Jacobian for many
+    samples at once; a sample scales each device's current by its own strength."""
 
-    def value(name, state):
-        return fixed[name] if name in fixed else state[index[name]]
-
-    def residual(state):
-        total = np.zeros(len(nodes))
+    def __init__(self, devices, law, fixed):
+        if not devices:
+            raise ModelError("a ladder needs at least one device")
         for device in devices:
-            into_drain = law.current(device.width, device.length, value(device.drain, state), value(device.source, state))
-            if device.drain in index:
-                total[index[device.drain]] -= into_drain
-            if device.source in index:
-                total[index[device.source]] += into_drain
-        return total
+            if abs(device.length - law.length) > 1e-9:
+                raise ModelError(f"the law was measured at L = {law.length} um, not {device.length} um")
+            if device.width not in law.source_fits:
+                raise ModelError(f"no source law was measured for W = {device.width} um; "
+                                 f"measured: {sorted(law.source_fits)}")
+        self.devices, self.law = list(devices), law
+        self.fixed = dict(fixed)
+        self.nodes = sorted({n for d in devices for n in (d.drain, d.source)} - set(self.fixed))
+        names = self.nodes + list(self.fixed)
+        where = {name: k for k, name in enumerate(names)}
+        self.drain = np.array([where[d.drain] for d in devices])
+        self.source = np.array([where[d.source] for d in devices])
+        self.fixed_values = np.array([self.fixed[name] for name in self.fixed], dtype=float)
+        self.coefficients = np.array([law.source_fits[d.width] for d in devices])
 
-    for _ in range(NEWTON_STEPS):
-        now = residual(voltage)
-        jacobian = np.zeros((len(nodes), len(nodes)))
-        for k in range(len(nodes)):
-            moved = voltage.copy()
-            moved[k] += 1e-7
-            jacobian[:, k] = (residual(moved) - now) / 1e-7
-        step = np.clip(np.linalg.solve(jacobian, -now), -NEWTON_CLAMP, NEWTON_CLAMP)
-        voltage = voltage + step
-        if np.max(np.abs(step)) < 1e-12:
-            break
-    else:
-        raise ModelError("the ladder solve did not converge")
-    currents = {name: 0.0 for name in fixed}
-    for device in devices:
-        into_drain = float(law.current(device.width, device.length, value(device.drain, voltage), value(device.source, voltage)))
-        if device.drain in currents:
-            currents[device.drain] += into_drain
-        if device.source in currents:
-            currents[device.source] -= into_drain
-    return dict(zip(nodes, voltage)), currents
+        # KCL on the free nodes, and its derivative scattered into the Jacobian
+        count, free = len(devices), len(self.nodes)
+        self.incidence = np.zeros((count, free))
+        self.at_drain = np.zeros((count, free * free))
+        self.at_source = np.zeros((count, free * free))
+        for k, (drain, source) in enumerate(zip(self.drain, self.source)):
+            for node, sign in ((drain, -1.0), (source, 1.0)):
+                if node < free:
+                    self.incidence[k, node] += sign
+                    if drain < free:
+                        self.at_drain[k, node * free + drain] += sign
+                    if source < free:
+                        self.at_source[k, node * free + source] += sign
+        self.into_fixed = np.zeros((count, len(self.fixed)))
+        for k, (drain, source) in enumerate(zip(self.drain, self.source)):
+            if drain >= free:
+                self.into_fixed[k, drain - free] += 1.0
+            if source >= free:
+                self.into_fixed[k, source - free] -= 1.0
+
+    def _source(self, low):
+        """ln F and its slope at each device's lower terminal (samples by devices)."""
+        value = np.zeros_like(low)
+        slope = np.zeros_like(low)
+        for column in self.coefficients.T:
+            slope = slope * low + value
+            value = value * low + column
+        return value, slope
+
+    def currents(self, voltages, strengths):
+        """Current into each device's drain terminal and its derivatives by drain and source voltage."""
+        samples = voltages.shape[0]
+        terminals = np.concatenate([voltages, np.broadcast_to(self.fixed_values, (samples, len(self.fixed)))], axis=1)
+        drain, source = terminals[:, self.drain], terminals[:, self.source]
+        forward = drain >= source
+        low, high = np.minimum(drain, source), np.maximum(drain, source)
+        log_source, log_slope = self._source(np.clip(low, 0.0, SOURCE_SPAN))
+        source_law = np.exp(log_source)
+        drain_law, drain_slope, drain_by_source = self.law.drain_terms(high - low, low)
+        magnitude = strengths * source_law * drain_law
+        by_low = strengths * source_law * (log_slope * drain_law - drain_slope + drain_by_source)
+        by_high = strengths * source_law * drain_slope
+        current = np.where(forward, magnitude, -magnitude)
+        by_drain = np.where(forward, by_high, -by_low)
+        by_source = np.where(forward, by_low, -by_high)
+        return current, by_drain, by_source, low
+
+    def solve(self, strengths=None, start=0.02):
+        """Free node voltages (samples by nodes) and the currents into the fixed nodes (samples by fixed nodes).
+
+        start is a voltage for every node, or node voltages to start each sample from."""
+        strengths = np.ones((1, len(self.devices))) if strengths is None else np.atleast_2d(strengths)
+        if strengths.shape[1] != len(self.devices) or np.any(~(strengths > 0)):
+            raise ModelError(f"strengths must be positive, one a device ({len(self.devices)}), not shape "
+                             f"{strengths.shape}")
+        samples, free = strengths.shape[0], len(self.nodes)
+        if np.isscalar(start):
+            voltages = np.full((samples, free), float(start))
+        else:
+            voltages = np.array(np.broadcast_to(start, (samples, free)), dtype=float)
+        # The currents are kept from the point before the last step, which moves no node by more than NEWTON_TOLERANCE.
+        for self.iterations in range(1, NEWTON_STEPS + 1):
+            current, by_drain, by_source, low = self.currents(voltages, strengths)
+            residual = current @ self.incidence
+            jacobian = (by_drain @ self.at_drain + by_source @ self.at_source).reshape(samples, free, free)
+            step = np.clip(np.linalg.solve(jacobian, -residual[:, :, None])[:, :, 0], -NEWTON_CLAMP, NEWTON_CLAMP)
+            if np.max(np.abs(step)) < NEWTON_TOLERANCE:
+                break
+            voltages = voltages + step
+        else:
+            raise ModelError("the ladder solve did not converge")
+        if np.any(low < -1e-6) or np.any(low > SOURCE_SPAN + 1e-6):
+            raise ModelError(f"a source voltage of {np.max(low):.3f} V lies outside the measured 0 to {SOURCE_SPAN} V")
+        return voltages, current @ self.into_fixed
+
+
+def solve_samples(network, strengths):
+    """Every sample started from the nominal ladder's solution, which mismatch moves by millivolts only."""
+    nominal, _ = network.solve()
+    return network.solve(strengths, start=nominal[0])
+
+
+def solve(devices, law, fixed):
+    """Node voltages and the current into each fixed node of one ladder."""
+    network = Network(devices, law, fixed)
+    voltages, currents = network.solve()
+    return dict(zip(network.nodes, voltages[0])), dict(zip(network.fixed, currents[0]))
 
 
 def staircase(branches):
@@ -299,12 +444,28 @@ def staircase(branches):
     return codes(np.atleast_2d(np.asarray(branches, dtype=float)))[0]
 
 
-def predict(devices, law, bits, drain_voltage, rail="VSS"):
-    """Staircase of a ladder whose branch drains d{bits-1}..d0 and termination dt sit at one voltage."""
-    drains = [f"d{bit}" for bit in reversed(range(bits))] + ["dt"]
-    fixed = {rail: 0.0, **{name: drain_voltage for name in drains}}
+def predict(devices, law, bits, drain_voltage, rail="VSS", prefix=""):
+    """Staircase of a ladder whose branch drains d{bits-1}..d0 and termination dt sit at one voltage, or at the
+    voltage that a dict gives each of them by name."""
+    drains = [f"{prefix}d{bit}" for bit in reversed(range(bits))] + [f"{prefix}dt"]
+    voltage = drain_voltage if isinstance(drain_voltage, dict) else {name: drain_voltage for name in drains}
+    missing = [name for name in drains if name not in voltage]
+    if missing:
+        raise ModelError(f"no drain voltage for {', '.join(missing)}")
+    fixed = {rail: 0.0, **{name: float(voltage[name]) for name in drains}}
     voltages, currents = solve(devices, law, fixed)
     return staircase([currents[name] for name in drains[:-1]]), voltages
+
+
+def predict_samples(devices, law, bits, drain_voltage, strengths, rail="VSS", prefix=""):
+    """Staircases (samples by codes) of the ladder with each device's current scaled by its sample's strength."""
+    drains = [f"{prefix}d{bit}" for bit in reversed(range(bits))] + [f"{prefix}dt"]
+    fixed = {rail: 0.0, **{name: float(drain_voltage) for name in drains}}
+    network = Network(devices, law, fixed)
+    _, into = solve_samples(network, strengths)
+    names = list(network.fixed)
+    branches = into[:, [names.index(name) for name in drains[:-1]]]
+    return codes(branches)
 
 
 def simulate(devices, gate, bits, drain_voltage, corner="tt", temperature=27.0, rail="VSS", keep=None):

@@ -42,7 +42,8 @@ def execute(deck, folder, timeout=600):
         raise SpiceError(f"ngspice did not finish within {timeout} s in {folder}") from None
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
-    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
+    errors = [line.strip() for line in output.splitlines()
+              if re.match(r"\s*error\b", line, re.IGNORECASE) or "simulation(s) aborted" in line]
     warnings = [line.strip() for line in output.splitlines() if line.startswith("Warning from checkvalid")]
     if result.returncode != 0 or errors or warnings:
         reason = (errors + warnings + [f"exit status {result.returncode}"])[0]

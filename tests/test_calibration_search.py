@@ -22,6 +22,13 @@ Bcode code VSS V = 16*(v(W4) > 0.9) + 8*(v(W3) > 0.9) + 4*(v(W2) > 0.9) + 2*(v(W
 Rword word VSS 1e6
 Rcode code VSS 1e6
 Bout IOUT VSS I = {ratio}*i(Vsense)*v(code)/(v(word) + 1)*pwl(v(word), FACTORS)
+* branch drains that the staircase bench prints
+Rdt out_dt VSS 1e6
+Rd4 out_d4 VSS 1e6
+Rd3 out_d3 VSS 1e6
+Rd2 out_d2 VSS 1e6
+Rd1 out_d1 VSS 1e6
+Rd0 out_d0 VSS 1e6
 .ends
 """
 

@@ -55,3 +55,11 @@ def test_missing_table_fails_and_keeps_the_folder(temporary):
 def test_table_with_other_columns_fails(temporary):
     with pytest.raises(spice.SpiceError, match="columns"):
         spice.run(TABLE_DECK, tables={"out.txt": 3})
+
+
+def test_an_aborted_simulation_fails_without_an_error_line(temporary):
+    # ngspice's note of an aborted analysis, printed alone, as a run that prints no error line would show it
+    deck = TABLE_DECK.replace("print answer\n", "print answer\necho simulation(s) aborted\n")
+    with pytest.raises(spice.SpiceError, match="aborted"):
+        spice.run(deck)
+    assert (temporary / "run.log").is_file()

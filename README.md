@@ -217,6 +217,15 @@ their second computation (`doc/array.md`, Second computations).
 gate density, and `python -m jestile.gradient configs/coarse.toml --cell dac5` the systematic DNL of the drawn output
 ladder under a threshold gradient (`doc/layout.md`).
 
+`python -m jestile.study.proof build/signoff/dac5-coarse` (run by `make proof` after each variant's signoff) reads the
+W and L of the output ladder from the run's extracted `dac5`, measures the kit's device law in ngspice at each
+nominal run's process, temperature and gate voltage, solves the ladder with its branch drains at the voltages that
+the staircase bench printed (`gate_v`, `drain_vt`, `drain_v4` to `drain_v0`), and compares the staircase code by
+code with signoff's. It exits with 1 when any staircase is more than 0.1 LSB from the model, and refuses a netlist
+without output ladder fingers, a device line it cannot read, a run without a nominal log and a process it has no law
+for. With `--fault pair_cut_dnl` it reads the fault's patched copy and sets the move of the step from 3 to 4 against
+the faultless run. `doc/proof.md` gives the model, the figures and the benchmark.
+
 `make test` prints every listed miss with its reason. A listed miss is a test marked as an expected failure
 (strict, so it fails CI once it starts to pass): a case that the project keeps although it fails today.
 
@@ -271,6 +280,7 @@ there (design review R8); it is reported as measured, since the specification ho
 |---|---|---|
 | digimos5 bounding box | 1370.7 um2 | the same run, `digimos5.area_um2` of the coarse run |
 | extracted wiring capacitance | 298.6 fF (coarse dac5), 335.2 fF (fine-trim dac5), 163.7 fF (digimos5) | the same run, `dac5.wiring_fF` and `digimos5.wiring_fF` |
+| the same with the pins at the edge | 306.2 fF, 342.6 fF and 169.7 fF; every specification figure of the table above unchanged | run C3, the `.ci/run` of commit 21ca372 on a clean clone |
 
 The uncalibrated spread was 0.0092 on the first digi-MOS drawing; the new drawing has other devices (wide cascode
 fingers, option fingers, new dummies), so the 30 fixed seeds draw other mismatch values.
@@ -290,6 +300,10 @@ Each study prints its tables; the reports give every figure with the command tha
 | both LAW settings under both source laws, series search of the calibration ladder | `python -m jestile.study.sizing_study ... --calibration 4.0 --law-table` (full command in the report) | `doc/sizing.md`, run G |
 | floorplan, gate density and gradient of the drawn cells | `python -m jestile.layout.report`, `python -m jestile.gradient` | `doc/layout.md` |
 | the array experiment: uncalibrated ladders against calibrated pairs, an arm for each source of spread | `make array LADDERS=20 SEED=1` (in CI) and `LADDERS=50` | `doc/array.md` |
+| the ladder model from the extracted W and L against signoff's nominal staircases, and the pair cut | `make proof` (in CI, both variants) | `doc/proof.md` |
+| the series settings under the kit's law and the long-device law at 10 nA to 1 uA | `python -m jestile.study.proof build/signoff/dac5-coarse --series-table` | `doc/proof.md` |
+| the model's speed against ngspice | `python -m jestile.study.model_speed` | `doc/proof.md` |
+| the staircase bench at the corner crossings, 30 samples each, outside CI | `make crossings VARIANT=coarse` (and `fine-trim`) | `doc/proof.md` |
 
 The sizing gives an output unit of W = L = 6 um, a series factor of 0.84, a calibration unit of 4 x 6 um, VCAS
 of 0.74 V and reference currents of 55.35 nA (coarse) and 49.20 nA (fine-trim) at 100 nA full scale, with expected

@@ -1,0 +1,148 @@
+# The ladder model against the extracted dac5
+
+The customer's proof holds the measured staircases of the drawn cell to a model that knows only the W and L of its
+devices. `python -m jestile.study.proof RUN` reads the output ladder's fingers from the extracted `dac5` netlist of a
+signoff run, measures the kit's device law at each nominal run's process, temperature and gate voltage, solves the
+ladder with its branch drains held at the voltages that run printed, and compares the predicted staircase code by
+code with the one that signoff measured. CI runs it on both variants after `signoff run` (`make proof`), and again on
+the pair-cut fault's patched copy; it fails when any staircase is more than 0.1 LSB (endpoint) from the model.
+
+## The model
+
+Each finger is a device of the ladder network between its two nodes, on the common gate. Its current follows the
+law measured in ngspice for single devices of the same W and L at the run's gate voltage:
+
+    I = F_W(V_low) G(V_high - V_low; V_low)
+
+F is a cubic fit of ln I against the source voltage at 0.9 V drain-source, one for each finger width. G is the drain
+law, the current at a drain-source voltage against the current at 0.9 V, tabulated every 2 mV and measured at seven
+source voltages from 0 to 150 mV. The source voltage matters because the kit's BSIM models are not separable: for a
+2.52 um finger at the 1 uA gate voltage, G at 5 mV is 0.106 with the source at 0 V and 0.139 with it at 50 mV (a
+one-off ngspice sweep at tt, not kept). A first model with one drain law at 0 V missed the staircases of run M1 by
+0.07 to 0.08 LSB at 100 nA and by up to 0.31 LSB at 1 uA; the table of G against the source removed that.
+
+With LAW low an option finger's switch is off and the finger is left out; with LAW high its node is taken as the
+upper ladder node. Newton's method solves the free nodes with an analytic Jacobian, for many samples at once (each
+sample scales each device's current by its own strength), and every sample starts from the nominal solution.
+
+## Runs
+
+| Run | Command | Made |
+|---|---|---|
+| M1 | `signoff sim signoff/dac5.toml staircase --corner C --samples 0` for C = tt, ss_cold and ff_hot (coarse), then `python -m jestile.study.proof` on the folders | the comparison at every nominal run |
+| M2 | the same at tt on a copy with `tests/faults/pair_cut.patch` applied | the pair cut |
+| M3 | `python -m jestile.study.proof RUN --series-table` on the folders of M1 | the series settings |
+| M4 | `python -m jestile.study.model_speed` | the benchmark |
+| X1, X2 | the commands of `make crossings VARIANT=coarse` and `VARIANT=fine-trim`, one corner at a time, 30 samples | the corner crossings |
+
+All were made on 2026-12-24 on the tree of the commit that adds this report, with the kit under `PDK_ROOT`.
+Their nominal logs at tt, ss_cold, ff_hot and of the pair cut are kept in `tests/fixtures/proof/`, where
+`tests/test_proof.py` holds the model to them at 0.1 LSB with the netlister's W and L.
+
+## Comparison
+
+Largest difference between model and measurement at any code, in endpoint LSB (run M1). The model gets the step
+from 3 to 4, where the pair-cut fault acts, within about 0.05 LSB everywhere (0.050 at ff_hot and 10 nA).
+
+| Corner | 10 nA | 100 nA | 300 nA | 1000 nA | Reference 25 % low, high (100 nA) |
+|---|---|---|---|---|---|
+| tt | 0.039 | 0.007 | 0.003 | 0.019 | 0.007, 0.007 |
+| ss_cold | 0.038 | 0.015 | 0.018 | 0.038 | 0.015, 0.015 |
+| ff_hot | 0.097 | 0.009 | 0.004 | 0.004 | 0.009, 0.009 |
+
+At 10 nA and ff_hot the model comes within 0.003 LSB of the limit. An LSB is 0.32 nA there, and the model leaves out
+the junction leakage of the branch drains and the leakage of the off switches, which the extracted netlist carries.
+A signoff run measures the 10 nA staircase at tt only, so CI does not meet that point.
+
+With the pair cut (run M2) the weight-4 branch keeps one of its two fingers. The step from 3 to 4 falls to -1.241 LSB
+measured and -1.238 LSB in the model, a move of -2.215 and -2.216 LSB from the faultless cell, and the staircases
+differ by 0.010 LSB at most.
+
+## The series settings
+
+From the extracted W and L of the coarse cell as drawn today (run M3), the next issue's series trim steps the option
+finger of each series element in thirds of its drawn width (1.92 um), so that the series factor goes 0.84, 0.893,
+0.947 and 1.0. The kit's law is measured at each full scale's own gate voltage and drain voltages (the nominal runs of
+`dnl_range` and the tt run), with LAW low; a setting would move the gate a little, which the table leaves out. Under
+the long-device law every finger conducts in proportion to its width at any inversion level, so the split is that of
+a linear ladder and does not depend on the full scale.
+
+| Full scale (nA) | Setting | Series factor | Kit's law: largest DNL (LSB) | 15 to 16 | Long-device law: largest DNL | 15 to 16 |
+|---|---|---|---|---|---|---|
+| 10 | 00 | 0.840 | 0.073 | +0.073 | 1.654 | +1.654 |
+| 10 | 01 | 0.893 | 0.493 | -0.493 | 1.065 | +1.065 |
+| 10 | 10 | 0.947 | 0.981 | -0.981 | 0.515 | +0.515 |
+| 10 | 11 | 1.000 | 1.537 | -1.537 | 0.000 | +0.000 |
+| 100 | 00 | 0.840 | 0.088 | +0.088 | 1.654 | +1.654 |
+| 100 | 01 | 0.893 | 0.452 | -0.452 | 1.065 | +1.065 |
+| 100 | 10 | 0.947 | 0.940 | -0.940 | 0.515 | +0.515 |
+| 100 | 11 | 1.000 | 1.504 | -1.504 | 0.000 | +0.000 |
+| 300 | 00 | 0.840 | 0.639 | +0.639 | 1.654 | +1.654 |
+| 300 | 01 | 0.893 | 0.147 | +0.117 | 1.065 | +1.065 |
+| 300 | 10 | 0.947 | 0.373 | -0.373 | 0.515 | +0.515 |
+| 300 | 11 | 1.000 | 0.940 | -0.940 | 0.000 | +0.000 |
+| 1000 | 00 | 0.840 | 1.749 | +1.749 | 1.654 | +1.654 |
+| 1000 | 01 | 0.893 | 1.246 | +1.246 | 1.065 | +1.065 |
+| 1000 | 10 | 0.947 | 0.752 | +0.752 | 0.515 | +0.515 |
+| 1000 | 11 | 1.000 | 0.233 | +0.179 | 0.000 | +0.000 |
+
+Under the kit's law the best setting is 00 at 10 and 100 nA (0.073 and 0.088 LSB), 01 at 300 nA (0.147 LSB) and 11 at
+1000 nA (0.233 LSB). Under the long-device law it is 11 at every full scale, with no systematic DNL left, and each
+step of the word moves the step from 15 to 16 by 0.5 to 0.6 LSB. Every full scale and either law therefore has a
+setting within 0.25 LSB, which is what the series trim is for; silicon between the two laws lands between the rows.
+
+## Speed
+
+The benchmark (run M4) solves 10 000 staircases of the coarse digi-MOS's output ladder with a 1 % strength spread in
+one call, and times ngspice on the same ladder at the same bias.
+
+| Figure | Value |
+|---|---|
+| model, a staircase in a batch of 10 000 | 40.4 us |
+| model, the nominal staircase alone | 5.06 ms |
+| the law's ngspice run, once for a batch | 7.69 s |
+| ngspice, a run of one operating point, as one bench sample runs | 7.51 s |
+| ngspice, each further operating point in a run with the models loaded | 3.75 ms |
+| nominal staircases, model against ngspice | 0.0069 LSB apart |
+
+Against a run of one operating point the model is 185 777 times faster a staircase in the batch and 1484 times alone;
+the first model, with a finite-difference Jacobian and one sample at a time, took 154 ms a staircase, about 50 times
+faster than the run. Against one more operating point in a run that has already loaded the models it is only 93
+times faster (the marginal time of ngspice moved between 3.8 and 8.9 ms from one timing to the next here, while other
+runs used other cores), so the model wins by loading the kit once for a whole batch rather than by each solve.
+
+## Corner crossings
+
+The staircase bench ran outside CI at the crossings of the specification's ranges, 30 samples each: ss at 85 C and
+1.62 V, ff at -40 C and 1.98 V, sf and fs at 27 C, and tt at -40 C and 85 C (`signoff/crossings.toml`, which adds
+those corners to the locked ones, and `python -m jestile.study.crossings`). Every binding row holds at every
+crossing in both variants: all samples monotonic, every calibration found, nominal DNL at most 0.178 LSB, and the
+worst sigma 1.273 % of full scale against 2.0833 %.
+
+Coarse (run X1):
+
+| Corner | Monotonic | Word found | Words | DNL, nominal | DNL, worst sample | Worst sigma (% FS) | Bits | Sigma at 10 nA, 1 uA |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 30 of 30 | 30 of 30 | 26 to 27 | 0.131 | 0.468 (sample 15) | 0.835 (code 31) | 4.32 | 0.913, 0.961 |
+| ff_cold | 30 of 30 | 30 of 30 | 24 to 26 | 0.122 | 0.969 (sample 11) | 1.273 (code 31) | 3.71 | 0.943, 1.099 |
+| sf | 30 of 30 | 30 of 30 | 24 to 26 | 0.089 | 0.618 (sample 11) | 1.177 (code 31) | 3.82 | 1.203, 1.050 |
+| fs | 30 of 30 | 30 of 30 | 26 to 27 | 0.080 | 0.766 (sample 11) | 0.959 (code 31) | 4.12 | 0.979, 0.923 |
+| tt_cold | 30 of 30 | 30 of 30 | 24 to 26 | 0.173 | 1.017 (sample 11) | 0.921 (code 31) | 4.18 | 1.086, 0.880 |
+| tt_hot | 30 of 30 | 30 of 30 | 25 to 27 | 0.178 | 0.528 (sample 15) | 1.193 (code 31) | 3.80 | 1.218, 0.743 |
+
+Fine-trim (run X2):
+
+| Corner | Monotonic | Word found | Words | DNL, nominal | DNL, worst sample | Worst sigma (% FS) | Bits | Sigma at 10 nA, 1 uA |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 30 of 30 | 30 of 30 | 16 to 19 | 0.126 | 0.607 (sample 2) | 0.567 (code 31) | 4.88 | 0.592, 0.799 |
+| ff_cold | 30 of 30 | 30 of 30 | 13 to 16 | 0.123 | 0.705 (sample 11) | 0.672 (code 31) | 4.63 | 0.672, 0.650 |
+| sf | 30 of 30 | 30 of 30 | 13 to 17 | 0.090 | 0.623 (sample 2) | 0.595 (code 15) | 4.81 | 0.683, 0.591 |
+| fs | 30 of 30 | 30 of 30 | 16 to 19 | 0.083 | 0.554 (sample 11) | 0.531 (code 31) | 4.97 | 0.576, 0.986 |
+| tt_cold | 30 of 30 | 30 of 30 | 14 to 17 | 0.176 | 0.756 (sample 11) | 0.777 (code 31) | 4.42 | 0.674, 0.949 |
+| tt_hot | 30 of 30 | 30 of 30 | 15 to 18 | 0.178 | 0.660 (sample 2) | 0.586 (code 31) | 4.83 | 0.636, 1.095 |
+
+Stretch rows that would be missed at the crossings, as they are at the locked corners: `precision4` of the coarse cell
+at ff_cold (1.273 %), sf (1.177 %) and tt_hot (1.193 %); `cal_range` of the coarse cell with the reference 25 % high at
+every crossing; `dnl_mc` at every crossing but the coarse cell's ss_hot (up to 1.017 LSB at tt_cold, sample 11). They
+stand in the open list under the locked corners' rows. The 10 nA and 1 uA sigmas are taken over 30 samples here,
+against the locked rows' 20 at tt.
