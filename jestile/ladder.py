@@ -486,6 +486,27 @@ def simulate(devices, gate, bits, drain_voltage, corner="tt", temperature=27.0, 
     return staircase([values[f"branch_{name}"] for name in drains[:-1]])
 
 
+def linear_split_dnl(devices, bits, prefix=""):
+    """DNL of a ladder in which every finger conducts in proportion to its width, as under the long-device law at
+    any inversion level: the split of a linear ladder of conductances."""
+    nodes = ["VSS"] + [f"{prefix}n{k}" for k in range(2, bits + 1)]
+    drains = [f"{prefix}d{bit}" for bit in reversed(range(bits))] + [f"{prefix}dt"]
+    pairs = [{nodes[k], nodes[k + 1]} for k in range(bits - 1)]
+    shunt, series = np.zeros(bits + 1), np.zeros(bits - 1)
+    for device in devices:
+        ends = {device.drain, device.source}
+        placed = [k for k, name in enumerate(drains) if name in ends]
+        if placed:
+            shunt[placed[0]] += device.width
+        elif ends in pairs:
+            series[pairs.index(ends)] += device.width
+        else:
+            raise ModelError(f"a finger between {device.source} and {device.drain} is neither a shunt nor a series "
+                             f"element")
+    branches, _, _ = split(shunt, series)
+    return fom.dnl(staircase(branches[0]))
+
+
 def lsb_error(model, reference):
     """Largest difference at any code, each staircase in its own endpoint LSB."""
     return float(np.max(np.abs(model / (model[-1] / (len(model) - 1)) - reference / (reference[-1] / (len(reference) - 1)))))

@@ -220,22 +220,10 @@ def with_options(fixed, options, step):
 def long_device_dnl(devices):
     """DNL under the long-device law, where every finger conducts in proportion to its width whatever the
     inversion level, so the split is that of a linear ladder of conductances."""
-    nodes = ["VSS"] + [f"{PREFIX}n{k}" for k in range(2, BITS + 1)]
-    drains = [f"{PREFIX}d{bit}" for bit in reversed(range(BITS))] + [f"{PREFIX}dt"]
-    pairs = [{nodes[k], nodes[k + 1]} for k in range(BITS - 1)]
-    shunt, series = np.zeros(BITS + 1), np.zeros(BITS - 1)
-    for device in devices:
-        ends = {device.drain, device.source}
-        placed = [k for k, name in enumerate(drains) if name in ends]
-        if placed:
-            shunt[placed[0]] += device.width
-        elif ends in pairs:
-            series[pairs.index(ends)] += device.width
-        else:
-            raise ProofError(f"a finger between {device.source} and {device.drain} is neither a shunt nor a series "
-                             f"element")
-    branches, _, _ = ladder.split(shunt, series)
-    return fom.dnl(ladder.staircase(branches[0]))
+    try:
+        return ladder.linear_split_dnl(devices, BITS, PREFIX)
+    except ladder.ModelError as error:
+        raise ProofError(str(error)) from None
 
 
 @dataclass

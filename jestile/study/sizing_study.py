@@ -176,21 +176,10 @@ def symmetric_dnl(devices, bits=BITS):
     """DNL of the ladder when every element conducts in proportion to its total width, the symmetric source law."""
     if len({device.length for device in devices}) != 1:
         raise StudyError("the symmetric-law ladder needs one length for every finger")
-    nodes = ["VSS"] + [f"n{k}" for k in range(2, bits + 1)]
-    drains = [f"d{bit}" for bit in reversed(range(bits))] + ["dt"]
-    pairs = [{nodes[k], nodes[k + 1]} for k in range(bits - 1)]
-    shunt, series = np.zeros(bits + 1), np.zeros(bits - 1)
-    for device in devices:
-        ends = {device.drain, device.source}
-        placed = [k for k, name in enumerate(drains) if name in ends]
-        if placed:
-            shunt[placed[0]] += device.width
-        elif ends in pairs:
-            series[pairs.index(ends)] += device.width
-        else:
-            raise StudyError(f"a finger between {device.source} and {device.drain} is neither a shunt nor a series element")
-    branches, _, _ = ladder.split(shunt, series)
-    return fom.dnl(ladder.staircase(branches[0]))
+    try:
+        return ladder.linear_split_dnl(devices, bits)
+    except ladder.ModelError as error:
+        raise StudyError(str(error)) from None
 
 
 LAW_SETTINGS = ("low", "high")
