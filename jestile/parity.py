@@ -1,7 +1,6 @@
 """Compares a cell's xschem schematic with the netlister's SPICE in netgen."""
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -13,6 +12,7 @@ from pathlib import Path
 
 from . import config as configs
 from . import kit as kits
+from . import xschem
 from . import netlist as netlister
 from .layout import tiler
 
@@ -93,32 +93,15 @@ def _run(command, cwd, env=None):
 
 
 def export(schematic, cell, work, kit):
-    """The schematic's netlist as a subcircuit named cell, in work."""
+    """The schematic's netlist as a subcircuit named cell, in work; xschem names the top subcircuit after the file."""
     schematic = Path(schematic)
     if not schematic.is_file():
         raise ParityError(f"no schematic at {schematic}")
-    xschem = _tool("xschem")
-    rcfile = kit_file(kit, "libs.tech/xschem/xschemrc")
-
-    # xschem names the top subcircuit after the file, and without a ~/.xschem it can exit 1 with no netlist.
-    work = Path(work)
-    home = work / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    source = work / "schematic" / f"{cell}.sch"
-    source.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(schematic, source)
-    netlist = work / f"{cell}.xschem.spice"
-    env = dict(os.environ, HOME=str(home), PDK_ROOT=str(kit.root().parent))
-
-    done = _run([xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-                 "--tcl", "set undo_type memory; set lvs_netlist 1",
-                 "-o", str(work), "-N", netlist.name, str(source)], work, env)
-    if done.returncode != 0:
-        raise ParityError(f"xschem exited with status {done.returncode} on {schematic}: "
-                          f"{(done.stderr or done.stdout).strip()[-400:] or 'no message'}")
-    if not netlist.is_file():
-        raise ParityError(f"xschem wrote no netlist for {schematic}")
-    return netlist
+    try:
+        return xschem.netlist({schematic: f"{cell}.sch"}, f"{cell}.sch", work, kit,
+                              tcl="set undo_type memory; set lvs_netlist 1")
+    except xschem.XschemError as error:
+        raise ParityError(str(error)) from None
 
 
 def subcircuit(path, cell=None):

@@ -1,22 +1,19 @@
 """xschem symbols of the cells, with their pins in the netlister's port order, and testbenches that place them."""
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import config as configs
+from . import xschem
 from .layout import tiler
 from .schematic import LABEL, XSCHEM_VERSION
 
 VSOURCE = "devices/vsource.sym"
 ISOURCE = "devices/isource.sym"
 CODE = "devices/code_shown.sym"
-TIMEOUT = 120  # s, for xschem
 
 # pin directions as the kit's symbols give them: supplies and bias are inputs
 DIRECTIONS = {"IREF": "in", "IOUT": "out", "D": "out", "T": "out", "DUMP": "inout", "VSS": "in", "VCAS": "in",
@@ -270,44 +267,11 @@ def export(testbench, cell, work, kit):
         raise SymbolError(f"no testbench at {testbench}")
     if not symbol.is_file():
         raise SymbolError(f"no symbol at {symbol}, next to the testbench")
-    xschem = shutil.which("xschem")
-    if xschem is None:
-        raise SymbolError("xschem is not installed (not found on PATH)")
-    rcfile = kit.root() / "libs.tech/xschem/xschemrc"
-    if not rcfile.is_file():
-        raise SymbolError(f"the kit has no xschemrc at {rcfile}")
-
-    # xschem finds a symbol outside the kit's libraries only in its working folder, and without a ~/.xschem it
-    # can exit 1 with no netlist.
-    work = Path(work)
-    home = work / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    folder = work / "schematic"
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in (testbench, symbol):
-        shutil.copyfile(path, folder / path.name)
-    netlist = work / f"{testbench.stem}.spice"
-    env = dict(os.environ, HOME=str(home), PDK_ROOT=str(kit.root().parent))
-
-    # Status 10 is an undriven net or another netlist error. xschem prints its messages only when its input is a
-    # pipe, so it gets an empty one.
-    command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set undo_type memory",
-               "-o", str(work), "-N", netlist.name, testbench.name]
     try:
-        done = subprocess.run(command, cwd=folder, env=env, input="", capture_output=True, text=True,
-                              timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SymbolError(f"xschem ran for more than {TIMEOUT} s on {testbench}") from None
-    except OSError as error:
-        raise SymbolError(f"xschem cannot be started: {error}") from None
-    if done.returncode != 0:
-        errors = [line for line in (done.stdout + done.stderr).splitlines() if line.startswith("Error")]
-        raise SymbolError(f"xschem exited with status {done.returncode} on {testbench}: "
-                          f"{'; '.join(errors)[-400:] or 'no message'}")
-    if not netlist.is_file():
-        raise SymbolError(f"xschem wrote no netlist for {testbench}")
-    text = netlist.read_text()
-    if "IS MISSING" in text:
+        netlist = xschem.netlist({testbench: testbench.name, symbol: symbol.name}, testbench.name, work, kit)
+    except xschem.XschemError as error:
+        raise SymbolError(str(error)) from None
+    if "IS MISSING" in netlist.read_text():
         raise SymbolError(f"xschem did not find a symbol of {testbench}: {netlist}")
     return netlist
 

@@ -193,7 +193,7 @@ def test_lef_of_a_garbled_layout_fails(tmp_path):
     garbled.write_text("not a layout\n")
     result = run_lef("configs/coarse.toml", garbled, "--cell", "dac5", "--out", tmp_path / "dac5.lef")
     assert result.returncode == 1
-    assert "cannot be read" in result.stderr and "Traceback" not in result.stderr
+    assert "could not be read" in result.stderr and "Traceback" not in result.stderr
 
 
 def test_lef_of_a_cell_with_an_unlabelled_port_fails(tmp_path):

@@ -141,7 +141,7 @@ def column_candidates(driver, net):
                     yield x, y - y % 5, pin.x
 
 
-def bring_out(wires, layers, rows, ring, ports, gate, contacts):
+def bring_out(wires, layers, rows, ring, ports, contacts):
     """Draw a met3 pin on the bottom ring side for every port, and label it there.
 
     contacts maps a net to met1 contact points (x, y) that may carry a stacked via1 and via2 (the spine's gate

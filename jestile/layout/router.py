@@ -309,7 +309,7 @@ def route(rows, ports, gate):
 
     # every port at the bottom edge
     try:
-        pins = pin_wiring.bring_out(wires, layers, rows, ring, ports, gate, contacts)
+        pins = pin_wiring.bring_out(wires, layers, rows, ring, ports, contacts)
     except pin_wiring.PinError as error:
         raise RoutingError(str(error)) from None
     return wires, ring, pins

@@ -9,11 +9,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-import klayout.db as db
-
 from .. import config as configs
 from .. import kit as kits
-from ..layout import tiler
+from ..layout import ring_check, tiler
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SCRIPT = ROOT / "lef" / "lef.tcl"
@@ -28,16 +26,10 @@ class LefError(ValueError):
 
 def labelled(gds, cell, kit):
     """Texts on the met3 label layer of the cell's top level."""
-    if not Path(gds).is_file():
-        raise LefError(f"no layout at {gds}; build it first with make layout")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds} cannot be read: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise LefError(f"{gds} holds no cell {cell}")
+        layout, top = ring_check.read(gds, cell)
+    except ring_check.RingError as error:
+        raise LefError(f"{error}; build the layout first with make layout") from None
     index = layout.find_layer(*kit.layer("met3.label"))
     if index is None:
         return set()
