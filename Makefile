@@ -4,13 +4,13 @@ VARIANTS := coarse fine-trim
 BUILD := build/$(VARIANT)
 SOURCES := $(wildcard jestile/*.py jestile/layout/*.py)
 CELLS := dac5 digimos5
-DRAWN := $(CELLS) $(addsuffix _wired,$(CELLS))
 LADDERS ?= 20
 SEED ?= 1
 ARRAY := build/array
 ROWS := row_digimos row_small row_coarse row_fine
 
-.PHONY: all variants layout netlist views check-ring signoff proof crossings array array-layout test clean
+.PHONY: all variants layout netlist views route routed check-route check-ring signoff proof crossings array \
+	array-layout test clean
 
 all: variants array
 
@@ -18,9 +18,9 @@ all: variants array
 variants:
 	status=0; for variant in $(VARIANTS); do $(MAKE) VARIANT=$$variant check-ring signoff proof || status=1; done; exit $$status
 
-layout netlist: $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds)
+layout netlist: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
-$(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds $(BUILD)/netlist/$(cell).spice) &: configs/$(VARIANT).toml $(SOURCES)
+$(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/netlist/$(cell).spice) &: configs/$(VARIANT).toml $(SOURCES)
 	$(PYTHON) -m jestile build configs/$(VARIANT).toml --out $(BUILD)
 
 # LEF abstracts by Magic; digimos5 is signed off with the coarse variant only
@@ -31,7 +31,22 @@ views: layout
 check-ring: layout
 	$(foreach cell,$(CELLS),$(PYTHON) -m jestile.layout.ring_check configs/$(VARIANT).toml $(BUILD)/gds/$(cell).gds --cell $(cell) &&) true
 
-signoff: layout views
+# OpenROAD routes a wrapper of each signed-off cell against its committed LEF; a fault that leaves the LEF alone
+# is built without this step and keeps the route
+route:
+	$(foreach cell,$(LEF_CELLS),$(PYTHON) -m jestile.layout.routed route configs/$(VARIANT).toml --cell $(cell) \
+		--lef lef/$(VARIANT)/$(cell).lef --route $(BUILD)/route/$(cell) &&) true
+
+# the route merged with the cell's layout, and the check that no route metal crosses the cell
+ROUTED = $(PYTHON) -m jestile.layout.routed $(1) configs/$(VARIANT).toml --cell $(2) --lef lef/$(VARIANT)/$(2).lef \
+	--route $(BUILD)/route/$(2) --gds $(BUILD)/gds/$(2).gds --out $(BUILD)
+routed: layout
+	$(foreach cell,$(LEF_CELLS),$(call ROUTED,merge,$(cell)) &&) true
+
+check-route:
+	$(foreach cell,$(LEF_CELLS),$(call ROUTED,check,$(cell)) &&) true
+
+signoff: layout views route routed check-route
 	signoff run signoff/dac5.toml -D variant=$(VARIANT)
 
 # the ladder model from the extracted netlist against the signed-off staircases, and against the pair-cut fault's

@@ -455,9 +455,10 @@ to it. These are that finding and the cases met while mending it.
        experiment relabels ports and never wires to them, so nothing caught it.
      - serious, fixed
      - Every port is a met3 pin on the bottom edge over the ring (``doc/layout.md``, Pins). ``LAW`` joins its pads
-       in met4. ``dac5_wired`` and ``digimos5_wired`` wire every pin out to their own edge.
-     - Signoff's DRC and LVS of both wrappers in CI; the ``pins_blocked`` fault (the ``LAW`` line drawn back in
-       met2 over the pads) fails ``lvs`` of ``dac5_wired``; ``tests/test_pins.py``.
+       in met4. The first wrappers, ``dac5_wired`` and ``digimos5_wired``, wired every pin straight down to their
+       own edge; routed wrappers replace them (case P9).
+     - Signoff's DRC and LVS of the routed wrappers in CI; the ``pins_blocked`` fault (the ``LAW`` line drawn back
+       in met2 over the pads) fails ``lvs`` of ``dac5``; ``tests/test_pins.py``.
    * - P2
      - ``IOUT`` runs between ``IREF`` and ``DUMP`` over its whole length in the driver row, so at the 0.34 um
        track pitch a via2 pad (0.28 um across) comes 0.13 um from both neighbours, under the kit's 0.14 um.
@@ -474,9 +475,122 @@ to it. These are that finding and the cases met while mending it.
    * - P4
      - Magic's ``lef write -hide`` puts obstruction rectangles on ``nwell`` and ``pwell`` into the LEF, although
        the cell draws no well.
-     - minor, open
-     - Left as Magic writes it; signoff's ``lef`` check passes the abstract.
-     - The committed LEF files under ``lef/``.
+     - minor, fixed
+     - The obstructions are now written from the layout (case P6), on li1 to met5 only.
+     - ``test_committed_lef_obstructs_every_metal_over_the_whole_cell``.
+
+The abstract and the routed wrapper
+-----------------------------------
+
+The fourth review rebuilt both variants, compared each LEF abstract with its layout by area, and routed the
+committed abstracts in OpenROAD against the kit's hd technology LEF, with IO pins above the cell. OpenROAD reached
+every pin, but the abstract was short in four ways and the straight wrappers proved no more than the cell's own DRC.
+Cases P5 to P9 are its findings, and P10 to P14 were met while mending them. The figures of the routes are run W of
+``doc/layout.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - P5
+     - No pin had a direction or use. OpenROAD read all 26 pins of ``dac5`` as input signals, ``VSS`` and ``DUMP``
+       included, and routed ``VSS`` as a 0.3 um signal wire.
+     - serious, fixed
+     - ``lef/lef.tcl`` sets each pin's class and use before ``lef write``: ``VSS`` ground, ``DUMP`` power,
+       ``IOUT`` output and ``IREF`` and ``VCAS`` input, all three analog, every other pin an input signal.
+     - ``test_committed_lef_has_every_port_with_its_direction_and_use`` reads them back from every committed LEF;
+       ``test_lef_with_a_wrong_direction_or_use_fails``.
+   * - P6
+     - The abstract left the cell open above met2: met3 was obstructed over the drop band only, met4 over the
+       ``LAW`` line, met5 nowhere. With IO pins above the cell OpenROAD routed 21 of 26 nets straight over the
+       ladders.
+     - serious, fixed
+     - The obstructions are rewritten from the layout: li1, met1, met2, met4 and met5 over the whole cell, pin row
+       included, and met3 over the whole cell but the pin shapes, which they meet. No layer is left open, so no
+       shield is drawn.
+     - ``test_committed_lef_obstructs_every_metal_over_the_whole_cell``; the ``abstract_open`` fault (the
+       obstructions cut back) fails ``make check-route`` in signoff's faults check in both variants, and
+       ``test_an_abstract_open_above_met2_lets_the_route_cross_the_cell`` routes it.
+   * - P7
+     - Five pieces of met3 in each ``dac5`` (0.824 um2) and six in ``digimos5`` lay under no pin and no
+       obstruction: the top 0.305 um of the current and supply drops, over their via2, which Magic's pin shapes
+       leave out, and ``LAW``'s 0.5 um via3 pad beside its 0.34 um pin, where a wire that the abstract
+       allows lands 0.22 um from real metal. Signoff's ``lef`` check printed 0 such pieces, because it takes metal
+       within two spacings of a pin or obstruction as covered, so it does not see metal that sticks out beside a pin
+       into open space.
+     - moderate, fixed; signoff's miss open
+     - Each pin is now all of its net's met3, and ``LAW``'s pin is as wide as its pad, so the two are one rectangle.
+       An own test stands in for that part of signoff's check, and the open list keeps a ``tool:`` row for it.
+     - ``test_committed_lef_covers_every_piece_of_metal`` (the layout's metal on li1 to met5 minus every PIN and
+       OBS rectangle, by area, must be empty for every committed LEF), with the planted cases
+       ``test_metal_left_outside_every_pin_and_obstruction_is_found`` and
+       ``test_metal_under_a_cut_back_obstruction_is_found``; ``jestile.views.lef`` refuses such an abstract;
+       ``test_every_pin_covers_all_of_its_met3``. The row ``release:view:lef-cover`` of ``signoff/pending``.
+   * - P8
+     - The layout's box was 119.395 by 16.30 um against a SIZE of 119.135 by 16.04 um: the ring's implant, and the
+       pwell obstruction that Magic wrote from it, stuck out 0.13 um on every side, so two cells abutted by SIZE
+       overlapped their implants.
+     - moderate, fixed
+     - The cell's boundary lies 0.135 um outside the ring's tap, the implant is drawn out to it and every pin reaches
+       it. Cells abutted by their boundaries merge their implants and keep the kit's 0.27 um between their taps.
+       The cell box grows by 1.4 um2 (``doc/layout.md``, Area).
+     - ``test_every_drawn_layer_lies_inside_the_boundary``, ``test_every_pin_touches_the_bottom_edge``;
+       ``jestile.views.lef`` refuses a layout that reaches past SIZE
+       (``test_rewrite_refuses_a_layer_outside_the_boundary``).
+   * - P9
+     - ``dac5_wired`` carried each pin straight down 2 um at its own width, which the cell's own DRC already shows.
+       OpenROAD reached the pins with wrong-way met3 stubs, jogs and via3s below the cell, shapes never checked
+       against the real layout. A layout patch does not change the committed LEF, so a route cannot see
+       ``pins_blocked``.
+     - serious, fixed
+     - Routed wrappers: OpenROAD routes every pin from IO pins on the far edge against the committed LEF, KLayout
+       merges the route with the cell's GDS, and signoff's DRC and LVS hold ``dac5_routed`` in both variants and
+       ``digimos5_routed`` in the coarse run. ``make check-route`` refuses route metal inside the cell beyond its
+       pins, a pin without a wire and a placed cell that differs from its GDS. ``pins_blocked`` fails ``lvs`` of
+       ``dac5``.
+     - Signoff's ``drc`` and ``lvs`` of the routed wrappers and ``make check-route`` in CI (run W: no violations,
+       2689, 1693 and 3120 um of wire); ``tests/test_routed.py``.
+   * - P10
+     - KLayout's LEF/DEF reader places the foreign cell at the component's location and leaves out the macro's
+       ORIGIN (1.455, 15.275 um), so every route landed beside its pin; the first merge failed the check with 26
+       pins without a wire.
+     - serious, fixed
+     - The merge moves the instance to the location plus the ORIGIN, after checking that KLayout put it at the
+       location.
+     - ``test_merge_places_the_cell_at_its_location_plus_the_lef_origin``;
+       ``test_a_route_beside_its_pins_is_found`` moves it back.
+   * - P11
+     - A pin of two rectangles (``LAW``'s 0.34 um drop under its 0.5 um via3 pad) got no access point in
+       OpenROAD's detailed router (``DRT-0073``), so the route stopped.
+     - moderate, fixed
+     - ``LAW``'s drop is drawn at the pad's width, so its pin is one rectangle.
+     - ``test_law_pin_and_its_via3_pad_make_one_rectangle``; ``make route`` in CI.
+   * - P12
+     - With the cell's bottom edge 0.2 um below a global routing cell boundary, each pin fell in a global cell that
+       lies over the obstructed block. The global router found no way out of it but across the block and ended
+       with congestion (and, with congestion allowed, sent the detailed router over the cell).
+     - moderate, fixed
+     - The cell is placed with its bottom edge 1 um below a boundary of the 6.9 um global routing cells, and the
+       script fails when no boundary lies there.
+     - ``test_plan_leaves_the_cell_bottom_just_under_a_global_routing_cell_boundary``; the check in
+       ``route/route.tcl``.
+   * - P13
+     - OpenROAD refuses to connect a signal net to a pin of use ground or power (``DRT-0307``), and routes no
+       special net.
+     - moderate, fixed
+     - ``VSS`` and ``DUMP`` are special nets with a scripted 0.5 um wire from their IO pin to their pin, which the
+       merge reads from SPECIALNETS.
+     - ``test_special_wires_run_from_their_io_pin_to_their_pin``; signoff's ``lvs`` of the routed wrappers.
+   * - P14
+     - With the pins 0.885 um tall a pin's label sat at its centre, 2.5 nm off the kit's 5 nm grid.
+     - minor, fixed
+     - The label is put on the grid below the centre.
+     - ``test_layout_is_flat_and_on_grid``.
 
 Found while proving the ladder model
 ------------------------------------

@@ -1,4 +1,4 @@
-"""Command line: python -m jestile build CONFIG [--out build] [--cell NAME]; each cell is written with its wrapper."""
+"""Command line: python -m jestile build CONFIG [--out build] [--cell NAME]."""
 
 import argparse
 import sys
@@ -6,18 +6,16 @@ import sys
 from . import config as configs
 from . import kit as kits
 from . import netlist
-from .layout import draw, tiler, wrapper
+from .layout import draw, tiler
 
 
 def build(args):
     config = configs.check_geometry(configs.load(args.config))
     for cell in args.cell or list(tiler.CELLS):
-        block = tiler.CELLS[cell](config)
-        for placement in (block, wrapper.Wired(block)):
-            gds = draw.write(placement, config.kit, f"{args.out}/gds/{placement.cell}.gds")
-            spice = netlist.write(placement, config.kit, f"{args.out}/netlist/{placement.cell}.spice")
-            fingers = len(block.devices())
-            print(f"{placement.cell}: {fingers} fingers, {placement.area_um2():.1f} um2, {gds}, {spice}")
+        placement = tiler.CELLS[cell](config)
+        gds = draw.write(placement, config.kit, f"{args.out}/gds/{placement.cell}.gds")
+        spice = netlist.write(placement, config.kit, f"{args.out}/netlist/{placement.cell}.spice")
+        print(f"{placement.cell}: {len(placement.devices())} fingers, {placement.area_um2():.1f} um2, {gds}, {spice}")
 
 
 def main(argv=None):
@@ -30,7 +28,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         build(args)
-    except (configs.ConfigError, kits.KitError, ValueError) as error:  # the tiler's, router's and wrapper's errors too
+    except (configs.ConfigError, kits.KitError, ValueError) as error:  # the tiler's and router's errors too
         print(f"jestile: {error}", file=sys.stderr)
         return 2
     return 0

@@ -15,6 +15,7 @@ import pytest
 from jestile import config as configs
 from jestile import kit as kits
 from jestile.layout import array as arrays
+from jestile.layout import primitives as prim
 from jestile.layout import tiler
 from jestile.study import array as study
 
@@ -141,7 +142,7 @@ def test_ring_drop_refuses_an_empty_row():
 
 def test_cross_sides_take_up_to_half_of_a_long_row(block, coarse_config):
     array = arrays.Array("row_test", block, 60, 1)
-    x0, _, x1, _ = block.bbox()
+    x0, x1 = block.ring.x0, block.ring.x1
     figures = [arrays.ring_drop(60, array.pitch / 1000, (x1 - x0) / 1000, arrays.block_current(array),
                                 arrays.strap_conductance(coarse_config.kit), cross=cross) for cross in (True, False)]
     crossed, straight = figures
@@ -156,7 +157,7 @@ def test_block_current_is_the_whole_ladder_at_full_scale():
 def test_stack_refuses_a_row_just_past_the_limit(block, coarse_config):
     kit = coarse_config.kit
     array = arrays.Array("row_test", block, 10, 1)
-    x0, _, x1, _ = block.bbox()
+    x0, x1 = block.ring.x0, block.ring.x1
     drop = arrays.ring_drop(10, array.pitch / 1000, (x1 - x0) / 1000, arrays.block_current(array),
                             arrays.strap_conductance(kit))
     assert drop > 0
@@ -214,11 +215,11 @@ def test_neighbours_share_a_ring_side(three, block):
     assert three.centres_um() == [0.0, -three.pitch / 1000, -2 * three.pitch / 1000]
 
 
-def test_bbox_spans_one_ring_and_two_pitches(three, block):
+def test_bbox_spans_one_block_and_two_pitches(three, block):
     ring = block.ring
     x0, y0, x1, y1 = three.bbox()
-    assert (x0, x1, y1) == (ring.x0, ring.x1, ring.y1)
-    assert y1 - y0 == (ring.y1 - ring.y0) + 2 * three.pitch
+    assert (x0, x1, y1) == (ring.x0 - prim.EDGE, ring.x1 + prim.EDGE, ring.y1 + prim.EDGE)
+    assert y1 - y0 == (ring.y1 - ring.y0) + 2 * prim.EDGE + 2 * three.pitch
     assert three.area_um2() == pytest.approx((x1 - x0) * (y1 - y0) / 1e6, rel=1e-12)
 
 

@@ -145,10 +145,8 @@ def test_build_refuses_a_geometry_the_sizing_did_not_cover(cases, tmp_path, caps
 def test_build_draws_both_cells_of_the_sized_configuration(cases, tmp_path):
     from jestile.__main__ import main
     assert main(["build", str(cases.parent.parent / "configs" / "coarse.toml"), "--out", str(tmp_path)]) == 0
-    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == ["dac5.gds", "dac5_wired.gds", "digimos5.gds",
-                                                                         "digimos5_wired.gds"]
-    assert sorted(path.name for path in (tmp_path / "netlist").iterdir()) == ["dac5.spice", "dac5_wired.spice",
-                                                                             "digimos5.spice", "digimos5_wired.spice"]
+    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == ["dac5.gds", "digimos5.gds"]
+    assert sorted(path.name for path in (tmp_path / "netlist").iterdir()) == ["dac5.spice", "digimos5.spice"]
 
 
 @pytest.mark.parametrize("case, words", [

@@ -1,15 +1,12 @@
-"""Pins at the bottom edge, the wired wrapper and the LEF abstract."""
+"""Pins at the bottom edge."""
 
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from jestile import config, netlist
-from jestile.layout import draw, pins, router, tiler, wrapper
-from jestile.views import lef
+from jestile import config
+from jestile.layout import draw, pins, router, tiler
 
 ROOT = Path(__file__).resolve().parent.parent
 VARIANTS = [("coarse", "dac5"), ("coarse", "digimos5"), ("fine-trim", "dac5")]
@@ -43,8 +40,20 @@ def test_every_port_has_one_met3_pin_on_the_bottom_edge(drawn):
     for label in labels:
         holding = [box for box in boxes if box.contains(db.Point(label.x, label.y))]
         assert len(holding) == 1, label.string
-        assert holding[0].bottom == placement.ring.y0, label.string
+        assert holding[0].bottom == placement.bbox()[1], label.string
         assert holding[0].top <= placement.ring.y0 + pins.PIN_HEIGHT, label.string
+
+
+def test_every_drawn_layer_lies_inside_the_boundary(drawn):
+    placement, layout, top, kit = drawn
+    box = top.bbox()
+    assert (box.left, box.bottom, box.right, box.top) == placement.bbox()
+    boundary = db.Region(top.shapes(layout.find_layer(*kit.layer("boundary"))))
+    assert boundary.bbox() == box
+    # the ring's tap keeps half the kit's tap spacing from the edge, so abutted cells keep all of it
+    tap = db.Region(top.shapes(layout.find_layer(*kit.layer("tap")))).bbox()
+    assert tap.left - box.left == box.top - tap.top == 135
+    assert 2 * 135 >= round(kit.rule("diff_space") * 1000)
 
 
 def test_no_label_is_left_inside_the_ring(drawn):
@@ -56,7 +65,7 @@ def test_no_label_is_left_inside_the_ring(drawn):
 def test_current_and_supply_pins_are_wide(drawn):
     placement = drawn[0]
     for port, (x0, _, x1, _) in placement.pins.items():
-        expected = pins.WIDE_PIN if port in pins.WIDE else pins.MET3_WIDTH
+        expected = pins.VIA3_PAD if port == "LAW" else pins.WIDE_PIN if port in pins.WIDE else pins.MET3_WIDTH
         assert x1 - x0 == expected, port
     assert {"IREF", "IOUT", "DUMP", "VCAS", "VSS"} & set(placement.ports) <= set(pins.WIDE)
 
@@ -108,114 +117,23 @@ def test_search_keeps_met2_clear_of_other_nets():
     assert pins.search([(2000, -12000, None)], layers, "IOUT", ring) is None
 
 
-# wrapper
-
-def test_wrapper_wires_every_pin_to_its_bottom_edge():
-    block = tiler.dac5(load("coarse"))
-    wired = wrapper.Wired(block)
-    shapes = wired.shapes()
-    bottom = wired.bbox()[1]
-    assert bottom == block.bbox()[1] - wrapper.MARGIN
-    for port in block.ports:
-        x0, y0, x1, _ = block.pins[port]
-        assert (x0, bottom, x1, y0 + wrapper.OVERLAP) in shapes.boxes["met3"], port
-    assert sorted(label.text for label in shapes.labels) == sorted(block.ports)
-    assert {label.y for label in shapes.labels} == {bottom + wrapper.LABEL_LENGTH // 2}
+def test_law_pin_and_its_via3_pad_make_one_rectangle(drawn):
+    placement, layout, top, kit = drawn
+    metal = db.Region(top.shapes(layout.find_layer(*kit.layer("met3")))).merged()
+    x0, y0, x1, _ = placement.pins["LAW"]
+    law = metal.interacting(db.Region(db.Box(x0, y0, x1, y0 + 10)))
+    assert law.count() == 1 and law.is_box()
+    assert law.bbox().width() == pins.VIA3_PAD
 
 
-def test_wrapper_refuses_a_block_without_a_pin():
-    block = tiler.dac5(load("coarse"))
-    del block.pins["W0"]
-    with pytest.raises(wrapper.WrapperError, match="no pin for W0"):
-        wrapper.Wired(block).shapes()
-
-
-def test_wrapper_netlist_places_the_cell_by_position():
-    configuration = load("coarse")
-    block = tiler.digimos(configuration)
-    text = netlist.subcircuit(wrapper.Wired(block), configuration.kit)
-    assert text.splitlines() == [f".subckt digimos5_wired {' '.join(block.ports)}",
-                                 f"X1 {' '.join(block.ports)} digimos5", ".ends digimos5_wired"]
-
-
-def test_wrapper_layout_places_the_cell_once():
-    configuration = load("coarse")
-    layout = draw.layout(wrapper.Wired(tiler.dac5(configuration)), configuration.kit)
-    top = layout.cell("dac5_wired")
-    assert [layout.cell(index).name for index in top.each_child_cell()] == ["dac5"]
-
-
-# LEF
-
-def committed(variant, cell):
-    return (ROOT / "lef" / variant / f"{cell}.lef").read_text()
-
-
-@pytest.mark.parametrize("variant, cell", VARIANTS)
-def test_committed_lef_has_every_port(variant, cell):
-    placement = tiler.CELLS[cell](load(variant))
-    lef.check(committed(variant, cell), placement.cell, placement.ports)
-
-
-def test_lef_without_a_pin_fails():
-    placement = tiler.dac5(load("coarse"))
-    text = committed("coarse", "dac5")
-    start = text.index("  PIN W0\n")
-    end = text.index("  END W0\n") + len("  END W0\n")
-    with pytest.raises(lef.LefError, match="no pin for W0"):
-        lef.check(text[:start] + text[end:], "dac5", placement.ports)
-
-
-def test_lef_of_another_cell_or_with_a_stray_pin_fails():
-    placement = tiler.dac5(load("coarse"))
-    text = committed("coarse", "dac5")
-    with pytest.raises(lef.LefError, match="not dac5"):
-        lef.check(text.replace("MACRO dac5", "MACRO dac6"), "dac5", placement.ports)
-    with pytest.raises(lef.LefError, match="not ports: W5"):
-        lef.check(text.replace("  PIN W4\n", "  PIN W5\n  END W5\n  PIN W4\n", 1), "dac5", placement.ports)
-    with pytest.raises(lef.LefError, match="no macro"):
-        lef.check("garbled\n", "dac5", placement.ports)
-
-
-def run_lef(*arguments):
-    return subprocess.run([sys.executable, "-m", "jestile.views.lef", *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300)
-
-
-def test_lef_without_a_layout_fails(tmp_path):
-    result = run_lef("configs/coarse.toml", tmp_path / "none.gds", "--cell", "dac5", "--out", tmp_path / "dac5.lef")
-    assert result.returncode == 1
-    assert "no layout at" in result.stderr and "Traceback" not in result.stderr
-
-
-def test_lef_of_a_garbled_layout_fails(tmp_path):
-    garbled = tmp_path / "dac5.gds"
-    garbled.write_text("not a layout\n")
-    result = run_lef("configs/coarse.toml", garbled, "--cell", "dac5", "--out", tmp_path / "dac5.lef")
-    assert result.returncode == 1
-    assert "could not be read" in result.stderr and "Traceback" not in result.stderr
-
-
-def test_lef_of_a_cell_with_an_unlabelled_port_fails(tmp_path):
-    configuration = load("coarse")
-    layout = draw.layout(tiler.dac5(configuration), configuration.kit)
-    top = layout.cell("dac5")
-    index = layout.find_layer(*configuration.kit.layer("met3.label"))
-    for shape in list(top.shapes(index).each()):
-        if shape.text.string == "W0":
-            top.shapes(index).erase(shape)
-    gds = tmp_path / "dac5.gds"
-    layout.write(str(gds))
-    result = run_lef("configs/coarse.toml", gds, "--cell", "dac5", "--out", tmp_path / "dac5.lef")
-    assert result.returncode == 1
-    assert "no met3 pin label for W0" in result.stderr
-    assert not (tmp_path / "dac5.lef").exists()
-
-
-def test_magic_writes_a_pin_for_every_port(tmp_path):
-    configuration = load("coarse")
-    placement = tiler.digimos(configuration)
-    gds = draw.write(placement, configuration.kit, tmp_path / "digimos5.gds")
-    result = run_lef("configs/coarse.toml", gds, "--cell", "digimos5", "--out", tmp_path / "digimos5.lef")
-    assert result.returncode == 0, result.stderr
-    assert lef.pins((tmp_path / "digimos5.lef").read_text()) == placement.ports
+def test_every_port_has_a_direction_and_use():
+    assert pins.role("VSS") == ("inout", "ground")
+    assert pins.role("DUMP") == ("inout", "power")
+    assert pins.role("IOUT") == ("output", "analog")
+    assert pins.role("IREF") == pins.role("VCAS") == ("input", "analog")
+    assert pins.role("WB4") == pins.role("C0") == pins.role("LAW") == ("input", "signal")
+    for variant, cell in VARIANTS:
+        for port in tiler.CELLS[cell](load(variant)).ports:
+            pins.role(port)
+    with pytest.raises(pins.PinError, match="W10 has no direction"):
+        pins.role("W10")

@@ -174,9 +174,8 @@ def stack(cell, block, count, ladders_per_block, kit, limit=RING_DROP_LIMIT):
     if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
         raise ArrayError(f"an array needs a whole number of blocks, not {count!r}")
     array = Array(cell, block, int(count), ladders_per_block)
-    x0, _, x1, _ = block.bbox()
-    drop = array.rise = ring_drop(array.count, array.pitch / 1000, (x1 - x0) / 1000, block_current(array),
-                                  strap_conductance(kit))
+    drop = array.rise = ring_drop(array.count, array.pitch / 1000, (block.ring.x1 - block.ring.x0) / 1000,
+                                  block_current(array), strap_conductance(kit))
     if drop > limit:
         raise ArrayError(f"{cell}: {array.ladders} ladders in {count} blocks raise the ring {drop * 1e6:.0f} uV above "
                          f"its feeds, more than the {limit * 1e6:.0f} uV that the ring's taps may carry without VSS "

@@ -1,5 +1,6 @@
 """Every port brought to the cell's bottom edge as a met3 pin over the guard ring."""
 
+import re
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -17,9 +18,22 @@ MET2_SPACE = 140
 MET3_SPACE = 300
 MET3_WIDTH = 340          # a signal pin, wide enough to enclose its via2
 WIDE_PIN = 500            # current and supply pins
-PIN_HEIGHT = 750          # met3 area of a signal pin 0.255 um2, over the kit's 0.24
+PIN_HEIGHT = 750          # from the ring's outer edge; with the cell's edge below it a signal pin has 0.30 um2
 LAW_LINE = 400            # met4
 WIDE = ("IREF", "IOUT", "D", "DUMP", "VCAS", "VSS", "G", "T")
+
+# direction and use of the current, bias and supply ports in the abstract; every other port is a digital input
+ANALOG = {
+    "VSS": ("inout", "ground"),
+    "DUMP": ("inout", "power"),
+    "IOUT": ("output", "analog"),
+    "D": ("output", "analog"),
+    "T": ("output", "analog"),
+    "IREF": ("input", "analog"),
+    "G": ("input", "analog"),
+    "VCAS": ("input", "analog"),
+}
+DIGITAL = re.compile(r"^(W|WB|C|CB|B|BB|S|SB)\d$|^LAW$")
 STEP = 20
 JOG = 3000                # nm, the farthest a via2 is moved aside from a column in met2
 
@@ -63,17 +77,32 @@ class Layers:
         return all(abs(x - vx) >= VIA2 + 200 or abs(y - vy) >= VIA2 + 200 for vx, vy in self.via2)
 
 
+def role(port):
+    """(direction, use) of a port as the abstract gives them."""
+    if port in ANALOG:
+        return ANALOG[port]
+    if DIGITAL.match(port):
+        return "input", "signal"
+    raise PinError(f"the port {port} has no direction or use")
+
+
 def centred(x, y, width, height):
     return (x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
 
 
 def pin_width(net):
+    if net == "LAW":
+        return VIA3_PAD
     return WIDE_PIN if net in WIDE else MET3_WIDTH
+
+
+def bottom(ring):
+    return ring.edge()[1]
 
 
 def drop_box(net, x, top, ring):
     width = pin_width(net)
-    return (x - width // 2, ring.y0, x - width // 2 + width, top)
+    return (x - width // 2, bottom(ring), x - width // 2 + width, top)
 
 
 def jog(x, y, via1):
@@ -165,12 +194,13 @@ def bring_out(wires, layers, rows, ring, ports, contacts):
         layers.add_metal2(pin.net, stub)
         wires.centred("via2", pin.x, ring_y, VIA2, VIA2)
         layers.via2.append((pin.x, ring_y))
-        box = (pin.x - MET3_WIDTH // 2, ring.y0, pin.x + MET3_WIDTH // 2, ring.y0 + PIN_HEIGHT)
+        box = (pin.x - MET3_WIDTH // 2, bottom(ring), pin.x + MET3_WIDTH // 2, ring.y0 + PIN_HEIGHT)
         wires.box("met3", *box)
         pins.setdefault(pin.net, box)
         layers.metal3.append((pin.net, box))
 
-    # LAW: a via stack on each of its pads, joined by a met4 line; its pin hangs from the first pad
+    # LAW: a via stack on each of its pads, joined by a met4 line; its pin hangs from the first pad at the via3
+    # pad's width, so that pin and pad make one rectangle
     law = sorted(pin.x for pin in pads if pin.net == "LAW")
     if law:
         y = pad_y["LAW"]
@@ -186,10 +216,10 @@ def bring_out(wires, layers, rows, ring, ports, contacts):
             layers.metal3.append(("LAW", pad3))
             wires.centred("via3", x, y, VIA3, VIA3)
         wires.box("met4", law[0] - VIA3_PAD // 2, y - LAW_LINE // 2, law[-1] + VIA3_PAD // 2, y + LAW_LINE // 2)
-        box = (law[0] - MET3_WIDTH // 2, ring.y0, law[0] + MET3_WIDTH // 2, y)
+        box = (law[0] - VIA3_PAD // 2, bottom(ring), law[0] + VIA3_PAD // 2, y)
         wires.box("met3", *box)
         layers.metal3.append(("LAW", box))
-        pins["LAW"] = (box[0], ring.y0, box[2], ring.y0 + PIN_HEIGHT)
+        pins["LAW"] = (box[0], bottom(ring), box[2], ring.y0 + PIN_HEIGHT)
 
     # every other port: a via2 on its own metal and a met3 drop to the bottom edge
     for net in ports:
@@ -204,7 +234,7 @@ def bring_out(wires, layers, rows, ring, ports, contacts):
         box = drop_box(net, found.x, drop_top(found.y), ring)
         wires.box("met3", *box)
         layers.metal3.append((net, box))
-        pins[net] = (box[0], ring.y0, box[2], ring.y0 + PIN_HEIGHT)
+        pins[net] = (box[0], bottom(ring), box[2], ring.y0 + PIN_HEIGHT)
 
     # the rail last: a via stack on the ring's bottom strap, wherever the other pins leave room
     if "VSS" in ports:
@@ -221,5 +251,6 @@ def bring_out(wires, layers, rows, ring, ports, contacts):
     for net in ports:
         x0, y0, x1, y1 = pins[net]
         wires.box("met3.pin", x0, y0, x1, y1)
-        wires.label(net, "met3.label", (x0 + x1) // 2, (y0 + y1) // 2)
+        x, y = (x0 + x1) // 2, (y0 + y1) // 2
+        wires.label(net, "met3.label", x - x % 5, y - y % 5)
     return pins

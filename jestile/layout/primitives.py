@@ -31,6 +31,9 @@ PAD_LI = 330
 PAD_METAL = 320
 RING_LI = 330
 IMPLANT_MARGIN = 130
+# The cell's edge lies this far outside the ring's tap, with the ring's implant drawn out to it, so that two cells
+# abutted by their boundaries share one implant edge and keep the kit's 0.27 um between their taps.
+EDGE = 135
 ISLAND_GAP = 270
 
 
@@ -270,9 +273,8 @@ class GuardRing:
                 shapes.centred("licon", x, y, CUT, CUT)
                 shapes.centred("mcon", x, y, CUT, CUT)
 
-        # implant and straps, as four sides each
-        margin = IMPLANT_MARGIN
-        for layer, inset, width in (("psdm", -margin, w + 2 * margin), ("li", (w - RING_LI) // 2, RING_LI),
+        # implant out to the cell's edge, and straps, as four sides each
+        for layer, inset, width in (("psdm", -EDGE, w + EDGE + IMPLANT_MARGIN), ("li", (w - RING_LI) // 2, RING_LI),
                                     ("met1", (w - self.strap) // 2, self.strap)):
             x0, y0, x1, y1 = self.x0 + inset, self.y0 + inset, self.x1 - inset, self.y1 - inset
             shapes.box(layer, x0, y0, x1, y0 + width)
@@ -292,6 +294,10 @@ class GuardRing:
         inset = (self.width - self.strap) // 2
         x0, y0, x1, y1 = self.x0 + inset, self.y0 + inset, self.x1 - inset, self.y1 - inset
         return [Pin(self.net, x0 + self.strap // 2, y0, y1, "strap"), Pin(self.net, x1 - self.strap // 2, y0, y1, "strap")]
+
+    def edge(self):
+        """The cell's boundary: (x0, y0, x1, y1)."""
+        return self.x0 - EDGE, self.y0 - EDGE, self.x1 + EDGE, self.y1 + EDGE
 
     def metal_inner(self):
         """Inner edges of the met1 strap: (x0, y0, x1, y1)."""

@@ -46,10 +46,10 @@ def table(placement):
     rows = sum(part.area for part in parts(placement))
     x0, y0, x1, y1 = placement.bbox()
     lines.append(f"| combs, spine, contacts, gaps and ring | | | | {box - rows:.0f} |")
-    lines.append(f"| ring box | {len(placement.devices())} | {(x1 - x0) / 1000:.2f} | {(y1 - y0) / 1000:.2f} | {box:.0f} |")
+    lines.append(f"| cell box | {len(placement.devices())} | {(x1 - x0) / 1000:.2f} | {(y1 - y0) / 1000:.2f} | {box:.0f} |")
     gates = gate_area(placement)
     lines.append("")
-    lines.append(f"Gate area {gates:.1f} um2, gate density {gates / box:.3f} of the ring box.")
+    lines.append(f"Gate area {gates:.1f} um2, gate density {gates / box:.3f} of the cell box.")
     return "\n".join(lines)
 
 

@@ -99,7 +99,7 @@ class Placement:
         return sorted(found)
 
     def bbox(self):
-        return self.ring.x0, self.ring.y0, self.ring.x1, self.ring.y1
+        return self.ring.edge()
 
     def area_um2(self):
         x0, y0, x1, y1 = self.bbox()

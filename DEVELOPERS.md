@@ -27,6 +27,8 @@ It must end with exit status 0. It installs the package and its test extra with 
 | `tests/cases/` | test inputs that we write |
 | `tests/fixtures/` | files taken from elsewhere |
 | `tests/faults/` | patches that plant a deliberate bug in a copy of the project |
+| `lef/` | the committed LEF abstracts and the Magic script that writes them |
+| `route/` | the OpenROAD script of the routed wrappers |
 | `doc/` | the design review table and the study reports |
 
 Ngspice runs use one thread and fixed seeds, and control loops are bounded by counts. Build output, GDS,

@@ -74,18 +74,34 @@ fine-trim `dac5`, whose 6-bit calibration ladder has its first branch wired to `
 and LAW.
 
 Every port of both cells is a met3 pin on the cell's bottom edge, over the guard ring, in the order of the driver
-row: 0.5 um wide for the current and supply pins and 0.34 um for the others (`doc/layout.md`, Pins, gives the
-table). The build also writes `dac5_wired` and `digimos5_wired`, which place the cell and draw a met3 wire from
-every pin 2 um down to their own edge; signoff checks them in DRC and LVS like the cells. `make views` writes the
-LEF abstract of each signed-off cell with Magic's `lef write -hide` (the script is `lef/lef.tcl`, run by
-`python -m jestile.views.lef`, which refuses a missing layout, a port without a met3 pin label and a LEF without a
-pin of the port list). The committed copies are `lef/coarse/dac5.lef`, `lef/coarse/digimos5.lef` and
-`lef/fine-trim/dac5.lef`; signoff's `lef` check holds each to its layout, and its `rebuilt` check holds the
-committed copy to the one just written. After a layout change, `make views VARIANT=NAME` and a copy of
-`build/NAME/lef/*.lef` into `lef/NAME/` renew them.
+row: 0.5 um wide for the current and supply pins and `LAW`, and 0.34 um for the others (`doc/layout.md`, Pins,
+gives the table). The cell's boundary lies 0.135 um outside the ring's tap, every drawn layer lies inside it and
+every pin reaches its bottom edge, so cells may be abutted by their boundaries (`doc/layout.md`, Boundary and
+abutment).
 
-`python -m jestile build configs/coarse.toml --out build/coarse` writes `gds/` and `netlist/` for both cells and
-their wrappers (`--cell` picks one); it refuses a configuration whose finger geometry differs from the one its series factor was
+`make views` writes the LEF abstract of each signed-off cell: Magic's `lef write -hide` (`lef/lef.tcl`) with each
+pin's direction and use (`VSS` inout ground, `DUMP` inout power, `IOUT` output analog, `IREF` and `VCAS` input
+analog, the rest input signal), after which `python -m jestile.views.lef` replaces the pin shapes with all of each
+net's met3 and the obstructions with li1 to met5 over the whole cell, met3 all but the pins. It refuses a missing
+layout, a port without a met3 pin label, a layout that reaches past SIZE, a pin with the wrong direction or use,
+a pin without a shape or listed twice, a size that is not positive, a line it cannot read, and any metal under no
+pin and no obstruction. The committed copies are `lef/coarse/dac5.lef`, `lef/coarse/digimos5.lef` and
+`lef/fine-trim/dac5.lef`; signoff's `lef` check holds each to its layout, its `rebuilt` check holds the committed
+copy to the one just written, and `tests/test_lef.py` measures the metal outside every pin and obstruction by area,
+which signoff's count misses beside a pin (design review P7). After a layout change, `make views VARIANT=NAME` and a
+copy of `build/NAME/lef/*.lef` into `lef/NAME/` renew them.
+
+The routed wrappers `dac5_routed` (both variants) and `digimos5_routed` (coarse) show that a chip's router reaches
+every pin against the committed abstract alone. `make route` runs OpenROAD (`route/route.tcl`, given its plan by
+`python -m jestile.layout.routed route`) on the kit's hd technology LEF and standard tracks, with every signal's IO
+pin on the wrapper's top edge above the cell and `VSS` and `DUMP` drawn as special wires, and refuses a route with a
+violation left. `make routed` merges the route with the cell's GDS in KLayout's LEF/DEF reader, and `make
+check-route` refuses a placed cell that differs from its GDS, route metal inside the cell beyond its pins, and a pin
+without a wire. Signoff holds the merged wrappers in DRC and LVS. A fault that leaves the LEF alone is built without
+`make route`, so it keeps the route (`doc/layout.md`, The routed wrapper).
+
+`python -m jestile build configs/coarse.toml --out build/coarse` writes `gds/` and `netlist/` for both cells
+(`--cell` picks one); it refuses a configuration whose finger geometry differs from the one its series factor was
 sized for. `doc/layout.md` describes the floorplan, the rows and pitches, the routing and the gradient placement.
 
 The array experiment stacks copies of `digimos5` or `dac5` into rows that share their guard ring sides
@@ -194,7 +210,7 @@ the seeds from the folders and asks for exactly 30 samples of one draw in each g
 10 nA and 1 uA full scales of the locked rows, so `--at` picks one full scale (`ifs=10`, or `none` for the deck's own).
 `--bench uncalibrated` reads the uncalibrated bench.
 
-Nine faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
+Ten faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -205,7 +221,8 @@ Nine faults are planted by `signoff run` in a copy of the project, as patches in
 | ring tap removed | the third tap segment of the guard ring left out of the drawing | the ring check |
 | ring implant gap | 1 um of the ring's P+ implant left out across its top side, between tap contacts | the ring check |
 | ring strap break | 1 um of the ring's li and met1 strap left out across its top side, with the contacts under it | the ring check |
-| pins blocked | the `LAW` line drawn again in met2 at the height of the gate pads, over the bit pins' stubs | `lvs` of `dac5_wired` |
+| pins blocked | the `LAW` line drawn again in met2 at the height of the gate pads, over the bit pins' stubs | `lvs` of `dac5` |
+| abstract open | the met3 to met5 obstructions of the committed `dac5` LEF cut back to the band of the pin drops, met4 to the `LAW` line (a patch for each variant) | `make check-route`: the route crosses the cell |
 
 `signoff/array.toml` names the four rows of the array experiment (`doc/array.md`), which `make array` checks with
 `signoff run signoff/array.toml --only drc,lvs,faults` (so its last line is SIGNOFF PARTIAL) and extracts with

@@ -38,6 +38,10 @@ The pitches, sizes and ring rises below are printed by `python -m jestile.study.
 | `row_coarse` | `dac5`, a pair | `configs/coarse.toml` | 15.54 | 119.1 | 155.9 | 389.0 |
 | `row_fine` | `dac5`, a pair | `configs/fine-trim.toml` | 15.54 | 143.7 | 155.9 | 389.0 |
 
+Since the commit that brings the routed wrappers, each block's edge lies 0.135 um outside its ring, so every row is
+0.27 um wider and longer than in run B (119.405 by 215.17 um for 20 digi-MOS ladders, as the CI run's `make array`
+prints it); the pitches, the devices and the ring rises, which follow the rings, are unchanged.
+
 `configs/small.toml` is the coarse configuration with units of W = L = 3 um, the size of the paper's array. Its
 series factor of 0.84 was sized for the 6 um unit and was not searched again for this one.
 

@@ -9,8 +9,9 @@ LVS compares the two.
 
 ## Runs
 
-Every figure below names one of these runs. Runs R, D, C and F were made on 2026-12-24 from commit fdd011d, and
-run P on the commit that brings the pins to the edge, with the kit under `PDK_ROOT` (`sky130A`).
+Every figure below names one of these runs. Runs R, D, C and F were made on 2026-12-24 from commit fdd011d, run P
+on the commit that brings the pins to the edge, and runs E and W on the commit that brings the routed wrappers,
+with the kit under `PDK_ROOT` (`sky130A`).
 
 | Run | Command | What it makes |
 |---|---|---|
@@ -19,6 +20,8 @@ run P on the commit that brings the pins to the edge, with the kit under `PDK_RO
 | C | `make` (the layout, the ring check and `signoff run signoff/dac5.toml`) | DRC, LVS, extraction, the area row and the faults |
 | F | the fine-trim `dac5` drawn by `tiler.dac5` under the name `dac5fine`, and `signoff run --only drc,lvs` on a configuration of that one cell in `build/` | DRC and LVS of the fine-trim floorplan, outside CI |
 | P | `python -m jestile.layout.report configs/coarse.toml --cell dac5 --pins` (and `--cell digimos5`, and `configs/fine-trim.toml`), on the commit that brings the pins to the edge | the pin table |
+| E | runs R and P again on the commit that brings the routed wrappers, whose cell edge lies 0.135 um outside the ring | the cell boxes, gate densities and pin widths |
+| W | `make route routed check-route VARIANT=coarse` (and `fine-trim`) on the committed LEFs, as `make` runs it in CI; each route's figures are in `build/VARIANT/route/CELL/route.txt` | the router's violation count and wire length |
 
 ## Rows and pitches
 
@@ -54,14 +57,15 @@ row. The rail's tracks run into the ring's met1 strap on the right.
 ## Pins
 
 Every port leaves the cell on its bottom edge as a met3 pin over the guard ring, so a router reaches it from below
-without crossing the cell. A pin starts at the ring's outer edge and is 0.75 um tall. The current and supply pins
-(`IREF`, `IOUT`, `DUMP`, `VCAS`, `VSS`, and `D`, `T` and `G` in `digimos5`) are 0.5 um wide and the others 0.34 um,
-the least that encloses a via2. The pins sit in the order of the driver row, because each hangs from its own
-metal:
+without crossing the cell. A pin starts at the cell's edge and reaches 0.75 um above the ring's outer edge. The
+current and supply pins (`IREF`, `IOUT`, `DUMP`, `VCAS`, `VSS`, and `D`, `T` and `G` in `digimos5`) are 0.5 um
+wide, `LAW` is 0.5 um wide as well, and the others are 0.34 um, the least that encloses a via2. The pins sit in the
+order of the driver row, because each hangs from its own metal:
 
 - each switch gate pad takes a via1 and a met2 stub that runs down over the ring's met1 strap to a via2 under its
   pin, so a bit pin lies exactly under its pad;
-- the `LAW` pads take a via stack up to a met4 line that joins them, and the pin hangs from the first of them;
+- the `LAW` pads take a via stack up to a met4 line that joins them, and the pin hangs from the first of them at
+  the width of its via3 pad, so that pin and pad make one rectangle;
 - `IREF`, `IOUT`, `DUMP` and `D` take a via2 on their driver-row track, `T` on a short track beside its column,
   `VCAS` a via1 and via2 on the cascode comb's contact, and `G` on the spine's contact; a met3 drop runs from there
   to the pin;
@@ -71,13 +75,11 @@ The driver row's tracks are 0.35 um apart, so that a via2 pad (0.28 um across) l
 the tracks beside it. The router searches each track from its middle outwards for a place where the via2 pad keeps
 0.14 um from every other net's met2 and the drop keeps 0.3 um from every other net's met3, and refuses a cell where
 a port finds none. Nothing but the pin wiring uses met3 and met4, and the ring stays closed in li and met1. The
-ring box of each cell is the same as before the pins (1910.9, 2305.3 and 1336.7 um2, as `python -m jestile build`
-prints them).
+ring box of each cell is the same as before the pins (1910.9, 2305.3 and 1336.7 um2).
 
-`dac5_wired` and `digimos5_wired` place the cell and draw a met3 wire from every pin 2 um down to their own bottom
-edge, where the wire is labelled. Signoff checks both wrappers in DRC and LVS, so every pin can be reached without
-a short. The pin table below is printed by `python -m jestile.layout.report CONFIG --cell CELL --pins` (run P); x is
-the pin's centre from the ring's left edge.
+The pin table below is printed by `python -m jestile.layout.report CONFIG --cell CELL --pins` (runs P and E); x is
+the pin's centre from the ring's left edge. Run E gives the same positions as run P, and `LAW` 0.50 um wide where run
+P gave 0.34 um.
 
 Coarse `dac5`:
 
@@ -88,7 +90,7 @@ Coarse `dac5`:
 | CB4 | 11.810 | 0.34 |
 | C1 | 36.680 | 0.34 |
 | CB1 | 37.460 | 0.34 |
-| LAW | 41.860 | 0.34 |
+| LAW | 41.860 | 0.50 |
 | W2 | 44.480 | 0.34 |
 | WB2 | 45.260 | 0.34 |
 | IREF | 46.215 | 0.50 |
@@ -117,7 +119,7 @@ Fine-trim `dac5`:
 | VSS | 1.000 | 0.50 |
 | C1 | 36.680 | 0.34 |
 | CB1 | 37.460 | 0.34 |
-| LAW | 41.860 | 0.34 |
+| LAW | 41.860 | 0.50 |
 | W2 | 44.480 | 0.34 |
 | WB2 | 45.260 | 0.34 |
 | C4 | 51.470 | 0.34 |
@@ -147,7 +149,7 @@ Fine-trim `dac5`:
 |---|---|---|
 | G | 0.955 | 0.50 |
 | VSS | 1.760 | 0.50 |
-| LAW | 40.060 | 0.34 |
+| LAW | 40.060 | 0.50 |
 | B2 | 43.490 | 0.34 |
 | BB2 | 44.270 | 0.34 |
 | T | 49.025 | 0.50 |
@@ -162,6 +164,71 @@ Fine-trim `dac5`:
 | B0 | 74.850 | 0.34 |
 | BB0 | 75.630 | 0.34 |
 | VCAS | 88.370 | 0.50 |
+
+## Boundary and abutment
+
+The cell's boundary (the `prBoundary` shape, and the LEF's SIZE) lies 0.135 um outside the guard ring's tap, and
+the ring's P+ implant is drawn out to it. Every drawn layer lies inside the boundary, and every pin touches its
+bottom edge. Two cells may therefore be abutted by their boundaries on any side: their implants meet and merge,
+and their taps stand 0.27 um apart, the kit's tap spacing. `tests/test_pins.py` holds the layout's box to the
+boundary and the tap to its 0.135 um, and `tests/test_lef.py` holds every pin to the bottom edge.
+
+## The abstract
+
+`make views` writes the LEF abstract of each signed-off cell with Magic's `lef write -hide` (`lef/lef.tcl`), after
+setting each pin's direction and use with Magic's `port class` and `port use`:
+
+| Pins | Direction | Use |
+|---|---|---|
+| `VSS` | inout | ground |
+| `DUMP` | inout | power |
+| `IOUT`, and `D` and `T` in `digimos5` | output | analog |
+| `IREF` and `VCAS`, and `G` in `digimos5` | input | analog |
+| the code, calibration and `LAW` pins | input | signal |
+
+Magic's `-hide` obstructs each layer only over the extent of what is drawn on it, set back about 0.4 um from every
+pin, and writes a pin's shape without the met3 over its via2. `python -m jestile.views.lef` therefore replaces both
+from the layout: each pin becomes all of its net's met3 (the drop with its via2 landing, and `LAW`'s via3 pad),
+and the obstructions cover li1, met1, met2, met4 and met5 over the whole cell and met3 over the whole cell but the
+pin shapes, which they meet. Nothing is left open for routing over the cell, because a digital wire over nA gates and
+ladder nodes couples straight into them, so no shield is drawn. The command refuses a layout that reaches outside
+the boundary, a pin without a shape or listed twice, a size that is not positive, a pin with the wrong direction or
+use, and any piece of metal on li1 to met5 that lies under no pin and no obstruction, measured by area.
+`tests/test_lef.py` measures that area for every committed LEF against the drawn layout, since signoff's `lef`
+check counts metal within two spacings of a pin or obstruction as covered (design review, case P7).
+
+## The routed wrapper
+
+`dac5_routed` (and `digimos5_routed` in the coarse run) shows that a router can reach every pin from outside,
+against the committed abstract alone, and signoff holds the route against the real layout. `python -m
+jestile.layout.routed route` writes a floorplan and a one-instance Verilog netlist, and `route/route.tcl` runs
+OpenROAD on them with the kit's hd technology LEF and its standard tracks
+(`libs.tech/openlane/sky130_fd_sc_hd/tracks.info`). The die leaves 10.12 um on either side of the cell, 12.8 um
+below it and 12 um above it. Every signal port gets a met4 IO pin on the top edge, spread over the cell's width in the
+order of the cell's pins, so that the short way to each runs over the cell. OpenROAD routes signal nets only, so
+`VSS` and `DUMP` are special nets: each gets a 0.5 um special wire from an IO pin at a top corner, down the die's
+side in met4, along the bottom in met3 on a track of its own, up in met4 to 1 um below its pin, and into the pin in
+met3.
+
+The global router's cells are 6.9 um square here (15 li1 pitches). The cell is placed with its bottom edge 1 um
+below a cell boundary, because a pin whose global cell lies mostly over the obstructed block can only be left
+across it; the script fails when that boundary is not where it should be. The detailed router runs one thread and at
+most 16 iterations, and `route` refuses a route with any violation left. `make routed` then merges the route with the
+cell's GDS in KLayout's LEF/DEF reader under the kit's `sky130A.map`: the technology LEF, the cell's LEF, and the
+DEF with the cell taken from its GDS. KLayout places the foreign cell at the component's location, while LEF puts
+the cell's own origin at the location plus the macro's ORIGIN (1.455, 15.275 um), so the merge moves the instance
+there. `make check-route` refuses a wrapper whose placed cell differs from its GDS on any layer, whose route metal
+lies inside the cell's boundary anywhere but on a pin of the cell, or that leaves a pin without a wire on it.
+Signoff's DRC and LVS then hold the merged wrapper.
+
+| Wrapper | Violations | Wire length (um) |
+|---|---|---|
+| `dac5_routed`, coarse (run W) | 0 | 2689 |
+| `digimos5_routed` (run W) | 0 | 1693 |
+| `dac5_routed`, fine-trim (run W) | 0 | 3120 |
+
+Each route reaches its pins from below: a met3 stub into the pin from a jog in met1, met2 or met3 in the channel
+under the cell, the nets running up the die's sides to the top edge.
 
 ## Drivers
 
@@ -183,16 +250,16 @@ line below the row, labelled `LAW`. The other switch gates each have a contact o
 
 ## Area
 
-The specification's area row holds `dac5` to 2500 um2. Signoff's box includes the ring's implant, 0.13 um beyond
-the tap on each side.
+The specification's area row holds `dac5` to 2500 um2. Signoff's box is the cell's boundary, 0.135 um beyond the
+ring's tap on each side, where the ring's implant ends (it was 0.13 um before run E, with the boundary on the tap).
 
-| Cell | Ring box (um2, run R) | Signoff's box (um2, run C) | Gate area (um2, run R) | Gate density |
+| Cell | Ring box (um2, run R) | Cell box (um2, run E) | Gate area (um2, run R) | Gate density of the cell box (run E) |
 |---|---|---|---|---|
-| `dac5`, coarse | 1911 | 1946.1 | 975.8 | 0.511 |
-| `digimos5` | 1337 | 1370.7 | 583.4 | 0.436 |
-| `dac5`, fine-trim | 2305 | 2347 (run F) | 1068.3 | 0.463 |
+| `dac5`, coarse | 1911 | 1947.5 | 975.8 | 0.501 |
+| `digimos5` | 1337 | 1372.0 | 583.4 | 0.425 |
+| `dac5`, fine-trim | 2305 | 2348.6 | 1068.3 | 0.455 |
 
-The coarse `dac5` by part (run R):
+The coarse `dac5` by part (run R; the cell box of run E is 119.41 by 16.31 um):
 
 | Part | Fingers | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|---|
@@ -243,11 +310,15 @@ rows; its gradient moves only the calibration steps.
 
 ## Faults of the layout
 
-| Fault | Patch | Caught by (run C) |
+Signoff plants each of these in a copy of the project in every CI run. Run C caught the first five; the pins
+blocked and abstract open faults are caught as listed since the commit that brings the routed wrappers.
+
+| Fault | Patch | Caught by |
 |---|---|---|
 | branch short | the verticals of `out_d1` and `out_d2` joined by a met2 wire across the calibration comb zone | `lvs` |
 | calibration switch open | the column of the branch-2 calibration switch to `IREF` left out | `lvs` |
 | ring tap removed | the third tap segment of the ring left out | the ring check |
 | ring implant gap | 1 um of the ring's P+ implant left out on its top side | the ring check |
 | ring strap break | 1 um of the ring's li and met1 strap left out on its top side, with the contacts under it | the ring check |
-| pins blocked | the `LAW` line drawn again in met2 at the height of the gate pads, over the bit pins' stubs | `lvs` of `dac5_wired` |
+| pins blocked | the `LAW` line drawn again in met2 at the height of the gate pads, over the bit pins' stubs | `lvs` of `dac5` |
+| abstract open | the met3 to met5 obstructions of the committed `dac5` LEF cut back to the band of the pin drops, met4 to the `LAW` line | `make check-route`: the route crosses the cell |
