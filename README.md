@@ -24,8 +24,11 @@ off in the coarse run only, and the fine-trim run notes the stretch row `uncalib
 build needs `PDK_ROOT` pointing at the folder that holds `sky130A`.
 
 The project's CI budget is 90 minutes on two cores, of which the two dac5 variants with their faults may take 50.
-A whole `.ci/run` on a clean clone of commit c55650d, pinned to two cores with `taskset -c 0,1` and alone on them,
-took 43 min 9 s on 2026-12-24 (run C1). The coarse variant took 16 min 38 s with its build (benches 8 min 23 s,
+The latest whole `.ci/run`, on a clean clone of commit 6c5225c (the routed wrappers), pinned to two cores with
+`taskset -c 0,1` while test runs of other work used the machine's other six cores, took 25 min 45 s on 2026-12-24
+(run C5), with SIGNOFF PASS for both variants. The parts are known from the earlier run C1, a whole `.ci/run` on
+a clean clone of commit c55650d, pinned to two cores with `taskset -c 0,1` and alone on them, which took 43 min 9 s
+on 2026-12-24. The coarse variant took 16 min 38 s with its build (benches 8 min 23 s,
 faults 8 min 14 s), the fine-trim variant 15 min 19 s (benches 6 min 51 s, faults 8 min 26 s), the array experiment
 of 20 ladders 8 min 8 s and the tests 2 min 51 s. Each variant runs 140 staircase runs, 3 compliance runs and 30 drift
 runs, and the coarse variant also the 30 uncalibrated runs of `digimos5`. A staircase run reads at most 8 calibration
@@ -167,7 +170,7 @@ the schematics have no wires.
 
 `schematics/dac5.sym` and `schematics/digimos5.sym` are xschem symbols of the two cells, for placing them in
 testbenches. xschem writes an instance's pins in the order they appear in the symbol, so the generator writes them in
-the netlister's port order, which it takes from the tiler. `python -m jestile.symbol configs/coarse.toml` writes both
+the netlister's port order, which it takes from the tiler. `python -m jestile.views.symbol configs/coarse.toml` writes both
 symbols, and with `--cell dac5 --bench benches/staircase.sp` it also writes `dac5_staircase_tb.sch`. That testbench
 places `dac5` on the nets of the deck's `Xdut` line, draws the deck's sources and holds the rest of the deck as text.
 The symbol stops xschem from descending into `dac5.sch` (`spice_sym_def`), so the netlist holds no `dac5` of its own.
@@ -261,7 +264,7 @@ calibration search keeps the same words and currents.
 | dnl | 0.5 LSB | 0.057 LSB, tt | 0.057 LSB, tt | 0.443 LSB |
 | precision_w01 to w31 | sigma 2.0833 % of full scale | 1.101 % at code 31, ff_hot, worst seed 10 | 0.834 % at code 24, ss_cold | 0.982 % (coarse: 6 sigma is 6.61 %, 3.92 bits, against 12.5 %) |
 | compliance | 2 % | 0.618 %, ff_hot | 0.614 %, ff_hot | 1.38 % |
-| area | 2500 um2 | 1946.1 um2 | 2347.0 um2 | 153 um2 (fine-trim) |
+| area | 2500 um2 | 1947.5 um2 (run C5; 1946.1 in C1) | 2348.6 um2 (run C5; 2347.0 in C1) | 151.4 um2 (fine-trim) |
 
 The precision in bits of each corner, from `python -m jestile.fom build/signoff/dac5-NAME` on the same run:
 
@@ -295,9 +298,11 @@ there (design review R8); it is reported as measured, since the specification ho
 
 | Figure | Value | Run |
 |---|---|---|
-| digimos5 bounding box | 1370.7 um2 | the same run, `digimos5.area_um2` of the coarse run |
+| digimos5 bounding box | 1370.7 um2 (1372.0 um2 with its edge 0.135 um outside the ring) | the same run, `digimos5.area_um2` of the coarse run (run C5) |
 | extracted wiring capacitance | 298.6 fF (coarse dac5), 335.2 fF (fine-trim dac5), 163.7 fF (digimos5) | the same run, `dac5.wiring_fF` and `digimos5.wiring_fF` |
 | the same with the pins at the edge | 306.2 fF, 342.6 fF and 169.7 fF; every specification figure of the table above unchanged | run C3, the `.ci/run` of commit 21ca372 on a clean clone |
+| the same with the pins reaching the cell's new edge | 306.5 fF, 342.9 fF and 169.9 fF; every specification figure of the table above unchanged but the area | run C5 |
+| the routed wrappers | 582.3 fF (coarse `dac5_routed`), 669.2 fF (fine-trim), 342.4 fF (`digimos5_routed`); boxes of 5740.8, 6751.7 and 5067.7 um2 | run C5, `*_routed.wiring_fF` and `*_routed.area_um2` |
 
 The uncalibrated spread was 0.0092 on the first digi-MOS drawing; the new drawing has other devices (wide cascode
 fingers, option fingers, new dummies), so the 30 fixed seeds draw other mismatch values.

@@ -10,7 +10,7 @@ LVS compares the two.
 ## Runs
 
 Every figure below names one of these runs. Runs R, D, C and F were made on 2026-12-24 from commit fdd011d, run P
-on the commit that brings the pins to the edge, and runs E and W on the commit that brings the routed wrappers,
+on the commit that brings the pins to the edge, and runs E and W on commit 6c5225c (run W is the route of the CI run C5 of the README),
 with the kit under `PDK_ROOT` (`sky130A`).
 
 | Run | Command | What it makes |
@@ -311,7 +311,7 @@ rows; its gradient moves only the calibration steps.
 ## Faults of the layout
 
 Signoff plants each of these in a copy of the project in every CI run. Run C caught the first five; the pins
-blocked and abstract open faults are caught as listed since the commit that brings the routed wrappers.
+blocked and abstract open faults are caught as listed since commit 6c5225c (run C5 of the README).
 
 | Fault | Patch | Caught by |
 |---|---|---|
