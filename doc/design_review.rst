@@ -618,12 +618,115 @@ Found while proving the ladder model
      - Against one more operating point in an ngspice run that has already loaded the kit, the model is about
        100 to 300 times faster a staircase, not 1000.
      - minor, open
-     - The model is 1484 times faster than a run of one operating point, as a bench sample runs, and 185 777
-       times in a batch of 10 000; the marginal time is reported beside them.
-     - ``python -m jestile.study.model_speed`` (run M4).
+     - The first benchmark's 1484 and 185 777 times did not count the model's own law run and do not hold (case
+       Q8). Against ngspice with the kit's mismatch models the model is now 2458 times faster at 10 000 staircases,
+       everything counted; against a deck that alters each finger's threshold without a new parse, 69 times, and
+       never more than 146.
+     - ``python -m jestile.study.model_speed`` (run M4 of ``doc/proof.md``).
    * - M3
      - At 10 nA and ff_hot an LSB is 0.32 nA, and the model leaves out the drains' junction leakage and the off
        switches' leakage; it comes within 0.003 LSB of the 0.1 LSB limit there.
      - minor, open
      - No signoff row runs that point, so CI does not meet it.
      - ``doc/proof.md``, Comparison.
+
+Fourth review: the proof and the readers
+----------------------------------------
+
+The fourth review fed the project's own checks bad input on main at 6f43156. The signed-off figures held (a fresh
+seed, 819206351, kept every sample of both variants monotonic and calibrated at tt, ss_cold and ff_hot). Each case
+below up to Q7 was written as a test first, and each such test failed on the code before its mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - Q1
+     - The proof's netlist reader took W and L only. A ladder finger with ``m=2`` or ``mult=2``, or changed to
+       another model (an lvt nfet, a pfet), still held at 0.1 LSB, while a doubled W failed by 3.8 LSB.
+     - serious, fixed
+     - ``ladder.read_netlist`` counts nf times m (or mult) fingers of W/nf, as the parity check does, and refuses a
+       finger on the ladder gate of any model but ``sky130_fd_pr__nfet_01v8``, a count that is not a whole number,
+       both ``m`` and ``mult`` on a line and a repeated key. With ``m=2`` on the weight-16 finger the proof now
+       fails by 3.07 LSB.
+     - ``test_a_doubled_ladder_finger_fails_the_proof``, ``test_a_multiplier_adds_parallel_fingers``,
+       ``test_a_finger_of_another_device_model_is_refused`` and the other reader cases of ``tests/test_proof.py``.
+   * - Q2
+     - ``--fault pair_cut_dnl`` held on a fault folder that was a plain copy of the clean run, because only the
+       agreement of the measured and modelled moves was asked.
+     - serious, fixed
+     - The measured step from 3 to 4 must also fall by at least 1 LSB (the planted fault moves it by about
+       -2.2 LSB), and a fault without a known planted move is refused.
+     - ``test_the_planted_move_must_be_measured`` (falls of 0.99 and 1.01 LSB, none, a rise),
+       ``test_command_fails_a_fault_run_that_copies_the_clean_run``.
+   * - Q3
+     - The proof read a nominal log with ``Error: simulation(s) aborted`` and held, took the process from the
+       deck's first line when the deck included another corner's file, and ended in a traceback on a log whose
+       outputs were all zero.
+     - serious, fixed
+     - The staircase is read through the strict reader of ``jestile.fom`` with its full-scale and below-zero
+       limits, every voltage must be above ground and the word a calibration word, and the process comes from the
+       included transistor parameters, which the first line and the other corner files must agree with. Each case is
+       refused in one line.
+     - ``test_a_log_that_the_strict_reader_refuses_is_refused``, ``test_the_corner_comes_from_the_included_files``,
+       ``test_command_refuses_a_bad_log_in_one_line``.
+   * - Q4
+     - Every nominal run had ``LAW`` low, so a doubled option finger passed at 0.007 LSB and nothing measured held
+       the fingers on which the series table rests.
+     - serious, fixed
+     - The proof runs the tt deck of the signoff run again with ``LAW`` high, under signoff's ngspice settings,
+       and compares it as ``tt_law_high`` (0.0084 LSB coarse, 0.0085 LSB fine-trim, on the signoff runs of C5). With
+       an option finger doubled that run fails by 0.52 LSB. Only the output ladder at tt and 100 nA is held so; the
+       series trim's settings wait for the trim itself.
+     - ``test_a_doubled_option_finger_fails_with_law_high``,
+       ``test_the_proof_makes_and_compares_its_own_law_high_run``; ``make proof`` in CI.
+   * - Q5
+     - The crossings report counted ``monotonic = 2`` in one sample and ``0`` in another as 30 of 30, dropped the
+       ``cal_range`` miss at ``cal_found = 7``, took error lines in the nominal and ``iref_pct`` logs, took sample
+       1's log copied over samples 2 to 10 (the precision4 miss of 1.181 % disappeared), and printed a sigma from two
+       samples.
+     - serious, fixed
+     - Flags must be exactly 0 or 1 and ``monotonic`` must agree with the printed staircase, every log is read
+       strictly, each sample's seed must be the one its folder names, two samples that print the same staircase are
+       refused, and ``--samples`` must be given and at least the locked rows' 30.
+     - ``tests/test_crossings.py``, on logs of a real three-sample run at ``ss_hot`` (``tests/fixtures/crossings``).
+   * - Q6
+     - ``python -m jestile.fom --seeds-from-run`` refused fresh-seed runs at ss_cold and ff_hot, because it refused
+       sample points that the locked rows do not name before it applied ``--corner`` and ``--at``.
+     - moderate, fixed
+     - With ``--seeds-from-run`` every corner and point of the run is read, ``--corner`` is applied first, and a
+       point that the limits do not sample takes its count from ``--samples``.
+     - ``test_real_fresh_run_at_every_corner`` and the other cases on ``tests/fixtures/fom_fresh_seeds_corners``
+       (three samples at tt, ss_cold and ff_hot, seed 41207).
+   * - Q7
+     - ``jestile.fom`` took sample 1's ``run.log`` copied into 14 other folders, each keeping its own ``run.sp``
+       (3.82 bits became 4.18), because the seed is checked in ``run.sp`` only.
+     - serious, fixed
+     - Two samples that print the same staircase to the last printed digit are refused, across corners and full
+       scales too; the crossings report uses the same check. A copy with one digit edited is not caught.
+     - ``test_copied_log_fails``, ``test_staircases_one_printed_digit_apart_are_read``,
+       ``test_command_line_fails_on_a_copied_real_log``.
+   * - Q8
+     - The speed benchmark's ratios were not like for like: the ngspice figure counted starting ngspice and loading
+       the kit, the model's left out its own law run (5.2 s, longer than a 4.4 s ngspice run of one point), and the
+       1484 times of ``doc/proof.md`` came out at 940 in the review.
+     - moderate, fixed in part
+     - Both sides now do the same work, N Monte Carlo staircases of 32 codes, each as a process of its own with its
+       set-up counted, at N = 1, 100, 1000 and (the model measured, ngspice extrapolated from its cost of a staircase
+       more) 10 000. The model loads a committed law table (``jestile/data/law_tables.json``, written by
+       ``python -m jestile.study.law_table``). Against ngspice with the kit's mismatch models it is 2458 times
+       faster at 10 000 staircases, within 0.1 LSB; against a deck that alters each finger's threshold with no new
+       parse it is 69 times faster, under the goal of 1000, which no count of staircases reaches there.
+     - ``python -m jestile.study.model_speed`` (run M4, outside CI, exit 1 below 1000 times against the kit's
+       mismatch); ``tests/test_model_speed.py``.
+   * - Q9
+     - ``jestile/symbol.py`` writes a view but sat in the package's top level.
+     - minor, fixed
+     - Moved to ``jestile/views/symbol.py`` beside ``lef.py``; the symbols and the testbench were written again and
+       differ only in the command named in their first line.
+     - ``tests/test_symbol.py``.

@@ -371,6 +371,17 @@ def check_seeds(found, asked, samples, limits, seeds_from_run):
                        + ", ".join(f"{point.label} at seed {start}" for point, start in others if start != first[1]))
 
 
+def check_copies(staircases):
+    """Refuse two (name, staircase) pairs whose values are equal, as a run.log copied into another sample's folder gives."""
+    seen = {}
+    for name, values in staircases:
+        key = tuple(float(value) for value in values)
+        if key in seen:
+            raise FomError(f"{seen[key]} and {name} print the same staircase to the last printed digit, "
+                           f"so one run.log is a copy of the other")
+        seen[key] = name
+
+
 def check_full_scale(array, seeds, full_scale, prefix):
     """Refuse currents below zero and staircases whose last code is far from the full scale."""
     codes = array.shape[1]
@@ -400,7 +411,8 @@ def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32
              seeds_from_run=False, samples=None, corners=None, at=None):
     """Bits of each sampled corner and condition of a signoff run, with the figures in percent of full scale by default.
 
-    seeds_from_run takes the seeds of a run drawn with signoff sim --seed from its folders, in place of 1 to N.
+    seeds_from_run takes the seeds of a run drawn with signoff sim --seed from its folders, in place of 1 to N, and also
+    reads the run's samples at points that the limits do not sample, whose count samples must then give.
     """
     folder = Path(run) / "spec" / bench
     if not folder.is_dir():
@@ -425,7 +437,7 @@ def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32
                            f"mismatch sample, with a corner ({', '.join(limits.corners)}) and a condition of {limits.path}")
         if not match:
             nominal.append(entry.name)
-        elif point not in limits.samples:
+        elif point not in limits.samples and not seeds_from_run:
             raise FomError(f"{entry}: {limits.path} samples {bench}.{prefix}NN at "
                            f"{', '.join(expected.label for expected in limits.samples)}, not at {point.label}")
         else:
@@ -437,19 +449,35 @@ def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32
     def order(point):
         return limits.corners.index(point.corner), point.conditions
 
-    held_conditions = sorted({point.conditions for point in found})
+    def wanted(point):
+        return (chosen is None or point.conditions == chosen) and (not corners or point.corner in corners)
+
     if chosen is None and seeds_from_run:
+        held = sorted((point for point in found if not corners or point.corner in corners), key=order)
+        held_conditions = sorted({point.conditions for point in held})
         if len(held_conditions) > 1:
-            shown = ", ".join(point.label for point in sorted(found, key=order))
-            raise FomError(f"{folder}: the run holds samples at more than one full scale or condition ({shown}); "
+            raise FomError(f"{folder}: the run holds samples at more than one full scale or condition "
+                           f"({', '.join(point.label for point in held)}); "
                            f"pick one with --at NAME=VALUE, or --at none for the deck's own values")
-        chosen = held_conditions[0]
-    asked = {point: samples or count for point, count in limits.samples.items()
-             if (chosen is None or point.conditions == chosen) and (not corners or point.corner in corners)}
+        if held_conditions:
+            chosen = held_conditions[0]
+
+    # signoff sim --corner draws every sampled row at the corners it is given, so a fresh run holds points that the
+    # limits never sample (ss_cold ifs=1000); these are read too, with the count from --samples
+    points = list(limits.samples)
+    if seeds_from_run:
+        points += sorted(set(found) - set(limits.samples), key=order)
+    points.sort(key=lambda point: limits.corners.index(point.corner))
+    asked = {point: samples or limits.samples.get(point) for point in points if wanted(point)}
     if not asked:
-        wanted = " with ".join(filter(None, [f"corner {', '.join(corners)}" if corners else "",
-                                             " ".join(f"{name}={value}" for name, value in chosen or ())]))
-        raise FomError(f"the limits do not sample {bench}.{prefix}NN at {wanted}")
+        shown = " with ".join(filter(None, [f"corner {', '.join(corners)}" if corners else "",
+                                            " ".join(f"{name}={value}" for name, value in chosen or ())]))
+        raise FomError(f"the limits do not sample {bench}.{prefix}NN at {shown}"
+                       + (", and the run holds no samples there" if seeds_from_run else ""))
+    uncounted = [point.label for point, count in asked.items() if count is None]
+    if uncounted:
+        raise FomError(f"the limits do not sample {bench}.{prefix}NN at {', '.join(uncounted)}, "
+                       f"so --samples must give the count")
     try:
         check_seeds(found, asked, samples, limits, seeds_from_run)
     except FomError as error:
@@ -457,7 +485,7 @@ def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32
     left_out = [f"{point.label} ({len(found[point])} samples)" for point in sorted(found, key=order) if point not in asked]
 
     # bits of each group
-    groups = []
+    groups, staircases = [], []
     for point in asked:
         seeds = sorted(found[point])
         rows = []
@@ -475,6 +503,13 @@ def read_run(run, bench="staircase", prefix="iout_w", full_scale=100.0, codes=32
         except FomError as error:
             raise FomError(f"{where}: {error}") from None
         groups.append(Group(point, seeds, mean, result, seeds[result.worst_sample]))
+        staircases += [(f"{point.label} seed {seed}", row) for seed, row in zip(seeds, rows)]
+
+    # copies, checked last so that a broken log or a full scale far off is named as such first
+    try:
+        check_copies(staircases)
+    except FomError as error:
+        raise FomError(f"{folder}: {error}") from None
     return Run(folder, bench, prefix, codes, limits.path, groups, nominal, seeds_from_run, samples, left_out)
 
 
@@ -515,7 +550,8 @@ def main(argv=None):
     parser.add_argument("--limits", default=LIMITS, help="locked limits that give the sample count of each corner and condition")
     parser.add_argument("--seeds-from-run", action="store_true",
                         help="take the seeds from the run's folders, for a run drawn with signoff sim --seed")
-    parser.add_argument("--samples", type=int, help="samples asked of each group, in place of the limits' count")
+    parser.add_argument("--samples", type=int,
+                        help="samples asked of each group, in place of the limits' count (needed where they sample none)")
     parser.add_argument("--corner", help="these corners only, with commas between them")
     parser.add_argument("--at", action="append", metavar="NAME=VALUE",
                         help="read the samples at this condition only (such as ifs=10), or none for the deck's own values")

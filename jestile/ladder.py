@@ -305,23 +305,57 @@ def measure(widths, length, gate, corner="tt", temperature=27.0, keep=None):
     return law
 
 
-def read_netlist(path, gate="G"):
-    """Ladder devices of a subcircuit: every finger whose gate is the ladder gate and whose ends differ."""
+LADDER_MODEL = "sky130_fd_pr__nfet_01v8"
+
+
+def device_count(path, number, parameters, name):
+    """A whole count of at least 1 from a device line (nf, m or mult), 1 when the line does not give it."""
+    text = parameters.get(name, "1")
+    if not text.isdigit() or int(text) < 1:
+        raise ModelError(f"{path}:{number}: {name}={text} is not a whole count of at least 1")
+    return int(text)
+
+
+def read_netlist(path, gate="G", model=LADDER_MODEL):
+    """Ladder devices of a subcircuit: every finger whose gate is the ladder gate and whose ends differ.
+
+    A device line of nf fingers and m (or mult) parallel devices gives nf times m fingers of W/nf, as parity counts
+    them. Every ladder finger must be of the model that the law is measured for."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"no netlist at {path}")
     devices = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         if not line[:1].upper() == "X":
             continue
         fields = line.split()
-        sizes = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
-        if len(fields) < 6 or "W" not in {k.upper() for k in sizes} or "L" not in {k.upper() for k in sizes}:
+        nets = [field for field in fields[1:] if "=" not in field]
+        pairs = [re.fullmatch(r"(\w+)=([^=]+)", field) for field in fields[1:] if "=" in field]
+        if not all(pairs):
             raise ModelError(f"{path}:{number}: unparsed device line {line!r}")
-        sizes = {key.upper(): float(value) for key, value in sizes.items()}
-        drain, device_gate, source = fields[1], fields[2], fields[3]
-        if device_gate == gate and drain != source:
-            devices.append(LadderDevice(drain, device_gate, source, sizes["W"], sizes["L"]))
+        pairs = [pair.groups() for pair in pairs]
+        parameters = {key.lower(): value for key, value in pairs}
+        if len(parameters) != len(pairs):
+            keys = [key.lower() for key, _ in pairs]
+            repeated = sorted({key.upper() for key in keys if keys.count(key) > 1})
+            raise ModelError(f"{path}:{number}: {' and '.join(repeated)} twice in {line!r}")
+        try:
+            width, length = float(parameters["w"]), float(parameters["l"])
+        except (KeyError, ValueError):
+            width = length = math.nan
+        if len(nets) != 5 or not (0 < width < math.inf and 0 < length < math.inf):
+            raise ModelError(f"{path}:{number}: unparsed device line {line!r}")
+        drain, device_gate, source, _, name = nets
+        if device_gate != gate or drain == source:
+            continue
+        if name != model:
+            raise ModelError(f"{path}:{number}: {fields[0]} on the gate {gate} is a {name}, not the ladder's {model}")
+        if "m" in parameters and "mult" in parameters:
+            raise ModelError(f"{path}:{number}: both m= and mult= in {line!r}")
+        multiplier = device_count(path, number, parameters, "m" if "m" in parameters else "mult")
+        fingers = device_count(path, number, parameters, "nf")
+        finger = LadderDevice(drain, device_gate, source, round(width / fingers, 6), length)
+        devices += [finger] * (multiplier * fingers)
     if not devices:
         raise ModelError(f"{path} has no device on the gate {gate}")
     return devices

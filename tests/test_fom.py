@@ -1,4 +1,5 @@
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,9 @@ from jestile import fom
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = "fom"
+
+# A run named NAME_last_digit is the run NAME with each repeated staircase moved by one unit of a last printed digit,
+# because the reader refuses two samples that print the same staircase. The runs NAME are kept as such copies.
 
 
 @pytest.fixture
@@ -237,13 +241,13 @@ def test_small_limits_give_the_sample_counts(runs):
 ])
 def test_reader_fails_on_bad_limits(runs, name, words):
     with pytest.raises(fom.FomError, match=words):
-        fom.read_run(runs / "good", codes=4, limits=runs / "limits_bad" / f"{name}.toml")
+        fom.read_run(runs / "good_last_digit", codes=4, limits=runs / "limits_bad" / f"{name}.toml")
 
 
 # signoff run reader
 
 def test_reader_on_a_small_run(runs):
-    run = read(runs, "good")
+    run = read(runs, "good_last_digit")
     assert labels(run) == ["tt", "ss_cold"]
     assert run.nominal == ["ff_hot", "tt"]
     tt, ss_cold = run.groups
@@ -266,7 +270,7 @@ def test_reader_on_a_small_run(runs):
 
 def test_reader_groups_the_uncalibrated_bench_by_condition(runs):
     # tt takes 3 samples, the larger of its two rows
-    run = read(runs, "good", bench="uncalibrated")
+    run = read(runs, "good_last_digit", bench="uncalibrated")
     assert labels(run) == ["tt", "tt ifs=10", "tt ifs=1000"]
     assert [group.seeds for group in run.groups] == [[1, 2, 3], [1, 2], [1, 2]]
     assert [group.precision.worst_code for group in run.groups] == [1, 1, 2]
@@ -276,7 +280,7 @@ def test_reader_groups_the_uncalibrated_bench_by_condition(runs):
 def test_reader_picks_the_larger_outlier_first_and_last(runs):
     # tt, code 1 reads 29, 25, 24 (sigma sqrt(7)) and code 3 reads 75.5, 75, 74.5 (sigma 0.5), so code 1 and seed 1 lead;
     # ss_cold holds the same figures reversed in code and seed
-    tt, ss_cold = read(runs, "outliers").groups
+    tt, ss_cold = read(runs, "outliers_last_digit").groups
     assert (tt.precision.worst_code, tt.worst_seed) == (1, 1)
     assert (ss_cold.precision.worst_code, ss_cold.worst_seed) == (3, 3)
     assert tt.precision.worst_spread == pytest.approx(6 * math.sqrt(7) / 100)
@@ -284,21 +288,21 @@ def test_reader_picks_the_larger_outlier_first_and_last(runs):
 
 
 def test_reader_takes_the_quit_closing_line(runs):
-    run = read(runs, "quit")
+    run = read(runs, "quit_last_digit")
     assert labels(run) == ["tt", "ss_cold"]
-    log = runs / "quit" / "spec" / "staircase" / "tt_sample_2" / "run.log"
+    log = runs / "quit_last_digit" / "spec" / "staircase" / "tt_sample_2" / "run.log"
     assert fom.read_log(log, "iout_w", 4) == [-1.2e-3, 27, 50, 75]
 
 
-@pytest.mark.parametrize("case, mean", [("full_scale_high_inside", 200), ("full_scale_low_inside", 50)])
+@pytest.mark.parametrize("case, mean", [("full_scale_high_inside_last_digit", 200), ("full_scale_low_inside_last_digit", 50)])
 def test_full_scale_just_inside_a_factor_of_two(runs, case, mean):
     tt, ss_cold = read(runs, case).groups
     assert tt.full_scale_mean == mean
     assert ss_cold.full_scale_mean == 75
 
 
-@pytest.mark.parametrize("case, mean", [("full_scale_one_high_inside", (200 + 75 + 75) / 3),
-                                        ("full_scale_one_low_inside", (50 + 75 + 75) / 3)])
+@pytest.mark.parametrize("case, mean", [("full_scale_one_high_inside_last_digit", (200 + 75 + 75) / 3),
+                                        ("full_scale_one_low_inside_last_digit", (50 + 75 + 75) / 3)])
 def test_one_full_scale_just_inside_a_factor_of_two(runs, case, mean):
     tt, ss_cold = read(runs, case).groups
     assert tt.full_scale_mean == pytest.approx(mean)
@@ -316,7 +320,7 @@ def test_every_sample_past_a_factor_of_two_is_named():
 
 def test_negative_current_just_inside_the_floor(runs):
     # tt, code 0 reads 0, -0.1, 0: a leakage a little below zero, at exactly 0.1 % of the full scale
-    tt, ss_cold = read(runs, "negative_floor_inside").groups
+    tt, ss_cold = read(runs, "negative_floor_inside_last_digit").groups
     assert tt.precision.worst_code == 1
     assert tt.worst_seed == 2
 
@@ -397,13 +401,13 @@ def fresh(runs, case, **options):
 
 
 def test_reader_takes_the_seeds_from_the_run(runs):
-    run = fresh(runs, "fresh_good")
+    run = fresh(runs, "fresh_good_last_digit")
     assert labels(run) == ["tt", "ss_cold"]
     tt, ss_cold = run.groups
     assert tt.seeds == ss_cold.seeds == [FRESH + 1, FRESH + 2, FRESH + 3]
 
     # the figures of the good run, with the seeds renamed
-    good = read(runs, "good")
+    good = read(runs, "good_last_digit")
     for group, locked in zip(run.groups, good.groups):
         assert group.precision.bits == locked.precision.bits
         assert group.precision.worst_code == locked.precision.worst_code
@@ -412,52 +416,53 @@ def test_reader_takes_the_seeds_from_the_run(runs):
 
 def test_reader_takes_the_locked_seeds_from_the_run(runs):
     # a run without --seed draws seeds 1 to N
-    tt, ss_cold = fresh(runs, "good").groups
+    tt, ss_cold = fresh(runs, "good_last_digit").groups
     assert tt.seeds == [1, 2, 3]
 
 
 def test_fresh_reader_picks_the_larger_outlier_first_and_last(runs):
-    tt, ss_cold = fresh(runs, "fresh_outliers").groups
+    tt, ss_cold = fresh(runs, "fresh_outliers_last_digit").groups
     assert (tt.precision.worst_code, tt.worst_seed) == (1, FRESH + 1)
     assert (ss_cold.precision.worst_code, ss_cold.worst_seed) == (3, FRESH + 3)
 
 
 def test_sample_count_on_the_command_line(runs):
-    assert [group.seeds for group in fresh(runs, "fresh_good", samples=3).groups] == [[FRESH + 1, FRESH + 2, FRESH + 3]] * 2
+    run = fresh(runs, "fresh_good_last_digit", samples=3)
+    assert [group.seeds for group in run.groups] == [[FRESH + 1, FRESH + 2, FRESH + 3]] * 2
     with pytest.raises(fom.FomError, match=f"tt has 3 samples \\(seeds {FRESH + 1}-{FRESH + 3}\\) where --samples asks for 4"):
-        fresh(runs, "fresh_good", samples=4)
+        fresh(runs, "fresh_good_last_digit", samples=4)
     with pytest.raises(fom.FomError, match="tt has 3 samples .* where --samples asks for 2"):
-        fresh(runs, "fresh_good", samples=2)
+        fresh(runs, "fresh_good_last_digit", samples=2)
     with pytest.raises(fom.FomError, match="tt has 3 samples \\(seeds 1-3\\) where --samples asks for 4 \\(seeds 1-4\\)"):
-        read(runs, "good", samples=4)
+        read(runs, "good_last_digit", samples=4)
 
 
 @pytest.mark.parametrize("samples", [1, 0, -3, 2.5, "3"])
 def test_bad_sample_count_fails(runs, samples):
     with pytest.raises(fom.FomError, match="--samples"):
-        fresh(runs, "fresh_good", samples=samples)
+        fresh(runs, "fresh_good_last_digit", samples=samples)
 
 
 def test_locked_seeds_point_to_the_fresh_option(runs):
     with pytest.raises(fom.FomError, match="where the limits ask for 3 \\(seeds 1-3\\).*--seeds-from-run"):
-        read(runs, "fresh_good")
+        read(runs, "fresh_good_last_digit")
 
 
 def test_one_full_scale_at_a_time(runs):
     # the uncalibrated bench holds samples at tt, tt ifs=10 and tt ifs=1000
     with pytest.raises(fom.FomError, match="samples at more than one full scale or condition \\(tt, tt ifs=10, tt ifs=1000\\); "
                                            "pick one with --at"):
-        fresh(runs, "fresh_good", bench="uncalibrated")
-    run = fresh(runs, "fresh_good", bench="uncalibrated", at=["ifs=10"])
+        fresh(runs, "fresh_good_last_digit", bench="uncalibrated")
+    run = fresh(runs, "fresh_good_last_digit", bench="uncalibrated", at=["ifs=10"])
     assert labels(run) == ["tt ifs=10"]
     assert run.groups[0].seeds == [FRESH + 1, FRESH + 2]
     assert run.left_out == ["tt (3 samples)", "tt ifs=1000 (2 samples)"]
-    assert labels(fresh(runs, "fresh_good", bench="uncalibrated", at=["none"])) == ["tt"]
-    assert labels(fresh(runs, "fresh_good", bench="uncalibrated", at=["IFS=1000"])) == ["tt ifs=1000"]
+    assert labels(fresh(runs, "fresh_good_last_digit", bench="uncalibrated", at=["none"])) == ["tt"]
+    assert labels(fresh(runs, "fresh_good_last_digit", bench="uncalibrated", at=["IFS=1000"])) == ["tt ifs=1000"]
 
 
 def test_at_picks_a_full_scale_of_a_locked_run(runs):
-    run = read(runs, "good", bench="uncalibrated", at=["ifs=1000"])
+    run = read(runs, "good_last_digit", bench="uncalibrated", at=["ifs=1000"])
     assert labels(run) == ["tt ifs=1000"]
     assert run.groups[0].seeds == [1, 2]
 
@@ -470,17 +475,17 @@ def test_at_picks_a_full_scale_of_a_locked_run(runs):
 ])
 def test_bad_at_fails(runs, at, words):
     with pytest.raises(fom.FomError, match=words):
-        fresh(runs, "fresh_good", bench="uncalibrated", at=at)
+        fresh(runs, "fresh_good_last_digit", bench="uncalibrated", at=at)
 
 
 def test_corner_picks_the_corners(runs):
-    run = fresh(runs, "fresh_good", corners=["tt"])
+    run = fresh(runs, "fresh_good_last_digit", corners=["tt"])
     assert labels(run) == ["tt"]
     assert run.left_out == ["ss_cold (3 samples)"]
     with pytest.raises(fom.FomError, match="--corner names 'fs', which no \\[\\[corner\\]\\] entry of .*limits.toml defines"):
-        fresh(runs, "fresh_good", corners=["fs"])
+        fresh(runs, "fresh_good_last_digit", corners=["fs"])
     with pytest.raises(fom.FomError, match="the limits do not sample staircase.iout_wNN at corner ff_hot"):
-        fresh(runs, "fresh_good", corners=["ff_hot"])
+        fresh(runs, "fresh_good_last_digit", corners=["ff_hot"])
 
 
 @pytest.mark.parametrize("case, words", [
@@ -504,6 +509,79 @@ def test_fresh_reader_fails_on_a_short_sample_count_from_the_command_line(runs):
         fresh(runs, "fresh_short_sample", samples=3)
 
 
+# a corner that the limits do not sample
+
+def test_fresh_reader_reads_a_corner_that_the_limits_do_not_sample(runs):
+    # ff_hot, code 2 reads 50, 52, 50 (sigma sqrt(4 / 3)), so seed 2 is off by 4 / 3 there
+    run = fresh(runs, "fresh_ff_hot", samples=3, corners=["ff_hot"])
+    assert labels(run) == ["ff_hot"]
+    ff_hot = run.groups[0]
+    assert ff_hot.seeds == [FRESH + 1, FRESH + 2, FRESH + 3]
+    assert ff_hot.precision.worst_code == 2
+    assert ff_hot.worst_seed == FRESH + 2
+    assert ff_hot.precision.worst_spread == pytest.approx(6 * math.sqrt(4 / 3) / 100)
+    assert run.left_out == ["tt (3 samples)", "ss_cold (3 samples)"]
+    assert labels(fresh(runs, "fresh_ff_hot", samples=3)) == ["tt", "ss_cold", "ff_hot"]
+
+
+@pytest.mark.parametrize("case, options, words", [
+    ("fresh_ff_hot", {"corners": ["ff_hot"]}, "the limits do not sample staircase.iout_wNN at ff_hot, so --samples must give"),
+    ("fresh_ff_hot", {}, "the limits do not sample staircase.iout_wNN at ff_hot, so --samples must give"),
+    ("fresh_ff_hot_garbled", {"samples": 3, "corners": ["ff_hot"]},
+     f"ff_hot_sample_{FRESH + 2}/run.log:9: cannot read 'iout_w02 = 5.2000000000e\\+O1'"),
+])
+def test_fresh_reader_fails_at_a_corner_that_the_limits_do_not_sample(runs, case, options, words):
+    with pytest.raises(fom.FomError, match=words):
+        fresh(runs, case, **options)
+
+
+def test_locked_reader_refuses_a_corner_that_the_limits_do_not_sample(runs):
+    with pytest.raises(fom.FomError, match=f"ff_hot_sample_{FRESH + 1}: .* at tt, ss_cold, not at ff_hot"):
+        read(runs, "fresh_ff_hot", corners=["ff_hot"])
+
+
+# copied logs
+
+def test_staircases_one_printed_digit_apart_are_read(runs):
+    # tt seeds 1 and 3 differ in iout_w02 only, 5.0000000000e+01 against 5.0000000001e+01
+    tt, ss_cold = read(runs, "good_last_digit").groups
+    assert tt.seeds == [1, 2, 3]
+    assert 0 < tt.precision.spread[2] < 1e-10
+
+
+def test_equal_staircases_are_named():
+    fom.check_copies([("a", [0, 1.0]), ("b", [0, 1.0000000001])])
+    with pytest.raises(fom.FomError, match="a and c print the same staircase"):
+        fom.check_copies([("a", [0, 1.0]), ("b", [0, 2.0]), ("c", [0, 1.0])])
+    with pytest.raises(fom.FomError, match="b and c print the same staircase"):
+        fom.check_copies([("a", [0, 1.0]), ("b", [0, 2.0]), ("c", [0, 2.0])])
+
+
+SAME = "print the same staircase to the last printed digit"
+
+
+@pytest.mark.parametrize("case, options, words", [
+    ("copied_log", {}, "tt seed 1 and tt seed 2"),
+    ("copied_log_across", {}, "tt seed 2 and ss_cold seed 3"),
+    ("fresh_copied_log", {"seeds_from_run": True}, f"tt seed {FRESH + 1} and tt seed {FRESH + 3}"),
+    # runs that repeat a staircase, which the tests above read in their _last_digit form
+    ("good", {}, "tt seed 1 and tt seed 3"),
+    ("good", {"bench": "uncalibrated"}, "tt seed 1 and tt seed 3"),
+    ("fresh_good", {"seeds_from_run": True}, f"tt seed {FRESH + 1} and tt seed {FRESH + 3}"),
+    ("outliers", {}, "tt seed 2 and ss_cold seed 2"),
+    ("fresh_outliers", {"seeds_from_run": True}, f"tt seed {FRESH + 2} and ss_cold seed {FRESH + 2}"),
+    ("quit", {}, "tt seed 1 and tt seed 3"),
+    ("full_scale_high_inside", {}, "tt seed 1 and tt seed 3"),
+    ("full_scale_low_inside", {}, "tt seed 1 and tt seed 3"),
+    ("full_scale_one_high_inside", {}, "ss_cold seed 1 and ss_cold seed 3"),
+    ("full_scale_one_low_inside", {}, "ss_cold seed 1 and ss_cold seed 3"),
+    ("negative_floor_inside", {}, "tt seed 1 and tt seed 3"),
+])
+def test_copied_log_fails(runs, case, options, words):
+    with pytest.raises(fom.FomError, match=f"{words} {SAME}"):
+        read(runs, case, **options)
+
+
 # a real run drawn with signoff sim --seed 520955091 --samples 3 --corner tt
 
 def read_fresh_fixture(fixtures, **options):
@@ -517,8 +595,11 @@ def test_real_fresh_run(fixtures, at, folder, label):
     group = run.groups[0]
     assert group.seeds == [FRESH + 1, FRESH + 2, FRESH + 3]
 
-    # a second computation from the logs
-    staircase = fixtures / "fom_fresh_seeds" / "spec" / "staircase"
+    second_computation(group, fixtures / "fom_fresh_seeds", folder)
+
+
+def second_computation(group, run, folder):
+    staircase = run / "spec" / "staircase"
     rows = np.array([fom.read_log(staircase / f"{folder}_sample_{seed}" / "run.log", "iout_w", 32) for seed in group.seeds])
     sigma = rows.std(axis=0, ddof=1)
     assert group.precision.worst_code == int(np.argmax(sigma))
@@ -539,24 +620,71 @@ def test_real_fresh_run_refuses_what_it_does_not_hold(fixtures, options, words):
         read_fresh_fixture(fixtures, **options)
 
 
+# a real run drawn with signoff sim --corner tt,ss_cold,ff_hot --seed 41207 --samples 3
+
+CORNERS = 412070000
+
+
+def read_corners_fixture(fixtures, **options):
+    return fom.read_run(fixtures / "fom_fresh_seeds_corners", limits=ROOT / fom.LIMITS, seeds_from_run=True, **options)
+
+
+@pytest.mark.parametrize("corner, at, folder, label", [
+    ("tt", "none", "tt", "tt"),
+    ("ss_cold", "none", "ss_cold", "ss_cold"),
+    ("ff_hot", "none", "ff_hot", "ff_hot"),
+    ("ss_cold", "ifs=1000", "ss_cold_ifs_1000", "ss_cold ifs=1000"),
+])
+def test_real_fresh_run_at_every_corner(fixtures, corner, at, folder, label):
+    run = read_corners_fixture(fixtures, samples=3, corners=[corner], at=[at])
+    assert labels(run) == [label]
+    group = run.groups[0]
+    assert group.seeds == [CORNERS + 1, CORNERS + 2, CORNERS + 3]
+    second_computation(group, fixtures / "fom_fresh_seeds_corners", folder)
+
+
+def test_real_fresh_run_of_three_corners(fixtures):
+    run = read_corners_fixture(fixtures, samples=3, at=["none"])
+    assert labels(run) == ["tt", "ss_cold", "ff_hot"]
+    assert run.left_out == ["ss_cold ifs=1000 (3 samples)"]
+
+
+@pytest.mark.parametrize("options, words", [
+    ({"samples": 3, "corners": ["ss_cold"]}, "more than one full scale or condition \\(ss_cold, ss_cold ifs=1000\\)"),
+    ({"corners": ["ss_cold"], "at": ["ifs=1000"]},
+     "the limits do not sample staircase.iout_wNN at ss_cold ifs=1000, so --samples must give"),
+    ({"corners": ["ff_hot"], "at": ["none"]}, "ff_hot has 3 samples .* where the limits ask for 30"),
+    ({"samples": 3, "at": ["ifs=1000"]}, "tt ifs=1000 has no samples where --samples asks for 3"),
+    ({"samples": 4, "corners": ["ss_cold"], "at": ["ifs=1000"]}, "ss_cold ifs=1000 has 3 samples .* where --samples asks for 4"),
+])
+def test_real_fresh_corners_refuse_what_they_do_not_hold(fixtures, options, words):
+    with pytest.raises(fom.FomError, match=words):
+        read_corners_fixture(fixtures, **options)
+
+
+def test_real_fresh_corners_are_refused_as_a_locked_run(fixtures):
+    with pytest.raises(fom.FomError, match=f"ss_cold_ifs_1000_sample_{CORNERS + 1}: .* not at ss_cold ifs=1000"):
+        fom.read_run(fixtures / "fom_fresh_seeds_corners", limits=ROOT / fom.LIMITS)
+
+
 def test_reader_fails_on_a_missing_folder(runs, tmp_path):
     with pytest.raises(fom.FomError, match="is missing"):
         read(runs, tmp_path / "nothing")
     with pytest.raises(fom.FomError, match="is missing"):
-        read(runs, "good", bench="absent")
+        read(runs, "good_last_digit", bench="absent")
 
 
 def test_reader_fails_when_the_code_count_is_wrong(runs):
     with pytest.raises(fom.FomError, match="unexpected codes \\[3\\]"):
-        fom.read_run(runs / "good", codes=3, limits=runs / "limits.toml")
+        fom.read_run(runs / "good_last_digit", codes=3, limits=runs / "limits.toml")
     with pytest.raises(fom.FomError, match="missing codes"):
-        fom.read_run(runs / "good", codes=32, limits=runs / "limits.toml")
+        fom.read_run(runs / "good_last_digit", codes=32, limits=runs / "limits.toml")
 
 
 # command line
 
 def test_command_line_prints_bits_per_group(runs, capsys):
-    assert fom.main([str(runs / "good"), "--codes", "4", "--limits", str(runs / "limits.toml")]) == 0
+    assert fom.main([str(runs / "good_last_digit"), "--codes", "4", "--limits", str(runs / "limits.toml")]) == 0
     lines = capsys.readouterr().out.splitlines()
     tt = next(line for line in lines if line.startswith("tt "))
     ss_cold = next(line for line in lines if line.startswith("ss_cold "))
@@ -567,7 +695,8 @@ def test_command_line_prints_bits_per_group(runs, capsys):
 
 
 def test_command_line_labels_the_conditions(runs, capsys):
-    assert fom.main([str(runs / "good"), "--bench", "uncalibrated", "--codes", "4", "--limits", str(runs / "limits.toml")]) == 0
+    assert fom.main([str(runs / "good_last_digit"), "--bench", "uncalibrated", "--codes", "4",
+                     "--limits", str(runs / "limits.toml")]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[-1] for line in lines if line.startswith("tt ifs=")] == ["1-2", "1-2"]
     assert any(line.startswith("tt ifs=1000 ") for line in lines)
@@ -579,7 +708,7 @@ def test_command_line_fails_on_a_bad_run(runs, capsys):
 
 
 def test_command_line_reads_the_locked_limits_by_default(runs):
-    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(runs / "good"), "--codes", "4"],
+    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(runs / "good_last_digit"), "--codes", "4"],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1
     assert "do not match signoff/dac5.limits.toml" in done.stderr
@@ -587,8 +716,8 @@ def test_command_line_reads_the_locked_limits_by_default(runs):
 
 
 def test_command_line_takes_the_seeds_from_the_run(runs, capsys):
-    assert fom.main([str(runs / "fresh_good"), "--codes", "4", "--limits", str(runs / "limits.toml"), "--seeds-from-run",
-                     "--samples", "3", "--corner", "tt,ss_cold"]) == 0
+    assert fom.main([str(runs / "fresh_good_last_digit"), "--codes", "4", "--limits", str(runs / "limits.toml"),
+                     "--seeds-from-run", "--samples", "3", "--corner", "tt,ss_cold"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "seeds from the run, 3 samples asked" in lines[0]
     tt = next(line for line in lines if line.startswith("tt "))
@@ -597,8 +726,8 @@ def test_command_line_takes_the_seeds_from_the_run(runs, capsys):
 
 
 def test_command_line_lists_what_it_left_out(runs, capsys):
-    assert fom.main([str(runs / "fresh_good"), "--bench", "uncalibrated", "--codes", "4", "--limits", str(runs / "limits.toml"),
-                     "--seeds-from-run", "--at", "ifs=10"]) == 0
+    assert fom.main([str(runs / "fresh_good_last_digit"), "--bench", "uncalibrated", "--codes", "4",
+                     "--limits", str(runs / "limits.toml"), "--seeds-from-run", "--at", "ifs=10"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "samples not read: tt (3 samples), tt ifs=1000 (2 samples)" in lines
 
@@ -609,8 +738,8 @@ def test_command_line_lists_what_it_left_out(runs, capsys):
     ([], "more than one full scale or condition"),
 ])
 def test_command_line_fails_in_one_line(runs, options, words):
-    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(runs / "fresh_good"), "--bench", "uncalibrated", "--codes", "4",
-                           "--limits", str(runs / "limits.toml"), "--seeds-from-run", *options],
+    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(runs / "fresh_good_last_digit"), "--bench", "uncalibrated",
+                           "--codes", "4", "--limits", str(runs / "limits.toml"), "--seeds-from-run", *options],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1
     assert done.stdout == ""
@@ -625,7 +754,29 @@ def test_command_line_reads_the_real_fresh_run(fixtures):
     assert "samples not read: tt (3 samples)" in done.stdout
 
 
+@pytest.mark.parametrize("corner, at", [("ss_cold", "ifs=1000"), ("ff_hot", "none")])
+def test_command_line_reads_every_corner_of_the_real_fresh_run(fixtures, corner, at):
+    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(fixtures / "fom_fresh_seeds_corners"), "--seeds-from-run",
+                           "--samples", "3", "--corner", corner, "--at", at], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    label = corner if at == "none" else f"{corner} {at}"
+    assert any(line.startswith(f"{label} ") for line in done.stdout.splitlines())
+
+
+def test_command_line_fails_on_a_copied_real_log(fixtures, tmp_path):
+    # sample 1's run.log copied over sample 2's, whose run.sp keeps its own seed
+    run = shutil.copytree(fixtures / "fom_fresh_seeds_corners", tmp_path / "run")
+    staircase = run / "spec" / "staircase"
+    shutil.copy(staircase / f"tt_sample_{CORNERS + 1}" / "run.log", staircase / f"tt_sample_{CORNERS + 2}" / "run.log")
+    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(run), "--seeds-from-run", "--samples", "3", "--corner", "tt",
+                           "--at", "none"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1
+    assert f"tt seed {CORNERS + 1} and tt seed {CORNERS + 2} {SAME}" in done.stderr
+
+
 def test_module_runs(runs):
-    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(runs / "good"), "--bench", "uncalibrated", "--codes", "4",
-                           "--limits", str(runs / "limits.toml")], capture_output=True, text=True, check=True)
+    done = subprocess.run([sys.executable, "-m", "jestile.fom", str(runs / "good_last_digit"), "--bench", "uncalibrated",
+                           "--codes", "4", "--limits", str(runs / "limits.toml")], capture_output=True, text=True, check=True)
     assert "tt " in done.stdout and "tt ifs=10 " in done.stdout

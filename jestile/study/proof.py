@@ -1,8 +1,14 @@
 """The ladder model fed with the W and L of the extracted dac5, against the nominal staircases that signoff measured."""
 
 import argparse
+import dataclasses
+import functools
+import os
 import re
+import shutil
+import subprocess
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,7 +26,16 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 HEADER = re.compile(r"^\* run at (\w+), [\d.]+ V, (-?[\d.]+) C\b")
 TEMPERATURE = re.compile(r"(?m)^\.temp\s+(-?[\d.]+)\s*$")
 LAW = re.compile(r"(?m)^Vlaw\s+law\s+0\s+(\S+)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+LAW_LOW = re.compile(r"(?m)^Vlaw\s+law\s+0\s+0\s*$")
+LAW_HIGH = "Vlaw law 0 {vdd}"
+LAW_HIGH_FROM = "tt"          # the nominal run whose deck the proof runs again with LAW high
+LAW_HIGH_TIMEOUT = 300        # s
+SETTINGS = Path("spice") / ".spiceinit"   # signoff's ngspice settings in its run folder
+INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
+FET_PARAMETERS = re.compile(r'(?im)^\.include\s+"?\S*?parameters_fet_(\w+)\.spice"?\s*$')
+CORNER_FILES = re.compile(r'(?im)^\.include\s+"?\S*?/corners/(\w+)(?:\.spice|/\S+)"?\s*$')
+FULL_SCALE = 100.0            # percent, the unit of iout_wNN
+PLANTED = {"pair_cut_dnl": 1.0}    # least measured fall of the step from 3 to 4, LSB
 OPTION_STEPS = (0, 1, 2, 3)   # thirds of the drawn option finger, the settings of a two-bit series trim
 FULL_SCALES = {10: "tt_ifs_10", 100: "tt", 300: "tt_ifs_300", 1000: "tt_ifs_1000"}
 
@@ -86,9 +101,53 @@ def printed(text, name, where):
     values = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
     if len(values) != 1:
         raise ProofError(f"{where}: {name} is printed {len(values)} times")
-    if not re.fullmatch(NUMBER, values[0]):
-        raise ProofError(f"{where}: {name} = {values[0]!r} is not a number")
+    if not re.fullmatch(fom.NUMBER, values[0]):
+        raise ProofError(f"{where}: {name} = {values[0]!r} is not a number as ngspice prints it")
     return float(values[0])
+
+
+def read_process(deck, source):
+    """The process of a deck, from the kit's transistor parameters that it includes. The first line and the other
+    corner files must name the same one."""
+    header = HEADER.match(source.splitlines()[0] if source else "")
+    if header is None:
+        raise ProofError(f"{deck}: the first line does not say where the run was made")
+    named = header.group(1).lower()
+    if named not in PROCESSES:
+        raise ProofError(f"{deck}: there is no law for the process {named!r}")
+    found = sorted({name.lower() for name in FET_PARAMETERS.findall(source)})
+    if len(found) != 1:
+        listed = f" ({', '.join(found)})" if found else ""
+        raise ProofError(f"{deck}: includes the kit's transistor parameters of {len(found)} process corners{listed}, "
+                         f"not one")
+    process = found[0]
+    others = sorted({name.lower() for name in CORNER_FILES.findall(source)} - {process})
+    if others:
+        raise ProofError(f"{deck}: includes the corner files of {', '.join(others)} beside the transistor parameters "
+                         f"of {process}")
+    if process != named:
+        raise ProofError(f"{deck}: the first line says {named}, but the deck includes the {process} corner")
+    return process
+
+
+def checked_staircase(log):
+    """The 32 currents of a log, through the strict reader of fom, in percent of the full scale."""
+    try:
+        staircase = np.array(fom.read_log(log, "iout_w", 2 ** BITS))
+    except fom.FomError as error:
+        raise ProofError(str(error)) from None
+    last = f"iout_w{2 ** BITS - 1:02d}"
+    factor = fom.FULL_SCALE_FACTOR
+    if not FULL_SCALE / factor <= staircase[-1] <= FULL_SCALE * factor:
+        raise ProofError(f"{log}: {last} = {staircase[-1]:g} % of the full scale, more than a factor of {factor} "
+                         f"from {FULL_SCALE:g} %")
+    floor = -fom.NEGATIVE_FLOOR * FULL_SCALE
+    below = np.flatnonzero(staircase < floor)
+    if below.size:
+        code = int(below[0])
+        raise ProofError(f"{log}: iout_w{code:02d} = {staircase[code]:g} % of the full scale, below zero by more "
+                         f"than {-floor:g} %")
+    return staircase
 
 
 def read_nominal(folder):
@@ -98,12 +157,7 @@ def read_nominal(folder):
     if not log.is_file() or not deck.is_file():
         raise ProofError(f"{folder} holds no nominal run (run.log and run.sp)")
     text, source = log.read_text(errors="replace"), deck.read_text(errors="replace")
-    header = HEADER.match(source.splitlines()[0] if source else "")
-    if header is None:
-        raise ProofError(f"{deck}: the first line does not say where the run was made")
-    process = header.group(1).lower()
-    if process not in PROCESSES:
-        raise ProofError(f"{deck}: there is no law for the process {process!r}")
+    process = read_process(deck, source)
     temperature = TEMPERATURE.search(source)
     law = LAW.search(source)
     if temperature is None or law is None:
@@ -111,12 +165,21 @@ def read_nominal(folder):
     law_value = law.group(1)
     if law_value not in ("0", "{vdd}"):
         raise ProofError(f"{deck}: LAW is driven to {law_value!r}, neither low nor high")
+    staircase = checked_staircase(log)
     where = str(log)
-    drains = {f"{PREFIX}dt": printed(text, "drain_vt", where)}
-    drains.update({f"{PREFIX}d{bit}": printed(text, f"drain_v{bit}", where) for bit in range(BITS)})
-    staircase = np.array([printed(text, f"iout_w{code:02d}", where) for code in range(2 ** BITS)])
-    return Nominal(folder.name, process, float(temperature.group(1)), law_value != "0", printed(text, "gate_v", where),
-                   drains, int(printed(text, "cal_word", where)), staircase)
+    gate = printed(text, "gate_v", where)
+    voltages = {"gate_v": gate, "drain_vt": printed(text, "drain_vt", where)}
+    voltages.update({f"drain_v{bit}": printed(text, f"drain_v{bit}", where) for bit in reversed(range(BITS))})
+    for name, value in voltages.items():
+        if value <= 0:
+            raise ProofError(f"{where}: {name} = {value:g} V, not above ground")
+    word = printed(text, "cal_word", where)
+    if word not in range(2 ** BITS):
+        raise ProofError(f"{where}: cal_word = {word:g} is not a calibration word from 0 to {2 ** BITS - 1}")
+    drains = {f"{PREFIX}dt": voltages["drain_vt"]}
+    drains.update({f"{PREFIX}d{bit}": voltages[f"drain_v{bit}"] for bit in range(BITS)})
+    return Nominal(folder.name, process, float(temperature.group(1)), law_value != "0", gate, drains, int(word),
+                   staircase)
 
 
 def nominal_runs(run):
@@ -130,10 +193,14 @@ def nominal_runs(run):
     return found
 
 
-def law_for(devices, nominal, keep=None):
-    widths = sorted({device.width for device in devices})
-    return ladder.measure(widths, devices[0].length, nominal.gate, corner=nominal.process,
-                          temperature=nominal.temperature, keep=keep)
+@functools.lru_cache(maxsize=None)
+def measured_law(widths, length, gate, process, temperature):
+    return ladder.measure(list(widths), length, gate, corner=process, temperature=temperature)
+
+
+def law_for(devices, nominal):
+    widths = tuple(sorted({device.width for device in devices}))
+    return measured_law(widths, devices[0].length, nominal.gate, nominal.process, nominal.temperature)
 
 
 def step(staircase, code=3):
@@ -148,18 +215,93 @@ def compare(devices, nominal, law=None):
                       step(nominal.staircase), step(predicted))
 
 
-def prove(netlist, run, names=None):
-    """Compare the model with every nominal staircase of the run, or with the named ones."""
+# the run with LAW high
+
+def law_high_deck(folder, settings, work):
+    """The nominal deck of folder with LAW driven high. Signoff's ngspice settings and the files that the deck
+    includes from its own folder are copied to work, and every other include must be where the deck says."""
+    folder, settings, work = Path(folder), Path(settings), Path(work)
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise ProofError(f"{folder} holds no nominal deck run.sp")
+    if not settings.is_file():
+        raise ProofError(f"{settings} is missing, so the LAW-high run cannot use signoff's ngspice settings")
+    source = deck.read_text(errors="replace")
+    lows = LAW_LOW.findall(source)
+    if len(lows) != 1 or len(LAW.findall(source)) != 1:
+        raise ProofError(f"{deck} drives Vlaw low {len(lows)} times, not once")
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(settings, work / ".spiceinit")
+    for name in INCLUDE.findall(source):
+        path = Path(name)
+        found = path if path.is_absolute() else folder / path
+        if not found.is_file():
+            raise ProofError(f"{deck} includes {name}, which is missing")
+        if not path.is_absolute():
+            (work / path).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(found, work / path)
+    return LAW_LOW.sub(LAW_HIGH, source)
+
+
+def run_deck(deck, folder):
+    """Run a deck in ngspice with the folder's .spiceinit and log what it prints in the order printed, as signoff
+    logs a run."""
+    for tool in ("ngspice", "stdbuf"):
+        if shutil.which(tool) is None:
+            raise ProofError(f"{tool} is not installed")
+    (folder / "run.sp").write_text(deck)
+    # HOME is the run folder, so that no personal .spiceinit can take the place of signoff's.
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    try:
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=environment, timeout=LAW_HIGH_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ProofError(f"ngspice did not finish within {LAW_HIGH_TIMEOUT} s in {folder}") from None
+    if result.returncode != 0:
+        raise ProofError(f"ngspice exited with {result.returncode} in {folder}")
+
+
+def law_high_run(folder, settings, work=None):
+    """Run the nominal deck of folder again with LAW high, so that the option fingers conduct, and read it.
+
+    Without work the run goes in a new temporary folder, which is removed after a clean read and kept otherwise."""
+    folder = Path(folder)
+    scratch = Path(work) if work else Path(tempfile.mkdtemp(prefix="jestile_law_high_"))
+    run_deck(law_high_deck(folder, settings, scratch), scratch)
+    nominal = read_nominal(scratch)
+    if not nominal.law_high:
+        raise ProofError(f"{scratch / 'run.sp'} does not drive LAW high")
+    if not work:
+        shutil.rmtree(scratch)
+    return dataclasses.replace(nominal, name=f"{folder.name}_law_high")
+
+
+def prove(netlist, run, names=None, law_high=False):
+    """Compare the model with every nominal staircase of the run, or with the named ones. With law_high the tt run
+    is made again with LAW high and compared as well."""
     folders = nominal_runs(run)
+    known = {folder.name: folder for folder in folders}
     if names:
-        known = {folder.name: folder for folder in folders}
         missing = [name for name in names if name not in known]
         if missing:
             raise ProofError(f"{run} has no nominal run {', '.join(missing)}")
         folders = [known[name] for name in names]
+    if law_high and LAW_HIGH_FROM not in known:
+        raise ProofError(f"{run} has no nominal run {LAW_HIGH_FROM} to make the LAW-high run from")
+    devices = {setting: output_devices(netlist, setting) for setting in (False, True)}
     runs = [read_nominal(folder) for folder in folders]
+
+    def check(nominal):
+        return compare(devices[nominal.law_high], nominal)
+
+    # the LAW-high run is the longest job, so it starts first and is listed last
+    jobs = [functools.partial(check, nominal) for nominal in runs]
+    if law_high:
+        jobs.insert(0, lambda: check(law_high_run(known[LAW_HIGH_FROM], Path(run) / SETTINGS)))
     with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda nominal: compare(output_devices(netlist, nominal.law_high), nominal), runs))
+        results = list(pool.map(lambda job: job(), jobs))
+    return results[1:] + results[:1] if law_high else results
 
 
 def worst(results):
@@ -169,7 +311,54 @@ def worst(results):
     return max(results, key=lambda result: result.difference)
 
 
-def report(results, netlist, limit=LIMIT, clean=None):
+# the planted fault
+
+@dataclass
+class Move:
+    """How far a fault moved the step from 3 to 4 in one nominal run, in LSB."""
+    name: str
+    measured: float
+    predicted: float
+    fall: float        # the least fall that the fault must show measured
+
+
+def planted(fault):
+    if fault not in PLANTED:
+        raise ProofError(f"there is no planted move for the fault {fault}; the proof knows {', '.join(PLANTED)}")
+    return PLANTED[fault]
+
+
+def fault_moves(results, clean, fault):
+    """The move of each faulty run from the faultless run of the same name."""
+    fall = planted(fault)
+    by_name = {result.run.name: result for result in clean}
+    moves = []
+    for result in results:
+        faultless = by_name.get(result.run.name)
+        if faultless is None:
+            raise ProofError(f"the faultless run has no nominal run {result.run.name} to set the fault against")
+        moves.append(Move(result.run.name, result.measured_step - faultless.measured_step,
+                          result.predicted_step - faultless.predicted_step, fall))
+    return moves
+
+
+def failures(results, limit, moves=()):
+    """Why the proof fails, empty when it holds."""
+    found = worst(results)
+    reasons = []
+    if found.difference > limit:
+        reasons.append(f"{found.run.name} is {found.difference:.4f} LSB from the model")
+    for move in moves:
+        if move.measured > -move.fall:
+            reasons.append(f"{move.name}: the step from 3 to 4 moves by {move.measured:+.3f} LSB measured, short of "
+                           f"the planted fall of at least {move.fall:g} LSB")
+        if abs(move.measured - move.predicted) > limit:
+            reasons.append(f"{move.name}: the model moves the step {abs(move.measured - move.predicted):.4f} LSB "
+                           f"away from the measured move")
+    return reasons
+
+
+def report(results, netlist, limit=LIMIT, clean=None, fault=None):
     """The comparison of each run; with clean comparisons of a faultless run, how far the fault moved the step."""
     lines = [f"ladder model from the W and L of {netlist} against the nominal staircases; endpoint LSB",
              "| Run | Law | Word | Gate (V) | Largest difference | Step 3 to 4, measured | Step 3 to 4, model |",
@@ -178,19 +367,18 @@ def report(results, netlist, limit=LIMIT, clean=None):
         run = result.run
         lines.append(f"| {run.name} | {'high' if run.law_high else 'low'} | {run.word} | {run.gate:.4f} | "
                      f"{result.difference:.4f} | {result.measured_step:+.3f} | {result.predicted_step:+.3f} |")
-    if clean:
-        by_name = {result.run.name: result for result in clean}
-        for result in results:
-            faultless = by_name.get(result.run.name)
-            if faultless is None:
-                raise ProofError(f"the faultless run has no nominal run {result.run.name} to set the fault against")
-            measured = result.measured_step - faultless.measured_step
-            predicted = result.predicted_step - faultless.predicted_step
-            lines.append(f"{result.run.name}: the fault moves the step from 3 to 4 by {measured:+.3f} LSB measured and "
-                         f"{predicted:+.3f} LSB in the model, {abs(measured - predicted):.4f} LSB apart")
+    moves = fault_moves(results, clean, fault) if clean is not None else []
+    for move in moves:
+        lines.append(f"{move.name}: the fault moves the step from 3 to 4 by {move.measured:+.3f} LSB measured and "
+                     f"{move.predicted:+.3f} LSB in the model, {abs(move.measured - move.predicted):.4f} LSB apart, "
+                     f"against a planted fall of at least {move.fall:g} LSB")
     found = worst(results)
     verdict = "holds" if found.difference <= limit else "fails"
     lines.append(f"largest difference {found.difference:.4f} LSB in {found.run.name}: {verdict} at {limit} LSB")
+    if clean is not None:
+        reasons = failures(results, limit, moves)
+        lines += [f"fails: {reason}" for reason in reasons]
+        lines.append(f"fault {fault} against the faultless run: {'fails' if reasons else 'holds'}")
     return "\n".join(lines)
 
 
@@ -299,31 +487,31 @@ def main(argv=None):
     parser.add_argument("--limit", type=float, default=LIMIT, help="largest difference allowed, LSB")
     parser.add_argument("--series-table", action="store_true", help="print the series settings table instead")
     parser.add_argument("--series-factor", type=float, default=0.84)
+    parser.add_argument("--no-law-high", dest="law_high", action="store_false",
+                        help="leave out the run that the proof makes from the tt run with LAW high (always left out "
+                             "with --fault)")
     args = parser.parse_args(argv)
     run = Path(args.run) / "faults" / args.fault / "run" if args.fault else Path(args.run)
     netlist = Path(args.netlist) if args.netlist else run / "netlists" / "dac5.spice"
     try:
+        if args.fault:
+            planted(args.fault)
         if not netlist.is_file():
             raise ProofError(f"no netlist at {netlist}")
         if args.series_table:
             print(series_report(series_table(netlist, run, args.series_factor), netlist))
             return 0
-        results = prove(netlist, run, args.only)
-        clean = None
+        results = prove(netlist, run, args.only, law_high=args.law_high and not args.fault)
+        clean, moves = None, ()
         if args.fault:
             names = [result.run.name for result in results]
             clean = prove(Path(args.run) / "netlists" / "dac5.spice", Path(args.run), names)
-        print(report(results, netlist, args.limit, clean))
-        if clean:
-            moved = max(abs((result.measured_step - faultless.measured_step)
-                            - (result.predicted_step - faultless.predicted_step))
-                        for result, faultless in zip(results, clean))
-            if moved > args.limit:
-                return 1
-    except (ProofError, ladder.ModelError, sizing.SizingError, spice.SpiceError) as error:
+            moves = fault_moves(results, clean, args.fault)
+        print(report(results, netlist, args.limit, clean, args.fault))
+    except (ProofError, ladder.ModelError, sizing.SizingError, spice.SpiceError, fom.FomError, OSError) as error:
         print(f"proof: {error}", file=sys.stderr)
         return 1
-    return 0 if worst(results).difference <= args.limit else 1
+    return 1 if failures(results, args.limit, moves) else 0
 
 
 if __name__ == "__main__":

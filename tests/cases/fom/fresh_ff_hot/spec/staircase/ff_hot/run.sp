@@ -1,0 +1,3 @@
+* run at ff_hot
+.option seed=1 
+.end

@@ -1,0 +1,3 @@
+* run at tt, ifs=10
+.option seed=1 
+.end

@@ -1,0 +1,4 @@
+* run at tt
+.option seed=2 
+.temp 27
+.end

@@ -1,0 +1,4 @@
+* run at tt, ifs=10
+.option seed=1 
+.temp 27
+.end

@@ -206,11 +206,14 @@ staircase bench and prints the bits, the worst code and the worst seed of each c
 with a file or a sample folder that it cannot place, a corner short of samples, a log that holds an ngspice error or
 does not reach ngspice's closing line, a value not in ngspice's number form, a current more than 0.1 % of the full
 scale below zero (a code-0 leakage may print a little below zero), or a last code, in the mean or in any one sample,
-more than a factor of two from the full scale. A design review draws new samples with
+more than a factor of two from the full scale, and two samples that print the same staircase to the last printed
+digit (a `run.log` copied into another sample's folder). A design review draws new samples with
 `signoff sim signoff/dac5.toml staircase --corner tt --seed S --samples 30`, which numbers the sample folders from
 (S mod 100000) × 10000 + 1. Such a run is read with `--seeds-from-run --samples 30 --corner tt --at none`, which takes
-the seeds from the folders and asks for exactly 30 samples of one draw in each group. The run also holds samples at the
-10 nA and 1 uA full scales of the locked rows, so `--at` picks one full scale (`ifs=10`, or `none` for the deck's own).
+the seeds from the folders and asks for exactly 30 samples of one draw in each group. Every corner and point of such a
+run is read, including points that the locked rows do not sample (ss_cold at `ifs=1000`, say), whose count then must
+come from `--samples`. `--corner` is applied first, and `--at` picks one full scale when the chosen corners hold
+more than one (`ifs=10`, or `none` for the deck's own).
 `--bench uncalibrated` reads the uncalibrated bench.
 
 Ten faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
@@ -241,10 +244,16 @@ ladder under a threshold gradient (`doc/layout.md`).
 W and L of the output ladder from the run's extracted `dac5`, measures the kit's device law in ngspice at each
 nominal run's process, temperature and gate voltage, solves the ladder with its branch drains at the voltages that
 the staircase bench printed (`gate_v`, `drain_vt`, `drain_v4` to `drain_v0`), and compares the staircase code by
-code with signoff's. It exits with 1 when any staircase is more than 0.1 LSB from the model, and refuses a netlist
-without output ladder fingers, a device line it cannot read, a run without a nominal log and a process it has no law
-for. With `--fault pair_cut_dnl` it reads the fault's patched copy and sets the move of the step from 3 to 4 against
-the faultless run. `doc/proof.md` gives the model, the figures and the benchmark.
+code with signoff's. A ladder finger counts nf times m (or mult) fingers of W/nf, as in the parity check. The proof
+also runs the tt deck again with `LAW` high, under signoff's ngspice settings, so that the option fingers conduct,
+and compares that staircase as `tt_law_high` (`--no-law-high` leaves it out). It exits with 1 when any staircase
+is more than 0.1 LSB from the model, and refuses, in one line, a netlist without output ladder fingers, a ladder
+finger of another model than `sky130_fd_pr__nfet_01v8`, a device line it cannot read, a run without a nominal
+log, a log that the strict reader of `jestile.fom` refuses (an ngspice error, no closing line, a full scale more than
+a factor of two off), a deck whose included corner files disagree with its first line, and a process it has no law
+for. With `--fault pair_cut_dnl` it reads the fault's patched copy, sets the move of the step from 3 to 4 against the
+faultless run, and fails unless the measured step falls by at least 1 LSB and the model's move agrees within 0.1 LSB.
+`doc/proof.md` gives the model, the figures and the benchmark.
 
 `make test` prints every listed miss with its reason. A listed miss is a test marked as an expected failure
 (strict, so it fails CI once it starts to pass): a case that the project keeps although it fails today.
@@ -324,7 +333,8 @@ Each study prints its tables; the reports give every figure with the command tha
 | the array experiment: uncalibrated ladders against calibrated pairs, an arm for each source of spread | `make array LADDERS=20 SEED=1` (in CI) and `LADDERS=50` | `doc/array.md` |
 | the ladder model from the extracted W and L against signoff's nominal staircases, and the pair cut | `make proof` (in CI, both variants) | `doc/proof.md` |
 | the series settings under the kit's law and the long-device law at 10 nA to 1 uA | `python -m jestile.study.proof build/signoff/dac5-coarse --series-table` | `doc/proof.md` |
-| the model's speed against ngspice | `python -m jestile.study.model_speed` | `doc/proof.md` |
+| the model's speed against ngspice, N Monte Carlo staircases with each side's set-up counted, outside CI | `python -m jestile.study.model_speed` | `doc/proof.md`, run M4 |
+| the device law table that the speed benchmark loads | `python -m jestile.study.law_table` (writes `jestile/data/law_tables.json`) | `doc/proof.md`, Speed |
 | the staircase bench at the corner crossings, 30 samples each, outside CI | `make crossings VARIANT=coarse` (and `fine-trim`) | `doc/proof.md` |
 
 The sizing gives an output unit of W = L = 6 um, a series factor of 0.84, a calibration unit of 4 x 6 um, VCAS

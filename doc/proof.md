@@ -4,8 +4,11 @@ The customer's proof holds the measured staircases of the drawn cell to a model 
 devices. `python -m jestile.study.proof RUN` reads the output ladder's fingers from the extracted `dac5` netlist of a
 signoff run, measures the kit's device law at each nominal run's process, temperature and gate voltage, solves the
 ladder with its branch drains held at the voltages that run printed, and compares the predicted staircase code by
-code with the one that signoff measured. CI runs it on both variants after `signoff run` (`make proof`), and again on
-the pair-cut fault's patched copy; it fails when any staircase is more than 0.1 LSB (endpoint) from the model.
+code with the one that signoff measured. Because every nominal run of signoff holds `LAW` low, the proof also runs
+the tt deck once more with `LAW` high, so that the option fingers conduct. CI runs it on both variants after
+`signoff run` (`make proof`), and again on the pair-cut fault's patched copy; it fails when any staircase is more than
+0.1 LSB (endpoint) from the model, and on the fault's copy also when the measured step from 3 to 4 does not fall by at
+least 1 LSB.
 
 ## The model
 
@@ -32,10 +35,14 @@ sample scales each device's current by its own strength), and every sample start
 | M1 | `signoff sim signoff/dac5.toml staircase --corner C --samples 0` for C = tt, ss_cold and ff_hot (coarse), then `python -m jestile.study.proof` on the folders | the comparison at every nominal run |
 | M2 | the same at tt on a copy with `tests/faults/pair_cut.patch` applied | the pair cut |
 | M3 | `python -m jestile.study.proof RUN --series-table` on the folders of M1 | the series settings |
-| M4 | `python -m jestile.study.model_speed` | the benchmark |
+| M4 | `python -m jestile.study.law_table`, then `python -m jestile.study.model_speed` | the law table and the benchmark |
 | X1, X2 | the commands of `make crossings VARIANT=coarse` and `VARIANT=fine-trim`, one corner at a time, 30 samples | the corner crossings |
+| M5 | `python -m jestile.study.proof RUN` and `--fault pair_cut_dnl`, with the repaired readers, on the signoff runs of run C5 of the README (commit 6c5225c) | the run with `LAW` high and the planted move |
+| X3 | the signoff commands of X1 and X2 again on the layout of commit 6c5225c, read by the repaired `python -m jestile.study.crossings` | the crossings with the strict reader |
 
-All were made on 2026-12-24 on the tree of the commit that adds this report, with the kit under `PDK_ROOT`.
+Runs M1 to M4, X1 and X2 were made on 2026-12-24 on the tree of the commit that adds this report (M4 again on the tree
+that adds the law table), with the kit under `PDK_ROOT`; M5 and X3 on the same day on the tree of the commit that
+brings the repaired readers.
 Their nominal logs at tt, ss_cold, ff_hot and of the pair cut are kept in `tests/fixtures/proof/`, where
 `tests/test_proof.py` holds the model to them at 0.1 LSB with the netlister's W and L.
 
@@ -56,7 +63,25 @@ A signoff run measures the 10 nA staircase at tt only, so CI does not meet that 
 
 With the pair cut (run M2) the weight-4 branch keeps one of its two fingers. The step from 3 to 4 falls to -1.241 LSB
 measured and -1.238 LSB in the model, a move of -2.215 and -2.216 LSB from the faultless cell, and the staircases
-differ by 0.010 LSB at most.
+differ by 0.010 LSB at most. Run M5 gives the same moves in both variants. The proof requires a measured fall of at
+least 1 LSB, so a fault folder that is a copy of the clean run fails.
+
+## The run with LAW high
+
+The proof copies the tt nominal deck of the signoff run, drives `Vlaw` to `{vdd}`, and runs it in ngspice with one
+thread under signoff's ngspice settings (the run folder's `spice/.spiceinit`), in a temporary folder that is kept only
+when the run cannot be read. In the model each option finger then joins the upper ladder node.
+
+| Variant (run M5) | Word | Gate (V) | Largest difference (LSB) | Step 3 to 4, measured | Step 3 to 4, model |
+|---|---|---|---|---|---|
+| coarse | 26 | 0.4764 | 0.0084 | +0.727 | +0.735 |
+| fine-trim | 17 | 0.4761 | 0.0085 | +0.727 | +0.735 |
+
+With one option finger of the coarse extracted netlist doubled (`m=2` on `out_o1`), the LAW-low tt run still holds at
+0.0071 LSB and the LAW-high run fails at 0.520 LSB (run M5). With the weight-16 shunt finger doubled by `m=2` or
+`mult=2` the proof fails by 3.07 LSB, and by 3.78 LSB with its W doubled. The run adds about 3.4 s of one core to
+each variant's `make proof`. Only the output ladder at tt and 100 nA is held with `LAW` high; the calibration ladder's
+option fingers are held by nothing measured.
 
 ## The series settings
 
@@ -93,30 +118,76 @@ setting within 0.25 LSB, which is what the series trim is for; silicon between t
 
 ## Speed
 
-The benchmark (run M4) solves 10 000 staircases of the coarse digi-MOS's output ladder with a 1 % strength spread in
-one call, and times ngspice on the same ladder at the same bias.
+The benchmark (run M4) times the model and ngspice on the same work: N Monte Carlo staircases of 32 codes of the
+coarse digi-MOS's output ladder with LAW low (28 fingers), at the gate and branch drain voltages of the tt nominal
+run. Each side runs as a process of its own and is timed from its start until its staircases are read back, so
+ngspice's start and kit load are counted, and so are the model's Python start, imports and table load. Both run one
+thread. The branch drains are held, so one operating point gives every branch current and with them all 32 codes.
 
-| Figure | Value |
-|---|---|
-| model, a staircase in a batch of 10 000 | 40.4 us |
-| model, the nominal staircase alone | 5.06 ms |
-| the law's ngspice run, once for a batch | 7.69 s |
-| ngspice, a run of one operating point, as one bench sample runs | 7.51 s |
-| ngspice, each further operating point in a run with the models loaded | 3.75 ms |
-| nominal staircases, model against ngspice | 0.0069 LSB apart |
+ngspice draws the kit's mismatch models (`tt_mm`). Every new draw needs a new parse (`mc_source`, seeded by
+`setseed`), and each parse holds five copies of the ladder. In one-off runs of 100 staircases (not kept), one to five
+copies a parse cost 65 to 103 ms a staircase, and 20 and 50 copies cost 147 and 534 ms, because the parse grows
+faster than the number of copies (`--batch` sets it). The model draws each finger's threshold shift at the kit's
+sigma for its W and L, scales the finger's current by exp(-g dVt), where g is the gate slope of its law, and solves
+500 samples at a time.
 
-Against a run of one operating point the model is 185 777 times faster a staircase in the batch and 1484 times alone;
-the first model, with a finite-difference Jacobian and one sample at a time, took 154 ms a staircase, about 50 times
-faster than the run. Against one more operating point in a run that has already loaded the models it is only 93
-times faster (the marginal time of ngspice moved between 3.8 and 8.9 ms from one timing to the next here, while other
-runs used other cores), so the model wins by loading the kit once for a whole batch rather than by each solve.
+The model's set-up loads `jestile/data/law_tables.json`. It holds the law of the ladder's two finger widths at the
+tt, ss_cold and ff_hot nominal runs kept in `tests/fixtures/proof/`, the gate slope from laws measured 5 mV above and
+below the gate, and the kit's threshold sigma of each width. `python -m jestile.study.law_table` writes it from nine
+ngspice law runs. The benchmark refuses a table that is missing or cannot be read. A law run in its place would be
+an ngspice run of its own, longer than ngspice's whole run of one staircase.
+
+Run M4 was made on 2026-12-24 on the tree that adds the law table, pinned to cores 2 to 7 with `taskset -c 2-7`,
+while the load average of the eight cores stayed between 0.7 and 0.95.
+
+| Staircases | ngspice, kit's mismatch (s) | Model (s) | Times faster | ngspice, thresholds altered (s) | Times faster |
+|---|---|---|---|---|---|
+| 1 | 2.90 | 0.211 | 14 | 3.08 | 15 |
+| 100 | 10.23 | 0.204 | 50 | 2.55 | 12 |
+| 1000 | 82.94 | 0.204 | 407 | 4.38 | 21 |
+| 10 000 | 810.1, extrapolated | 0.330 | 2458 | 22.70, extrapolated | 69 |
+| a staircase more | 80.8 ms | 14.0 us | 5784 | 2.04 ms | 146 |
+
+ngspice's cost of a staircase more is the difference between its runs of 100 and 1000 staircases over 900, and its
+time at 10 000 is extrapolated from the run of 1000 with that cost. The model's cost of a staircase more is measured
+between 1000 and 10 000, and each of its times is the median of five runs. At one staircase the model's time is
+nearly all the start of Python and numpy.
+
+Against the kit's mismatch models the model is 2458 times faster at 10 000 staircases with everything counted, which
+meets the goal of 1000. Against a faster use of ngspice it does not. The kit's mismatch is a shift of each device's
+threshold (`delvto`, as `jestile.sizing` reads the kit), so the benchmark also runs a deck that alters each finger's
+`delvto` from its nominal value by the model's own draws before each operating point, with no parse in between. That
+deck costs ngspice 2.04 ms a staircase, and the model is only 69 times faster at 10 000 staircases. No count of
+staircases reaches 1000 against it, because the ratio can only rise towards that of the costs of a staircase more,
+146.
+
+| Check (run M4) | Model | ngspice, kit's mismatch | ngspice, thresholds altered | Limit |
+|---|---|---|---|---|
+| nominal staircase, largest difference | | 0.0069 LSB | | 0.1 LSB |
+| 1000 staircases of the same draws, largest difference | | | 0.0185 LSB (staircase 691) | 0.1 LSB |
+| sigma of the full scale, 1000 staircases | 0.783 % | 0.810 % | 0.786 % | 15 % apart |
+| largest sigma of a code over its own full scale | 0.392 % | 0.390 % | 0.393 % | 15 % apart |
+
+The benchmark exits with 1 when the model is less than 1000 times faster than ngspice with the kit's mismatch at
+10 000 staircases, when a staircase of the model is more than 0.1 LSB from ngspice's, or when the model's sigmas and
+those of the kit's mismatch differ by more than 15 %. It takes about two minutes and runs outside CI.
+`tests/test_model_speed.py` runs in CI. It holds the timing arithmetic to hand numbers and each limit just past it,
+refuses garbled and missing tables, holds the committed tt law to one measured anew, and holds four staircases of
+the model to the altered deck.
+
+The earlier version of this benchmark set an ngspice run of one operating point against the model's solve alone and
+left out the model's law run. Its figures of 1484 times for one staircase and 185 777 times in a batch do not hold.
+The law run that it left out is an ngspice run of its own, longer than ngspice's run of one staircase.
 
 ## Corner crossings
 
 The staircase bench ran outside CI at the crossings of the specification's ranges, 30 samples each: ss at 85 C and
 1.62 V, ff at -40 C and 1.98 V, sf and fs at 27 C, and tt at -40 C and 85 C (`signoff/crossings.toml`, which adds
-those corners to the locked ones, and `python -m jestile.study.crossings`). Every binding row holds at every
-crossing in both variants: all samples monotonic, every calibration found, nominal DNL at most 0.178 LSB, and the
+those corners to the locked ones, and `python -m jestile.study.crossings`). The report reads every log strictly,
+takes each flag only as exactly 0 or 1 and the monotonic flag only where the printed staircase agrees, checks each
+sample's seed against its folder, refuses two samples with the same staircase, and needs `--samples` of at least the
+locked rows' 30. On the layout of commit 6c5225c the same commands give the same two tables (run X3). Every binding
+row holds at every crossing in both variants: all samples monotonic, every calibration found, nominal DNL at most 0.178 LSB, and the
 worst sigma 1.273 % of full scale against 2.0833 %.
 
 Coarse (run X1):
