@@ -20,6 +20,12 @@ Vcas vcas 0 0.74
 Vdrain drain 0 0.9
 Vlaw law 0 0
 
+* series trim word of every pair held at 0, the kit's law at 100 nA
+Vs1 s1 0 0
+Vs0 s0 0 0
+Vsb1 sb1 0 {vdd}
+Vsb0 sb0 0 {vdd}
+
 * The output code is one swept voltage that behavioural sources decode into the bits shared by every ladder and
 * pair, so that a staircase is one dc sweep and each code starts from the last one's solution.
 Vcode code 0 31

@@ -1,13 +1,18 @@
-dac5 output compliance: calibrated at full code, IOUT swept from 0.25 V to 1.6 V
+dac5 output compliance: trimmed and calibrated at full code, IOUT swept from 0.25 V to 1.6 V
 
 .param ifs=100
 * reference current offset in percent, for the calibration range
 .param iref_pct=0
+* series trim word, or -1 to search it
+.param trim=-1
 .param vcas={ifs > 500 ? 0.83 : 0.74}
 
 * copies for .control, which can't read .param values
 .csparam full={ifs}
 .csparam high={vdd}
+.csparam trim={trim}
+* the variant's nominal calibration word, from benches/coarse.spice or benches/fine-trim.spice
+.csparam nominal={nominal_word}
 
 * supplies, bias and output
 Vdd vdd 0 {vdd}
@@ -17,7 +22,13 @@ Vlaw law 0 0
 * iref_ratio is the variant's, from benches/coarse.spice or benches/fine-trim.spice, which signoff includes
 Iref vdd iref {ifs*1e-9*iref_ratio*(1 + iref_pct/100)}
 
-Xdut iref iout vdd vcas 0 law w4 w3 w2 w1 w0 wb4 wb3 wb2 wb1 wb0 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 dac5
+Xdut iref iout vdd vcas 0 law s1 s0 sb1 sb0 w4 w3 w2 w1 w0 wb4 wb3 wb2 wb1 wb0 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 dac5
+
+* series trim word and its complement, word 0 to start
+Vs1 s1 0 0
+Vs0 s0 0 0
+Vsb1 sb1 0 {vdd}
+Vsb0 sb0 0 {vdd}
 
 * output code and its complement, full code to start
 Vw4 w4 0 {vdd}
@@ -50,100 +61,19 @@ Vcb0 cb0 0 {vdd}
 .control
 set num_threads=1
 
-* Every vector is made here, before the first analysis: one made after an analysis lives in that analysis's plot
-* and is lost at the next one.
-let target = full*1e-9
-let scale = vector(32)
-let measured = 0*vector(32)
-let below = -1
-let above = 32
-let bisecting = 0
-let next = 0
-let word = 0
-let weight = 16
-let level = 0
-let cal_word = 0
-let cal_found = 0
+* Every vector is made before the first analysis, here or in the search: one made after an analysis lives in
+* that analysis's plot and is lost at the next one.
 let change_pct = 0
 
-* Calibration search at full code. The full scale falls as the word rises, so a bisection finds the last word
-* whose full scale is at or above the target in at most six operating points. The words next to that bracket are
-* read too, so that a local step back of the calibration ladder cannot hide a nearer word.
-let below = -1
-let above = 32
-repeat 10
-  let word = -1
-  let bisecting = 0
-  if above - below > 1
-    let word = floor((below + above)/2)
-    let bisecting = 1
-  else
-    let next = below + 2
-    repeat 4
-      if next >= 0 & next <= 31
-        if measured[next] = 0
-          let word = next
-        end
-      end
-      let next = next - 1
-    end
-  end
-  if word >= 0
-    let weight = 16
-    foreach bit 4 3 2 1 0
-      let level = high*(floor(word/weight) % 2)
-      alter vc$bit dc = $&level
-      let level = high - level
-      alter vcb$bit dc = $&level
-      let weight = weight/2
-    end
-    op
-    let scale[word] = -i(vout)
-    let measured[word] = 1
-    if bisecting = 1
-      if scale[word] >= target
-        let below = word
-      else
-        let above = word
-      end
-    end
-  end
-end
-
-* the word nearest the target, and whether two neighbours bracket it
-let cal_word = -1
-let word = 0
-repeat 32
-  if measured[word] = 1
-    if cal_word < 0
-      let cal_word = word
-    end
-    if abs(scale[word] - target) < abs(scale[cal_word] - target)
-      let cal_word = word
-    end
-    if word > 0
-      if measured[word - 1] = 1
-        if (scale[word - 1] - target)*(scale[word] - target) <= 0
-          let cal_found = 1
-        end
-      end
-    end
-  end
-  let word = word + 1
-end
-let weight = 16
-foreach bit 4 3 2 1 0
-  let level = high*(floor(cal_word/weight) % 2)
-  alter vc$bit dc = $&level
-  let level = high - level
-  alter vcb$bit dc = $&level
-  let weight = weight/2
-end
+* The trim and calibration searches are shared by the dac5 benches. ngspice looks for the script on
+* its sourcepath, which signoff's start-up file sets to the project's root, so a run folder finds it.
+source benches/dac5_search.ngs
 
 * output node from 0.25 V to 1.6 V; the spread in percent of the output at 1.6 V
 dc vout 0.25 1.6 0.01
 let output = -i(vout)
 let change_pct = 100*(vecmax(output) - vecmin(output))/output[length(output) - 1]
+print trim_word
 print cal_word
 print cal_found
 print change_pct

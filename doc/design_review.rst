@@ -630,6 +630,87 @@ Found while proving the ladder model
      - No signoff row runs that point, so CI does not meet it.
      - ``doc/proof.md``, Comparison.
 
+The series trim and the calibration range
+-----------------------------------------
+
+The review of the signed-off ``dac5`` found that one series option bit cannot hold DNL over the full-scale range
+(its D3), that the coarse calibration range was lopsided (D2), and that a trim searched after the calibration leaves
+the calibration word stale (D5). Cases N2, N3 and N5 are those findings; N6 to N10 were met while mending them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - N2
+     - The coarse nominal word was 26 of 31, so the search found no word for a reference 15 % high at ss_cold
+       and 20 % high at tt (run V of ``doc/sizing.md``, at the old ratio of 0.5535).
+     - serious, fixed
+     - The coarse reference is re-centred on 50 nA at 100 nA full scale (nominal word 23). Every corner then finds
+       a word from a reference 45 % low (the least tried) to 25 % high, for 0.12 bits of the worst corner (3.78
+       against 3.90 bits); at 0.46 the range would reach 35 % for another 0.19 bits. Fine-trim accepts 30 % low to
+       25 % high. The README's conditions give both ranges.
+     - The stretch row ``cal_range`` in every signoff run; ``doc/sizing.md``, Calibration range (run V).
+   * - N3
+     - With one series option bit, DNL at tt was 0.03, 0.06, 0.56 and 1.67 LSB at 10, 100, 300 and 1000 nA with
+       ``LAW`` low and 1.62, 1.59, 1.04 and 0.27 LSB with it high, so neither setting held 0.5 LSB from about 250 to
+       600 nA, and silicon between the two laws failed in both.
+     - serious, fixed
+     - The output ladder carries the two-bit series trim word: two trim fingers of 1/3 and 2/3 of the option width
+       on every series element, each with a switch pair. In the ladder model fed with the extracted W and L every
+       full scale has a word within 0.5 LSB under both laws (0.272 LSB at most, the kit's law at 1 uA), and the
+       benches' search keeps the model's best kit-law word at every full scale (run E of ``doc/sizing.md``). The
+       staircase bench with its search measures 0.18 and 0.22 LSB at 300 nA and 1 uA at tt on the extracted cells
+       (the README's figures give the signoff run).
+     - The stretch row ``dnl_range``; ``python -m jestile.study.proof RUN --series-table``; the fault
+       ``trim_switch_open`` fails ``lvs``; ``tests/test_placement.py`` holds the trim fingers and switch pairs.
+   * - N5
+     - Each trim step moves the full scale by about 1.7 %, half a coarse calibration step, so a trim chosen after
+       the calibration would leave the word stale: at ss_cold about 38 % of samples would move by one word.
+     - serious, fixed
+     - The benches search the trim word first, at the variant's nominal calibration word, by the step from code
+       15 to 16 against I(16)/16, then calibrate with it. Held at each trim word in turn at tt, for three full
+       scales and the reference 25 % low, nominal and high, the search kept the word of least DNL at every point
+       of both variants but one near tie (0.004 LSB at ss_cold with the reference 25 % high). The pair-cut and
+       series-cut faults still fail with the kept words.
+     - ``tests/test_calibration_search.py`` (the trim search on a stand-in); signoff's faults check in CI.
+   * - N6
+     - The ``pins_blocked`` fault drew the ``LAW`` line back in met2, but with the trim ``LAW``'s pads no longer
+       straddle a bit pin in the coarse cell, so the patch would short nothing.
+     - moderate, fixed
+     - The patch draws every gate net with several pads (``LAW`` and the trim word's four nets) in met2 at the pads'
+       height, which crosses the bit pins' stubs.
+     - Signoff's faults check: ``pins_blocked`` fails ``lvs`` of ``dac5``.
+   * - N7
+     - Four nets (``S1``, ``S0``, ``SB1``, ``SB0``) each have four gate pads along the driver row, where only
+       ``LAW`` had been joined before.
+     - moderate, fixed
+     - Every gate net with several pads is joined by a met4 line of its own, 0.7 um above the one below it, with a
+       0.38 um met3 stub from each pad's via2 up to its via3; the pin hangs from the first pad as one rectangle.
+     - ``test_joined_gate_nets_run_in_met4_at_heights_of_their_own``; signoff's DRC and LVS.
+   * - N8
+     - A 6-bit ``dac5`` with the trim finds no place for its ``VCAS`` pin's drop.
+     - minor, open
+     - No configuration draws one; the gradient test that builds a 6-bit cell draws it without the trim.
+     - ``tests/test_gradient.py``.
+   * - N9
+     - The trim fingers and switches draw mismatch values of their own, so the array's calibrated pairs of the same
+       seed are other samples than in runs A20 and A50.
+     - minor, answered
+     - The digi-MOS rows are unchanged; the calibrated pairs are reported anew (run A20T of ``doc/array.md``).
+     - ``make array`` in CI.
+   * - N10
+     - With the trim fingers on the output ladder, the ladder model misses the 10 nA staircase at ff_hot by
+       0.005 LSB (0.1049 LSB, limit 0.1); without the trim fingers and switches in the netlist it comes within
+       0.090 LSB, so their junction and off-switch leakage, which the model leaves out, adds about 0.014 LSB.
+     - minor, open
+     - No signoff row runs that point, so CI does not meet it (case M3).
+     - ``doc/proof.md``, The trim run (run M6).
+
 Fourth review: the proof and the readers
 ----------------------------------------
 
@@ -679,12 +760,15 @@ below up to Q7 was written as a test first, and each such test failed on the cod
      - Every nominal run had ``LAW`` low, so a doubled option finger passed at 0.007 LSB and nothing measured held
        the fingers on which the series table rests.
      - serious, fixed
-     - The proof runs the tt deck of the signoff run again with ``LAW`` high, under signoff's ngspice settings,
-       and compares it as ``tt_law_high`` (0.0084 LSB coarse, 0.0085 LSB fine-trim, on the signoff runs of C5). With
-       an option finger doubled that run fails by 0.52 LSB. Only the output ladder at tt and 100 nA is held so; the
-       series trim's settings wait for the trim itself.
-     - ``test_a_doubled_option_finger_fails_with_law_high``,
-       ``test_the_proof_makes_and_compares_its_own_law_high_run``; ``make proof`` in CI.
+     - The proof first ran the tt deck of the signoff run again with ``LAW`` high and compared it as
+       ``tt_law_high`` (0.0084 LSB coarse, 0.0085 LSB fine-trim, on the signoff runs of C5; an option finger doubled
+       failed it by 0.52 LSB). With the series trim the model follows each nominal run's kept trim word, and the
+       extra run holds every trim finger on (``tt_trim_3``, 0.037 LSB in run M6 of ``doc/proof.md``; a trim
+       finger doubled fails it by 0.15 and 0.31 LSB). Only the output ladder at tt and 100 nA is held with every
+       finger on.
+     - ``test_a_doubled_option_finger_fails_with_law_high`` (the cell before the trim),
+       ``test_a_doubled_trim_finger_fails_the_trim_run``,
+       ``test_the_proof_makes_and_compares_its_own_trim_run``; ``make proof`` in CI.
    * - Q5
      - The crossings report counted ``monotonic = 2`` in one sample and ``0`` in another as 30 of 30, dropped the
        ``cal_range`` miss at ``cal_found = 7``, took error lines in the nominal and ``iref_pct`` logs, took sample

@@ -12,7 +12,7 @@ MIN_BITS, MAX_BITS = 2, 8
 KEYS = {
     None: ("name", "kit", "bits", "unit", "series", "cascode", "switch", "calibration", "bias", "layout"),
     "unit": ("width", "length", "fingers"),
-    "series": ("factor", "unit_fingers", "element_fingers"),
+    "series": ("factor", "unit_fingers", "element_fingers", "trim_bits"),
     "cascode": ("width", "length"),
     "switch": ("width", "length"),
     "calibration": ("width", "length", "fingers", "bits", "fixed"),
@@ -71,6 +71,8 @@ class Config:
     calibration: Calibration = None
     bias: Bias = None
     sized_geometry: Geometry = None
+    trim_bits: int = 0     # output ladder: option width split into a trim word of this many bits
+
 
     @property
     def series_unit(self):
@@ -80,6 +82,12 @@ class Config:
     def option_width(self):
         """Width of the option finger of each output series element, in um."""
         return option_width(self.kit, self.unit.width, self.series_factor, f"{self.source} [unit]")
+
+    @property
+    def trim_widths(self):
+        """Widths of the trim fingers of each output series element, LSB first, in um: the option width split in
+        the ratio 1 : 2 : 4 ..."""
+        return trim_widths(self.kit, self.option_width, self.trim_bits, f"{self.source} [series]")
 
     @property
     def calibration_option_width(self):
@@ -98,6 +106,17 @@ def option_width(kit, unit_width, factor, where="<text>"):
     return width
 
 
+def trim_widths(kit, option, bits, where="<text>"):
+    parts = 2 ** bits - 1
+    widths = [kit.snap(option * 2 ** bit / parts) for bit in range(bits)]
+    for width in widths:
+        if width < kit.nfet_min_width - 1e-9:
+            raise ConfigError(f"{where}: a trim word of {bits} bits splits the option finger of {option:g} um into "
+                              f"fingers down to {width:g} um, narrower than the kit's minimum nfet width of "
+                              f"{kit.nfet_min_width:g} um")
+    return widths
+
+
 def check_geometry(config):
     """Refuse a configuration whose drawn fingers are not those that its series factor was sized for."""
     where = str(config.source)
@@ -114,6 +133,7 @@ def check_geometry(config):
                               f"{2 * fingers}, but the series factor was sized for {record.unit_fingers} and "
                               f"{record.element_fingers}; that is {UNCOVERED}")
     option_width(config.kit, config.unit.width, config.series_factor, f"{where} [unit]")
+    trim_widths(config.kit, config.option_width, config.trim_bits, f"{where} [series]")
     if config.calibration is not None:
         option_width(config.kit, config.calibration.unit.width, config.series_factor, f"{where} [calibration]")
     return config
@@ -207,6 +227,9 @@ def parse(text, source=Path("<text>")):
     if recorded:
         sized = Geometry(unit_fingers=_whole(series_table, "unit_fingers", f"{where} [series]"),
                          element_fingers=_whole(series_table, "element_fingers", f"{where} [series]"))
+    trim = series_table.get("trim_bits", 0)
+    if isinstance(trim, bool) or not isinstance(trim, int) or not 0 <= trim <= 3:
+        raise ConfigError(f"{where} [series]: trim_bits = {trim!r}; it is a whole number from 0 to 3")
     cascode = _device(kit, _table(data, "cascode", where), f"{where} [cascode]")
     switch = _device(kit, _table(data, "switch", where), f"{where} [switch]")
 
@@ -254,7 +277,7 @@ def parse(text, source=Path("<text>")):
     return Config(name=data.get("name", Path(where).stem), kit=kit, bits=bits, unit=unit, series_factor=factor,
                   cascode=cascode, switch=switch, ladder_row_fingers=ladder_row,
                   cascode_row_fingers=cascode_row, source=Path(source), calibration=calibration, bias=bias,
-                  sized_geometry=sized)
+                  sized_geometry=sized, trim_bits=trim)
 
 
 def load(path):

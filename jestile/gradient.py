@@ -15,7 +15,7 @@ GRADIENT = 1e-4       # V/um
 SLOPE_FACTOR = 1.636  # n of one unit at tt, doc/sizing.md
 TEMPERATURE = sizing.CORNERS["tt"][1]
 PREFIXES = {"digimos5": "ladder", "dac5": "output"}
-ELEMENT = re.compile(r"(shunt|series|option)(0|[1-9]\d*)|termination")
+ELEMENT = re.compile(r"(shunt|series)(0|[1-9]\d*)|option(?P<series>[1-9]\d*)[ab]?|termination")
 
 
 class GradientError(ValueError):
@@ -69,8 +69,8 @@ def read(islands, prefix="ladder", bits=None, options=False):
     """Fingers of one ladder of the given bits.
 
     Without bits the count is guessed from the highest shunt, which takes a ladder short of its top bit for a
-    smaller one. The command passes the count from the configuration. An option finger counts as part of its
-    series element only when options is set (the LAW switch on).
+    smaller one. The command passes the count from the configuration. An option finger (or each trim finger)
+    counts as part of its series element only when options is set (LAW high, or every trim finger on).
     """
     owners = {}
     for island in islands:
@@ -89,7 +89,8 @@ def read(islands, prefix="ladder", bits=None, options=False):
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise GradientError(f"a ladder has 1 or more bits, not {bits!r}")
     expected = {f"shunt{bit}" for bit in range(bits)} | {f"series{k}" for k in range(1, bits)} | {"termination"}
-    stray = sorted(set(owners) - expected - {f"option{k}" for k in range(1, bits)})
+    stray = sorted(name for name in set(owners) - expected
+                   if not (name.startswith("option") and 1 <= int(ELEMENT.fullmatch(name)["series"]) < bits))
     if stray:
         raise GradientError(f"{prefix}: {_listed(stray, 'lies', 'lie')} outside a ladder of {bits} bits")
     missing = sorted(expected - set(owners))
@@ -108,7 +109,7 @@ def read(islands, prefix="ladder", bits=None, options=False):
     for name, members in sorted(owners.items()):
         if name.startswith("option") and not options:
             continue
-        element = "series" + name[6:] if name.startswith("option") else name
+        element = "series" + ELEMENT.fullmatch(name)["series"] if name.startswith("option") else name
         for island in members:
             if island.finger_width <= 0 or island.length <= 0:
                 raise GradientError(f"{island.name} has a finger of {island.finger_width} by {island.length} nm")
@@ -218,7 +219,7 @@ def main(argv=None):
     parser.add_argument("--gradient", type=float, default=GRADIENT, help="V/um")
     parser.add_argument("--n", type=float, default=SLOPE_FACTOR, help="slope factor")
     parser.add_argument("--temperature", type=float, default=TEMPERATURE, help="C")
-    parser.add_argument("--options", action="store_true", help="count the option fingers, as with the LAW switch on")
+    parser.add_argument("--options", action="store_true", help="count the option fingers, as with LAW high or every trim finger on")
     args = parser.parse_args(argv)
     try:
         loaded = config.load(args.config)

@@ -4,6 +4,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+from string import ascii_lowercase
 
 from . import config as configs
 from . import kit as kits
@@ -51,10 +52,11 @@ def _number(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
-def ladder(config, unit, option_width, bits, gate, prefix, selected, termination, words, title):
+def ladder(config, unit, option_width, bits, gate, prefix, selected, termination, words, title, trim=()):
     """One W-2W ladder with its series options, cascodes and steering switches.
 
     words maps each switched branch to its (selected, dump) gates; a branch without one feeds selected directly.
+    trim holds the (width, select, deselect) of each trim finger, LSB first, in place of the LAW option.
     """
     def node(k):
         return "VSS" if k == 1 else f"{prefix}n{k}"
@@ -65,11 +67,21 @@ def ladder(config, unit, option_width, bits, gate, prefix, selected, termination
     element_fingers = config.sized_geometry.element_fingers
     cascode, switch = config.cascode, config.switch
 
-    series, options, law = [], [], []
+    series, options, joins, idle = [], [], [], []
     for k in range(1, bits):
         series.append(Device(f"{name}series{k}", node(k + 1), gate, node(k), series_width, length, element_fingers))
-        options.append(Device(f"{name}option{k}", f"{prefix}o{k}", gate, node(k), option_width, length))
-        law.append(Device(f"{name}law{k}", node(k + 1), "LAW", f"{prefix}o{k}", switch.width, switch.length))
+        if not trim:
+            options.append(Device(f"{name}option{k}", f"{prefix}o{k}", gate, node(k), option_width, length))
+            joins.append(Device(f"{name}law{k}", node(k + 1), "LAW", f"{prefix}o{k}", switch.width, switch.length))
+            continue
+
+        # An off trim finger has its drain switched to its own source, so it carries nothing.
+        for index, (width, on, off) in enumerate(trim):
+            part = ascii_lowercase[index]
+            drain = f"{prefix}o{k}{part}"
+            options.append(Device(f"{name}option{k}{part}", drain, gate, node(k), width, length))
+            joins.append(Device(f"{name}trim{k}{part}", node(k + 1), on, drain, switch.width, switch.length))
+            idle.append(Device(f"{name}trim_off{k}{part}", node(k), off, drain, switch.width, switch.length))
 
     shunts, cascodes, select, dump = [], [], [], []
     for branch in reversed(range(bits)):
@@ -89,8 +101,8 @@ def ladder(config, unit, option_width, bits, gate, prefix, selected, termination
     shunts.append(Device(f"{name}termination", f"{prefix}dt", gate, node(bits), unit.width, length, unit.fingers))
     cascodes.append(Device(f"{name}termination_cascode", termination, "VCAS", f"{prefix}dt", cascode.width,
                            cascode.length))
-    return Ladder(title, (tuple(series), tuple(options), tuple(law), tuple(shunts), tuple(cascodes), tuple(select),
-                          tuple(dump)))
+    rows = (series, options, joins, idle, shunts, cascodes, select, dump)
+    return Ladder(title, tuple(tuple(row) for row in rows if row))
 
 
 def bit_gates(on, off, bits):
@@ -112,8 +124,9 @@ def dac(config):
     if config.calibration is None:
         raise configs.ConfigError(f"{config.source}: dac5 needs a [calibration] table")
     calibration = config.calibration
+    trim = tuple((width, f"S{bit}", f"SB{bit}") for bit, width in enumerate(config.trim_widths))
     output = ladder(config, config.unit, config.option_width, bits, "IREF", "out_", "IOUT", "DUMP",
-                    bit_gates("W", "WB", bits), "output ladder")
+                    bit_gates("W", "WB", bits), "output ladder", trim)
 
     # Fine-trim: the extra MSB branch feeds IREF for good and the termination goes to DUMP.
     fine = calibration.bits > bits
@@ -121,6 +134,7 @@ def dac(config):
                        "IREF", "DUMP" if fine else "IREF", bit_gates("C", "CB", bits),
                        "calibration ladder, fine-trim" if fine else "calibration ladder")
     ports = ([("IREF", "in"), ("IOUT", "out"), ("DUMP", "inout"), ("VCAS", "in"), ("VSS", "inout"), ("LAW", "in")]
+             + [(f"{name}{bit}", "in") for name in ("S", "SB") for bit in reversed(range(len(trim)))]
              + [(f"{name}{bit}", "in") for name in ("W", "WB", "C", "CB") for bit in reversed(range(bits))])
     return Cell("dac5", tuple(ports), (output, reference))
 

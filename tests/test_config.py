@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 
 from jestile import config, kit
@@ -209,3 +211,36 @@ def test_both_variants_read_their_calibration_ladder(cases):
     coarse, fine = config.load(configs / "coarse.toml"), config.load(configs / "fine-trim.toml")
     assert (coarse.calibration.bits, coarse.calibration.fixed) == (5, 0)
     assert (fine.calibration.bits, fine.calibration.fixed) == (6, 1)
+
+
+def test_trim_splits_the_option_width_one_to_two(coarse):
+    assert coarse.trim_bits == 2
+    assert coarse.trim_widths == [0.64, 1.28]
+    assert sum(coarse.trim_widths) == pytest.approx(coarse.option_width)
+
+
+@pytest.mark.parametrize("bits, widths", [(0, []), (1, [1.92])])
+def test_trim_of_other_word_lengths(coarse, bits, widths):
+    assert dataclasses.replace(coarse, trim_bits=bits).trim_widths == widths
+
+
+def test_three_trim_bits_are_refused_at_this_factor(coarse):
+    # a seventh of 1.92 um is 0.275 um on the grid, under the kit's 0.42 um
+    with pytest.raises(config.ConfigError, match="down to 0.275 um"):
+        dataclasses.replace(coarse, trim_bits=3).trim_widths
+
+
+def test_trim_finger_just_under_the_kit_minimum_is_refused():
+    sky130 = kit.load("sky130A")
+    # a third of 1.26 um is 0.42 um, the kit's least width; a third of 1.25 um is not
+    assert config.trim_widths(sky130, 1.26, 2) == [0.42, 0.84]
+    with pytest.raises(config.ConfigError, match="down to 0.415 um"):
+        config.trim_widths(sky130, 1.25, 2)
+
+
+@pytest.mark.parametrize("value", ["4", "-1", "1.5", "true", '"2"'])
+def test_trim_bits_outside_a_whole_number_from_0_to_3_are_refused(cases, value):
+    text = (cases / "config_sized.toml").read_text().replace("element_fingers = 4", f"element_fingers = 4\ntrim_bits = {value}")
+    assert "trim_bits" in text
+    with pytest.raises(config.ConfigError, match="trim_bits"):
+        config.parse(text)

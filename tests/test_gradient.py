@@ -115,9 +115,15 @@ def test_digimos5_ladder(coarse):
     assert abs(across.middle_change) < 0.1
 
 
-def test_dac5_output_ladder_is_placed_like_the_digimos(coarse):
+def test_dac5_output_ladder_keeps_the_digimos_order(coarse):
+    # the trim fingers take the place of the digi-MOS's one option finger, so only the order of the rest is the same
+    def order(placement, prefix):
+        return [[island.name.split(".", 1)[1] for island in row.islands if "option" not in island.name]
+                for row in placement.rows if row.islands[0].name.startswith(prefix + ".")]
+    assert order(tiler.dac5(coarse), "output") == order(tiler.digimos(coarse), "ladder")
+    untrimmed = dataclasses.replace(coarse, trim_bits=0)
     digimos = gradient.shift(gradient.read(tiler.digimos(coarse).islands), (1e-4, 0.0))
-    output = gradient.shift(gradient.read(tiler.dac5(coarse).islands, "output"), (1e-4, 0.0))
+    output = gradient.shift(gradient.read(tiler.dac5(untrimmed).islands, "output"), (1e-4, 0.0))
     assert output.change == pytest.approx(digimos.change, abs=1e-9)
 
 
@@ -211,7 +217,8 @@ def test_command_refuses_an_output_ladder_short_of_a_bit(monkeypatch, capsys, co
 
 
 def test_command_refuses_an_output_ladder_with_an_extra_bit(monkeypatch, capsys, coarse):
-    six = dataclasses.replace(coarse, bits=6, calibration=dataclasses.replace(coarse.calibration, bits=6))
+    # without the trim: a 6-bit dac5 with it finds no place for its VCAS pin
+    six = dataclasses.replace(coarse, bits=6, trim_bits=0, calibration=dataclasses.replace(coarse.calibration, bits=6))
     plant(monkeypatch, "output", variant=six)
     refused(capsys, [str(coarse.source), "--cell", "dac5"], "shunt5", "series5", "outside a ladder of 5 bits")
 
@@ -227,14 +234,14 @@ def test_command_takes_the_calibration_bits_from_their_own_table(monkeypatch, ca
 
 @pytest.mark.parametrize("variant, extra, expected", [
     ("coarse", [], ["dac5 output: 5 bits, 28 fingers",
-                    "0.1 mV/um in x: largest change +0.161 LSB at 11 to 12; change at 15 to 16 -0.046 LSB",
+                    "0.1 mV/um in x: largest change +0.172 LSB at 11 to 12; change at 15 to 16 +0.091 LSB",
                     "0.1 mV/um in y: largest change -0.072 LSB at 15 to 16; change at 15 to 16 -0.072 LSB"]),
-    ("coarse", ["--options"], ["dac5 output: 5 bits, 32 fingers",
-                               "0.1 mV/um in x: largest change +0.171 LSB at 3 to 4; change at 15 to 16 -0.090 LSB"]),
+    ("coarse", ["--options"], ["dac5 output: 5 bits, 36 fingers",
+                               "0.1 mV/um in x: largest change +0.198 LSB at 19 to 20; change at 15 to 16 +0.119 LSB"]),
     ("coarse", ["--prefix", "calibration"], ["dac5 calibration: 5 bits, 28 fingers",
                                              "0.1 mV/um in x: largest change +1.158 LSB at 15 to 16"]),
     ("fine-trim", [], ["dac5 output: 5 bits, 28 fingers",
-                       "0.1 mV/um in x: largest change +0.161 LSB at 11 to 12; change at 15 to 16 -0.046 LSB"]),
+                       "0.1 mV/um in x: largest change +0.172 LSB at 11 to 12; change at 15 to 16 +0.091 LSB"]),
     # figure as printed at 7a50fe9, not in the layout document
     ("fine-trim", ["--prefix", "calibration"], ["dac5 calibration: 6 bits, 34 fingers",
                                                 "0.1 mV/um in x: largest change +2.615 LSB at 31 to 32"]),

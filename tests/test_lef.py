@@ -1,5 +1,6 @@
 """The LEF abstracts: pin direction and use, metal under a pin or obstruction, the boundary."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -131,23 +132,41 @@ def test_lef_pin_listed_twice_fails():
         lef.read(text[:end] + text[start:end] + text[end:])
 
 
+def size_line(text):
+    [line] = re.findall(r"(?m)^  SIZE .*;$", text)
+    return line.strip()
+
+
 @pytest.mark.parametrize("size", ["SIZE 0 BY 0 ;", "SIZE 119.405 BY 0 ;", "SIZE -1 BY 16.31 ;"])
 def test_lef_without_a_positive_size_fails(size):
-    text = committed("coarse", "dac5").replace("SIZE 119.405 BY 16.310 ;", size)
+    text = committed("coarse", "dac5")
+    text = text.replace(size_line(text), size)
     with pytest.raises(lef.LefError, match="no positive SIZE"):
         lef.read(text)
 
 
 def test_lef_without_a_size_fails():
-    text = committed("coarse", "dac5").replace("  SIZE 119.405 BY 16.310 ;\n", "")
+    text = committed("coarse", "dac5")
+    text = text.replace(f"  {size_line(text)}\n", "")
     with pytest.raises(lef.LefError, match="no positive SIZE"):
         lef.read(text)
 
 
+def first_rect(text):
+    return re.search(r"(?m)^        RECT (\S+) (\S+) (\S+) (\S+) ;$", text)
+
+
+def test_rectangle_without_a_corner_or_turned_inside_out_fails():
+    text = committed("coarse", "dac5")
+    found = first_rect(text)
+    x0, y0, x1, y1 = found.groups()
+    with pytest.raises(lef.LefError, match="cannot read the rectangle"):
+        lef.read(text.replace(found[0], f"        RECT {x0} {y0} {x1} ;", 1))
+    with pytest.raises(lef.LefError, match="an empty rectangle"):
+        lef.read(text.replace(found[0], f"        RECT {x1} {y0} {x0} {y1} ;", 1))
+
+
 @pytest.mark.parametrize("old, new, words", [
-    ("        RECT 44.645 -15.275 45.145 -13.460 ;", "        RECT 44.645 -15.275 45.145 ;", "cannot read the rectangle"),
-    ("        RECT 44.645 -15.275 45.145 -13.460 ;", "        RECT 45.145 -15.275 44.645 -13.460 ;",
-     "an empty rectangle"),
     ("    USE ANALOG ;\n", "    USE ANALOG ;\n    CAPACITANCE 1 ;\n", "not a statement of the pin IREF"),
     ("END dac5\n", "", "ends inside the macro"),
     ("  CLASS BLOCK ;\n", "  CLASS BLOCK ;\n  GARBLED\n", "not a macro statement"),

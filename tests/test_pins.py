@@ -65,7 +65,12 @@ def test_no_label_is_left_inside_the_ring(drawn):
 def test_current_and_supply_pins_are_wide(drawn):
     placement = drawn[0]
     for port, (x0, _, x1, _) in placement.pins.items():
-        expected = pins.VIA3_PAD if port == "LAW" else pins.WIDE_PIN if port in pins.WIDE else pins.MET3_WIDTH
+        if port == "LAW":
+            expected = pins.VIA3_PAD
+        elif port.startswith("S"):
+            expected = pins.JOIN_STUB
+        else:
+            expected = pins.WIDE_PIN if port in pins.WIDE else pins.MET3_WIDTH
         assert x1 - x0 == expected, port
     assert {"IREF", "IOUT", "DUMP", "VCAS", "VSS"} & set(placement.ports) <= set(pins.WIDE)
 
@@ -73,19 +78,35 @@ def test_current_and_supply_pins_are_wide(drawn):
 def test_bit_pins_hang_under_their_gate_pads(drawn):
     placement = drawn[0]
     pads = [pin for island in placement.rows[-1].islands for pin in island.pins() if pin.kind == "pad"]
+    joined = {pad.net for pad in pads if sum(other.net == pad.net for other in pads) > 1}
+    assert joined == {"LAW"} | ({"S0", "S1", "SB0", "SB1"} if placement.cell == "dac5" else set())
     for pad in pads:
-        if pad.net != "LAW":
+        if pad.net not in joined:
             x0, _, x1, _ = placement.pins[pad.net]
             assert (x0 + x1) // 2 == pad.x, pad.net
-    first = min(pad.x for pad in pads if pad.net == "LAW")
-    assert sum(placement.pins["LAW"][::2]) // 2 == first
+    for net in joined:
+        first = min(pad.x for pad in pads if pad.net == net)
+        assert sum(placement.pins[net][::2]) // 2 == first, net
+
+
+def test_joined_gate_nets_run_in_met4_at_heights_of_their_own(drawn):
+    placement, layout, top, kit = drawn
+    metal = db.Region(top.shapes(layout.find_layer(*kit.layer("met4")))).merged()
+    lines = sorted(metal.each(), key=lambda polygon: polygon.bbox().bottom)
+    expected = 5 if placement.cell == "dac5" else 1
+    assert len(lines) == expected
+    tops = [line.bbox().top for line in lines]
+    bottoms = [line.bbox().bottom for line in lines]
+    # the kit's met4 spacing of 0.3 um between neighbouring lines
+    assert all(upper - lower >= 300 for lower, upper in zip(tops, bottoms[1:]))
 
 
 def test_pins_follow_the_driver_row_from_left_to_right():
     # the bit pins of the coarse dac5 in drawn order, read from the placement's gate pads
     placement = tiler.dac5(load("coarse"))
     order = sorted(placement.pins, key=lambda port: placement.pins[port][0])
-    assert order.index("C4") < order.index("CB4") < order.index("C1") < order.index("LAW") < order.index("W2")
+    assert order.index("C4") < order.index("CB4") < order.index("C1") < order.index("S0") < order.index("W2")
+    assert order.index("S1") < order.index("LAW") < order.index("VCAS")
     assert order[0] == "VSS"
 
 

@@ -137,17 +137,19 @@ def test_every_bit_count_places(cases, bits):
 # dac5
 
 def test_dac5_ports(dac):
-    assert dac.ports == ["IREF", "IOUT", "DUMP", "VCAS", "VSS", "LAW", "W4", "W3", "W2", "W1", "W0",
-                         "WB4", "WB3", "WB2", "WB1", "WB0", "C4", "C3", "C2", "C1", "C0", "CB4", "CB3", "CB2", "CB1", "CB0"]
+    assert dac.ports == ["IREF", "IOUT", "DUMP", "VCAS", "VSS", "LAW", "S1", "S0", "SB1", "SB0", "W4", "W3", "W2", "W1",
+                         "W0", "WB4", "WB3", "WB2", "WB1", "WB0", "C4", "C3", "C2", "C1", "C0", "CB4", "CB3", "CB2", "CB1",
+                         "CB0"]
 
 
 def test_dac5_ladders_share_the_gate_net_iref(dac):
-    for prefix, shunt, series, option in (("output.", 3.0, 2.52, 1.92), ("calibration.", 2.0, 1.68, 1.28)):
+    # the output ladder's option width of 1.92 um is drawn as trim fingers of a third and two thirds of it
+    for prefix, shunt, series, options in (("output.", 3.0, 2.52, [0.64, 1.28]), ("calibration.", 2.0, 1.68, [1.28])):
         devices = by_island(dac, prefix)
         assert {d.gate for d in devices} == {"IREF"}
         assert {d.length for d in devices} == {6.0}
-        assert sorted({d.width for d in devices}) == [option, series, shunt]
-        assert len(devices) == 6 * 2 + 4 * 4 + 4
+        assert sorted({d.width for d in devices}) == options + [series, shunt]
+        assert len(devices) == 6 * 2 + 4 * 4 + 4 * len(options)
 
 
 def test_dac5_branches_go_where_the_plan_says(dac):
@@ -161,7 +163,14 @@ def test_dac5_branches_go_where_the_plan_says(dac):
     assert terminations == {"cascode.output_termination": {"out_dt", "DUMP"},
                             "cascode.calibration_termination": {"cal_dt", "IREF"}}
     assert sum(d.width for d in devices if d.gate == "VCAS") == pytest.approx(2 * 32 * 0.5)
-    assert sum(1 for d in devices if d.gate == "LAW") == 8
+    assert sum(1 for d in devices if d.gate == "LAW") == 4
+    for k in range(1, 5):
+        low, high = f"out_n{k}" if k > 1 else "VSS", f"out_n{k + 1}"
+        for part, bit in (("a", 0), ("b", 1)):
+            switches = {d.gate: {d.drain, d.source} for d in devices if d.island == f"trim_switch.output_{k}{part}"}
+            assert switches == {f"S{bit}": {f"out_o{k}{part}", high}, f"SB{bit}": {f"out_o{k}{part}", low}}
+            [finger] = [d for d in devices if d.island == f"output.option{k}{part}"]
+            assert {finger.drain, finger.source} == {f"out_o{k}{part}", low}
 
 
 def test_fine_trim_wires_its_first_branch_to_the_gate_net(cases):

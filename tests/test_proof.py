@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jestile import config, ladder, netlist
+from jestile import config, fom, ladder, netlist
 from jestile.layout import tiler
 from jestile.study import proof
 
@@ -20,17 +20,31 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "proof"
 
 
+UNTRIMMED = ROOT / "tests" / "cases" / "proof_untrimmed" / "coarse.toml"
+
+
+def netlister(source, folder):
+    configuration = config.load(source)
+    return netlist.write(tiler.dac5(configuration), configuration.kit, folder / "dac5.spice")
+
+
 @pytest.fixture(scope="module")
 def dac5_netlist(tmp_path_factory):
-    coarse = config.load(ROOT / "configs" / "coarse.toml")
-    return netlist.write(tiler.dac5(coarse), coarse.kit, tmp_path_factory.mktemp("proof") / "dac5.spice")
+    """The cell with the series trim, as configs/coarse.toml draws it."""
+    return netlister(ROOT / "configs" / "coarse.toml", tmp_path_factory.mktemp("proof"))
 
 
 @pytest.fixture(scope="module")
-def pair_cut_netlist(dac5_netlist, tmp_path_factory):
+def untrimmed_netlist(tmp_path_factory):
+    """The cell of the fixtures clean, pair_cut and law_high: one option finger a series element, switched by LAW."""
+    return netlister(UNTRIMMED, tmp_path_factory.mktemp("untrimmed"))
+
+
+@pytest.fixture(scope="module")
+def pair_cut_netlist(untrimmed_netlist, tmp_path_factory):
     """The netlist with one of the two fingers of the output ladder's weight-4 unit left out, as the pair-cut patch
     leaves it in the placement data."""
-    lines = dac5_netlist.read_text().splitlines()
+    lines = untrimmed_netlist.read_text().splitlines()
     cut = next(k for k, line in enumerate(lines) if line.split()[1:4] == ["out_d2", "IREF", "out_n3"])
     path = tmp_path_factory.mktemp("pair_cut") / "dac5.spice"
     path.write_text("\n".join(lines[:cut] + lines[cut + 1:]) + "\n")
@@ -38,8 +52,8 @@ def pair_cut_netlist(dac5_netlist, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def clean(dac5_netlist):
-    return proof.prove(dac5_netlist, FIXTURE / "clean")
+def clean(untrimmed_netlist):
+    return proof.prove(untrimmed_netlist, FIXTURE / "clean")
 
 
 def test_model_holds_every_corner_at_a_tenth_of_an_lsb(clean):
@@ -144,9 +158,10 @@ def test_netlist_without_the_output_ladder_is_refused(tmp_path, cases):
         proof.output_devices(cases / "garbled_ladder.spice")
 
 
-def test_option_fingers_follow_the_law_setting(dac5_netlist):
-    low = proof.output_devices(dac5_netlist)
-    high = proof.output_devices(dac5_netlist, law_high=True)
+def test_option_fingers_follow_the_law_setting(untrimmed_netlist):
+    assert proof.option_parts(untrimmed_netlist) == {""}
+    low = proof.output_devices(untrimmed_netlist)
+    high = proof.output_devices(untrimmed_netlist, frozenset({""}))
     assert len(high) - len(low) == 4
     added = [device for device in high if device.width == 1.92]
     assert sorted((device.drain, device.source) for device in added) == [
@@ -182,18 +197,18 @@ def tt_law(tt_run):
 
 
 @pytest.mark.parametrize("suffix, added", [(" m=2", 1), (" mult=2", 1), (" M=3", 2), (" m=1", 0)])
-def test_a_multiplier_adds_parallel_fingers(dac5_netlist, tmp_path, suffix, added):
-    plain = proof.output_devices(dac5_netlist)
-    changed = edit_finger(dac5_netlist, tmp_path / "dac5.spice", "out_d4", lambda line: line + suffix)
+def test_a_multiplier_adds_parallel_fingers(untrimmed_netlist, tmp_path, suffix, added):
+    plain = proof.output_devices(untrimmed_netlist)
+    changed = edit_finger(untrimmed_netlist, tmp_path / "dac5.spice", "out_d4", lambda line: line + suffix)
     found = proof.output_devices(changed)
     assert len(found) == len(plain) + added
     unit = next(device for device in plain if device.drain == "out_d4")
     assert found.count(unit) == plain.count(unit) + added
 
 
-def test_fingers_of_one_device_share_its_width(dac5_netlist, tmp_path):
-    plain = proof.output_devices(dac5_netlist)
-    changed = edit_finger(dac5_netlist, tmp_path / "dac5.spice", "out_d4",
+def test_fingers_of_one_device_share_its_width(untrimmed_netlist, tmp_path):
+    plain = proof.output_devices(untrimmed_netlist)
+    changed = edit_finger(untrimmed_netlist, tmp_path / "dac5.spice", "out_d4",
                           lambda line: line.replace("W=3", "W=6") + " nf=2 m=2")
     found = proof.output_devices(changed)
     assert len(found) == len(plain) + 3
@@ -202,9 +217,9 @@ def test_fingers_of_one_device_share_its_width(dac5_netlist, tmp_path):
 
 @pytest.mark.parametrize("change", [lambda line: line + " m=2", lambda line: line + " mult=2",
                                     lambda line: line.replace("W=3", "W=6")], ids=["m", "mult", "width"])
-def test_a_doubled_ladder_finger_fails_the_proof(dac5_netlist, tmp_path, tt_run, tt_law, change):
-    assert proof.compare(proof.output_devices(dac5_netlist), tt_run, tt_law).difference < proof.LIMIT
-    changed = edit_finger(dac5_netlist, tmp_path / "dac5.spice", "out_d4", change)
+def test_a_doubled_ladder_finger_fails_the_proof(untrimmed_netlist, tmp_path, tt_run, tt_law, change):
+    assert proof.compare(proof.output_devices(untrimmed_netlist), tt_run, tt_law).difference < proof.LIMIT
+    changed = edit_finger(untrimmed_netlist, tmp_path / "dac5.spice", "out_d4", change)
     assert proof.compare(proof.output_devices(changed), tt_run, tt_law).difference > 2.0
 
 
@@ -217,31 +232,31 @@ def test_a_doubled_ladder_finger_fails_the_proof(dac5_netlist, tmp_path, tt_run,
     (" m=2 mult=2", "both m= and mult="),
     (" W=4", "W twice"),
 ])
-def test_a_multiplier_that_is_not_one_whole_count_is_refused(dac5_netlist, tmp_path, suffix, words):
-    changed = edit_finger(dac5_netlist, tmp_path / "dac5.spice", "out_d4", lambda line: line + suffix)
+def test_a_multiplier_that_is_not_one_whole_count_is_refused(untrimmed_netlist, tmp_path, suffix, words):
+    changed = edit_finger(untrimmed_netlist, tmp_path / "dac5.spice", "out_d4", lambda line: line + suffix)
     with pytest.raises(proof.ProofError, match=re.escape(words)):
         proof.output_devices(changed)
 
 
 @pytest.mark.parametrize("model", ["sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"])
-def test_a_finger_of_another_device_model_is_refused(dac5_netlist, tmp_path, model):
-    changed = edit_finger(dac5_netlist, tmp_path / "dac5.spice", "out_d4",
+def test_a_finger_of_another_device_model_is_refused(untrimmed_netlist, tmp_path, model):
+    changed = edit_finger(untrimmed_netlist, tmp_path / "dac5.spice", "out_d4",
                           lambda line: line.replace("sky130_fd_pr__nfet_01v8", model))
     with pytest.raises(proof.ProofError, match=f"is a {model}, not the ladder's sky130_fd_pr__nfet_01v8"):
         proof.output_devices(changed)
 
 
-def test_a_device_line_without_its_model_is_refused(dac5_netlist, tmp_path):
-    changed = edit_finger(dac5_netlist, tmp_path / "dac5.spice", "out_d4",
+def test_a_device_line_without_its_model_is_refused(untrimmed_netlist, tmp_path):
+    changed = edit_finger(untrimmed_netlist, tmp_path / "dac5.spice", "out_d4",
                           lambda line: line.replace(" sky130_fd_pr__nfet_01v8", ""))
     with pytest.raises(proof.ProofError, match="unparsed"):
         proof.output_devices(changed)
 
 
-def test_command_refuses_another_model_in_one_line(dac5_netlist, tmp_path, capsys):
-    changed = edit_finger(dac5_netlist, tmp_path / "dac5.spice", "out_d4",
+def test_command_refuses_another_model_in_one_line(untrimmed_netlist, tmp_path, capsys):
+    changed = edit_finger(untrimmed_netlist, tmp_path / "dac5.spice", "out_d4",
                           lambda line: line.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"))
-    assert proof.main([str(FIXTURE / "clean"), "--netlist", str(changed), "--no-law-high"]) == 1
+    assert proof.main([str(FIXTURE / "clean"), "--netlist", str(changed), "--no-trim-run"]) == 1
     error = capsys.readouterr().err
     assert error.startswith("proof: ") and error.count("\n") == 1
 
@@ -299,9 +314,9 @@ def signoff_run(folder, netlist_path, log=FIXTURE / "clean" / "spec" / "staircas
     return folder
 
 
-def test_command_fails_a_fault_run_that_copies_the_clean_run(dac5_netlist, tmp_path, capsys):
-    run = signoff_run(tmp_path / "run", dac5_netlist)
-    signoff_run(run / "faults" / "pair_cut_dnl" / "run", dac5_netlist)
+def test_command_fails_a_fault_run_that_copies_the_clean_run(untrimmed_netlist, tmp_path, capsys):
+    run = signoff_run(tmp_path / "run", untrimmed_netlist)
+    signoff_run(run / "faults" / "pair_cut_dnl" / "run", untrimmed_netlist)
     assert proof.main([str(run), "--fault", "pair_cut_dnl"]) == 1
     out = capsys.readouterr().out
     assert "by +0.000 LSB measured" in out and out.splitlines()[-1].endswith("fails")
@@ -379,16 +394,16 @@ def test_each_corner_of_the_fixture_is_read_from_its_includes():
     lambda text: text.replace("gate_v = ", "Error: simulation(s) aborted\ngate_v = "),
     zeroed,
 ], ids=["aborted", "zero"])
-def test_command_refuses_a_bad_log_in_one_line(dac5_netlist, tmp_path, capsys, change):
-    run = signoff_run(tmp_path / "run", dac5_netlist)
+def test_command_refuses_a_bad_log_in_one_line(untrimmed_netlist, tmp_path, capsys, change):
+    run = signoff_run(tmp_path / "run", untrimmed_netlist)
     log = run / "spec" / "staircase" / "tt" / "run.log"
     log.write_text(change(log.read_text()))
-    assert proof.main([str(run), "--no-law-high"]) == 1
+    assert proof.main([str(run), "--no-trim-run"]) == 1
     captured = capsys.readouterr()
     assert captured.err.startswith("proof: ") and captured.err.count("\n") == 1
 
 
-# the run with LAW high
+# the cell without the series trim, LAW high
 
 @pytest.fixture(scope="module")
 def law_high_run():
@@ -401,79 +416,256 @@ def law_high_law(law_high_run):
                           temperature=law_high_run.temperature)
 
 
-def test_a_doubled_option_finger_fails_with_law_high(dac5_netlist, tmp_path, law_high_run, law_high_law, tt_run,
+def test_a_doubled_option_finger_fails_with_law_high(untrimmed_netlist, tmp_path, law_high_run, law_high_law, tt_run,
                                                      tt_law):
-    assert law_high_run.law_high
-    plain = proof.compare(proof.output_devices(dac5_netlist, law_high=True), law_high_run, law_high_law)
+    assert law_high_run.law_high and law_high_run.trim is None
+    plain = proof.compare(proof.output_devices(untrimmed_netlist, law_high_run.conducting()), law_high_run,
+                          law_high_law)
     assert plain.difference < proof.LIMIT
-    changed = edit_finger(dac5_netlist, tmp_path / "dac5.spice", "out_o1", lambda line: line + " m=2")
-    doubled = proof.compare(proof.output_devices(changed, law_high=True), law_high_run, law_high_law)
+    changed = edit_finger(untrimmed_netlist, tmp_path / "dac5.spice", "out_o1", lambda line: line + " m=2")
+    doubled = proof.compare(proof.output_devices(changed, law_high_run.conducting()), law_high_run, law_high_law)
     assert doubled.difference > 0.4
     # with LAW low the option fingers carry nothing, so the same netlist passes there
     assert proof.compare(proof.output_devices(changed), tt_run, tt_law).difference < proof.LIMIT
 
 
-SETTINGS = FIXTURE / "law_high" / "spice" / ".spiceinit"
+# the cell with the series trim
+
+TRIM = FIXTURE / "trim"
+TRIM_SETTINGS = TRIM / "spice" / ".spiceinit"
 
 
-def runnable_run(folder, dac5_netlist):
-    """The fixture's tt run made runnable here: the netlister's dac5 as the cells, this tree's reference and
-    signoff's ngspice settings."""
-    (folder / "spice").mkdir(parents=True)
-    shutil.copy(SETTINGS, folder / "spice" / ".spiceinit")
-    run = folder / "spec" / "staircase" / "tt"
-    shutil.copytree(FIXTURE / "clean" / "spec" / "staircase" / "tt", run)
-    deck = run / "run.sp"
-    deck.write_text(re.sub(r'(?m)^\.include "\S*/benches/coarse\.spice"$',
-                           f'.include "{ROOT / "benches" / "coarse.spice"}"', deck.read_text()))
-    shutil.copy(dac5_netlist, run / "cells.spice")
+@pytest.fixture(scope="module")
+def trimmed(dac5_netlist):
+    return proof.prove(dac5_netlist, TRIM)
+
+
+def test_the_model_follows_each_kept_trim_word(trimmed):
+    assert [(result.run.name, result.run.trim) for result in trimmed] == [
+        ("tt", 0), ("tt_ifs_10", 0), ("tt_ifs_1000", 3), ("tt_ifs_300", 1)]
+    for result in trimmed:
+        assert result.difference < proof.LIMIT, result.run.name
+
+
+@pytest.mark.parametrize("trim, law_high, parts", [
+    (None, False, set()), (None, True, {""}), (0, True, set()), (1, False, {"a"}), (2, False, {"b"}),
+    (3, False, {"a", "b"})])
+def test_the_word_names_the_conducting_fingers(tt_run, trim, law_high, parts):
+    assert dataclasses.replace(tt_run, trim=trim, law_high=law_high).conducting() == parts
+
+
+def test_trim_fingers_join_their_upper_nodes(dac5_netlist):
+    assert proof.option_parts(dac5_netlist) == {"a", "b"}
+    off = proof.output_devices(dac5_netlist)
+    assert not {0.64, 1.28} & {device.width for device in off}
+    pairs = [("out_n2", "VSS"), ("out_n3", "out_n2"), ("out_n4", "out_n3"), ("out_n5", "out_n4")]
+    for parts, widths in (({"a"}, [0.64]), ({"b"}, [1.28]), ({"a", "b"}, [0.64, 1.28])):
+        found = proof.output_devices(dac5_netlist, frozenset(parts))
+        added = list(found)
+        for device in off:
+            added.remove(device)
+        assert sorted((device.drain, device.source, device.width) for device in added) == sorted(
+            (drain, source, width) for drain, source in pairs for width in widths)
+
+
+def copy_trimmed(tmp_path, name="tt"):
+    folder = tmp_path / "run" / "spec" / "staircase" / name
+    shutil.copytree(TRIM / "spec" / "staircase" / name, folder)
     return folder
 
 
-def test_the_proof_makes_and_compares_its_own_law_high_run(dac5_netlist, tmp_path, monkeypatch):
+def test_an_old_deck_is_read_without_a_trim_word(tt_run):
+    # the old cell's deck drives no S pins (its dac5 line has no s0, s1, sb0 or sb1), so its log needs no trim word
+    assert tt_run.trim is None
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("trim_word = 0.0000000000e+00\n", "", "prints no trim_word, but"),
+    ("trim_word = 0.0", "trim_word = 4.0", "trim_word = 4 is not a trim word from 0 to 3"),
+    ("trim_word = 0.0", "trim_word = -1.0", "trim_word = -1 is not a trim word"),
+    ("trim_word = 0.0000000000e+00", "trim_word = 1.5000000000e+00", "trim_word = 1.5 is not a trim word"),
+    ("trim_word = 0.0", "trim_word = x0.0", "is not a number"),
+    ("trim_word = 0.0000000000e+00\n", "trim_word = 0.0000000000e+00\ntrim_word = 1.0000000000e+00\n",
+     "trim_word is printed 2 times"),
+], ids=["missing", "past 3", "search marker", "fraction", "garbled", "twice"])
+def test_a_trimmed_log_without_one_good_trim_word_is_refused(tmp_path, old, new, words):
+    folder = copy_trimmed(tmp_path)
+    log = folder / "run.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new, 1))
+    with pytest.raises(proof.ProofError, match=re.escape(words)):
+        proof.read_nominal(folder)
+
+
+def test_the_last_trim_word_is_read(tmp_path):
+    folder = copy_trimmed(tmp_path)
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("trim_word = 0.0", "trim_word = 3.0", 1))
+    assert proof.read_nominal(folder).trim == 3
+
+
+def test_an_old_deck_whose_log_prints_a_trim_word_is_refused(tmp_path):
+    folder = copy_run(tmp_path)
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("cal_word = ", "trim_word = 0.0000000000e+00\ncal_word = ", 1))
+    with pytest.raises(proof.ProofError, match="prints trim_word, but .* drives no S pins"):
+        proof.read_nominal(folder)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: re.sub(r"(?m)^Xdut .*$", "", text), "instantiates dac5 0 times"),
+    (lambda text: re.sub(r"(?m)^(Xdut .*)$", r"\1\n\1", text), "instantiates dac5 2 times"),
+], ids=["none", "two"])
+def test_a_deck_without_one_dac5_is_refused(tmp_path, change, words):
+    folder = copy_trimmed(tmp_path)
+    deck = folder / "run.sp"
+    deck.write_text(change(deck.read_text()))
+    with pytest.raises(proof.ProofError, match=words):
+        proof.read_nominal(folder)
+
+
+def test_the_netlist_and_the_runs_must_be_of_one_cell(dac5_netlist, untrimmed_netlist):
+    with pytest.raises(proof.ProofError, match="is the cell with the series trim, but the nominal run ff_hot prints "
+                                               "no trim word"):
+        proof.prove(dac5_netlist, FIXTURE / "clean")
+    with pytest.raises(proof.ProofError, match="is the cell without the series trim, but the nominal run tt keeps "
+                                               "trim word 0"):
+        proof.prove(untrimmed_netlist, TRIM)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("out_o1a", "out_o1c", "is no option finger that the proof knows"),
+    ("out_o1a", "out_o1", "option fingers switched by LAW beside the trim fingers"),
+], ids=["unknown part", "both kinds"])
+def test_a_netlist_with_a_strange_option_node_is_refused(dac5_netlist, tmp_path, old, new, words):
+    changed = tmp_path / "dac5.spice"
+    changed.write_text(re.sub(rf"\b{old}\b", new, dac5_netlist.read_text()))
+    with pytest.raises(proof.ProofError, match=words):
+        proof.option_parts(changed)
+
+
+def test_a_netlist_with_half_the_trim_is_refused(dac5_netlist, tmp_path):
+    changed = tmp_path / "dac5.spice"
+    changed.write_text("\n".join(line for line in dac5_netlist.read_text().splitlines()
+                                 if not re.search(r"\bout_o\db\b", line)) + "\n")
+    with pytest.raises(proof.ProofError, match="holds the trim fingers a only"):
+        proof.prove(changed, TRIM)
+
+
+@pytest.fixture(scope="module")
+def trim_run_fixture():
+    return proof.read_nominal(FIXTURE / "trim_run" / "spec" / "staircase" / "tt_trim_3")
+
+
+@pytest.fixture(scope="module")
+def trim_law(trim_run_fixture):
+    return ladder.measure([0.64, 1.28, 2.52, 3.0], 6.0, trim_run_fixture.gate, corner="tt",
+                          temperature=trim_run_fixture.temperature)
+
+
+@pytest.mark.parametrize("node", ["out_o1a", "out_o1b"])
+def test_a_doubled_trim_finger_fails_the_trim_run(dac5_netlist, tmp_path, trim_run_fixture, trim_law, trimmed, node):
+    assert trim_run_fixture.trim == 3
+    conducting = trim_run_fixture.conducting()
+    plain = proof.compare(proof.output_devices(dac5_netlist, conducting), trim_run_fixture, trim_law)
+    assert plain.difference < proof.LIMIT
+    changed = edit_finger(dac5_netlist, tmp_path / "dac5.spice", node, lambda line: line + " m=2")
+    # 0.148 LSB for the 0.64 um finger and 0.311 for the 1.28 um one in run M6
+    assert proof.compare(proof.output_devices(changed, conducting), trim_run_fixture, trim_law).difference > \
+        proof.LIMIT
+    # the nominal tt run kept word 0, so its trim fingers carry nothing and the same netlist passes there
+    nominal = next(result.run for result in trimmed if result.run.name == "tt")
+    assert nominal.trim == 0
+    assert proof.compare(proof.output_devices(changed, nominal.conducting()), nominal).difference < proof.LIMIT
+
+
+def runnable_run(folder, netlist_path):
+    """The trimmed fixture's tt run made runnable here: the netlister's dac5 as the cells, this tree's reference and
+    search script, and signoff's ngspice settings with this tree as the source path."""
+    (folder / "spice").mkdir(parents=True)
+    settings = re.sub(r"(?m)^setcs sourcepath = .*$", f"setcs sourcepath = ( $sourcepath '{ROOT}' )",
+                      TRIM_SETTINGS.read_text())
+    (folder / "spice" / ".spiceinit").write_text(settings)
+    run = folder / "spec" / "staircase" / "tt"
+    shutil.copytree(TRIM / "spec" / "staircase" / "tt", run)
+    deck = run / "run.sp"
+    deck.write_text(re.sub(r'(?m)^\.include "\S*/benches/coarse\.spice"$',
+                           f'.include "{ROOT / "benches" / "coarse.spice"}"', deck.read_text()))
+    shutil.copy(netlist_path, run / "cells.spice")
+    return folder
+
+
+def test_the_proof_makes_and_compares_its_own_trim_run(dac5_netlist, tmp_path, monkeypatch):
     run = runnable_run(tmp_path / "run", dac5_netlist)
     scratch = tmp_path / "scratch"
     scratch.mkdir()
     monkeypatch.setattr(tempfile, "tempdir", str(scratch))
-    results = proof.prove(dac5_netlist, run, names=["tt"], law_high=True)
-    assert [(result.run.name, result.run.law_high) for result in results] == [("tt", False), ("tt_law_high", True)]
+    results = proof.prove(dac5_netlist, run, names=["tt"], trimmed_run=True)
+    assert [(result.run.name, result.run.trim) for result in results] == [("tt", 0), ("tt_trim_3", 3)]
     assert all(result.difference < proof.LIMIT for result in results)
     assert not list(scratch.iterdir())
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda text: text.replace("Vlaw law 0 0", "Vlaw law 0 {vdd}"), "drives Vlaw low 0 times"),
-    (lambda text: text.replace("Vlaw law 0 0", "Vlaw law 0 0\nVlaw law 0 0"), "drives Vlaw low 2 times"),
+    (lambda text: text.replace(".param trim=-1\n", ""), "sets the parameter trim 0 times"),
+    (lambda text: text.replace(".param trim=-1", ".param trim=-1\n.param trim=-1"), "sets the parameter trim 2 times"),
     (lambda text: text.replace(".include cells.spice", ".include absent.spice"), "absent.spice"),
-], ids=["high", "twice", "missing include"])
-def test_a_deck_that_cannot_make_the_law_high_run_is_refused(dac5_netlist, tmp_path, change, words):
+    (lambda text: re.sub(r" s1 s0 sb1 sb0 ", " ", text), "drives no S pins"),
+], ids=["no trim", "twice", "missing include", "no S pins"])
+def test_a_deck_that_cannot_make_the_trim_run_is_refused(dac5_netlist, tmp_path, change, words):
     folder = runnable_run(tmp_path / "run", dac5_netlist) / "spec" / "staircase" / "tt"
     deck = folder / "run.sp"
-    deck.write_text(change(deck.read_text()))
+    text = deck.read_text()
+    deck.write_text(change(text))
+    assert deck.read_text() != text
     with pytest.raises(proof.ProofError, match=re.escape(words)):
-        proof.law_high_run(folder, SETTINGS, tmp_path / "work")
+        proof.trim_run(folder, TRIM_SETTINGS, tmp_path / "work")
 
 
-def test_the_law_high_run_needs_ngspice(dac5_netlist, tmp_path, monkeypatch):
+def test_a_trim_run_that_keeps_another_word_is_refused(dac5_netlist, tmp_path, monkeypatch):
+    folder = runnable_run(tmp_path / "run", dac5_netlist) / "spec" / "staircase" / "tt"
+
+    def copied(deck, work):
+        (work / "run.sp").write_text(deck)
+        shutil.copy(folder / "run.log", work / "run.log")
+    monkeypatch.setattr(proof, "run_deck", copied)
+    with pytest.raises(proof.ProofError, match="trim_word = 0, but the deck holds the word at 3"):
+        proof.trim_run(folder, TRIM_SETTINGS, tmp_path / "work")
+
+
+def test_the_trim_run_needs_ngspice(dac5_netlist, tmp_path, monkeypatch):
     folder = runnable_run(tmp_path / "run", dac5_netlist) / "spec" / "staircase" / "tt"
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(proof.ProofError, match="ngspice is not installed"):
-        proof.law_high_run(folder, SETTINGS, tmp_path / "work")
+        proof.trim_run(folder, TRIM_SETTINGS, tmp_path / "work")
 
 
-def test_the_law_high_run_needs_signoffs_ngspice_settings(dac5_netlist, tmp_path):
+def test_the_trim_run_needs_signoffs_ngspice_settings(dac5_netlist, tmp_path):
     run = runnable_run(tmp_path / "run", dac5_netlist)
     (run / "spice" / ".spiceinit").unlink()
     with pytest.raises(proof.ProofError, match="cannot use signoff's ngspice settings"):
-        proof.law_high_run(run / "spec" / "staircase" / "tt", run / "spice" / ".spiceinit", tmp_path / "work")
+        proof.trim_run(run / "spec" / "staircase" / "tt", run / "spice" / ".spiceinit", tmp_path / "work")
 
 
-def test_a_run_without_tt_has_no_law_high_run(dac5_netlist, tmp_path):
+def test_a_run_without_tt_has_no_trim_run(dac5_netlist, tmp_path):
     run = tmp_path / "run"
-    shutil.copytree(FIXTURE / "clean", run)
+    shutil.copytree(TRIM, run)
     shutil.rmtree(run / "spec" / "staircase" / "tt")
-    with pytest.raises(proof.ProofError, match="no nominal run tt to make the LAW-high run from"):
-        proof.prove(dac5_netlist, run, law_high=True)
+    with pytest.raises(proof.ProofError, match="no nominal run tt to make the trim run from"):
+        proof.prove(dac5_netlist, run, trimmed_run=True)
+
+
+def test_the_old_cell_has_no_trim_run(untrimmed_netlist):
+    with pytest.raises(proof.ProofError, match="has no trim fingers on the output ladder, so there is no trim run"):
+        proof.prove(untrimmed_netlist, FIXTURE / "clean", trimmed_run=True)
+
+
+def test_command_makes_the_trim_run_by_default(untrimmed_netlist, tmp_path, capsys):
+    run = signoff_run(tmp_path / "run", untrimmed_netlist)
+    assert proof.main([str(run)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("proof: ") and "no trim run to make" in error and error.count("\n") == 1
 
 
 # the fast solve
@@ -559,15 +751,113 @@ def test_long_device_law_table_of_equal_units_is_flat():
     assert np.max(np.abs(proof.long_device_dnl(devices))) < 1e-12
 
 
-def row(full_scale, step, kit, long):
-    return proof.Setting(full_scale, step, 0.84, kit, kit, long, long)
+def row(full_scale, setting, kit, long):
+    return proof.Setting(full_scale, setting, 0.84, kit, kit, long, long)
 
 
 def test_best_setting_is_the_least_in_either_order():
     first = [row(100, 0, 0.3, 1.6), row(100, 3, 0.1, 0.0)]
-    assert proof.best(first, "kit")[100].step == 3
-    assert proof.best(list(reversed(first)), "kit")[100].step == 3
+    assert proof.best(first, "kit")[100].setting == 3
+    assert proof.best(list(reversed(first)), "kit")[100].setting == 3
     second = [row(100, 0, 0.1, 1.6), row(100, 3, 0.3, 0.2)]
-    assert proof.best(second, "kit")[100].step == 0
-    assert proof.best(list(reversed(second)), "kit")[100].step == 0
-    assert proof.best(second, "long")[100].step == 3
+    assert proof.best(second, "kit")[100].setting == 0
+    assert proof.best(list(reversed(second)), "kit")[100].setting == 0
+    assert proof.best(second, "long")[100].setting == 3
+    # equals go to the lower setting in either order
+    equal = [row(100, 1, 0.2, 0.2), row(100, 2, 0.2, 0.2)]
+    assert proof.best(equal, "kit")[100].setting == 1
+    assert proof.best(list(reversed(equal)), "kit")[100].setting == 1
+
+
+@pytest.mark.parametrize("kit, long, missed", [
+    (proof.WITHIN, proof.WITHIN, []),
+    (proof.WITHIN + 1e-4, 0.0, [(10, "kit")]),
+    (0.0, proof.WITHIN + 1e-4, [(10, "long")]),
+])
+def test_a_full_scale_just_past_half_an_lsb_is_out_of_reach(kit, long, missed):
+    rows = [row(10, 0, kit, 1.6), row(10, 3, 1.5, long), row(100, 0, 0.1, 1.6), row(100, 3, 1.4, 0.0)]
+    assert proof.out_of_reach(rows) == missed
+    assert proof.out_of_reach(list(reversed(rows))) == missed
+
+
+def test_series_factor_of_each_setting_from_the_drawn_widths(dac5_netlist):
+    fixed, trims = proof.trim_fingers(dac5_netlist)
+    # series elements of four 2.52 um fingers and a termination of two 3 um fingers: (10.08 + 0.64 k) / 12
+    found = [proof.series_factor(proof.with_setting(fixed, trims, setting)) for setting in range(4)]
+    assert found == pytest.approx([0.84, 10.72 / 12, 11.36 / 12, 1.0], abs=1e-9)
+
+
+def test_series_factor_needs_one_width_for_every_element(dac5_netlist):
+    fixed, trims = proof.trim_fingers(dac5_netlist)
+    with pytest.raises(proof.ProofError, match="not one width"):
+        proof.series_factor(fixed + trims["a"][:1])
+
+
+def test_long_device_trim_settings_against_the_hand_solution(dac5_netlist):
+    # Hand solution at s = 10.72 / 12 = 0.8933: the load at n5 is 2 units, and each node down adds its unit to
+    # 2 s L / (2 s + L), giving 1.9437, 1.9309, 1.9280 and 1.9273 at VSS. The MSB takes 1 / 1.9273 = 51.885 % and
+    # the termination 2.710 %, so the step from 15 to 16 is (51.885 - 45.405) / (97.290 / 31) - 1 = +1.065 LSB.
+    fixed, trims = proof.trim_fingers(dac5_netlist)
+    steps = [proof.long_device_dnl(proof.with_setting(fixed, trims, setting))[15] for setting in range(4)]
+    assert steps[1] == pytest.approx(1.065, abs=0.001)
+    assert steps[0] == pytest.approx(1.654, abs=0.001)
+    assert steps[3] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.fixture(scope="module")
+def table(dac5_netlist):
+    return proof.series_table(dac5_netlist, TRIM)
+
+
+def test_series_table_picks_the_kept_word_where_the_msb_step_rules(table):
+    assert [(row.full_scale, row.setting) for row in table] == [
+        (scale, setting) for scale in (10, 100, 300, 1000) for setting in range(4)]
+    kit = proof.best(table, "kit")
+    assert {scale: found.setting for scale, found in kit.items()} == {10: 0, 100: 0, 300: 1, 1000: 3}
+    # the bench keeps the word whose step from 15 to 16 it measures nearest one LSB, the same at every full scale
+    assert {scale: found.kept for scale, found in kit.items()} == {10: 0, 100: 0, 300: 1, 1000: 3}
+    assert {found.setting for found in proof.best(table, "long").values()} == {3}
+    assert proof.out_of_reach(table) == []
+
+
+def test_series_table_rows_against_the_measured_staircase(table):
+    # at each full scale the kept word was measured, so its row must agree with the nominal run's own DNL
+    for name, scale in (("tt_ifs_10", 10), ("tt", 100), ("tt_ifs_300", 300), ("tt_ifs_1000", 1000)):
+        nominal = proof.read_nominal(TRIM / "spec" / "staircase" / name)
+        measured = fom.dnl(nominal.staircase)
+        found = next(found for found in table if found.full_scale == scale and found.setting == nominal.trim)
+        assert found.kit_dnl == pytest.approx(float(np.max(np.abs(measured))), abs=proof.LIMIT), name
+        assert found.kit_msb == pytest.approx(float(measured[15]), abs=proof.LIMIT), name
+
+
+def test_series_table_needs_the_trimmed_cell(dac5_netlist, untrimmed_netlist, tmp_path):
+    with pytest.raises(proof.ProofError, match="has no trim fingers a and b"):
+        proof.series_table(untrimmed_netlist, TRIM)
+    run = tmp_path / "run"
+    shutil.copytree(TRIM, run)
+    shutil.rmtree(run / "spec" / "staircase" / "tt_ifs_300")
+    with pytest.raises(proof.ProofError, match="has no nominal run tt_ifs_300"):
+        proof.series_table(dac5_netlist, run)
+    shutil.rmtree(run / "spec" / "staircase")
+    shutil.copytree(FIXTURE / "clean" / "spec" / "staircase", run / "spec" / "staircase")
+    for name in ("tt_ifs_10", "tt_ifs_300", "tt_ifs_1000"):
+        shutil.copytree(FIXTURE / "clean" / "spec" / "staircase" / "tt", run / "spec" / "staircase" / name)
+    with pytest.raises(proof.ProofError, match="nominal run tt_ifs_10 prints no trim word"):
+        proof.series_table(dac5_netlist, run)
+
+
+def test_series_report_says_whether_every_full_scale_is_reached(table):
+    assert proof.series_report(table, "x.spice").splitlines()[-1] == (
+        "every full scale has a setting within 0.5 LSB under both laws")
+    rows = [row(10, 0, 0.6, 1.6), row(10, 3, 1.5, 0.0)]
+    for found in rows:
+        found.kept = 0
+    assert proof.series_report(rows, "x.spice").splitlines()[-1] == (
+        "no setting within 0.5 LSB at 10 nA under the kit's law")
+
+
+def test_command_refuses_a_series_table_of_the_old_cell_in_one_line(untrimmed_netlist, tmp_path, capsys):
+    run = signoff_run(tmp_path / "run", untrimmed_netlist)
+    assert proof.main([str(run), "--series-table"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("proof: ") and "has no trim fingers a and b" in error and error.count("\n") == 1

@@ -34,6 +34,6 @@ def test_pin_table_runs_left_to_right_from_the_ring_edge(coarse):
     xs = [float(line.split("|")[4]) for line in lines]
     assert sorted(names) == sorted(placement.ports)
     assert xs == sorted(xs)
-    # W0 hangs under its gate pad at 73.53 um, and the ring's left edge is at -1.32 um
-    assert xs[names.index("W0")] == pytest.approx(73.53 + 1.32, abs=1e-9)
+    # W0 hangs under its gate pad at 74.99 um, and the ring's left edge is at -1.32 um
+    assert xs[names.index("W0")] == pytest.approx(74.99 + 1.32, abs=1e-9)
     assert float(lines[names.index("IOUT")].split("|")[5]) == 0.5

@@ -219,7 +219,7 @@ def test_shorted_finger_on_signal_bulk_fails(old, new, kit, netlists, tmp_path):
 
 
 def test_missing_dummy_fails(kit, netlists, tmp_path):
-    copy = without_line(netlist(netlists, "coarse", "dac5"), tmp_path, "XM37 VSS IREF VSS VSS ")
+    copy = without_line(netlist(netlists, "coarse", "dac5"), tmp_path, "XM41 VSS IREF VSS VSS ")
     result = parity.compare(SCHEMATICS / "dac5.sch", copy, work=tmp_path / "netgen", kit=kit)
     assert result.dummies == (0, 7)
     assert result.faults == ("dac5.spice holds 7 row-end dummies, but its placement has 8 (two a ladder row)",)
@@ -285,6 +285,77 @@ def test_split_cascode_fingers_must_be_equal(kit, netlists, tmp_path):
     assert result.faults == ()
     assert len(result.finger_faults) == 1
     assert result.finger_faults[0].startswith("XMout_cascode4 against XM")
+
+
+# trim word of the output ladder
+
+TRIM_FINGER = "XMout_option1a out_o1a IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W="
+
+
+def test_trim_pair_with_swapped_gates_fails(exported, kit, netlists, tmp_path):
+    copy = edited(exported, tmp_path, "XMout_trim1a out_n2 S0 out_o1a ", "XMout_trim1a out_n2 SB0 out_o1a ")
+    copy = edited(copy, tmp_path, "XMout_trim_off1a VSS SB0 out_o1a ", "XMout_trim_off1a VSS S0 out_o1a ")
+    result = parity.compare(copy, netlist(netlists, "coarse", "dac5"), work=tmp_path / "netgen", kit=kit)
+    assert "netgen: Top level cell failed pin matching." in result.faults
+    assert ("only in edited.spice: XMout_trim1a (sky130_fd_pr__nfet_01v8 gate SB0, out_n2 to out_o1a, bulk VSS, "
+            "L=0.5 um), 1 finger of 0.42 um") in result.finger_faults
+    assert ("only in edited.spice: XMout_trim_off1a (sky130_fd_pr__nfet_01v8 gate S0, VSS to out_o1a, bulk VSS, "
+            "L=0.5 um), 1 finger of 0.42 um") in result.finger_faults
+
+
+def test_trim_bit_with_swapped_gates_everywhere_fails(exported, kit, netlists, tmp_path):
+    # the ports keep their order, so only the devices of bit 0 differ
+    lines = []
+    for line in exported.read_text().splitlines(keepends=True):
+        if line.startswith("XMout_trim"):
+            line = line.replace(" S0 ", " SBX ").replace(" SB0 ", " S0 ").replace(" SBX ", " SB0 ")
+        lines.append(line)
+    copy = tmp_path / "swapped.spice"
+    copy.write_text("".join(lines))
+    result = parity.compare(copy, netlist(netlists, "coarse", "dac5"), work=tmp_path / "netgen", kit=kit)
+    assert "netgen: Top level cell failed pin matching." in result.faults
+    assert len(result.finger_faults) == 16
+
+
+def test_trim_fingers_exchanged_fail(exported, kit, netlists, tmp_path):
+    copy = edited(exported, tmp_path, f"{TRIM_FINGER}0.64 ", f"{TRIM_FINGER}1.28 ")
+    copy = edited(copy, tmp_path, "XMout_option1b out_o1b IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=1.28 ",
+                  "XMout_option1b out_o1b IREF VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=0.64 ")
+    result = parity.compare(copy, netlist(netlists, "coarse", "dac5"), work=tmp_path / "netgen", kit=kit)
+    assert "netgen: Netlists do not match." in result.faults
+    assert [fault.split(" (")[0] for fault in result.finger_faults] == ["XMout_option1a against XM6",
+                                                                        "XMout_option1b against XM13"]
+    assert "fingers of 1.28 um against 0.64 um" in result.finger_faults[0]
+
+
+@pytest.mark.parametrize("width, matched", [("0.6409", True), ("0.6411", False), ("0.6391", True),
+                                            ("0.6389", False)])
+def test_trim_finger_width_limit(width, matched, exported, kit, netlists, tmp_path):
+    copy = edited(exported, tmp_path, f"{TRIM_FINGER}0.64 ", f"{TRIM_FINGER}{width} ")
+    result = parity.compare(copy, netlist(netlists, "coarse", "dac5"), work=tmp_path / "netgen", kit=kit)
+    assert result.faults == ()
+    assert result.matched == matched
+
+
+def test_netlister_missing_a_trim_finger_fails(kit, netlists, tmp_path):
+    copy = without_line(netlist(netlists, "coarse", "dac5"), tmp_path, "XM13 out_o1b IREF VSS VSS ")
+    result = parity.compare(SCHEMATICS / "dac5.sch", copy, work=tmp_path / "netgen", kit=kit)
+    assert not result.matched
+    assert any(fault.startswith("only in dac5.sch: XMout_option1b ") for fault in result.finger_faults)
+
+
+def test_schematic_without_trim_word(kit, tmp_path):
+    text = (ROOT / "configs" / "coarse.toml").read_text()
+    assert text.count("trim_bits = 2\n") == 1
+    config = tmp_path / "untrimmed.toml"
+    config.write_text(text.replace("trim_bits = 2\n", ""))
+    assert jestile_main(["build", str(config), "--out", str(tmp_path / "build"), "--cell", "dac5"]) == 0
+    assert schematic.main([str(config), "--out", str(tmp_path), "--cell", "dac5"]) == 0
+    drawn = (tmp_path / "dac5.sch").read_text()
+    assert "lab=S0}" not in drawn and "name=Mout_law1 " in drawn
+    result = parity.compare(tmp_path / "dac5.sch", tmp_path / "build" / "netlist" / "dac5.spice",
+                            work=tmp_path / "netgen", kit=kit)
+    assert result.matched, result.faults + result.finger_faults
 
 
 def test_netlist_without_header_needs_config(kit, netlists, tmp_path, capsys):

@@ -95,7 +95,16 @@ def test_written_configurations_read_back(tmp_path):
     assert (read.series_factor, read.calibration.unit.width, read.calibration.bits) == (0.84, 4.0, 5)
     assert (read.bias.vcas, read.bias.reference_na) == (0.74, 55.35)
     assert read.sized_geometry == config.Geometry(unit_fingers=2, element_fingers=4)
-    assert config.check_geometry(config.load(fine)).calibration.bits == 6
+    assert (read.trim_bits, read.trim_widths) == (2, [0.64, 1.28])
+    fine_read = config.check_geometry(config.load(fine))
+    assert (fine_read.calibration.bits, fine_read.trim_bits) == (6, 2)
+
+
+def test_the_study_writes_the_committed_configurations(tmp_path):
+    from pathlib import Path
+    configs = Path(__file__).resolve().parent.parent / "configs"
+    for path in study.write_configs(tmp_path, 6.0, 0.84, 4.0, 0.74, 50.0, 49.2):
+        assert path.read_text() == (configs / path.name).read_text(), path.name
 
 
 @pytest.mark.parametrize("figures", [(6.0, 0.84, 4.0, 1.9, 55.35, 49.2), (6.0, 0.84, 4.0, 0.74, 55.35, 20000.0),
@@ -119,34 +128,63 @@ def test_calibration_ladder_fingers():
     assert {(d.width, d.length) for d in devices} == {(2.0, 6.0), (1.68, 6.0)}
 
 
-def test_option_fingers_span_each_series_element_from_its_lower_node():
-    found = study.option_devices(6.0, 0.84)
-    assert [(d.source, d.drain) for d in found] == [("VSS", "n2"), ("n2", "n3"), ("n3", "n4"), ("n4", "n5")]
-    assert {(d.width, d.length) for d in found} == {(1.92, 6.0)}
-    assert {d.width for d in study.option_devices(4.0, 0.84, 6.0)} == {1.28}
+def test_trim_fingers_span_each_series_element_from_its_lower_node():
+    found = study.trim_devices(6.0, 0.84)
+    assert len(found) == study.TRIM_BITS
+    for fingers, width in zip(found, (0.64, 1.28)):
+        assert [(d.source, d.drain) for d in fingers] == [("VSS", "n2"), ("n2", "n3"), ("n3", "n4"), ("n4", "n5")]
+        assert {(d.width, d.length) for d in fingers} == {(width, 6.0)}
 
 
-def ideal_ladder(factor, option=True, unit=6.0):
-    """Shunts of one unit, series elements of 2 s units and, with LAW high, option fingers of 2 (1 - s) units."""
+def test_each_set_bit_adds_its_trim_fingers():
+    plain = study.ladder_devices(6.0, 0.84)
+    trims = study.trim_devices(6.0, 0.84)
+    for word, widths in ((0, []), (1, [0.64]), (2, [1.28]), (3, [0.64, 1.28])):
+        added = study.with_trim(plain, trims, word)[len(plain):]
+        assert sorted(d.width for d in added) == sorted(widths * 4), word
+
+
+def ideal_ladder(factor, word=3, unit=6.0):
+    """Shunts of one unit, series elements of 2 s units and the trim fingers of word: 2 (1 - s) units split in
+    thirds, the LSB one third."""
     nodes = ["VSS", "n2", "n3", "n4", "n5"]
     devices = [LadderDevice(f"d{4 - k}", "G", node, unit, unit) for k, node in enumerate(nodes)]
     devices.append(LadderDevice("dt", "G", "n5", unit, unit))
     for lower, upper in zip(nodes, nodes[1:]):
         devices.append(LadderDevice(upper, "G", lower, 2 * factor * unit, unit))
-        if option:
-            devices.append(LadderDevice(upper, "G", lower, 2 * (1 - factor) * unit, unit))
+        for bit in range(2):
+            if word >> bit & 1:
+                devices.append(LadderDevice(upper, "G", lower, 2 * (1 - factor) * unit * 2 ** bit / 3, unit))
     return devices
 
 
 @pytest.mark.parametrize("factor", [0.6137, 0.78, 0.84, 0.9, 0.95, 1.0])
-def test_law_high_symmetric_staircase_is_exact_for_any_factor(factor):
+def test_full_trim_symmetric_staircase_is_exact_for_any_factor(factor):
     assert np.max(np.abs(study.symmetric_dnl(ideal_ladder(factor)))) == pytest.approx(0, abs=1e-9)
 
 
-def test_law_high_symmetric_staircase_is_exact_as_drawn():
-    for factor in study.SERIES_CANDIDATES:
-        drawn = study.ladder_devices(6.0, factor) + study.option_devices(6.0, factor)
+def test_full_trim_symmetric_staircase_is_exact_as_drawn():
+    from jestile import config
+    drawable = [factor for factor in study.SERIES_CANDIDATES if factor < 0.9]
+    for factor in drawable:
+        drawn = study.with_trim(study.ladder_devices(6.0, factor), study.trim_devices(6.0, factor), 3)
         assert np.max(np.abs(study.symmetric_dnl(drawn))) == pytest.approx(0, abs=1e-9), factor
+    # at 0.90 the option finger of 1.2 um would split into a 0.4 um third, under the kit's 0.42 um
+    with pytest.raises(config.ConfigError, match="narrower than the kit's minimum"):
+        study.trim_devices(6.0, 0.9)
+
+
+def test_trim_word_symmetric_msb_steps_against_the_hand_solution():
+    # s = 0.84 + 0.16 k / 3; the hand solution of test_law_low_symmetric_msb_step_against_the_hand_solution gives
+    # +1.654 LSB at k = 0, and at k = 1 (s = 0.8933) the loads are 2, 1.9437, 1.9309, 1.9280 and 1.9273, the MSB
+    # takes 51.885 % and the termination 2.710 %: (51.885 - 45.405) / (97.290 / 31) - 1 = +1.065 LSB.
+    plain = study.ladder_devices(6.0, 0.84)
+    trims = study.trim_devices(6.0, 0.84)
+    steps = [study.symmetric_dnl(study.with_trim(plain, trims, word))[MSB] for word in range(4)]
+    assert steps[0] == pytest.approx(1.654, abs=0.001)
+    assert steps[1] == pytest.approx(1.065, abs=0.001)
+    assert steps[0] > steps[1] > steps[2] > steps[3]
+    assert steps[3] == pytest.approx(0, abs=1e-9)
 
 
 def test_law_low_symmetric_msb_step_against_the_hand_solution():
@@ -155,7 +193,7 @@ def test_law_low_symmetric_msb_step_against_the_hand_solution():
     # (52.924 - 44.578) / (97.502 / 31) - 1 = +1.654 LSB.
     steps = study.symmetric_dnl(study.ladder_devices(6.0, 0.84))
     assert steps[MSB] == pytest.approx(1.654, abs=0.001)
-    assert study.symmetric_dnl(ideal_ladder(0.84, option=False))[MSB] == pytest.approx(steps[MSB], abs=1e-9)
+    assert study.symmetric_dnl(ideal_ladder(0.84, word=0))[MSB] == pytest.approx(steps[MSB], abs=1e-9)
 
 
 def test_symmetric_law_refuses_a_finger_it_cannot_place():
@@ -166,13 +204,15 @@ def test_symmetric_law_refuses_a_finger_it_cannot_place():
         study.symmetric_dnl(ideal_ladder(0.84) + [LadderDevice("n2", "G", "VSS", 1.0, 4.0)])
 
 
-def test_law_high_model_against_ngspice():
+@pytest.mark.parametrize("word", [1, 3])
+def test_trim_word_model_against_ngspice(word):
     # tt, the gate that sets 50 nA in a unit, and the branch drain at 100 nA full scale
     from jestile import fom, ladder
     gate, drain = 0.4681, 0.257
-    high = study.ladder_devices(6.0, 0.84) + study.option_devices(6.0, 0.84)
-    law = ladder.measure(sorted({d.width for d in high}), 6.0, gate)
-    predicted, _ = ladder.predict(high, law, 5, drain)
-    simulated = ladder.simulate(high, gate, 5, drain)
+    trimmed = study.with_trim(study.ladder_devices(6.0, 0.84), study.trim_devices(6.0, 0.84), word)
+    law = ladder.measure(sorted({d.width for d in trimmed}), 6.0, gate)
+    predicted, _ = ladder.predict(trimmed, law, 5, drain)
+    simulated = ladder.simulate(trimmed, gate, 5, drain)
     assert ladder.lsb_error(predicted, simulated) < 0.1
-    assert fom.dnl(simulated)[MSB] < -1
+    # the kit's law turns the step from 15 to 16 down as the word rises, by about half an LSB a step
+    assert fom.dnl(simulated)[MSB] < -0.3 * word

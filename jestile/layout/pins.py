@@ -19,7 +19,9 @@ MET3_SPACE = 300
 MET3_WIDTH = 340          # a signal pin, wide enough to enclose its via2
 WIDE_PIN = 500            # current and supply pins
 PIN_HEIGHT = 750          # from the ring's outer edge; with the cell's edge below it a signal pin has 0.30 um2
-LAW_LINE = 400            # met4
+LAW_LINE = 400            # met4 line of a joined gate net
+JOIN_PITCH = 700          # between the met4 lines of joined gate nets
+JOIN_STUB = 380           # met3 from a pad's via2 up to its via3, 0.06 um around the via3 and 0.09 on two sides
 WIDE = ("IREF", "IOUT", "D", "DUMP", "VCAS", "VSS", "G", "T")
 
 # direction and use of the current, bias and supply ports in the abstract; every other port is a digital input
@@ -182,9 +184,14 @@ def bring_out(wires, layers, rows, ring, ports, contacts):
     ring_y = ring.y0 + ring.width // 2
     pins = {}
 
+    # Gate nets with several pads (LAW, and the trim word's S and SB) are joined in met4 above the pads, one line
+    # a net at its own height; LAW's line runs at the pads' own height.
+    joined = sorted({pin.net for pin in pads if sum(other.net == pin.net for other in pads) > 1},
+                    key=lambda net: (net != "LAW", net))
+
     # gate pads: a met2 stub down over the ring's met1 strap to a via2 under the pin
     for pin in pads:
-        if pin.net == "LAW":
+        if pin.net in joined:
             continue
         y = (pin.y0 + pin.y1) // 2
         wires.centred("via", pin.x, y, prim.VIA, prim.VIA)
@@ -199,27 +206,28 @@ def bring_out(wires, layers, rows, ring, ports, contacts):
         pins.setdefault(pin.net, box)
         layers.metal3.append((pin.net, box))
 
-    # LAW: a via stack on each of its pads, joined by a met4 line; its pin hangs from the first pad at the via3
-    # pad's width, so that pin and pad make one rectangle
-    law = sorted(pin.x for pin in pads if pin.net == "LAW")
-    if law:
-        y = pad_y["LAW"]
-        for x in law:
+    # joined nets: a via stack on each pad up to the net's met4 line; the pin hangs from the first pad, one
+    # rectangle of met3 from the bottom edge up through its via3
+    for level, net in enumerate(joined):
+        xs = sorted(pin.x for pin in pads if pin.net == net)
+        y = pad_y[net]
+        line = y + level * JOIN_PITCH
+        width = VIA3_PAD if level == 0 else JOIN_STUB
+        for x in xs:
             wires.centred("via", x, y, prim.VIA, prim.VIA)
             pad2 = centred(x, y, VIA2_PAD_SHORT, VIA2_PAD_LONG)
             wires.box("met2", *pad2)
-            layers.add_metal2("LAW", pad2)
+            layers.add_metal2(net, pad2)
             wires.centred("via2", x, y, VIA2, VIA2)
             layers.via2.append((x, y))
-            pad3 = centred(x, y, VIA3_PAD, VIA3_PAD)
-            wires.box("met3", *pad3)
-            layers.metal3.append(("LAW", pad3))
-            wires.centred("via3", x, y, VIA3, VIA3)
-        wires.box("met4", law[0] - VIA3_PAD // 2, y - LAW_LINE // 2, law[-1] + VIA3_PAD // 2, y + LAW_LINE // 2)
-        box = (law[0] - VIA3_PAD // 2, bottom(ring), law[0] + VIA3_PAD // 2, y)
-        wires.box("met3", *box)
-        layers.metal3.append(("LAW", box))
-        pins["LAW"] = (box[0], bottom(ring), box[2], ring.y0 + PIN_HEIGHT)
+            top = line + width // 2
+            low = bottom(ring) if x == xs[0] else y - width // 2
+            metal = (x - width // 2, low, x - width // 2 + width, top)
+            wires.box("met3", *metal)
+            layers.metal3.append((net, metal))
+            wires.centred("via3", x, line, VIA3, VIA3)
+        wires.box("met4", xs[0] - width // 2, line - LAW_LINE // 2, xs[-1] - width // 2 + width, line + LAW_LINE // 2)
+        pins[net] = (xs[0] - width // 2, bottom(ring), xs[0] - width // 2 + width, ring.y0 + PIN_HEIGHT)
 
     # every other port: a via2 on its own metal and a met3 drop to the bottom edge
     for net in ports:

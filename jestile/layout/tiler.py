@@ -30,6 +30,19 @@ class Ladder:
     deselect: tuple
     fixed: int = 0         # MSB branches wired to the selected net without a switch
     spread: bool = False   # series elements split into units placed for gradient cancellation
+    trim: tuple = ()       # (width in um, select, deselect) of each trim finger, LSB first, in place of the option
+
+    def option_parts(self):
+        """Name suffix, width, select and deselect gate of each option finger of a series element."""
+        if self.trim:
+            return [(chr(ord("a") + index), width, select, deselect) for index, (width, select, deselect) in
+                    enumerate(self.trim)]
+        if self.option_width:
+            return [("", self.option_width, "LAW", None)]
+        return []
+
+    def option_node(self, k, part):
+        return f"{self.tag}o{k}{part}"
 
     def node(self, index):
         """Ladder node index + 1; node 1 is the source rail."""
@@ -143,9 +156,9 @@ def elements(ladder, kit, gate):
         else:
             found[f"series{k}"] = prim.parallel_group(f"{ladder.name}.series{k}", low, high, gate, series_finger,
                                                       length, 2, fingers)
-        if ladder.option_width:
-            found[f"option{k}"] = prim.Island(f"{ladder.name}.option{k}", [low, f"{ladder.tag}o{k}"], [gate],
-                                              _finger(kit, ladder.option_width), length, "option")
+        for part, width, _, _ in ladder.option_parts():
+            found[f"option{k}{part}"] = prim.Island(f"{ladder.name}.option{k}{part}", [low, ladder.option_node(k, part)],
+                                                    [gate], _finger(kit, width), length, "option")
     return found
 
 
@@ -164,7 +177,7 @@ def row_orders(ladder, found):
     """Element names of the ladder's two rows, left to right."""
     series = [k for k in range(1, ladder.bits)]
     shunts = [f"shunt{bit}" for bit in reversed(range(ladder.bits))] + ["termination"]
-    options = [f"option{k}" for k in series] if ladder.option_width else []
+    options = [f"option{k}{part}" for k in series for part, _, _, _ in ladder.option_parts()]
     if not ladder.spread:
         order = []
         for index, shunt in enumerate(shunts):
@@ -276,10 +289,18 @@ def driver_groups(ladder, config, driver):
     fingers, width = cascode_fingers(config.cascode.width, kit)
     groups.append(([prim.cascode(f"cascode.{driver}termination", f"{ladder.tag}dt", ladder.termination, "VCAS",
                                  nm(width), cascode_length, fingers)], f"{ladder.tag}dt"))
-    if ladder.option_width:
-        for k in range(1, ladder.bits):
-            groups.append(([prim.switch(f"option_switch.{driver}{k}", f"{ladder.tag}o{k}", ladder.node(k), "LAW",
-                                        switch_width, switch_length)], f"{ladder.tag}o{k}"))
+    # An option finger joins its upper node through its switch; a trim finger that is off has its drain tied to its
+    # source by a second switch, so that it carries nothing and its drain node does not float.
+    for k in range(1, ladder.bits):
+        for part, _, select, deselect in ladder.option_parts():
+            node = ladder.option_node(k, part)
+            if deselect is None:
+                island = prim.switch(f"option_switch.{driver}{k}", node, ladder.node(k), select, switch_width,
+                                     switch_length)
+            else:
+                island = prim.switch_pair(f"trim_switch.{driver}{k}{part}", node, ladder.node(k), ladder.node(k - 1),
+                                          select, deselect, switch_width, switch_length)
+            groups.append(([island], node))
     return groups
 
 
@@ -293,8 +314,9 @@ def digimos_ports(bits):
     return ["D", "DUMP", "T", "G", "VCAS", "VSS"] + bit_ports("B", "BB", bits) + ["LAW"]
 
 
-def dac5_ports(bits):
-    return (["IREF", "IOUT", "DUMP", "VCAS", "VSS", "LAW"] + bit_ports("W", "WB", bits) + bit_ports("C", "CB", bits))
+def dac5_ports(bits, trim_bits=0):
+    return (["IREF", "IOUT", "DUMP", "VCAS", "VSS", "LAW"] + bit_ports("S", "SB", trim_bits) + bit_ports("W", "WB", bits)
+            + bit_ports("C", "CB", bits))
 
 
 def option_width(config, calibration=False):
@@ -325,15 +347,18 @@ def calibration_ladder(config):
 
 
 def output_ladder(config):
+    trim = ()
+    if option_width(config) and config.trim_bits:
+        trim = tuple((width, f"S{bit}", f"SB{bit}") for bit, width in enumerate(config.trim_widths))
     return Ladder("output", "out_", config.bits, config.unit, config.series_factor, option_width(config), "IOUT", "DUMP",
                   "DUMP", tuple(f"W{k}" for k in reversed(range(config.bits))),
-                  tuple(f"WB{k}" for k in reversed(range(config.bits))), spread=True)
+                  tuple(f"WB{k}" for k in reversed(range(config.bits))), spread=True, trim=trim)
 
 
 def tile(cell, ports, ladders, config, gate):
     """Ladders stacked two rows each on one gate net, with every driver in one row below them."""
-    if not any(ladder.option_width for ladder in ladders):
-        ports = [port for port in ports if port != "LAW"]
+    gates = {gate for ladder in ladders for _, _, select, deselect in ladder.option_parts() for gate in (select, deselect)}
+    ports = [port for port in ports if port not in ("LAW", "S0", "S1", "S2", "SB0", "SB1", "SB2") or port in gates]
     rows, groups = [], []
     for ladder in ladders:
         rows += ladder_rows(ladder, config.kit, gate)
@@ -351,7 +376,8 @@ def digimos(config, cell=None):
 
 def dac5(config, cell="dac5"):
     """The calibrated DAC: the output ladder and the calibration ladder on the gate net IREF."""
-    return tile(cell, dac5_ports(config.bits), [output_ladder(config), calibration_ladder(config)], config, "IREF")
+    return tile(cell, dac5_ports(config.bits, config.trim_bits), [output_ladder(config), calibration_ladder(config)],
+                config, "IREF")
 
 
 CELLS = {"digimos5": digimos, "dac5": dac5}

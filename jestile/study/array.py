@@ -155,7 +155,7 @@ def _pair_nodes(tag):
             return f"{tag}out{index}"
         if base == "DUMP":
             return "drain"
-        if base in ("VCAS", "LAW"):
+        if base in ("VCAS", "LAW", "S1", "S0", "SB1", "SB0"):
             return base.lower()
         if base.startswith("CB"):
             return f"{tag}cb{base[2:]}_{index}"

@@ -26,17 +26,21 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 HEADER = re.compile(r"^\* run at (\w+), [\d.]+ V, (-?[\d.]+) C\b")
 TEMPERATURE = re.compile(r"(?m)^\.temp\s+(-?[\d.]+)\s*$")
 LAW = re.compile(r"(?m)^Vlaw\s+law\s+0\s+(\S+)\s*$")
-LAW_LOW = re.compile(r"(?m)^Vlaw\s+law\s+0\s+0\s*$")
-LAW_HIGH = "Vlaw law 0 {vdd}"
-LAW_HIGH_FROM = "tt"          # the nominal run whose deck the proof runs again with LAW high
-LAW_HIGH_TIMEOUT = 300        # s
+TRIM = re.compile(r"(?m)^\.param\s+trim\s*=\s*(\S+)\s*$")
+S_PIN = re.compile(r"(?i)sb?\d+")
+DAC5 = re.compile(r"(?im)^x\S*\s+(.*?)\s+dac5\s*$")
+OPTION = re.compile(rf"{PREFIX}o(\d+)([a-z]*)")
+TRIM_PARTS = "ab"             # option node suffix of each trim bit, LSB first
+TRIM_FROM = "tt"              # the nominal run whose deck the proof runs again with every trim finger on
+TRIM_HELD = 3
+RUN_TIMEOUT = 300             # s
 SETTINGS = Path("spice") / ".spiceinit"   # signoff's ngspice settings in its run folder
 INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
 FET_PARAMETERS = re.compile(r'(?im)^\.include\s+"?\S*?parameters_fet_(\w+)\.spice"?\s*$')
 CORNER_FILES = re.compile(r'(?im)^\.include\s+"?\S*?/corners/(\w+)(?:\.spice|/\S+)"?\s*$')
 FULL_SCALE = 100.0            # percent, the unit of iout_wNN
 PLANTED = {"pair_cut_dnl": 1.0}    # least measured fall of the step from 3 to 4, LSB
-OPTION_STEPS = (0, 1, 2, 3)   # thirds of the drawn option finger, the settings of a two-bit series trim
+WITHIN = 0.5                  # LSB, the largest |DNL| that the series table asks of the best setting
 FULL_SCALES = {10: "tt_ifs_10", 100: "tt", 300: "tt_ifs_300", 1000: "tt_ifs_1000"}
 
 
@@ -55,6 +59,13 @@ class Nominal:
     drains: dict          # branch drain name -> voltage
     word: int
     staircase: np.ndarray  # percent of the full scale
+    trim: int = None      # the trim word that the bench kept; None for a cell without the series trim
+
+    def conducting(self):
+        """Suffixes of the option fingers that conduct in this run ("" for the option finger switched by LAW)."""
+        if self.trim is None:
+            return frozenset({""}) if self.law_high else frozenset()
+        return frozenset(part for bit, part in enumerate(TRIM_PARTS) if self.trim >> bit & 1)
 
 
 @dataclass
@@ -66,11 +77,9 @@ class Comparison:
     predicted_step: float
 
 
-def output_devices(path, law_high=False):
-    """Fingers of the output ladder on the gate net, with their W and L, from an extracted or netlister netlist.
-
-    With LAW high each option finger's own node is the upper ladder node, through its switch; with LAW low its
-    switch is off and the finger carries nothing."""
+def read_output(path):
+    """Fingers of the output ladder on the gate net, from an extracted or netlister netlist, with the option node
+    and its suffix of each option finger (None for the others)."""
     try:
         devices = ladder.read_netlist(path, gate=GATE)
     except ladder.ModelError as error:
@@ -80,20 +89,43 @@ def output_devices(path, law_high=False):
         ends = (device.drain, device.source)
         if not all(end == "VSS" or end.startswith(PREFIX) for end in ends):
             continue
-        options = [end for end in ends if re.fullmatch(rf"{PREFIX}o\d+", end)]
-        if options and not law_high:
-            continue
-        if options:
-            bit = int(options[0][len(PREFIX) + 1:])
-            rename = {options[0]: f"{PREFIX}n{bit + 1}"}
-            device = ladder.LadderDevice(rename.get(device.drain, device.drain), device.gate,
-                                         rename.get(device.source, device.source), device.width, device.length)
-        found.append(device)
+        options = [OPTION.fullmatch(end) for end in ends if OPTION.fullmatch(end)]
+        if options and (options[0][2] not in ("",) + tuple(TRIM_PARTS) or len(options) > 1):
+            raise ProofError(f"{path}: a finger between {device.source} and {device.drain} is no option finger "
+                             f"that the proof knows (out_oK, or out_oKa and out_oKb of the trim word)")
+        found.append((device, options[0] if options else None))
     if not found:
         raise ProofError(f"{path} has no finger of the output ladder ({PREFIX}* nets on the gate {GATE})")
-    lengths = {device.length for device in found}
+    lengths = {device.length for device, _ in found}
     if len(lengths) != 1:
         raise ProofError(f"{path}: the output ladder's fingers have lengths {sorted(lengths)}, not one")
+    return found
+
+
+def option_parts(path):
+    """Suffixes of the option fingers that the netlist holds: "" for the cell whose option LAW switches, and the
+    trim parts for the cell with the series trim."""
+    parts = {option[2] for _, option in read_output(path) if option}
+    if "" in parts and len(parts) > 1:
+        raise ProofError(f"{path} holds option fingers switched by LAW beside the trim fingers of the output ladder")
+    return frozenset(parts)
+
+
+def output_devices(path, conducting=frozenset()):
+    """Fingers of the output ladder, with their W and L. Each option finger whose suffix is in conducting has its
+    own node taken as the upper ladder node, through its switch; every other option finger carries nothing, its
+    switch being off (LAW low) or its drain tied to its source (trim bit low)."""
+    found = []
+    for device, option in read_output(path):
+        if option is None:
+            found.append(device)
+            continue
+        if option[2] not in conducting:
+            continue
+        node, upper = option[0], f"{PREFIX}n{int(option[1]) + 1}"
+        rename = {node: upper}
+        found.append(ladder.LadderDevice(rename.get(device.drain, device.drain), device.gate,
+                                         rename.get(device.source, device.source), device.width, device.length))
     return found
 
 
@@ -150,6 +182,32 @@ def checked_staircase(log):
     return staircase
 
 
+def trim_pins(deck, source):
+    """The S and SB nets of the deck's dac5; none on the cell without the series trim. The cell's port names are
+    the bench's net names (s1, sb0), which is how an old deck is told from a trimmed one."""
+    instances = DAC5.findall(source)
+    if len(instances) != 1:
+        raise ProofError(f"{deck} instantiates dac5 {len(instances)} times, not once")
+    nets = [net for net in instances[0].split() if "=" not in net]
+    return [net for net in nets if S_PIN.fullmatch(net)]
+
+
+def read_trim(text, where, pins, deck):
+    """The trim word that a trimmed deck's log prints, None for a deck without S pins."""
+    count = len(re.findall(r"(?m)^trim_word = ", text))
+    if not pins:
+        if count:
+            raise ProofError(f"{where} prints trim_word, but {deck} drives no S pins")
+        return None
+    if not count:
+        raise ProofError(f"{where} prints no trim_word, but {deck} drives the trim pins {' '.join(pins)}")
+    word = printed(text, "trim_word", where)
+    bits = sum(1 for net in pins if not net.lower().startswith("sb"))
+    if word not in range(2 ** bits):
+        raise ProofError(f"{where}: trim_word = {word:g} is not a trim word from 0 to {2 ** bits - 1}")
+    return int(word)
+
+
 def read_nominal(folder):
     """The figures of one nominal run folder of the staircase bench."""
     folder = Path(folder)
@@ -176,10 +234,11 @@ def read_nominal(folder):
     word = printed(text, "cal_word", where)
     if word not in range(2 ** BITS):
         raise ProofError(f"{where}: cal_word = {word:g} is not a calibration word from 0 to {2 ** BITS - 1}")
+    trim = read_trim(text, where, trim_pins(deck, source), deck)
     drains = {f"{PREFIX}dt": voltages["drain_vt"]}
     drains.update({f"{PREFIX}d{bit}": voltages[f"drain_v{bit}"] for bit in range(BITS)})
     return Nominal(folder.name, process, float(temperature.group(1)), law_value != "0", gate, drains, int(word),
-                   staircase)
+                   staircase, trim)
 
 
 def nominal_runs(run):
@@ -215,21 +274,23 @@ def compare(devices, nominal, law=None):
                       step(nominal.staircase), step(predicted))
 
 
-# the run with LAW high
+# the run with every trim finger on
 
-def law_high_deck(folder, settings, work):
-    """The nominal deck of folder with LAW driven high. Signoff's ngspice settings and the files that the deck
-    includes from its own folder are copied to work, and every other include must be where the deck says."""
+def trim_deck(folder, settings, work, word=TRIM_HELD):
+    """The nominal deck of folder with the trim word held at word. Signoff's ngspice settings and the files that
+    the deck includes from its own folder are copied to work, and every other include must be where the deck says."""
     folder, settings, work = Path(folder), Path(settings), Path(work)
     deck = folder / "run.sp"
     if not deck.is_file():
         raise ProofError(f"{folder} holds no nominal deck run.sp")
     if not settings.is_file():
-        raise ProofError(f"{settings} is missing, so the LAW-high run cannot use signoff's ngspice settings")
+        raise ProofError(f"{settings} is missing, so the trim run cannot use signoff's ngspice settings")
     source = deck.read_text(errors="replace")
-    lows = LAW_LOW.findall(source)
-    if len(lows) != 1 or len(LAW.findall(source)) != 1:
-        raise ProofError(f"{deck} drives Vlaw low {len(lows)} times, not once")
+    if not trim_pins(deck, source):
+        raise ProofError(f"{deck} drives no S pins, so it cannot make the trim run")
+    found = TRIM.findall(source)
+    if len(found) != 1:
+        raise ProofError(f"{deck} sets the parameter trim {len(found)} times, not once")
     work.mkdir(parents=True, exist_ok=True)
     shutil.copy(settings, work / ".spiceinit")
     for name in INCLUDE.findall(source):
@@ -240,7 +301,7 @@ def law_high_deck(folder, settings, work):
         if not path.is_absolute():
             (work / path).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(found, work / path)
-    return LAW_LOW.sub(LAW_HIGH, source)
+    return TRIM.sub(f".param trim={word}", source)
 
 
 def run_deck(deck, folder):
@@ -255,31 +316,31 @@ def run_deck(deck, folder):
     try:
         with open(folder / "run.log", "w") as log:
             result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env=environment, timeout=LAW_HIGH_TIMEOUT)
+                                    stderr=subprocess.STDOUT, env=environment, timeout=RUN_TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise ProofError(f"ngspice did not finish within {LAW_HIGH_TIMEOUT} s in {folder}") from None
+        raise ProofError(f"ngspice did not finish within {RUN_TIMEOUT} s in {folder}") from None
     if result.returncode != 0:
         raise ProofError(f"ngspice exited with {result.returncode} in {folder}")
 
 
-def law_high_run(folder, settings, work=None):
-    """Run the nominal deck of folder again with LAW high, so that the option fingers conduct, and read it.
+def trim_run(folder, settings, work=None, word=TRIM_HELD):
+    """Run the nominal deck of folder again with the trim word held, so that its trim fingers conduct, and read it.
 
     Without work the run goes in a new temporary folder, which is removed after a clean read and kept otherwise."""
     folder = Path(folder)
-    scratch = Path(work) if work else Path(tempfile.mkdtemp(prefix="jestile_law_high_"))
-    run_deck(law_high_deck(folder, settings, scratch), scratch)
+    scratch = Path(work) if work else Path(tempfile.mkdtemp(prefix="jestile_trim_"))
+    run_deck(trim_deck(folder, settings, scratch, word), scratch)
     nominal = read_nominal(scratch)
-    if not nominal.law_high:
-        raise ProofError(f"{scratch / 'run.sp'} does not drive LAW high")
+    if nominal.trim != word:
+        raise ProofError(f"{scratch / 'run.log'}: trim_word = {nominal.trim}, but the deck holds the word at {word}")
     if not work:
         shutil.rmtree(scratch)
-    return dataclasses.replace(nominal, name=f"{folder.name}_law_high")
+    return dataclasses.replace(nominal, name=f"{folder.name}_trim_{word}")
 
 
-def prove(netlist, run, names=None, law_high=False):
-    """Compare the model with every nominal staircase of the run, or with the named ones. With law_high the tt run
-    is made again with LAW high and compared as well."""
+def prove(netlist, run, names=None, trimmed_run=False):
+    """Compare the model with every nominal staircase of the run, or with the named ones. With trimmed_run the tt
+    run is made again with every trim finger on and compared as well."""
     folders = nominal_runs(run)
     known = {folder.name: folder for folder in folders}
     if names:
@@ -287,21 +348,37 @@ def prove(netlist, run, names=None, law_high=False):
         if missing:
             raise ProofError(f"{run} has no nominal run {', '.join(missing)}")
         folders = [known[name] for name in names]
-    if law_high and LAW_HIGH_FROM not in known:
-        raise ProofError(f"{run} has no nominal run {LAW_HIGH_FROM} to make the LAW-high run from")
-    devices = {setting: output_devices(netlist, setting) for setting in (False, True)}
+    parts = option_parts(netlist)
+    trimmed = set(parts) == set(TRIM_PARTS)
+    if parts and not trimmed and parts != {""}:
+        raise ProofError(f"{netlist} holds the trim fingers {', '.join(sorted(parts))} only, not "
+                         f"{', '.join(TRIM_PARTS)}")
+    if trimmed_run and not trimmed:
+        raise ProofError(f"{netlist} has no trim fingers on the output ladder, so there is no trim run to make")
+    if trimmed_run and TRIM_FROM not in known:
+        raise ProofError(f"{run} has no nominal run {TRIM_FROM} to make the trim run from")
     runs = [read_nominal(folder) for folder in folders]
+    for nominal in runs:
+        if trimmed != (nominal.trim is not None):
+            cell = "with" if trimmed else "without"
+            deck = "prints no trim word" if nominal.trim is None else f"keeps trim word {nominal.trim}"
+            raise ProofError(f"{netlist} is the cell {cell} the series trim, but the nominal run {nominal.name} "
+                             f"{deck}")
+
+    @functools.lru_cache(maxsize=None)
+    def devices(conducting):
+        return output_devices(netlist, conducting)
 
     def check(nominal):
-        return compare(devices[nominal.law_high], nominal)
+        return compare(devices(nominal.conducting()), nominal)
 
-    # the LAW-high run is the longest job, so it starts first and is listed last
+    # the trim run is the longest job, so it starts first and is listed last
     jobs = [functools.partial(check, nominal) for nominal in runs]
-    if law_high:
-        jobs.insert(0, lambda: check(law_high_run(known[LAW_HIGH_FROM], Path(run) / SETTINGS)))
+    if trimmed_run:
+        jobs.insert(0, lambda: check(trim_run(known[TRIM_FROM], Path(run) / SETTINGS)))
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda job: job(), jobs))
-    return results[1:] + results[:1] if law_high else results
+    return results[1:] + results[:1] if trimmed_run else results
 
 
 def worst(results):
@@ -361,11 +438,13 @@ def failures(results, limit, moves=()):
 def report(results, netlist, limit=LIMIT, clean=None, fault=None):
     """The comparison of each run; with clean comparisons of a faultless run, how far the fault moved the step."""
     lines = [f"ladder model from the W and L of {netlist} against the nominal staircases; endpoint LSB",
-             "| Run | Law | Word | Gate (V) | Largest difference | Step 3 to 4, measured | Step 3 to 4, model |",
-             "|---|---|---|---|---|---|---|"]
+             "| Run | LAW | Trim word | Word | Gate (V) | Largest difference | Step 3 to 4, measured | "
+             "Step 3 to 4, model |",
+             "|---|---|---|---|---|---|---|---|"]
     for result in results:
         run = result.run
-        lines.append(f"| {run.name} | {'high' if run.law_high else 'low'} | {run.word} | {run.gate:.4f} | "
+        trim = "-" if run.trim is None else run.trim
+        lines.append(f"| {run.name} | {'high' if run.law_high else 'low'} | {trim} | {run.word} | {run.gate:.4f} | "
                      f"{result.difference:.4f} | {result.measured_step:+.3f} | {result.predicted_step:+.3f} |")
     moves = fault_moves(results, clean, fault) if clean is not None else []
     for move in moves:
@@ -384,25 +463,42 @@ def report(results, netlist, limit=LIMIT, clean=None, fault=None):
 
 # the series settings under both source laws
 
-def option_fingers(path):
-    """Fingers of the output ladder with their option node renamed to the upper ladder node, and the rest."""
-    switched = output_devices(path, law_high=True)
-    fixed = output_devices(path, law_high=False)
-    remaining = list(fixed)
-    options = []
-    for device in switched:
-        if device in remaining:
-            remaining.remove(device)
-        else:
-            options.append(device)
-    return fixed, options
+def trim_fingers(path):
+    """Fingers of the output ladder with every trim finger off, and the trim fingers of each part with their own
+    node taken as the upper ladder node."""
+    parts = option_parts(path)
+    if set(parts) != set(TRIM_PARTS):
+        raise ProofError(f"{path} has no trim fingers {' and '.join(TRIM_PARTS)} on the output ladder")
+    fixed = output_devices(path)
+    trims = {}
+    for part in TRIM_PARTS:
+        joined = list(output_devices(path, frozenset({part})))
+        for device in fixed:
+            joined.remove(device)
+        trims[part] = joined
+    return fixed, trims
 
 
-def with_options(fixed, options, step):
-    if step == 0:
-        return list(fixed)
-    scaled = [ladder.LadderDevice(d.drain, d.gate, d.source, round(d.width * step / 3, 4), d.length) for d in options]
-    return list(fixed) + scaled
+def with_setting(fixed, trims, setting):
+    devices = list(fixed)
+    for bit, part in enumerate(TRIM_PARTS):
+        if setting >> bit & 1:
+            devices += trims[part]
+    return devices
+
+
+def series_factor(devices):
+    """Width of each series element over that of two termination units, the same for every element."""
+    termination = sum(device.width for device in devices if f"{PREFIX}dt" in (device.drain, device.source))
+    nodes = ["VSS"] + [f"{PREFIX}n{k}" for k in range(2, BITS + 1)]
+    elements = [sum(device.width for device in devices if {device.drain, device.source} == {low, high})
+                for low, high in zip(nodes, nodes[1:])]
+    if termination <= 0 or min(elements) <= 0:
+        raise ProofError("the output ladder has no termination unit or a series element without fingers")
+    if max(elements) - min(elements) > 1e-6 * max(elements):
+        widths = ", ".join(f"{width:g}" for width in elements)
+        raise ProofError(f"the series elements are {widths} um wide, not one width, so they have no one factor")
+    return elements[0] / (2 * termination)
 
 
 def long_device_dnl(devices):
@@ -417,63 +513,86 @@ def long_device_dnl(devices):
 @dataclass
 class Setting:
     full_scale: int
-    step: int
+    setting: int          # the trim word, bit 0 switching the a fingers and bit 1 the b fingers
     factor: float
     kit_dnl: float        # largest |DNL|, LSB
     kit_msb: float        # DNL of the step from 15 to 16
     long_dnl: float
     long_msb: float
+    kept: int = None      # the trim word that the bench kept at this full scale
 
 
-def series_table(netlist, run, factor):
-    """DNL of every series setting at each full scale, under the kit's law and the long-device law."""
-    fixed, options = option_fingers(netlist)
-    if not options:
-        raise ProofError(f"{netlist} has no option finger on the output ladder")
+def series_table(netlist, run):
+    """DNL of every trim setting at each full scale, under the kit's law and the long-device law."""
+    fixed, trims = trim_fingers(netlist)
     folders = {folder.name: folder for folder in nominal_runs(run)}
     missing = [name for name in FULL_SCALES.values() if name not in folders]
     if missing:
         raise ProofError(f"{run} has no nominal run {', '.join(missing)}")
+    nominals = {}
+    for full_scale, name in FULL_SCALES.items():
+        nominals[full_scale] = read_nominal(folders[name])
+        if nominals[full_scale].trim is None:
+            raise ProofError(f"the nominal run {name} prints no trim word, so it was not made on the trimmed cell")
+
+    # Each setting gets the law of its own widths, as the proof's comparison does: the law takes its drain law from
+    # the narrowest width, and the 0.64 um finger's would move the other settings' steps.
+    jobs = [(full_scale, setting) for full_scale in FULL_SCALES for setting in range(2 ** len(TRIM_PARTS))]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        laws = list(pool.map(lambda job: law_for(with_setting(fixed, trims, job[1]), nominals[job[0]]), jobs))
     msb = 2 ** (BITS - 1) - 1
     rows = []
-    for full_scale, name in FULL_SCALES.items():
-        nominal = read_nominal(folders[name])
-        widths = sorted({d.width for step in OPTION_STEPS for d in with_options(fixed, options, step)})
-        law = ladder.measure(widths, fixed[0].length, nominal.gate, corner=nominal.process,
-                             temperature=nominal.temperature)
-        for step in OPTION_STEPS:
-            devices = with_options(fixed, options, step)
-            kit = fom.dnl(ladder.predict(devices, law, BITS, nominal.drains, prefix=PREFIX)[0])
-            long = long_device_dnl(devices)
-            rows.append(Setting(full_scale, step, factor + (1 - factor) * step / 3, float(np.max(np.abs(kit))),
-                                float(kit[msb]), float(np.max(np.abs(long))), float(long[msb])))
+    for (full_scale, setting), law in zip(jobs, laws):
+        nominal = nominals[full_scale]
+        devices = with_setting(fixed, trims, setting)
+        kit = fom.dnl(ladder.predict(devices, law, BITS, nominal.drains, prefix=PREFIX)[0])
+        long = long_device_dnl(devices)
+        rows.append(Setting(full_scale, setting, series_factor(devices), float(np.max(np.abs(kit))),
+                            float(kit[msb]), float(np.max(np.abs(long))), float(long[msb]), nominal.trim))
     return rows
 
 
+def largest(row, law):
+    return row.kit_dnl if law == "kit" else row.long_dnl
+
+
 def best(rows, law):
-    """The setting with the least largest |DNL| at each full scale under one law; the lower step of equals."""
+    """The setting with the least largest |DNL| at each full scale under one law; the lower setting of equals."""
     chosen = {}
     for row in rows:
-        value = row.kit_dnl if law == "kit" else row.long_dnl
         held = chosen.get(row.full_scale)
-        if held is None or value < (held.kit_dnl if law == "kit" else held.long_dnl):
+        if held is None or (largest(row, law), row.setting) < (largest(held, law), held.setting):
             chosen[row.full_scale] = row
     return chosen
 
 
-def series_report(rows, netlist):
-    lines = [f"series settings of the output ladder of {netlist}: largest |DNL| and the step from 15 to 16, LSB",
+def out_of_reach(rows, limit=WITHIN):
+    """Full scale and law of every pair whose best setting is further than limit from a straight staircase."""
+    return [(scale, law) for law in ("kit", "long") for scale, row in sorted(best(rows, law).items())
+            if largest(row, law) > limit]
+
+
+def series_report(rows, netlist, limit=WITHIN):
+    lines = [f"trim settings of the output ladder of {netlist}: largest |DNL| and the step from 15 to 16, LSB",
              "| Full scale (nA) | Setting | Series factor | Kit's law: largest | Kit's law: 15 to 16 | "
              "Long-device law: largest | Long-device law: 15 to 16 |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row.full_scale} | {row.step:02b} | {row.factor:.3f} | {row.kit_dnl:.3f} | {row.kit_msb:+.3f} | "
-                     f"{row.long_dnl:.3f} | {row.long_msb:+.3f} |")
-    for law, title in (("kit", "kit's law"), ("long", "long-device law")):
-        picks = best(rows, law)
-        text = ", ".join(f"{scale} nA: {row.step:02b} ({(row.kit_dnl if law == 'kit' else row.long_dnl):.3f} LSB)"
-                         for scale, row in sorted(picks.items()))
-        lines.append(f"best under the {title}: {text}")
+        lines.append(f"| {row.full_scale} | {row.setting:02b} | {row.factor:.3f} | {row.kit_dnl:.3f} | "
+                     f"{row.kit_msb:+.3f} | {row.long_dnl:.3f} | {row.long_msb:+.3f} |")
+    kit, long = best(rows, "kit"), best(rows, "long")
+    lines += ["", "| Full scale (nA) | Kept by the bench | Kit's law: best | Largest | Long-device law: best | "
+              "Largest |", "|---|---|---|---|---|---|"]
+    for scale in sorted(kit):
+        lines.append(f"| {scale} | {kit[scale].kept:02b} | {kit[scale].setting:02b} | {kit[scale].kit_dnl:.3f} | "
+                     f"{long[scale].setting:02b} | {long[scale].long_dnl:.3f} |")
+    missed = out_of_reach(rows, limit)
+    names = {"kit": "the kit's law", "long": "the long-device law"}
+    if missed:
+        places = ", ".join(f"{scale} nA under {names[law]}" for scale, law in missed)
+        lines.append(f"no setting within {limit:g} LSB at {places}")
+    else:
+        lines.append(f"every full scale has a setting within {limit:g} LSB under both laws")
     return "\n".join(lines)
 
 
@@ -485,11 +604,12 @@ def main(argv=None):
     parser.add_argument("--netlist", help="the netlist to read W and L from (default: the run's extracted dac5)")
     parser.add_argument("--only", action="append", help="a nominal run folder to compare (default: all of them)")
     parser.add_argument("--limit", type=float, default=LIMIT, help="largest difference allowed, LSB")
-    parser.add_argument("--series-table", action="store_true", help="print the series settings table instead")
-    parser.add_argument("--series-factor", type=float, default=0.84)
-    parser.add_argument("--no-law-high", dest="law_high", action="store_false",
-                        help="leave out the run that the proof makes from the tt run with LAW high (always left out "
-                             "with --fault)")
+    parser.add_argument("--series-table", action="store_true",
+                        help="print the table of the trim settings instead; exits with 1 when a full scale has no "
+                             f"setting within {WITHIN} LSB under either law")
+    parser.add_argument("--no-trim-run", dest="trimmed_run", action="store_false",
+                        help=f"leave out the run that the proof makes from the tt run with trim={TRIM_HELD} (always "
+                             "left out with --fault)")
     args = parser.parse_args(argv)
     run = Path(args.run) / "faults" / args.fault / "run" if args.fault else Path(args.run)
     netlist = Path(args.netlist) if args.netlist else run / "netlists" / "dac5.spice"
@@ -499,9 +619,10 @@ def main(argv=None):
         if not netlist.is_file():
             raise ProofError(f"no netlist at {netlist}")
         if args.series_table:
-            print(series_report(series_table(netlist, run, args.series_factor), netlist))
-            return 0
-        results = prove(netlist, run, args.only, law_high=args.law_high and not args.fault)
+            rows = series_table(netlist, run)
+            print(series_report(rows, netlist))
+            return 1 if out_of_reach(rows) else 0
+        results = prove(netlist, run, args.only, trimmed_run=args.trimmed_run and not args.fault)
         clean, moves = None, ()
         if args.fault:
             names = [result.run.name for result in results]

@@ -22,6 +22,7 @@ MODEL_ERROR = 0.06
 LADDER_SAMPLES = 4000
 LADDER_SEED = 1
 WORKERS = 4
+TRIM_BITS = 2               # the output ladder's series trim word
 
 
 class StudyError(ValueError):
@@ -37,10 +38,11 @@ class CornerLadder:
     dnl: dict = field(default_factory=dict)        # series factor -> DNL of every step, in LSB
 
 
-def ladder_config(unit, factor, length=None):
+def ladder_config(unit, factor, length=None, trim_bits=0):
     length = unit if length is None else length
     text = (f'kit = "sky130A"\nbits = {BITS}\n[unit]\nwidth = {unit}\nlength = {length}\nfingers = 2\n'
-            f'[series]\nfactor = {factor}\n[cascode]\nwidth = 0.5\nlength = 1.0\n[switch]\nwidth = 0.42\nlength = 0.5\n')
+            f'[series]\nfactor = {factor}\ntrim_bits = {trim_bits}\n[cascode]\nwidth = 0.5\nlength = 1.0\n'
+            f'[switch]\nwidth = 0.42\nlength = 0.5\n')
     return configs.parse(text)
 
 
@@ -51,12 +53,22 @@ def ladder_devices(unit, factor, length=None):
             for d in island.devices() if d.drain != d.source]
 
 
-def option_devices(unit, factor, length=None):
-    """One option finger across each series element, as LAW high connects it: source low, drain high."""
-    config = ladder_config(unit, factor, length)
-    return [ladder.LadderDevice(island.nets[1], island.gates[0], island.nets[0], config.option_width,
-                                config.unit.length)
-            for island in tiler.ladder_islands(config) if island.role == "series"]
+def trim_devices(unit, factor, bits=TRIM_BITS):
+    """The trim fingers of each bit, LSB first, one across each series element as its switch joins it when the bit
+    is set: source low, drain high. A bit that is clear ties its fingers' drains to their sources."""
+    config = ladder_config(unit, factor, trim_bits=bits)
+    series = [island for island in tiler.ladder_islands(config) if island.role == "series"]
+    return [[ladder.LadderDevice(island.nets[1], island.gates[0], island.nets[0], width, config.unit.length)
+             for island in series] for width in config.trim_widths]
+
+
+def with_trim(devices, trims, word):
+    """The ladder's fingers with the trim fingers of every set bit of word."""
+    found = list(devices)
+    for bit, fingers in enumerate(trims):
+        if word >> bit & 1:
+            found += fingers
+    return found
 
 
 def sized_geometry(unit, factor):
@@ -182,34 +194,37 @@ def symmetric_dnl(devices, bits=BITS):
         raise StudyError(str(error)) from None
 
 
-LAW_SETTINGS = ("low", "high")
+def trim_table(devices, drains, unit, factor, workers=WORKERS):
+    """DNL 15-16 and the largest |DNL| of the output ladder for every trim word under both source laws.
+    Rows: word, source law, corner (None for the symmetric law), series factor, DNL 15-16, largest |DNL|."""
+    plain = ladder_devices(unit, factor)
+    trims = trim_devices(unit, factor)
+    words = range(2 ** len(trims))
+    by_word = {word: with_trim(plain, trims, word) for word in words}
 
-
-def law_table(devices, drains, unit, factor, workers=WORKERS):
-    """DNL 15-16 and the largest |DNL| of the output ladder for both LAW settings under both source laws.
-    Rows: LAW, source law, corner (None for the symmetric law), DNL 15-16, largest |DNL|."""
-    low = ladder_devices(unit, factor)
-    by_setting = {"low": low, "high": low + option_devices(unit, factor)}
-    widths = sorted({device.width for device in by_setting["high"]})
-
-    # ladder.measure takes the drain law from the narrowest width, here the option finger, so the LAW-low rows come
-    # out a little apart from the search's rows at the same factor, whose narrowest finger is a series finger.
-    def kit_law(corner):
+    # Each word is solved with the law of its own widths, because the law takes its drain law from the narrowest
+    # width; the drain law of the 0.64 um trim finger then serves only the words that switch it in.
+    def kit_law(job):
+        corner, word = job
         section, temperature = sizing.CORNERS[corner]
-        law = ladder.measure(widths, unit, devices[corner].gate, corner=section, temperature=temperature)
-        return {setting: fom.dnl(ladder.predict(fingers, law, BITS, drains[corner])[0])
-                for setting, fingers in by_setting.items()}
+        fingers = by_word[word]
+        law = ladder.measure(sorted({d.width for d in fingers}), unit, devices[corner].gate, corner=section,
+                             temperature=temperature)
+        return fom.dnl(ladder.predict(fingers, law, BITS, drains[corner])[0])
 
+    jobs = [(corner, word) for word in words for corner in sizing.CORNERS]
     with ThreadPoolExecutor(workers) as pool:
-        kit = dict(zip(sizing.CORNERS, pool.map(kit_law, sizing.CORNERS)))
+        kit = dict(zip(jobs, pool.map(kit_law, jobs)))
     msb = 2 ** (BITS - 1) - 1
+    element = 2 * unit
     rows = []
-    for setting in LAW_SETTINGS:
+    for word in words:
+        width = sum(d.width for d in by_word[word] if {d.source, d.drain} == {"VSS", "n2"})
         for corner in sizing.CORNERS:
-            steps = kit[corner][setting]
-            rows.append((setting, "kit", corner, float(steps[msb]), float(np.max(np.abs(steps)))))
-        steps = symmetric_dnl(by_setting[setting])
-        rows.append((setting, "symmetric", None, float(steps[msb]), float(np.max(np.abs(steps)))))
+            steps = kit[(corner, word)]
+            rows.append((word, "kit", corner, width / element, float(steps[msb]), float(np.max(np.abs(steps)))))
+        steps = symmetric_dnl(by_word[word])
+        rows.append((word, "symmetric", None, width / element, float(steps[msb]), float(np.max(np.abs(steps)))))
     return rows
 
 
@@ -241,6 +256,7 @@ fingers = 2
 factor = {factor}
 unit_fingers = {unit_fingers}
 element_fingers = {element_fingers}
+trim_bits = {trim_bits}
 
 [cascode]
 width = 0.5
@@ -274,8 +290,8 @@ def write_configs(folder, unit, factor, calibration, vcas, reference_coarse, ref
     for name, bits, reference in (("coarse", BITS, reference_coarse), ("fine-trim", BITS + 1, reference_fine)):
         texts[name] = CONFIG.format(name=name, bits=BITS, unit=unit, factor=factor,
                                     unit_fingers=geometry.unit_fingers, element_fingers=geometry.element_fingers,
-                                    calibration=calibration, calibration_bits=bits, fixed=bits - BITS, vcas=vcas,
-                                    reference=reference)
+                                    trim_bits=TRIM_BITS, calibration=calibration, calibration_bits=bits,
+                                    fixed=bits - BITS, vcas=vcas, reference=reference)
 
     # Both texts are read back before either file is written, so a refusal leaves the old pair in place.
     for name, text in texts.items():
@@ -300,7 +316,7 @@ def main(argv=None):
     parser.add_argument("--calibration", type=float, metavar="WIDTH_UM",
                         help="also search the series factor of a calibration ladder of units this wide")
     parser.add_argument("--law-table", action="store_true",
-                        help="also print the chosen ladder's DNL for both LAW settings under both source laws")
+                        help="also print the chosen ladder's DNL for every trim word under both source laws")
     parser.add_argument("--write", nargs=4, metavar=("CALIBRATION_UM", "VCAS_V", "IREF_COARSE_NA", "IREF_FINE_NA"),
                         help="write configs/coarse.toml and configs/fine-trim.toml with these bias figures")
     args = parser.parse_args(argv)
@@ -350,11 +366,11 @@ def main(argv=None):
                   f"{100 * row[6]:6.3f}%  {row[7]:6.2f}")
 
     if args.law_table:
-        option = ladder_config(unit, factor).option_width
-        print(f"LAW settings of the chosen ladder, option finger {option} um by {unit} um")
-        print("LAW   source law  corner   DNL15-16  max|DNL|")
-        for setting, law, corner, msb, largest in law_table(devices, drains, unit, factor):
-            print(f"{setting:5} {law:11} {corner or '-':8} {msb:+8.3f}  {largest:7.3f}")
+        widths = " and ".join(f"{width:g}" for width in ladder_config(unit, factor, trim_bits=TRIM_BITS).trim_widths)
+        print(f"trim words of the chosen ladder, trim fingers {widths} um by {unit} um")
+        print("word  source law  corner   s      DNL15-16  max|DNL|")
+        for word, law, corner, series, msb, largest in trim_table(devices, drains, unit, factor):
+            print(f"{word:02b}    {law:11} {corner or '-':8} {series:.3f}  {msb:+8.3f}  {largest:7.3f}")
 
     if args.write:
         calibration, vcas, coarse, fine = (float(value) for value in args.write)

@@ -18,7 +18,7 @@ CODE = "devices/code_shown.sym"
 # pin directions as the kit's symbols give them: supplies and bias are inputs
 DIRECTIONS = {"IREF": "in", "IOUT": "out", "D": "out", "T": "out", "DUMP": "inout", "VSS": "in", "VCAS": "in",
               "G": "in", "LAW": "in"}
-BIT = re.compile(r"^(W|WB|C|CB|B|BB)\d+$")
+BIT = re.compile(r"^(S|SB|W|WB|C|CB|B|BB)\d+$")
 RIGHT = {"IOUT", "D", "T", "DUMP", "VSS"}
 
 PITCH = 20

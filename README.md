@@ -42,6 +42,24 @@ and Magic, LVS in netgen, extraction in Magic, and our benches on the extracted 
 mismatch samples of the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the open list `signoff/pending`, which CI prints.
 
+## Conditions of use
+
+| Condition | Minimum | Typical | Maximum |
+|---|---|---|---|
+| supply (VDD, the switch gates and DUMP) | 1.62 V | 1.8 V | 1.98 V |
+| temperature | -40 C | 27 C | 85 C |
+| full scale | 10 nA | 100 nA | 1 uA |
+| reference current, coarse (fraction of the full scale) | 0.50 x 0.55 | 0.50 | 0.50 x 1.25 |
+| reference current, fine-trim (fraction of the full scale) | 0.492 x 0.70 | 0.492 | 0.492 x 1.25 |
+| output (IOUT) voltage | 0.25 V | 0.9 V | 1.6 V |
+| VCAS | | 0.74 V (0.83 V above 500 nA full scale) | |
+| series trim word | 0 | found by its search | 3 |
+| calibration word | 0 | 23 (coarse), 16 (fine-trim) | 31 |
+
+The reference ranges are those over which the calibration search found a word at tt, ss_cold and ff_hot in run V of
+`doc/sizing.md` (nominal, in steps of 5 %): from 45 % low, the least tried, to 25 % high for coarse, and from 30 %
+low to 25 % high for fine-trim.
+
 ## What is built
 
 The calibrated DAC `dac5` and the digi-MOS `digimos5` are both drawn from `configs/coarse.toml`, whose sizes the
@@ -52,14 +70,22 @@ uncalibrated bench and the array experiment. `configs/fine-trim.toml`, written b
 fine-trim `dac5`, whose 6-bit calibration ladder has its first branch wired to `IREF` for good, so that
 `IOUT(w) = r IREF (w / 32) 64 / (32 + c)`.
 
+The output ladder of `dac5` carries a two-bit series trim word `S[1:0]`. Each of its series elements keeps its four
+narrowed fingers (series factor s = 0.84) and has two trim fingers beside them, of 1/3 and 2/3 of the option width
+2 (1 - s) W, each joined to the upper ladder node by a switch on `S0` or `S1`, while a switch on `SB0` or `SB1` ties
+an unused finger's drain to its source. The effective series factor therefore steps through 0.84, 0.893, 0.947 and
+1.0 for the words 0 to 3: word 0 balances the kit's source law at 100 nA, and the higher words follow the kit's
+law to 1 uA or the long-device law. The calibration ladder keeps its one option bit `LAW`, held low.
+
 | Device | Size | Count in dac5 |
 |---|---|---|
 | output ladder unit (shunt) | W = L = 6 um as two fingers of 3 um | 6 (five branches and the termination) |
 | calibration ladder unit (shunt) | W = 4 um, L = 6 um as two fingers of 2 um | 6 |
 | series element | two units of 0.84 W, four fingers | 4 a ladder |
-| option finger | 2 (1 - s) W: 1.92 um (output), 1.28 um (calibration), L = 6 um | one a series element |
+| trim finger (output ladder) | 1/3 and 2/3 of 2 (1 - s) W: 0.64 and 1.28 um, L = 6 um | two a series element |
+| option finger (calibration ladder) | 2 (1 - s) W: 1.28 um, L = 6 um | one a series element |
 | cascode | W = 0.5 um a unit, L = 1 um, drawn as fingers of up to 2 um | 16, 8, 4, 2, 1 units on the branches, 1 on the termination, for each ladder |
-| switch | W = 0.42 um, L = 0.5 um | one pair a branch, and one a series element (gate LAW) |
+| switch | W = 0.42 um, L = 0.5 um | one pair a branch, one pair a trim finger (gates S and SB), and one a calibration series element (gate LAW) |
 | dummy | one finger at each row end, source and drain on the net it faces | 2 a ladder row |
 
 | Port | Type | Meaning |
@@ -69,12 +95,13 @@ fine-trim `dac5`, whose 6-bit calibration ladder has its first branch wired to `
 | DUMP | supply | unselected branches of both ladders and the output termination, tied to VDD |
 | VCAS | bias | cascode gate, 0.74 V (0.83 V at 1 uA full scale) |
 | VSS | ground | ladder sources, guard ring and substrate |
-| LAW | digital input | series option: low for the kit's source law (signed off), high for the long-device law |
+| LAW | digital input | series option of the calibration ladder: low for the kit's source law (signed off), high for the long-device law |
+| S1, S0, SB1, SB0 | digital input | series trim word of the output ladder and its complement; word 0 is the kit's law at 100 nA |
 | W4 to W0, WB4 to WB0 | digital input | output code and its complement |
 | C4 to C0, CB4 to CB0 | digital input | calibration code and its complement; the calibration termination always feeds IREF |
 
 `digimos5` has the ports D (selected branches), DUMP, T (termination), G (gate), VCAS, VSS, B4 to B0, BB4 to BB0
-and LAW.
+and LAW; its output ladder keeps the one `LAW` option finger of 1.92 um on each series element.
 
 Every port of both cells is a met3 pin on the cell's bottom edge, over the guard ring, in the order of the driver
 row: 0.5 um wide for the current and supply pins and `LAW`, and 0.34 um for the others (`doc/layout.md`, Pins,
@@ -121,33 +148,48 @@ paper biased its array, with VCAS at 0.74 V and LAW low, and prints the staircas
 `ifs`. Its stretch row `uncalibrated_spread` is measured in CI on the extracted netlist at tt with 30 samples, in
 the coarse run.
 
-The bench `benches/staircase.sp` measures `dac5`, one sample a run. It feeds `IREF` with 0.5535 times the full scale
-`ifs` (55.35 nA at 100 nA), scaled by (1 + `iref_pct`/100), holds `IOUT` at 0.9 V, `LAW` low and VCAS at 0.74 V
-(0.83 V above 500 nA), and sets the output code to 31. It then searches the calibration word with `alter` on the bit
-sources, so the sample keeps its mismatch. The full scale falls as the word rises, so a bisection finds the last
+The bench `benches/staircase.sp` measures `dac5`, one sample a run. It feeds `IREF` with the variant's fraction
+`iref_ratio` of the full scale `ifs` (50 nA at 100 nA for coarse), scaled by (1 + `iref_pct`/100), holds `IOUT` at 0.9 V, `LAW` low and VCAS at 0.74 V
+(0.83 V above 500 nA), and sets the output code to 31. It searches the series trim word first, because each trim
+step moves the full scale by about 1.7 %, half a coarse calibration step, so a calibration word found before it would
+be stale. At the variant's nominal calibration word (`nominal_word`, 23 for coarse and 16 for fine-trim, set beside
+`iref_ratio`), which puts the output near its full scale at every `ifs`, it reads codes 15 and 16 at each of the four
+trim words and keeps the word whose step lies nearest I(16)/16, a ratio that needs no calibration. The bench
+parameter `trim` (default -1, search) holds a word from 0 to 3 instead. It then searches the calibration word with
+`alter` on the bit sources, so the sample keeps its mismatch. The full scale falls as the word rises, so a bisection finds the last
 word at or above the target in at most six operating points, and the words from one below to two above that word are
 read as well, so that a local step back of the calibration ladder beside the bracket cannot hide a nearer word. The
-bench keeps the word nearest the target among those read and steps the code from 0 to 31. It prints `cal_word`,
+bench keeps the word nearest the target among those read and steps the code from 0 to 31. It prints `trim_word`,
+`cal_word`,
 `cal_found` (1 when two adjacent words bracket the target), `monotonic`, `dnl_max` and `inl_max` in endpoint LSB,
 I(31)/31, and `iout_w00` to `iout_w31` in percent of `ifs`. Signoff runs it on the extracted `dac5` with 30 samples
 at tt, ss_cold and ff_hot, nominally at tt for the DNL row, and with 20 samples at tt for 10 nA and 1 uA full scale.
 The stretch row `cal_range` runs it nominally at every corner with `iref_pct` at -25 and +25, and `dnl_range` at tt
 for 10, 300 and 1000 nA. The reference is the variant's: `benches/coarse.spice` and `benches/fine-trim.spice` each
-set the fraction `iref_ratio` (0.5535 and 0.492), and signoff includes the one of the variant it runs.
+set the fraction `iref_ratio` (0.50 and 0.492), and signoff includes the one of the variant it runs. The coarse
+reference was 0.5535 (word 26) until it was re-centred on word 23 for its calibration range (`doc/sizing.md`,
+Calibration range).
 
-The narrowed search reads at most 8 words instead of 32. On the 131 staircase runs of each variant's signoff (both
+Both searches are in `benches/dac5_search.ngs`, an ngspice script that each deck runs with `source` from its
+`.control` block; ngspice finds it on its `sourcepath`, to which signoff's start-up file adds the project's root. A
+staircase run reads at most 8 operating points for the trim, 8 calibration words and the 32 codes, 48 at most (40
+with the trim held). The narrowed search reads at most 8 words instead of 32. On the 131 staircase runs of each variant's signoff (both
 variants at commit 7a50fe9, rerun with the new deck on the same extracted netlists and seeds), it kept the same word
 and gave the same printed currents as the search over all 32 words. `tests/test_calibration_search.py` runs the
 search of all three benches on a behavioural stand-in for `dac5` with a known full scale for every word, with the
 reference 25 % low and high and with planted steps back on either side of the bracket. A dip deeper than a
 calibration step, more than two words from the bracket at a word that the bisection does not read, is missed; that
-case is a listed miss. Every operating point of the cell needs gmin stepping from the zero start, so the benches set
+case is a listed miss. The test also runs the trim search on a stand-in whose MSB branch has a known weight at each
+trim word: the nearest step with unequal errors in both orders and on both sides of the exact step, the first and
+last words, two words 0.00003 of I(16)/16 apart, the trim read at the nominal word before the calibration, held
+words that skip the search, exactly 8 operating points, and a bad `trim` or `nominal_word` and a missing script,
+which must fail. Every operating point of the cell needs gmin stepping from the zero start, so the benches set
 `.option noopiter` to skip the plain Newton attempt before it, which only cost time (the printed values are the
 same).
 
-`benches/compliance.sp` calibrates with the same search, holds code 31 and sweeps `IOUT` from 0.25 V to 1.6 V in 10 mV steps.
+`benches/compliance.sp` trims and calibrates with the same script, holds code 31 and sweeps `IOUT` from 0.25 V to 1.6 V in 10 mV steps.
 It prints `change_pct`, the spread of the output over the sweep in percent of its value at 1.6 V, at every corner.
-`benches/drift.sp` calibrates at 27 C, keeps the word, reads the full scale again at -40 C and 85 C in the same run,
+`benches/drift.sp` trims and calibrates at 27 C, keeps both words, reads the full scale again at -40 C and 85 C in the same run,
 so the sample keeps its mismatch, and prints `fs_change_pct`, the larger of the two changes from the 27 C value,
 for the stretch row `cal_holds` (30 samples at tt).
 
@@ -216,7 +258,7 @@ come from `--samples`. `--corner` is applied first, and `--at` picks one full sc
 more than one (`ifs=10`, or `none` for the deck's own).
 `--bench uncalibrated` reads the uncalibrated bench.
 
-Ten faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
+Eleven faults are planted by `signoff run` in a copy of the project, as patches in `tests/faults/`:
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -227,8 +269,9 @@ Ten faults are planted by `signoff run` in a copy of the project, as patches in 
 | ring tap removed | the third tap segment of the guard ring left out of the drawing | the ring check |
 | ring implant gap | 1 um of the ring's P+ implant left out across its top side, between tap contacts | the ring check |
 | ring strap break | 1 um of the ring's li and met1 strap left out across its top side, with the contacts under it | the ring check |
-| pins blocked | the `LAW` line drawn again in met2 at the height of the gate pads, over the bit pins' stubs | `lvs` of `dac5` |
-| abstract open | the met3 to met5 obstructions of the committed `dac5` LEF cut back to the band of the pin drops, met4 to the `LAW` line (a patch for each variant) | `make check-route`: the route crosses the cell |
+| trim switch open | the contact column of the trim switch that joins the 1/3 finger of the second output series element to its upper node left out of the drawing | `lvs` |
+| pins blocked | every gate net with several pads (`LAW`, `S` and `SB`) drawn again as a met2 line at the height of the gate pads, over the bit pins' stubs | `lvs` of `dac5` |
+| abstract open | the met3 to met5 obstructions of the committed `dac5` LEF cut back to the band of the pin drops, met4 to the joined gate-net lines (a patch for each variant) | `make check-route`: the route crosses the cell |
 
 `signoff/array.toml` names the four rows of the array experiment (`doc/array.md`), which `make array` checks with
 `signoff run signoff/array.toml --only drc,lvs,faults` (so its last line is SIGNOFF PARTIAL) and extracts with
@@ -244,9 +287,10 @@ ladder under a threshold gradient (`doc/layout.md`).
 W and L of the output ladder from the run's extracted `dac5`, measures the kit's device law in ngspice at each
 nominal run's process, temperature and gate voltage, solves the ladder with its branch drains at the voltages that
 the staircase bench printed (`gate_v`, `drain_vt`, `drain_v4` to `drain_v0`), and compares the staircase code by
-code with signoff's. A ladder finger counts nf times m (or mult) fingers of W/nf, as in the parity check. The proof
-also runs the tt deck again with `LAW` high, under signoff's ngspice settings, so that the option fingers conduct,
-and compares that staircase as `tt_law_high` (`--no-law-high` leaves it out). It exits with 1 when any staircase
+code with signoff's. A ladder finger counts nf times m (or mult) fingers of W/nf, as in the parity check. The model
+switches on the trim fingers of the word that each nominal run kept (`trim_word`), and the proof also runs the tt
+deck again with every trim finger on (`.param trim=3`), under signoff's ngspice settings, and compares that staircase
+as `tt_trim_3` (`--no-trim-run` leaves it out). It exits with 1 when any staircase
 is more than 0.1 LSB from the model, and refuses, in one line, a netlist without output ladder fingers, a ladder
 finger of another model than `sky130_fd_pr__nfet_01v8`, a device line it cannot read, a run without a nominal
 log, a log that the strict reader of `jestile.fom` refuses (an ngspice error, no closing line, a full scale more than
@@ -340,11 +384,14 @@ Each study prints its tables; the reports give every figure with the command tha
 The sizing gives an output unit of W = L = 6 um, a series factor of 0.84, a calibration unit of 4 x 6 um, VCAS
 of 0.74 V and reference currents of 55.35 nA (coarse) and 49.20 nA (fine-trim) at 100 nA full scale, with expected
 precisions of 3.84 to 3.90 bits (coarse) and 4.48 to 4.59 bits (fine-trim) over the three corners (runs S and B of
-`doc/sizing.md`). The series factor cancels a split of the kit's own source law; under the symmetric weak-inversion
-law it would give a step of +1.65 LSB from 15 to 16 (run S). No simulation can settle which law silicon follows,
-so both ladders carry the switched series option: LAW low gives the kit's balanced ladder, LAW high restores full
-series elements for the symmetric law, and a measured staircase of each setting decides on silicon (run G of
-`doc/sizing.md`). Which law holds stays an open item.
+`doc/sizing.md`). The coarse reference has since been re-centred on 50 nA, which widens its calibration range to a
+reference 25 % high and gives 3.73 to 3.74 bits expected (runs V and W). The series factor cancels a split of the
+kit's own source law; under the symmetric weak-inversion law it would give a step of +1.65 LSB from 15 to 16 (run
+S), and the balancing factor moves with the inversion level. No simulation can settle which law silicon follows, so
+the output ladder of `dac5` carries the two-bit series trim word: in the ladder model fed with the extracted W and L
+every full scale from 10 nA to 1 uA has a word within 0.5 LSB under both laws (0.272 LSB at most, run E of
+`doc/sizing.md`), and the benches find the word on the measured staircase, as a tester would on silicon. Which law
+holds, and so which word each full scale needs, stays an open item.
 
 `pip install -e ".[plot]"` adds matplotlib for `python -m jestile.study.ladder_mc_plot`, which draws
 `doc/ladder_mc.png`.

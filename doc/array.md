@@ -77,7 +77,8 @@ which the pairs and the small row shared one deck, `ngspice -b` spent 6.7 minute
 of the 20-ladder deck (about 4000 devices) and about 30 s on the 4-ladder deck (about 1300). The output code is one
 swept voltage that behavioural sources decode into the bits, so a staircase is one `dc` sweep and each code starts
 from the solution of the one before. Every drain sits at 0.9 V, VCAS at 0.74 V and LAW low, as in the signed-off
-benches.
+benches. The series trim word of every calibrated pair is held at 0 (S1 and S0 low, SB1 and SB0 at VDD), the setting
+sized for the kit's law at 100 nA, in which the trim's option fingers have drain and source tied and carry no current.
 
 | Part | Run folder | Row | What it does |
 |---|---|---|---|
@@ -101,8 +102,8 @@ The arms are these.
 - (c) Current bias. The bench steps each ladder's gate source six times, on an assumed slope of 35 mV per e-fold,
   until the ladder's whole current (D, DUMP and T) is 32/31 of the full scale, and refuses a residual above 1e-4.
   This stands in for the loop of the paper's Fig. 6.
-- (d) Calibrated pairs. Each `dac5` of a pair row has its own reference source (55.35 nA coarse, 49.2 nA
-  fine-trim). The bench sweeps the calibration word of every pair together at full code, keeps for each pair the
+- (d) Calibrated pairs. Each `dac5` of a pair row has its own reference source (the configuration's `reference_na`:
+  55.35 nA coarse in runs A20 and A50, 50 nA since the coarse cell was re-centred, and 49.2 nA fine-trim). The bench sweeps the calibration word of every pair together at full code, keeps for each pair the
   word whose full scale is nearest 100 nA, sets it, and steps the code. The study checks each kept word against the
   printed search.
 - (e) Small units. The row of 3 um ladders on a diode of 32 units of its own size.
@@ -123,7 +124,11 @@ is the row's own mean I(31), and 100 nA for the calibrated pairs.
 | A50 | `make array LADDERS=50 SEED=1` in a clean clone | e7e0ca1 | 26 min 57 s on two cores, of which about 24 min for the simulation |
 | B | `python -m jestile.study.array build --ladders N`, N of 20, 50, 60 and 62 | the last commit of this report | seconds |
 
-CI runs A20 as part of `make`. Both runs used the kit under `PDK_ROOT` (`sky130A`) on 2026-12-24.
+CI runs A20 as part of `make`. Both runs used the kit under `PDK_ROOT` (`sky130A`) on 2026-12-24. They predate the
+series trim: since it, each `dac5` of a pair row holds two trim fingers and two switch pairs more on every output
+series element (held off), which draw mismatch values of their own, so the same seed gives the calibrated pairs other
+samples, and the coarse pairs take the re-centred 50 nA reference. The digi-MOS rows are unchanged. The (d) rows
+below are those of the cells before the trim; run A20T gives them for the trimmed cells.
 
 | Arm | A20: full-scale spread | A20: worst 6 sigma (code), bits | A50: full-scale spread | A50: worst 6 sigma (code), bits | Seed paper |
 |---|---|---|---|---|---|

@@ -10,8 +10,8 @@ LVS compares the two.
 ## Runs
 
 Every figure below names one of these runs. Runs R, D, C and F were made on 2026-12-24 from commit fdd011d, run P
-on the commit that brings the pins to the edge, and runs E and W on commit 6c5225c (run W is the route of the CI run C5 of the README),
-with the kit under `PDK_ROOT` (`sky130A`).
+on the commit that brings the pins to the edge, runs E and W on commit 6c5225c (run W is the route of the CI run C5 of the README),
+and runs T and TW on the commit that brings the series trim, with the kit under `PDK_ROOT` (`sky130A`).
 
 | Run | Command | What it makes |
 |---|---|---|
@@ -22,6 +22,8 @@ with the kit under `PDK_ROOT` (`sky130A`).
 | P | `python -m jestile.layout.report configs/coarse.toml --cell dac5 --pins` (and `--cell digimos5`, and `configs/fine-trim.toml`), on the commit that brings the pins to the edge | the pin table |
 | E | runs R and P again on the commit that brings the routed wrappers, whose cell edge lies 0.135 um outside the ring | the cell boxes, gate densities and pin widths |
 | W | `make route routed check-route VARIANT=coarse` (and `fine-trim`) on the committed LEFs, as `make` runs it in CI; each route's figures are in `build/VARIANT/route/CELL/route.txt` | the router's violation count and wire length |
+| T | runs R, D and P again on the commit that brings the series trim | the trimmed `dac5`: boxes, gradient and pin tables |
+| TW | run W again on the committed LEFs of that commit | the routes of the trimmed `dac5` |
 
 ## Rows and pitches
 
@@ -59,13 +61,15 @@ row. The rail's tracks run into the ring's met1 strap on the right.
 Every port leaves the cell on its bottom edge as a met3 pin over the guard ring, so a router reaches it from below
 without crossing the cell. A pin starts at the cell's edge and reaches 0.75 um above the ring's outer edge. The
 current and supply pins (`IREF`, `IOUT`, `DUMP`, `VCAS`, `VSS`, and `D`, `T` and `G` in `digimos5`) are 0.5 um
-wide, `LAW` is 0.5 um wide as well, and the others are 0.34 um, the least that encloses a via2. The pins sit in the
-order of the driver row, because each hangs from its own metal:
+wide, `LAW` is 0.5 um wide as well, the trim pins 0.38 um, and the others 0.34 um, the least that encloses a via2.
+The pins sit in the order of the driver row, because each hangs from its own metal:
 
 - each switch gate pad takes a via1 and a met2 stub that runs down over the ring's met1 strap to a via2 under its
   pin, so a bit pin lies exactly under its pad;
-- the `LAW` pads take a via stack up to a met4 line that joins them, and the pin hangs from the first of them at
-  the width of its via3 pad, so that pin and pad make one rectangle;
+- a gate net with several pads (`LAW`, and in `dac5` the trim word's `S1`, `S0`, `SB1` and `SB0`) takes a via stack
+  on each pad up to a met4 line of its own, and its pin hangs from the first pad as one rectangle of met3 up to its
+  via3. `LAW`'s line runs at the pads' height, with 0.5 um via3 pads, and each trim net's line 0.7 um higher than
+  the one below it, reached by a 0.38 um met3 stub from each pad;
 - `IREF`, `IOUT`, `DUMP` and `D` take a via2 on their driver-row track, `T` on a short track beside its column,
   `VCAS` a via1 and via2 on the cascode comb's contact, and `G` on the spine's contact; a met3 drop runs from there
   to the pin;
@@ -77,11 +81,11 @@ the tracks beside it. The router searches each track from its middle outwards fo
 a port finds none. Nothing but the pin wiring uses met3 and met4, and the ring stays closed in li and met1. The
 ring box of each cell is the same as before the pins (1910.9, 2305.3 and 1336.7 um2).
 
-The pin table below is printed by `python -m jestile.layout.report CONFIG --cell CELL --pins` (runs P and E); x is
-the pin's centre from the ring's left edge. Run E gives the same positions as run P, and `LAW` 0.50 um wide where run
-P gave 0.34 um.
+The pin tables below are printed by `python -m jestile.layout.report CONFIG --cell CELL --pins` (runs P, E and T); x
+is the pin's centre from the ring's left edge. For `digimos5` run E gives the same positions as run P, and `LAW`
+0.50 um wide where run P gave 0.34 um; the tables of `dac5` are run T's, with the trim pins.
 
-Coarse `dac5`:
+Coarse `dac5` (run T):
 
 | Pin | x (um) | Width (um) |
 |---|---|---|
@@ -90,55 +94,63 @@ Coarse `dac5`:
 | CB4 | 11.810 | 0.34 |
 | C1 | 36.680 | 0.34 |
 | CB1 | 37.460 | 0.34 |
-| LAW | 41.860 | 0.50 |
-| W2 | 44.480 | 0.34 |
-| WB2 | 45.260 | 0.34 |
-| IREF | 46.215 | 0.50 |
-| C3 | 51.470 | 0.34 |
-| CB3 | 52.250 | 0.34 |
-| DUMP | 53.665 | 0.50 |
-| W4 | 56.650 | 0.34 |
-| WB4 | 57.430 | 0.34 |
-| IOUT | 59.270 | 0.50 |
-| W3 | 64.390 | 0.34 |
-| WB3 | 65.170 | 0.34 |
-| W1 | 69.670 | 0.34 |
-| WB1 | 70.450 | 0.34 |
-| W0 | 74.850 | 0.34 |
-| WB0 | 75.630 | 0.34 |
-| C0 | 78.750 | 0.34 |
-| CB0 | 79.530 | 0.34 |
+| S0 | 41.860 | 0.38 |
+| SB0 | 42.640 | 0.38 |
+| W2 | 46.040 | 0.34 |
+| WB2 | 46.820 | 0.34 |
+| IREF | 47.555 | 0.50 |
+| DUMP | 52.305 | 0.50 |
+| C3 | 53.030 | 0.34 |
+| CB3 | 53.810 | 0.34 |
+| W4 | 58.210 | 0.34 |
+| WB4 | 58.990 | 0.34 |
+| IOUT | 60.780 | 0.50 |
+| W3 | 65.950 | 0.34 |
+| WB3 | 66.730 | 0.34 |
+| W1 | 71.130 | 0.34 |
+| WB1 | 71.910 | 0.34 |
+| W0 | 76.310 | 0.34 |
+| WB0 | 77.090 | 0.34 |
+| C0 | 80.210 | 0.34 |
+| CB0 | 80.990 | 0.34 |
+| S1 | 85.355 | 0.38 |
+| SB1 | 86.135 | 0.38 |
 | C2 | 91.875 | 0.34 |
 | CB2 | 92.655 | 0.34 |
+| LAW | 105.415 | 0.50 |
 | VCAS | 113.485 | 0.50 |
 
-Fine-trim `dac5`:
+Fine-trim `dac5` (run T):
 
 | Pin | x (um) | Width (um) |
 |---|---|---|
 | VSS | 1.000 | 0.50 |
 | C1 | 36.680 | 0.34 |
 | CB1 | 37.460 | 0.34 |
-| LAW | 41.860 | 0.50 |
-| W2 | 44.480 | 0.34 |
-| WB2 | 45.260 | 0.34 |
-| C4 | 51.470 | 0.34 |
-| CB4 | 52.250 | 0.34 |
-| W4 | 59.210 | 0.34 |
-| WB4 | 59.990 | 0.34 |
-| IOUT | 60.880 | 0.50 |
+| S0 | 41.860 | 0.38 |
+| SB0 | 42.640 | 0.38 |
+| W2 | 46.040 | 0.34 |
+| WB2 | 46.820 | 0.34 |
+| C4 | 53.030 | 0.34 |
+| CB4 | 53.810 | 0.34 |
+| W4 | 60.770 | 0.34 |
+| WB4 | 61.550 | 0.34 |
+| IOUT | 62.960 | 0.50 |
 | IREF | 63.905 | 0.50 |
-| W3 | 66.950 | 0.34 |
-| WB3 | 67.730 | 0.34 |
-| W1 | 72.130 | 0.34 |
-| WB1 | 72.910 | 0.34 |
-| W0 | 77.310 | 0.34 |
-| WB0 | 78.090 | 0.34 |
-| C0 | 81.210 | 0.34 |
-| CB0 | 81.990 | 0.34 |
-| DUMP | 84.200 | 0.50 |
-| C3 | 91.875 | 0.34 |
-| CB3 | 92.655 | 0.34 |
+| W3 | 68.510 | 0.34 |
+| WB3 | 69.290 | 0.34 |
+| W1 | 73.690 | 0.34 |
+| WB1 | 74.470 | 0.34 |
+| W0 | 78.870 | 0.34 |
+| WB0 | 79.650 | 0.34 |
+| DUMP | 82.040 | 0.50 |
+| C0 | 82.770 | 0.34 |
+| CB0 | 83.550 | 0.34 |
+| S1 | 86.670 | 0.38 |
+| SB1 | 87.450 | 0.38 |
+| C3 | 92.660 | 0.34 |
+| CB3 | 93.440 | 0.34 |
+| LAW | 106.200 | 0.50 |
 | C2 | 127.250 | 0.34 |
 | CB2 | 128.030 | 0.34 |
 | VCAS | 133.350 | 0.50 |
@@ -244,20 +256,30 @@ from the ladder lands on the cascode's drain column.
 | 2 | 1 um | two of 0.5 um |
 | 1 and termination | 0.5 um | one of 0.5 um |
 
-Each series element carries one option finger (1.92 um in the output ladder, 1.28 um in the calibration ladder),
-whose drain reaches the upper ladder node through a switch in the driver row. The eight switch gates share a met2
-line below the row, labelled `LAW`. The other switch gates each have a contact of their own, labelled with their pin.
+Each series element of the calibration ladder (and of the `digimos5` ladder) carries one option finger (1.28 um, and
+1.92 um in `digimos5`), whose drain reaches the upper ladder node through a switch on `LAW` in the driver row. Each
+series element of the `dac5` output ladder carries two trim fingers of 0.64 and 1.28 um instead, each with a switch
+pair in the driver row: the switch on `S0` or `S1` joins the finger's drain to the upper ladder node, and the one on
+`SB0` or `SB1` ties it to the lower node, to the finger's own source. The trim fingers take four more slots in the
+output rows (two a row, 130.6 um long against 117.0 um), and the switch pairs and the tracks of their nodes make the
+driver row 1.1 um taller. Every switch gate has a pad of its own; the pads of one gate net are joined in met4 (Pins).
 
 ## Area
 
 The specification's area row holds `dac5` to 2500 um2. Signoff's box is the cell's boundary, 0.135 um beyond the
 ring's tap on each side, where the ring's implant ends (it was 0.13 um before run E, with the boundary on the tap).
 
-| Cell | Ring box (um2, run R) | Cell box (um2, run E) | Gate area (um2, run R) | Gate density of the cell box (run E) |
+| Cell | Ring box (um2, run R) | Cell box (um2, runs E and T) | Gate area (um2, runs R and T) | Gate density of the cell box (runs E and T) |
 |---|---|---|---|---|
-| `dac5`, coarse | 1911 | 1947.5 | 975.8 | 0.501 |
+| `dac5`, coarse, before the trim | 1911 | 1947.5 | 975.8 | 0.501 |
+| `dac5`, coarse, with the trim | | 2255.4 (133.03 by 16.95 um) | 978.3 | 0.434 |
 | `digimos5` | 1337 | 1372.0 | 583.4 | 0.425 |
-| `dac5`, fine-trim | 2305 | 2348.6 | 1068.3 | 0.455 |
+| `dac5`, fine-trim, before the trim | 2305 | 2348.6 | 1068.3 | 0.455 |
+| `dac5`, fine-trim, with the trim | | 2444.3 (144.00 by 16.98 um) | 1070.9 | 0.438 |
+
+The trim costs the coarse cell 308 um2, because its output rows set its width, and the fine-trim cell 96 um2 of
+height only, because its calibration rows are longer than the trimmed output rows; fine-trim keeps 56 um2 under the
+area row.
 
 The coarse `dac5` by part (run R; the cell box of run E is 119.41 by 16.31 um):
 
@@ -297,9 +319,12 @@ positions of the placement, under the symmetric weak-inversion law with n = 1.63
 |---|---|---|---|---|
 | first `digimos5`, one block per element in bit order (commit 11c6569) | along the rows | +0.891 | 15 to 16 | +0.891 |
 | first `digimos5` (commit 11c6569) | across the rows | -0.084 | 7 to 8 | -0.034 |
-| `dac5` output ladder, LAW low (run D) | along the rows | +0.161 | 11 to 12 | -0.046 |
-| `dac5` output ladder, LAW low (run D) | across the rows | -0.072 | 15 to 16 | -0.072 |
-| `dac5` output ladder, LAW high (run D) | along the rows | +0.171 | 3 to 4 | -0.090 |
+| `digimos5`, and the `dac5` output ladder before the trim, LAW low (run D) | along the rows | +0.161 | 11 to 12 | -0.046 |
+| the same (run D) | across the rows | -0.072 | 15 to 16 | -0.072 |
+| the `dac5` output ladder before the trim, LAW high (run D) | along the rows | +0.171 | 3 to 4 | -0.090 |
+| `dac5` output ladder with the trim, word 0 (run T) | along the rows | +0.172 | 11 to 12 | +0.091 |
+| the same (run T) | across the rows | -0.072 | 15 to 16 | -0.072 |
+| `dac5` output ladder with the trim, word 3 (run T, `--options`) | along the rows | +0.198 | 19 to 20 | +0.119 |
 | `dac5` calibration ladder, LAW low (run D) | along the rows | +1.158 | 15 to 16 | +1.158 |
 
 The first two rows are `python -m jestile.gradient configs/coarse.toml` on the tiler of commit 11c6569. The
@@ -311,7 +336,9 @@ rows; its gradient moves only the calibration steps.
 ## Faults of the layout
 
 Signoff plants each of these in a copy of the project in every CI run. Run C caught the first five; the pins
-blocked and abstract open faults are caught as listed since commit 6c5225c (run C5 of the README).
+blocked and abstract open faults are caught as listed since commit 6c5225c (run C5 of the README), and the trim
+switch open fault since the commit that brings the series trim. With the trim, the pins blocked fault draws every
+joined gate net in met2, because `LAW`'s pads alone no longer straddle a bit pin in the coarse cell.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -320,5 +347,6 @@ blocked and abstract open faults are caught as listed since commit 6c5225c (run 
 | ring tap removed | the third tap segment of the ring left out | the ring check |
 | ring implant gap | 1 um of the ring's P+ implant left out on its top side | the ring check |
 | ring strap break | 1 um of the ring's li and met1 strap left out on its top side, with the contacts under it | the ring check |
-| pins blocked | the `LAW` line drawn again in met2 at the height of the gate pads, over the bit pins' stubs | `lvs` of `dac5` |
-| abstract open | the met3 to met5 obstructions of the committed `dac5` LEF cut back to the band of the pin drops, met4 to the `LAW` line | `make check-route`: the route crosses the cell |
+| trim switch open | the column of the trim switch that joins the 1/3 finger of the second output series element to `out_n3` left out | `lvs` |
+| pins blocked | every gate net with several pads drawn again as a met2 line at the height of the gate pads, over the bit pins' stubs | `lvs` of `dac5` |
+| abstract open | the met3 to met5 obstructions of the committed `dac5` LEF cut back to the band of the pin drops, met4 to the joined gate-net lines | `make check-route`: the route crosses the cell |

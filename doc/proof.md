@@ -4,8 +4,9 @@ The customer's proof holds the measured staircases of the drawn cell to a model 
 devices. `python -m jestile.study.proof RUN` reads the output ladder's fingers from the extracted `dac5` netlist of a
 signoff run, measures the kit's device law at each nominal run's process, temperature and gate voltage, solves the
 ladder with its branch drains held at the voltages that run printed, and compares the predicted staircase code by
-code with the one that signoff measured. Because every nominal run of signoff holds `LAW` low, the proof also runs
-the tt deck once more with `LAW` high, so that the option fingers conduct. CI runs it on both variants after
+code with the one that signoff measured. Each nominal run keeps the series trim word that its bench found, and the
+model switches the trim fingers of that word on. Because most nominal runs keep word 0, the proof also runs the tt
+deck once more with every trim finger on (word 3). CI runs it on both variants after
 `signoff run` (`make proof`), and again on the pair-cut fault's patched copy; it fails when any staircase is more than
 0.1 LSB (endpoint) from the model, and on the fault's copy also when the measured step from 3 to 4 does not fall by at
 least 1 LSB.
@@ -24,8 +25,8 @@ source voltages from 0 to 150 mV. The source voltage matters because the kit's B
 one-off ngspice sweep at tt, not kept). A first model with one drain law at 0 V missed the staircases of run M1 by
 0.07 to 0.08 LSB at 100 nA and by up to 0.31 LSB at 1 uA; the table of G against the source removed that.
 
-With LAW low an option finger's switch is off and the finger is left out; with LAW high its node is taken as the
-upper ladder node. Newton's method solves the free nodes with an analytic Jacobian, for many samples at once (each
+A trim finger whose bit is set, or an option finger of the cell before the trim with LAW high, is joined to the
+upper ladder node; one whose bit is clear carries nothing and is left out. Newton's method solves the free nodes with an analytic Jacobian, for many samples at once (each
 sample scales each device's current by its own strength), and every sample starts from the nominal solution.
 
 ## Runs
@@ -39,10 +40,11 @@ sample scales each device's current by its own strength), and every sample start
 | X1, X2 | the commands of `make crossings VARIANT=coarse` and `VARIANT=fine-trim`, one corner at a time, 30 samples | the corner crossings |
 | M5 | `python -m jestile.study.proof RUN` and `--fault pair_cut_dnl`, with the repaired readers, on the signoff runs of run C5 of the README (commit 6c5225c) | the run with `LAW` high and the planted move |
 | X3 | the signoff commands of X1 and X2 again on the layout of commit 6c5225c, read by the repaired `python -m jestile.study.crossings` | the crossings with the strict reader |
+| M6 | `signoff sim signoff/dac5.toml staircase --corner tt,ss_cold,ff_hot --samples 0 -D variant=V` on the cell with the series trim (coarse reference ratio 0.5535), then `python -m jestile.study.proof` on the folders, and the pair cut at tt | the trim run and the kept trim words |
 
 Runs M1 to M4, X1 and X2 were made on 2026-12-24 on the tree of the commit that adds this report (M4 again on the tree
 that adds the law table), with the kit under `PDK_ROOT`; M5 and X3 on the same day on the tree of the commit that
-brings the repaired readers.
+brings the repaired readers; M6 in a copy of the working tree of the series trim.
 Their nominal logs at tt, ss_cold, ff_hot and of the pair cut are kept in `tests/fixtures/proof/`, where
 `tests/test_proof.py` holds the model to them at 0.1 LSB with the netlister's W and L.
 
@@ -66,22 +68,49 @@ measured and -1.238 LSB in the model, a move of -2.215 and -2.216 LSB from the f
 differ by 0.010 LSB at most. Run M5 gives the same moves in both variants. The proof requires a measured fall of at
 least 1 LSB, so a fault folder that is a copy of the clean run fails.
 
-## The run with LAW high
+## The trim run
 
-The proof copies the tt nominal deck of the signoff run, drives `Vlaw` to `{vdd}`, and runs it in ngspice with one
-thread under signoff's ngspice settings (the run folder's `spice/.spiceinit`), in a temporary folder that is kept only
-when the run cannot be read. In the model each option finger then joins the upper ladder node.
+Every nominal run keeps the trim word that the bench found, so signoff's staircases switch the trim fingers on only
+where the search keeps them. The proof therefore copies the tt nominal deck of the signoff run, sets `.param
+trim=3`, and runs it in ngspice with one thread under signoff's ngspice settings (the run folder's
+`spice/.spiceinit`, whose source path also finds the bench's search script in the checkout that signoff ran), in a
+temporary folder that is kept only when the run cannot be read. Its log must print `trim_word = 3`, and it is
+compared as `tt_trim_3`. `--no-trim-run` leaves it out, and a netlist without trim fingers has none to make.
 
-| Variant (run M5) | Word | Gate (V) | Largest difference (LSB) | Step 3 to 4, measured | Step 3 to 4, model |
+The model reads `trim_word` from each log with the strict reader, as it reads the calibration word. The trim fingers
+of each set bit (`out_oKa` for S0, `out_oKb` for S1) join their upper ladder nodes, and those of a clear bit carry
+nothing, because their drains are tied to their sources. A deck whose `dac5` line connects the trim pins (the nets
+`s1`, `s0`, `sb1` and `sb0`) must print exactly one trim word from 0 to 3. A deck without them is of the cell
+before the trim, whose log must print none, and there LAW high still joins each option finger `out_oK` to its upper
+node, as in the logs of runs M1 to M5. The netlist and every run must be of the same cell, and a netlist with trim
+and LAW option fingers on the output ladder, or with one trim part alone, is refused.
+
+Run M6 was made on 2026-12-24 in a copy of the working tree of the series trim over commit 46ccdf6, with the bench
+that searches the trim word: `make VARIANT=V layout views`, `signoff sim signoff/dac5.toml staircase --corner
+tt,ss_cold,ff_hot --samples 0 -D variant=V` for both variants, the same at tt on a copy with
+`tests/faults/pair_cut.patch` applied, and `python -m jestile.study.proof` on the folders, pinned to cores 2 to 7.
+
+| Variant (run M6) | Word | Gate (V) | Largest difference (LSB) | Step 3 to 4, measured | Step 3 to 4, model |
 |---|---|---|---|---|---|
-| coarse | 26 | 0.4764 | 0.0084 | +0.727 | +0.735 |
-| fine-trim | 17 | 0.4761 | 0.0085 | +0.727 | +0.735 |
+| coarse | 27 | 0.4766 | 0.0372 | +0.740 | +0.753 |
+| fine-trim | 18 | 0.4763 | 0.0372 | +0.740 | +0.753 |
 
-With one option finger of the coarse extracted netlist doubled (`m=2` on `out_o1`), the LAW-low tt run still holds at
-0.0071 LSB and the LAW-high run fails at 0.520 LSB (run M5). With the weight-16 shunt finger doubled by `m=2` or
-`mult=2` the proof fails by 3.07 LSB, and by 3.78 LSB with its W doubled. The run adds about 3.4 s of one core to
-each variant's `make proof`. Only the output ladder at tt and 100 nA is held with `LAW` high; the calibration ladder's
-option fingers are held by nothing measured.
+With `m=2` on the trim finger `out_o1a` of the coarse extracted netlist, the trim run fails at 0.148 LSB, and with
+it on `out_o1b` at 0.311 LSB, while the nominal tt run, which kept word 00, holds at 0.0071 LSB (run M6, the same
+in both variants). The trim run takes about 3.1 s of one core. Held at words 01 and 10 in one-off runs of the same
+deck, the tt staircase lies 0.039 and 0.022 LSB from the model.
+
+The trim run is further from the model than the runs at word 00 (0.0071 LSB), because the law takes its drain law
+from the narrowest finger that it measures, here the 0.64 um trim finger. With the drain law of a 2.52 um finger the
+trim run comes within 0.013 LSB (a one-off run, not kept).
+
+In run M6 the nominal runs kept words 00, 01 and 11, and the pair cut's runs 10 and 11. Every nominal run that a
+signoff run makes holds, at 0.0455 LSB (coarse) and 0.0458 LSB (fine-trim) at most, both at ss_cold with the
+reference 25 % high and word 01. So does the pair cut, whose step from 3 to 4 moves by -2.488 LSB measured and
+-2.473 LSB in the model at tt. The 10 nA staircase at ff_hot, which no signoff run makes, misses at 0.1049 LSB
+(coarse) and 0.1035 LSB (fine-trim). Without the trim fingers and their switches in the extracted netlist it comes
+within 0.0904 LSB (a one-off run of the coarse deck, not kept), so their junctions and off switches, which the model
+leaves out, add about 0.014 LSB there.
 
 ## The series settings
 

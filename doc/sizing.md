@@ -8,8 +8,12 @@ are written to `configs/coarse.toml` and `configs/fine-trim.toml` by the sizing 
 
 Every figure below names one of these runs. Runs K, B, S and L were made on 2026-12-23 from commit 727c1e6. Run G
 was made on 2026-12-24 from commit fdd011d, whose sizing code is that of commit addb419, the commit that adds its
-`--calibration` and `--law-table` options and the geometry record; it rewrote both configurations unchanged. All
-five ran with the kit under `PDK_ROOT` (`sky130A`), ngspice at one thread a run and fixed seeds.
+`--calibration` and `--law-table` options and the geometry record; it rewrote both configurations unchanged. Runs T
+and E were made on 2026-12-24 on the working tree of the series trim (issue 19) over commit 46ccdf6, before it was
+committed: run T with the study's trim table, run E in a copy of that tree after `make VARIANT=coarse layout views`,
+with the staircase bench that searches the trim word. Runs V and W were made the same day on that tree with the
+decision below applied only where said. All of them ran with the kit under `PDK_ROOT` (`sky130A`),
+ngspice at one thread a run and fixed seeds, runs T and E pinned to cores 2 to 7 with `taskset -c 2-7`.
 
 | Run | Command | What it makes | Time |
 |---|---|---|---|
@@ -18,10 +22,14 @@ five ran with the kit under `PDK_ROOT` (`sky130A`), ngspice at one thread a run 
 | S | `python -m jestile.study.sizing_study --drain 0.257 0.172 0.332 --full-scale-drain 0.330 0.257 0.250 --words 26 26 26 16 17 15 --write 4.0 0.74 55.35 49.2` | output unit, series factor, margins, bits, DNL against full scale, both configurations | about 2.5 min |
 | L | `python -m jestile.study.source_law` | the ladder split under the symmetric source law | under 1 s |
 | G | `python -m jestile.study.sizing_study --drain 0.257 0.172 0.332 --full-scale-drain 0.330 0.257 0.250 --words 26 26 26 16 17 15 --calibration 4.0 --law-table --write 4.0 0.74 55.35 49.2` | everything of run S, the series search of the calibration ladder, both LAW settings under both source laws, both configurations with their geometry record | 89 s |
+| T | the command of run G, whose `--law-table` now gives every trim word | everything of run G, every trim word under both source laws, both configurations with `trim_bits = 2` | 92 s |
+| E | `signoff sim signoff/dac5.toml staircase --corner tt --samples 0 -D variant=coarse`, then `python -m jestile.study.proof build/signoff/dac5-coarse.sim.staircase --series-table` | the trim settings at 10 to 1000 nA from the extracted W and L of the coarse `dac5` | 8 s and 31 s |
+| V | for each reference ratio of the coarse cell (0.5535, 0.50 and 0.46, with `nominal_word` 26, 23 and 21 in `benches/coarse.spice`): `signoff sim signoff/dac5.toml staircase --corner tt,ss_cold,ff_hot --samples 30 -D variant=coarse`, and the same nominally with `--at iref_pct=-45,-40,...,45`; the same range scan for fine-trim; the figures read with `python -m jestile.fom RUN --seeds-from-run --samples 30 --at none` and from each log's `cal_found` and `cal_word` | the calibration range study | about 5 min a ratio on six cores |
+| W | the command of run T with `--words 23 24 23 16 17 15 --write 4.0 0.74 50.0 49.2` | both configurations with the re-centred coarse reference, and the expected precision at word 23 | 124 s |
 
-The inputs of runs S and G are outputs of run B: the branch drain voltages are the `d4` column at D = 0.9 V of run B's
-operating points at 100 nA (at each corner) and at tt for 10 nA, 100 nA and, at VCAS = 0.83 V, 1 uA; the words are
-run B's words at each corner.
+The inputs of runs S, G and T are outputs of run B: the branch drain voltages are the `d4` column at D = 0.9 V of
+run B's operating points at 100 nA (at each corner) and at tt for 10 nA, 100 nA and, at VCAS = 0.83 V, 1 uA; the
+words are run B's words at each corner.
 
 The corners are those of the specification: tt at 27 C, ss_cold (the kit's ss models at -40 C) and ff_hot (ff at
 85 C).
@@ -123,7 +131,8 @@ units, and the plan's figures are not reproduced (a listed miss in `tests/test_b
 ## Reference current and words
 
 With r from the table above, the reference current is set so that the nominal word at tt is 26 for the coarse
-variant and 16 for the fine-trim variant (run B). The reference scales with the full scale.
+variant and 16 for the fine-trim variant (run B). The reference scales with the full scale. The coarse reference has
+since been re-centred on 50 nA and word 23 (Calibration range); the tables of this section are run B's.
 
 | Variant | IREF at 10 nA | at 100 nA | at 1000 nA |
 |---|---|---|---|
@@ -143,6 +152,35 @@ whose element sigma is larger by the square root of 6 um over its width; the ele
 | fine-trim | tt | 1.5736 | 16 | 1.186 % | 13.72 | 18.28 | yes |
 | fine-trim | ss_cold | 1.5969 | 17 | 1.527 % | 13.74 | 19.68 | yes |
 | fine-trim | ff_hot | 1.5474 | 15 | 0.994 % | 13.32 | 17.08 | yes |
+
+## Calibration range
+
+The reference current comes from a PTAT reference or a mirror whose spread is large, so the calibration word must
+absorb it, and the stretch row `cal_range` holds the search with the reference 25 % low and 25 % high at every
+corner. With the coarse cell's reference at 55.35 nA (0.5535 of the full scale) the nominal word is 26 of 0 to 31,
+and the search cannot find a word for a reference more than about 10 to 20 % high. A lower reference moves the
+nominal word down and widens the range upwards, but the calibration step near the nominal word, 1/(c + 1) of the
+full scale, grows with it, and so does the residual that the precision rows see. Run V measured three ratios on the
+extracted coarse cell with the series trim, with the specification's fixed seeds 1 to 30 at each corner.
+
+| Reference ratio | Nominal word (tt, ss_cold, ff_hot) | Reference range found at all three corners | Worst 6 sigma, bits (corner) | Worst sigma |
+|---|---|---|---|---|
+| 0.5535 | 26, 26, 26 | -45 % (the least tried) to +10 % | 6.689 %, 3.90 (ss_cold) | 1.115 % |
+| 0.50 | 23, 24, 23 | -45 % to +25 % | 7.301 %, 3.78 (tt) | 1.217 % |
+| 0.46 | 21, 22, 21 | -45 % to +35 % | 8.280 %, 3.59 (tt) | 1.380 % |
+
+Every sample of the three ratios was monotonic and found its word. The binding precision rows (sigma at most
+2.0833 % of the full scale) hold at every ratio, and the stretch row `precision4` (1.0417 %) is missed at every
+ratio, so the choice is between the stretch rows `cal_range` and `precision4` and the precision that the binding
+rows keep in hand. At 0.5535 the search fails at +15 % (ss_cold) and +20 % (tt), so a reference at the top of a
+PTAT's spread would leave the cell uncalibrated. At 0.50 the range reaches +25 % at ss_cold and +30 % at tt and
+ff_hot, for 0.12 bits of the worst corner, and 50 nA is the second output of the planned PTAT reference, whose
+coarse word the plan puts near 23. At 0.46 the range grows by another 10 % for another 0.19 bits.
+
+**Chosen: the coarse reference is re-centred on 50 nA at 100 nA full scale (`iref_ratio` 0.50, nominal word 23).**
+The configuration records it (`reference_na = 50.0`, run W), and the expected precision at word 23 is 3.73 to 3.74
+bits over the corners (run W), against the 3.78 bits measured in run V. The fine-trim reference stays at 49.20 nA;
+its range is given in the README's conditions.
 
 ## Output unit and series factor
 
@@ -189,19 +227,38 @@ f(Vs) - f(Vd), equal units split exactly and any narrowing unbalances the ladder
 the kit can tell which law the silicon follows; the choice needs a measured test ladder, which is not built. The
 suggested trimmable strip on each series unit is not built either. This risk stays open in `signoff/pending`.
 
-## Drawn geometry and the switched series option
+## Drawn geometry and the series trim
 
 The tiler draws a ladder unit as two fingers and a series element as two units, four fingers (side by side in the
 calibration ladder, and apart in point symmetry in the output ladder of `dac5`, which changes no width). That is
-the ladder whose fingers runs S and G solve, so the series factor holds only for it. Each configuration records the
-geometry in its `[series]` table as `unit_fingers = 2` and `element_fingers = 4`, and the configuration's geometry
-check refuses a configuration without the record or one whose output or calibration units are drawn with another
-finger count.
+the ladder whose fingers runs S, G and T solve, so the series factor holds only for it. Each configuration records
+the geometry in its `[series]` table as `unit_fingers = 2` and `element_fingers = 4`, and the configuration's
+geometry check refuses a configuration without the record or one whose output or calibration units are drawn with
+another finger count.
 
 **Output ladder.** Run G repeats the search of run S with the same inputs and chooses the same 6 um unit and
 series factor 0.84. Every figure of the table in Output unit and series factor comes out again, except the largest
 DNL of the 7 um unit at ff_hot, which is +0.021 LSB in run G against +0.020 in run S. Run G wrote both
 configurations, which differ from those of run S only by the geometry record.
+
+Run T repeats the search for the drawn geometry with the series trim. A trim finger whose bit is clear has its drain
+tied to its source, so it carries no current, and the ladder searched at trim word 0 is the ladder of runs S and G.
+Run T chooses the same 6 um unit and series factor 0.84, and wrote both configurations with `trim_bits = 2`, which
+differ from those of run G only by that line. Its DNL figures come out up to 0.05 LSB apart from those of run G,
+because the ladder model now takes its drain law at seven source voltages rather than at 0 V alone (doc/proof.md,
+The model). In a one-off run, not kept, the 6 um ladder at s = 0.84 and tt, with the same law widths, gave -0.065 LSB
+for the step from 15 to 16 with the code of commit fdd011d and -0.057 LSB with today's. The 4 um unit now balances
+at 0.85 instead of 0.86. The chosen unit's rows in run T are:
+
+| Unit W = L | s | Corner | DNL 15-16 | DNL min | DNL max | Element sigma | Margin |
+|---|---|---|---|---|---|---|---|
+| 6 um | 0.84 | tt | -0.053 | -0.053 | +0.012 | 1.390 % | 3.81 |
+| 6 um | 0.84 | ss_cold | +0.166 | -0.027 | +0.166 | 1.711 % | 3.86 |
+| 6 um | 0.84 | ff_hot | -0.281 | -0.281 | +0.046 | 1.182 % | 3.33 |
+
+The 5 um unit keeps 3.04 sigma at ff_hot in run T, so 6 um stays the smallest unit with 3.3 sigma at every corner.
+The bits of every variant and corner are those of Expected precision. At tt the DNL against full scale is +0.038,
+-0.057 and +1.465 LSB for the step from 15 to 16 at 10 nA, 100 nA and 1 uA (run T).
 
 **Calibration ladder.** Run G also searches the series factor of the calibration ladder, 4 um units of two 2 um
 fingers at L = 6 um, with series fingers of 4 s / 2 um. It uses the same corners, gates and branch drain voltages as
@@ -213,50 +270,111 @@ the output ladder, and the same margin rule with the element sigma of a 4/6 um u
 | calibration, 4 um | 0.84 | ss_cold | +0.245 | -0.064 | +0.245 | 2.180 % | 3.24 |
 | calibration, 4 um | 0.84 | ff_hot | -0.242 | -0.242 | +0.018 | 1.506 % | 2.77 |
 
-The calibration ladder balances at 0.84 as well (run G), so one series factor serves both ladders and the
+The calibration ladder balances at 0.84 as well (runs G and T), so one series factor serves both ladders and the
 configuration keeps it. At 0.84 its step from 15 to 16 lies 0.075 LSB above that of the output ladder at tt, 0.102
-above at ss_cold and 0.040 above at ff_hot. Its margin at ff_hot is 2.77 sigma, under the 3.3 sigma that the output
-unit was chosen for. This note sets no margin for the calibration ladder. The search covers the 5-bit calibration
-ladder of the coarse variant only, not the 6-bit one of the fine-trim variant.
+above at ss_cold and 0.040 above at ff_hot (run G). Its margin at ff_hot is 2.77 sigma in run G and 2.78 in run T,
+under the 3.3 sigma that the output unit was chosen for. This note sets no margin for the calibration ladder. The
+search covers the 5-bit calibration ladder of the coarse variant only, not the 6-bit one of the fine-trim variant.
 
-**The switched series option.** Because the kit's models do not follow the symmetric law, each series element of
-both ladders gets an option finger on the ladder gate. It is one finger of the unit length and of width 2 (1 - s) W,
-which is 1.92 um in the output ladder and 1.28 um in the calibration ladder at s = 0.84. Its source is on the lower
-ladder node and its drain reaches the upper node through a switch (W = 0.42 um, L = 0.5 um) whose gate is the pin
-LAW.
+**The series trim.** Because the kit's models do not follow the symmetric law, each series element of the output
+ladder carries two trim fingers on the ladder gate, of 1/3 and 2/3 of the option width 2 (1 - s) W: 0.64 and 1.28 um
+at s = 0.84, each 6 um long. Each trim finger's source is on the lower ladder node and its drain on a node of its
+own (`out_o1a` to `out_o4a`, `out_o1b` to `out_o4b`). A switch (W = 0.42 um, L = 0.5 um) gated by S0 or S1 joins that
+node to the upper ladder node, and one gated by SB0 or SB1 ties it to the lower node.
 
-| LAW | Option finger | Series element |
+| Trim word S1 S0 | Trim fingers in the element | Series factor |
 |---|---|---|
-| low | drain floats | 2 s W, as the benches and the signoff use it |
-| high | in parallel with the element | 2 W |
+| 00 | none | 0.840 |
+| 01 | 0.64 um | 0.893 |
+| 10 | 1.28 um | 0.947 |
+| 11 | both | 1.000 |
 
-The switch drops about 30 uV, and the ladder model takes it as a short. The table gives the output ladder's DNL in
-LSB from its drawn fingers (3 um and 2.52 um, option fingers of 1.92 um, all 6 um long) for both LAW settings under
-both source laws (run G). The kit's law is the ladder law measured at each corner, with a source fit for the option
-finger's width as well, at the gates and drains of run S. Under the symmetric law every element conducts in
-proportion to its total width, as in run L, and the split does not depend on the corner.
+The calibration ladder keeps one option finger of 1.28 um in each series element, switched by LAW alone. The
+ladder model takes a closed switch as a short. The table gives the output ladder's DNL in LSB from its drawn fingers
+at 100 nA full scale for every trim word under both source laws (run T).
+The kit's law is the ladder law measured at each corner, at the gates and drains of run S, with the widths of each
+word's own fingers. Under the symmetric law every element conducts in proportion to its total width, as in run L,
+and the split does not depend on the corner.
 
-| LAW | Source law | Corner | DNL 15-16 | Largest abs DNL |
+| Trim word | Source law | Corner | DNL 15-16 | Largest abs DNL |
 |---|---|---|---|---|
-| low | kit | tt | -0.049 | 0.049 |
-| low | kit | ss_cold | +0.159 | 0.159 |
-| low | kit | ff_hot | -0.270 | 0.270 |
-| low | symmetric | any | +1.654 | 1.654 |
-| high | kit | tt | -1.640 | 1.640 |
-| high | kit | ss_cold | -1.428 | 1.428 |
-| high | kit | ff_hot | -1.873 | 1.873 |
-| high | symmetric | any | 0.000 | 0.000 |
+| 00 | kit | tt | -0.057 | 0.057 |
+| 00 | kit | ss_cold | +0.161 | 0.161 |
+| 00 | kit | ff_hot | -0.285 | 0.285 |
+| 00 | symmetric | any | +1.654 | 1.654 |
+| 01 | kit | tt | -0.515 | 0.515 |
+| 01 | kit | ss_cold | -0.264 | 0.264 |
+| 01 | kit | ff_hot | -0.780 | 0.780 |
+| 01 | symmetric | any | +1.065 | 1.065 |
+| 10 | kit | tt | -1.037 | 1.037 |
+| 10 | kit | ss_cold | -0.785 | 0.785 |
+| 10 | kit | ff_hot | -1.300 | 1.300 |
+| 10 | symmetric | any | +0.515 | 0.515 |
+| 11 | kit | tt | -1.476 | 1.476 |
+| 11 | kit | ss_cold | -1.208 | 1.208 |
+| 11 | kit | ff_hot | -1.764 | 1.764 |
+| 11 | symmetric | any | 0.000 | 0.000 |
 
-With LAW low the ladder is that of run S. Its steps differ from the search's rows at 0.84 (-0.063, +0.143 and
--0.282) by up to 0.016 LSB, because the ladder law takes its drain law from the narrowest finger measured, which is
-now the 1.92 um option finger rather than a 2.34 um series finger. That is well inside the 0.06 LSB model error that
-the margin already allows for.
+Word 00 comes within 0.005 LSB of run T's search rows at 0.84, which take their drain law from the narrowest series
+finger of all candidate factors (2.34 um). Each step of the word moves the step from 15 to 16 by about half an LSB
+under either law. At 100 nA the kit's law is best served by word 00 and the symmetric law by word 11. The staircase
+bench searches the word in every run, and the next section gives the best word at every full scale.
 
-Each setting is exact under one law and far off under the other. With LAW high, the kit's law turns the step from
-15 to 16 negative at every corner, so the staircase is not monotonic, while the symmetric law splits exactly for
-any series factor. With LAW low the kit's law stays within 0.27 LSB and the symmetric law gives the +1.654 LSB of
-run S. The benches use LAW low, and it is the setting signed off against the kit. LAW high is there for silicon
-that follows the symmetric law, and only a measured test ladder can tell which law the silicon follows.
+Before the trim, each series element of both ladders carried one option finger of 1.92 um (output) or 1.28 um
+(calibration), switched by LAW. Run G gave the output ladder with LAW low -0.049, +0.159 and -0.270 LSB for the step
+from 15 to 16 at tt, ss_cold and ff_hot under the kit's law and +1.654 LSB under the symmetric law, and with LAW
+high -1.640, -1.428 and -1.873 LSB under the kit's law and 0.000 under the symmetric law. One bit could therefore
+serve each law at 100 nA, but not every full scale (`release:design:series-trim`).
+
+## Trim settings against full scale
+
+Run E solves the output ladder of the extracted coarse `dac5` with its drawn W and L (trim fingers of 0.64 and
+1.28 um) for every trim word at each full scale, under the kit's law and the long-device law. The kit's law is
+measured at the gate, temperature and branch drain voltages of the nominal tt run of each full scale, with the
+widths of each word's own fingers. Those runs hold the word that the bench kept, and another word would move the gate
+a little, which the table leaves out. Under the long-device law every finger conducts in proportion to its width at
+any inversion level, so the split is that of a linear ladder and does not depend on the full scale. The series factor
+is the width of a series element over that of two termination units, from the extracted netlist.
+
+| Full scale (nA) | Trim word | Series factor | Kit's law: largest abs DNL | Kit's law: 15 to 16 | Long-device law: largest abs DNL | Long-device law: 15 to 16 |
+|---|---|---|---|---|---|---|
+| 10 | 00 | 0.840 | 0.037 | +0.011 | 1.654 | +1.654 |
+| 10 | 01 | 0.893 | 0.493 | -0.493 | 1.065 | +1.065 |
+| 10 | 10 | 0.947 | 0.964 | -0.964 | 0.515 | +0.515 |
+| 10 | 11 | 1.000 | 1.476 | -1.476 | 0.000 | +0.000 |
+| 100 | 00 | 0.840 | 0.050 | +0.002 | 1.654 | +1.654 |
+| 100 | 01 | 0.893 | 0.452 | -0.452 | 1.065 | +1.065 |
+| 100 | 10 | 0.947 | 0.985 | -0.985 | 0.515 | +0.515 |
+| 100 | 11 | 1.000 | 1.414 | -1.414 | 0.000 | +0.000 |
+| 300 | 00 | 0.840 | 0.562 | +0.562 | 1.654 | +1.654 |
+| 300 | 01 | 0.893 | 0.147 | +0.118 | 1.065 | +1.065 |
+| 300 | 10 | 0.947 | 0.449 | -0.449 | 0.515 | +0.515 |
+| 300 | 11 | 1.000 | 0.833 | -0.833 | 0.000 | +0.000 |
+| 1000 | 00 | 0.840 | 1.683 | +1.683 | 1.654 | +1.654 |
+| 1000 | 01 | 0.893 | 1.219 | +1.219 | 1.065 | +1.065 |
+| 1000 | 10 | 0.947 | 0.635 | +0.635 | 0.515 | +0.515 |
+| 1000 | 11 | 1.000 | 0.272 | +0.272 | 0.000 | +0.000 |
+
+The best word at each full scale, with its largest abs DNL in LSB, and the word that the bench kept (run E):
+
+| Full scale (nA) | Kept by the bench | Kit's law: best | Largest abs DNL | Long-device law: best | Largest abs DNL |
+|---|---|---|---|---|---|
+| 10 | 00 | 00 | 0.037 | 11 | 0.000 |
+| 100 | 00 | 00 | 0.050 | 11 | 0.000 |
+| 300 | 01 | 01 | 0.147 | 11 | 0.000 |
+| 1000 | 11 | 11 | 0.272 | 11 | 0.000 |
+
+Every full scale from 10 nA to 1 uA has a trim word within 0.5 LSB under both laws: at most 0.272 LSB under the
+kit's law (1 uA, word 11) and no systematic DNL under the long-device law (word 11 everywhere). The bench's search,
+which keeps the word whose measured step from 15 to 16 lies nearest one LSB, keeps the model's best word under the
+kit's law at every full scale. At the kept word the model's largest abs DNL lies within 0.08 LSB of the measured one
+(0.037 against 0.034, 0.050 against 0.057, 0.147 against 0.180 and 0.272 against 0.219 LSB from 10 nA to 1 uA).
+Silicon between the two laws lands between the rows. Only a measured wafer can tell which law the silicon follows
+and whether its word leaves the margin that the table shows.
+
+The earlier table of doc/proof.md (run M3) scaled the one option finger of the cell before the trim in thirds and
+took the drain law of every word from the narrowest finger measured (0.64 um). Its figures for words 00 at 10 and
+100 nA (0.073 and 0.088 LSB) and 11 at 1000 nA (0.233 LSB) are replaced by those above.
 
 ## Expected precision
 
@@ -307,15 +425,18 @@ simulation in the tests (`make test`).
 | reference current | `test_coarse_reference_puts_the_word_at_26`, `test_fine_trim_reference_puts_the_word_at_16` |
 | gain sigma and 4-sigma words | `test_gain_sigma_by_hand`, `test_four_sigma_sample_by_hand` |
 | split under the symmetric law | `test_narrowed_series_against_the_hand_solution` (52.7 % for s = 0.85) |
-| both LAW settings under the symmetric law | `test_law_high_symmetric_staircase_is_exact_for_any_factor`, `test_law_low_symmetric_msb_step_against_the_hand_solution` (+1.654 LSB for s = 0.84) |
-| LAW high under the kit's law | `test_law_high_model_against_ngspice`, the ladder model within 0.1 LSB of an ngspice staircase of the same ladder at tt and 0.257 V drains, where ngspice also puts the step from 15 to 16 below -1 LSB |
-| option finger width | `test_option_width_at_084` (1.92 and 1.28 um) |
+| trim words under the symmetric law | `test_full_trim_symmetric_staircase_is_exact_for_any_factor`, `test_law_low_symmetric_msb_step_against_the_hand_solution` (+1.654 LSB for s = 0.84), `test_trim_word_symmetric_msb_steps_against_the_hand_solution` (+1.065 LSB for word 01) |
+| trim words under the kit's law | `test_trim_word_model_against_ngspice`, the ladder model within 0.1 LSB of an ngspice staircase of the same ladder at tt and 0.257 V drains for words 01 and 11 (0.036 and 0.034 LSB in a one-off run) |
+| option and trim finger widths | `test_option_width_at_084` (1.92 and 1.28 um), `test_trim_splits_the_option_width_one_to_two` (0.64 and 1.28 um) |
+| trim table of the extracted cell | `test_series_table_rows_against_the_measured_staircase`, each full scale's row at the bench's kept word within 0.1 LSB of the measured staircase's DNL; `test_long_device_trim_settings_against_the_hand_solution` (+1.065 LSB for word 01); `test_series_factor_of_each_setting_from_the_drawn_widths` |
 
 ## What stays open
 
-- The series factor rests on the kit's source law (case S1): open item `release:study:sizing`. The switched series
-  option gives a setting for each law, but the choice of setting still needs a measured test ladder.
-- The calibration ladder keeps 2.77 sigma of monotonic margin at ff_hot (run G), and no margin has been set for it.
+- The series factor rests on the kit's source law (case S1): open item `release:study:sizing`. The series trim
+  gives a word within 0.5 LSB under both laws at every full scale from 10 nA to 1 uA in the model (run E). Which law
+  the silicon follows, and so which word it needs and what margin that word leaves, only a measured wafer can tell.
+- The calibration ladder keeps its one LAW option bit, which serves each law at 100 nA only (run G). It keeps 2.78
+  sigma of monotonic margin at ff_hot (run T), and no margin has been set for it.
   The 6-bit calibration ladder of the fine-trim variant has not been searched.
 - VCAS of 0.74 V does not serve 1 uA full scale; 0.83 V would (run B). The cell has one VCAS pin, so a user at
   1 uA must raise it; the 1 uA figures above are at 0.83 V.
