@@ -24,9 +24,9 @@ off in the coarse run only, and the fine-trim run notes the stretch row `uncalib
 build needs `PDK_ROOT` pointing at the folder that holds `sky130A`.
 
 The project's CI budget is 90 minutes on two cores, of which the two dac5 variants with their faults may take 50.
-The latest whole `.ci/run`, on a clean clone of commit 6c5225c (the routed wrappers), pinned to two cores with
-`taskset -c 0,1` while test runs of other work used the machine's other six cores, took 25 min 45 s on 2026-12-24
-(run C5), with SIGNOFF PASS for both variants. The parts are known from the earlier run C1, a whole `.ci/run` on
+The latest whole `.ci/run`, on a clean clone of commit e68bfac (the series trim), pinned to two cores with
+`taskset -c 0,1` while runs of other work used the machine's other six cores, took 29 min 40 s on 2026-12-24 (run
+C6), with SIGNOFF PASS for both variants; that of commit 6c5225c (the routed wrappers) took 25 min 45 s (run C5). The parts are known from the earlier run C1, a whole `.ci/run` on
 a clean clone of commit c55650d, pinned to two cores with `taskset -c 0,1` and alone on them, which took 43 min 9 s
 on 2026-12-24. The coarse variant took 16 min 38 s with its build (benches 8 min 23 s,
 faults 8 min 14 s), the fine-trim variant 15 min 19 s (benches 6 min 51 s, faults 8 min 26 s), the array experiment
@@ -304,58 +304,61 @@ faultless run, and fails unless the measured step falls by at least 1 LSB and th
 
 ## Figures
 
-The figures below come from the `make` of run C1, the `.ci/run` on a clean clone of commit c55650d (both variants:
-the layout, the ring check and `signoff run signoff/dac5.toml -D variant=NAME`), on the extracted netlists with the
-specification's fixed seeds 1 to 30 (1 to 20 for the 10 nA and 1 uA rows). Signoff's last line was SIGNOFF PASS
-for both variants. Every figure that the earlier run of commit 21e2bd1 gave is unchanged, because the narrowed
-calibration search keeps the same words and currents.
+The figures below come from the `make` of run C6, the `.ci/run` on a clean clone of commit e68bfac (both variants
+with the series trim and the coarse reference at 50 nA: the layout, the ring check, the routed wrappers and
+`signoff run signoff/dac5.toml -D variant=NAME`), on the extracted netlists with the specification's fixed seeds 1
+to 30 (1 to 20 for the 10 nA and 1 uA rows). Signoff's last line was SIGNOFF PASS for both variants, with all 11
+faults caught. The earlier run C1 (commit c55650d, before the trim, the pins at the new edge and the re-centred
+reference) gave a coarse worst sigma of 1.101 % (3.92 bits) and missed the stretch rows `dnl_mc`, `cal_range` (coarse)
+and `dnl_range`.
 
 | Row | Limit | coarse: worst, where | fine-trim: worst, where | Least margin |
 |---|---|---|---|---|
 | monotonic | 1 in every sample | 1 in all 90 samples | 1 in all 90 samples | met in every sample |
-| cal_found | 1 in every sample | 1 in all 90 (words 25 to 27) | 1 in all 90 (words 14 to 19) | met in every sample |
-| dnl | 0.5 LSB | 0.057 LSB, tt | 0.057 LSB, tt | 0.443 LSB |
-| precision_w01 to w31 | sigma 2.0833 % of full scale | 1.101 % at code 31, ff_hot, worst seed 10 | 0.834 % at code 24, ss_cold | 0.982 % (coarse: 6 sigma is 6.61 %, 3.92 bits, against 12.5 %) |
-| compliance | 2 % | 0.618 %, ff_hot | 0.614 %, ff_hot | 1.38 % |
-| area | 2500 um2 | 1947.5 um2 (run C5; 1946.1 in C1) | 2348.6 um2 (run C5; 2347.0 in C1) | 151.4 um2 (fine-trim) |
+| cal_found | 1 in every sample | 1 in all 90 (words 22 to 25) | 1 in all 90 (words 14 to 19) | met in every sample |
+| dnl | 0.5 LSB | 0.057 LSB, tt (trim word 0) | 0.057 LSB, tt (trim word 0) | 0.443 LSB |
+| precision_w01 to w31 | sigma 2.0833 % of full scale | 1.217 % at code 31, tt, worst seed 21 | 0.611 % at code 28, tt | 0.867 % (coarse: 6 sigma is 7.30 %, 3.78 bits, against 12.5 %) |
+| compliance | 2 % | 0.615 %, ff_hot | 0.614 %, ff_hot | 1.39 % |
+| area | 2500 um2 | 2255.4 um2 | 2444.3 um2 | 55.7 um2 (fine-trim) |
 
 The precision in bits of each corner, from `python -m jestile.fom build/signoff/dac5-NAME` on the same run:
 
 | Corner | coarse: 6 sigma, bits (worst code, worst seed) | fine-trim: 6 sigma, bits (worst code, worst seed) |
 |---|---|---|
-| tt | 6.086 %, 4.04 (31, 15) | 3.164 %, 4.98 (31, 27) |
-| ss_cold | 5.818 %, 4.10 (31, 27) | 5.001 %, 4.32 (24, 20) |
-| ff_hot | 6.606 %, 3.92 (31, 10) | 4.124 %, 4.60 (31, 17) |
-| tt, 10 nA full scale | 6.114 %, 4.03 (31, 15) | 4.379 %, 4.51 (16, 6) |
-| tt, 1 uA full scale | 4.981 %, 4.33 (31, 12) | 5.805 %, 4.11 (31, 2) |
+| tt | 7.301 %, 3.78 (31, 21) | 3.664 %, 4.77 (28, 26) |
+| ss_cold | 7.296 %, 3.78 (31, 30) | 3.615 %, 4.79 (29, 13) |
+| ff_hot | 6.295 %, 3.99 (31, 22) | 3.502 %, 4.84 (31, 27) |
+| tt, 10 nA full scale | 8.233 %, 3.60 (31, 12) | 4.274 %, 4.55 (30, 18) |
+| tt, 1 uA full scale | 6.958 %, 3.85 (31, 14) | 3.416 %, 4.87 (29, 15) |
 
-At ff_hot signoff's sigma of code 31 of the coarse cell is 1.100963 %, so 6 sigma is 6.606 % and the precision is
-log2(100 / 6.606) = 3.92 bits, which is what the figure-of-merit module prints. The stretch rows of the same run:
+At tt signoff's sigma of code 31 of the coarse cell is 1.21683 %, so 6 sigma is 7.301 % and the precision is
+log2(100 / 7.301) = 3.78 bits, which is what the figure-of-merit module prints. The stretch rows of the same run:
 
 | Row | Limit | coarse | fine-trim |
 |---|---|---|---|
-| precision4 | sigma 1.0417 % | missed at code 31 only: 1.101 %, ff_hot (1.0406 % at code 30) | met: 0.834 % at most |
-| hold at 10 nA and 1 uA | sigma 2.0833 % | met: 1.019 % at most (10 nA) | met: 0.968 % at most |
-| cal_holds | 3.2258 % | met: 2.32 % at most, tt sample 7 | met: 1.90 % at most, tt sample 22 |
-| dnl_mc | 0.5 LSB | missed: 0.697 LSB, tt sample 11 | missed: 0.551 LSB, tt sample 2 |
-| inl | printed | 0.031 LSB, tt nominal | 0.031 LSB, tt nominal |
+| precision4 | sigma 1.0417 % | missed from code 26 up: 1.217 % at code 31, tt (1.036 % at code 25) | met: 0.611 % at most |
+| hold at 10 nA and 1 uA | sigma 2.0833 % | met: 1.372 % at most (10 nA) | met: 0.709 % at most (10 nA) |
+| cal_holds | 3.2258 % | met: 1.91 % at most, tt sample 23 | met: 1.85 % at most, tt sample 25 |
+| dnl_mc | 0.5 LSB | met: 0.426 LSB, tt sample 15 | met: 0.498 LSB, tt sample 16 |
+| inl | printed | 0.033 LSB, tt nominal | 0.031 LSB, tt nominal |
 | uncalibrated_spread | printed | 0.0095 (sigma/mean at code 31, tt) | not measured in this run: the same digi-MOS, signed off in the coarse run |
-| cal_range | cal_found 1 with the reference 25 % low and high, every corner | missed: 25 % high ends at word 31 with cal_found 0 at all three corners (full scale 105.6 % at tt); 25 % low finds word 19 | met: words 4 (25 % low) to 27, 28 and 29 (25 % high, at ff_hot, tt and ss_cold) |
-| dnl_range | 0.5 LSB at 10, 300 and 1000 nA, tt | missed: 0.031, 0.555 and 1.673 LSB | missed: 0.031, 0.551 and 1.696 LSB |
+| cal_range | cal_found 1 with the reference 25 % low and high, every corner | met: words 17 (25 % low, tt) to 30, 30 and 29 (25 % high, at tt, ss_cold and ff_hot) | met: words 4 (25 % low, tt) to 28, 30 and 27 (25 % high) |
+| dnl_range | 0.5 LSB at 10, 300 and 1000 nA, tt | met: 0.035, 0.185 and 0.219 LSB (trim words 0, 1 and 3) | met: 0.033, 0.185 and 0.219 LSB (trim words 0, 1 and 3) |
 
-Across the samples DNL reaches 0.70, 1.07 and 0.57 LSB (coarse) and 0.55, 0.81 and 0.71 LSB (fine-trim) at tt,
-ss_cold and ff_hot, and every sample stays monotonic. At 1 uA full scale, with VCAS at 0.83 V, DNL is 1.35 to 2.23
-LSB (coarse) and 1.21 to 2.06 LSB (fine-trim) over the 20 samples, because the MSB unit is in moderate inversion
-there (design review R8); it is reported as measured, since the specification holds DNL at the typical corner and
-100 nA. These per-sample figures are read from the run's sample logs.
+Across the samples DNL reaches 0.43, 0.38 and 0.59 LSB (coarse) and 0.50, 0.40 and 0.66 LSB (fine-trim) at tt,
+ss_cold and ff_hot, and every sample stays monotonic. At 1 uA full scale, with VCAS at 0.83 V, every sample keeps
+trim word 3 and DNL is 0.15 to 0.47 LSB (coarse) and 0.16 to 0.50 LSB (fine-trim) over the 20 samples, where the
+one-bit option of run C1 left 1.35 to 2.23 LSB. At 100 nA the samples keep words 0 to 2 (the search follows each
+sample's own mismatch). These per-sample figures are read from the run's sample logs.
 
 | Figure | Value | Run |
 |---|---|---|
-| digimos5 bounding box | 1370.7 um2 (1372.0 um2 with its edge 0.135 um outside the ring) | the same run, `digimos5.area_um2` of the coarse run (run C5) |
-| extracted wiring capacitance | 298.6 fF (coarse dac5), 335.2 fF (fine-trim dac5), 163.7 fF (digimos5) | the same run, `dac5.wiring_fF` and `digimos5.wiring_fF` |
+| digimos5 bounding box | 1370.7 um2 (1372.0 um2 with its edge 0.135 um outside the ring) | run C1, `digimos5.area_um2` of the coarse run (runs C5 and C6) |
+| extracted wiring capacitance | 298.6 fF (coarse dac5), 335.2 fF (fine-trim dac5), 163.7 fF (digimos5) | run C1, `dac5.wiring_fF` and `digimos5.wiring_fF` |
 | the same with the pins at the edge | 306.2 fF, 342.6 fF and 169.7 fF; every specification figure of the table above unchanged | run C3, the `.ci/run` of commit 21ca372 on a clean clone |
 | the same with the pins reaching the cell's new edge | 306.5 fF, 342.9 fF and 169.9 fF; every specification figure of the table above unchanged but the area | run C5 |
 | the routed wrappers | 582.3 fF (coarse `dac5_routed`), 669.2 fF (fine-trim), 342.4 fF (`digimos5_routed`); boxes of 5740.8, 6751.7 and 5067.7 um2 | run C5, `*_routed.wiring_fF` and `*_routed.area_um2` |
+| the same with the series trim | 393.2 fF (coarse dac5), 434.5 fF (fine-trim dac5); routed wrappers 752.5 and 812.1 fF in boxes of 6399.6 and 6860.9 um2, routes of 3460 and 3677 um with no violation | run C6 |
 
 The uncalibrated spread was 0.0092 on the first digi-MOS drawing; the new drawing has other devices (wide cascode
 fingers, option fingers, new dummies), so the 30 fixed seeds draw other mismatch values.

@@ -123,12 +123,15 @@ is the row's own mean I(31), and 100 nA for the calibrated pairs.
 | A20 | `make array` (20 ladders, seed 1) in a clean clone | e7e0ca1 | 7 min 18 s on two cores, of which 6 min for the simulation |
 | A50 | `make array LADDERS=50 SEED=1` in a clean clone | e7e0ca1 | 26 min 57 s on two cores, of which about 24 min for the simulation |
 | B | `python -m jestile.study.array build --ladders N`, N of 20, 50, 60 and 62 | the last commit of this report | seconds |
+| A20T | `make array` (20 ladders, seed 1) as the `.ci/run` of run C6 of the README runs it, in a clean clone | e68bfac | part of that run |
 
 CI runs A20 as part of `make`. Both runs used the kit under `PDK_ROOT` (`sky130A`) on 2026-12-24. They predate the
 series trim: since it, each `dac5` of a pair row holds two trim fingers and two switch pairs more on every output
 series element (held off), which draw mismatch values of their own, so the same seed gives the calibrated pairs other
 samples, and the coarse pairs take the re-centred 50 nA reference. The digi-MOS rows are unchanged. The (d) rows
-below are those of the cells before the trim; run A20T gives them for the trimmed cells.
+below are those of the cells before the trim. Run A20T gives them for the trimmed cells: the coarse pairs (words 23
+to 25) spread by 8.28 % in full scale and 8.31 % at their worst code (31), 3.59 bits, and the fine-trim pairs
+(words 14 to 17) by 3.29 % and 3.43 % (code 15), 4.87 bits. Every digi-MOS arm of A20T is the same as A20's.
 
 | Arm | A20: full-scale spread | A20: worst 6 sigma (code), bits | A50: full-scale spread | A50: worst 6 sigma (code), bits | Seed paper |
 |---|---|---|---|---|---|
