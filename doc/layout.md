@@ -11,7 +11,7 @@ LVS compares the two.
 
 Every figure below names one of these runs. Runs R, D, C and F were made on 2026-12-24 from commit fdd011d, run P
 on the commit that brings the pins to the edge, runs E and W on commit 6c5225c (run W is the route of the CI run C5 of the README),
-and runs T and TW on the commit that brings the series trim, with the kit under `PDK_ROOT` (`sky130A`).
+and runs T and TW on commit e68bfac, the series trim, with the kit under `PDK_ROOT` (`sky130A`).
 
 | Run | Command | What it makes |
 |---|---|---|
@@ -23,7 +23,7 @@ and runs T and TW on the commit that brings the series trim, with the kit under 
 | E | runs R and P again on the commit that brings the routed wrappers, whose cell edge lies 0.135 um outside the ring | the cell boxes, gate densities and pin widths |
 | W | `make route routed check-route VARIANT=coarse` (and `fine-trim`) on the committed LEFs, as `make` runs it in CI; each route's figures are in `build/VARIANT/route/CELL/route.txt` | the router's violation count and wire length |
 | T | runs R, D and P again on the commit that brings the series trim | the trimmed `dac5`: boxes, gradient and pin tables |
-| TW | run W again on the committed LEFs of that commit | the routes of the trimmed `dac5` |
+| TW | run W again on the committed LEFs of commit e68bfac, as the CI run C6 of the README made it | the routes of the trimmed `dac5` |
 
 ## Rows and pitches
 
@@ -238,6 +238,8 @@ Signoff's DRC and LVS then hold the merged wrapper.
 | `dac5_routed`, coarse (run W) | 0 | 2689 |
 | `digimos5_routed` (run W) | 0 | 1693 |
 | `dac5_routed`, fine-trim (run W) | 0 | 3120 |
+| `dac5_routed`, coarse, with the series trim (run TW) | 0 | 3460 |
+| `dac5_routed`, fine-trim, with the series trim (run TW) | 0 | 3677 |
 
 Each route reaches its pins from below: a met3 stub into the pin from a jog in met1, met2 or met3 in the channel
 under the cell, the nets running up the die's sides to the top edge.
