@@ -73,7 +73,6 @@ class Config:
     sized_geometry: Geometry = None
     trim_bits: int = 0     # output ladder: option width split into a trim word of this many bits
 
-
     @property
     def series_unit(self):
         return Device(self.unit.width * self.series_factor, self.unit.length, self.unit.fingers)

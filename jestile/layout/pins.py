@@ -93,8 +93,6 @@ def centred(x, y, width, height):
 
 
 def pin_width(net):
-    if net == "LAW":
-        return VIA3_PAD
     return WIDE_PIN if net in WIDE else MET3_WIDTH
 
 

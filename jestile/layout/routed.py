@@ -87,7 +87,6 @@ class Plan:
     cell_x: int         # the cell's SIZE box, lower left
     cell_y: int
     size: tuple
-    origin: tuple
     io_pins: dict       # port -> x on the top edge
     special: dict       # port -> (use, [(layer, box)], [(x, y)])
 
@@ -141,8 +140,7 @@ def plan(abstract, top):
             ("met3", (x - half, y - STUB - half, x + half, y + INTO_PIN)),
         ]
         special[port] = (use, boxes, [(x_side, run), (x, run), (x, y - STUB)])
-    return Plan(top, abstract.macro, die_width, die_height, SIDE, BELOW, abstract.size, abstract.origin, io_pins,
-                special)
+    return Plan(top, abstract.macro, die_width, die_height, SIDE, BELOW, abstract.size, io_pins, special)
 
 
 def um(value):

@@ -1,6 +1,7 @@
 """Places W-2W ladders, their cascodes and switches, and the guard ring, as placement data."""
 
 import math
+import re
 from dataclasses import dataclass, field
 
 from . import primitives as prim
@@ -357,8 +358,9 @@ def output_ladder(config):
 
 def tile(cell, ports, ladders, config, gate):
     """Ladders stacked two rows each on one gate net, with every driver in one row below them."""
+    # the option ports of a cell whose ladders draw no option fingers are left out
     gates = {gate for ladder in ladders for _, _, select, deselect in ladder.option_parts() for gate in (select, deselect)}
-    ports = [port for port in ports if port not in ("LAW", "S0", "S1", "S2", "SB0", "SB1", "SB2") or port in gates]
+    ports = [port for port in ports if not (port == "LAW" or re.fullmatch(r"SB?\d", port)) or port in gates]
     rows, groups = [], []
     for ladder in ladders:
         rows += ladder_rows(ladder, config.kit, gate)
