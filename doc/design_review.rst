@@ -664,8 +664,8 @@ the calibration word stale (D5). Cases N2, N3 and N5 are those findings; N6 to N
        on every series element, each with a switch pair. In the ladder model fed with the extracted W and L every
        full scale has a word within 0.5 LSB under both laws (0.272 LSB at most, the kit's law at 1 uA), and the
        benches' search keeps the model's best kit-law word at every full scale (run E of ``doc/sizing.md``). The
-       staircase bench with its search measures 0.18 and 0.22 LSB at 300 nA and 1 uA at tt on the extracted cells
-       (the README's figures give the signoff run).
+       staircase bench with its search measures 0.185 and 0.219 LSB at 300 nA and 1 uA at tt on the extracted cells
+       of both variants (run C6 of the README).
      - The stretch row ``dnl_range``; ``python -m jestile.study.proof RUN --series-table``; the fault
        ``trim_switch_open`` fails ``lvs``; ``tests/test_placement.py`` holds the trim fingers and switch pairs.
    * - N5
@@ -673,9 +673,11 @@ the calibration word stale (D5). Cases N2, N3 and N5 are those findings; N6 to N
        the calibration would leave the word stale: at ss_cold about 38 % of samples would move by one word.
      - serious, fixed
      - The benches search the trim word first, at the variant's nominal calibration word, by the step from code
-       15 to 16 against I(16)/16, then calibrate with it. Held at each trim word in turn at tt, for three full
-       scales and the reference 25 % low, nominal and high, the search kept the word of least DNL at every point
-       of both variants but one near tie (0.004 LSB at ss_cold with the reference 25 % high). The pair-cut and
+       15 to 16 against I(16)/16, then calibrate with it. Held at each trim word in turn at tt (one-off
+       ``signoff sim ... --at trim=0,1,2,3`` runs on the working tree of the trim, at the coarse reference ratio of
+       0.5535, not kept), for three full scales and the reference 25 % low, nominal and high, the search kept the
+       word of least DNL at every point of both variants; one further run at ss_cold with the reference 25 % high
+       kept the second-best word, 0.004 LSB worse. The pair-cut and
        series-cut faults still fail with the kept words.
      - ``tests/test_calibration_search.py`` (the trim search on a stand-in); signoff's faults check in CI.
    * - N6
