@@ -263,7 +263,7 @@ Each series element of the calibration ladder (and of the `digimos5` ladder) car
 series element of the `dac5` output ladder carries two trim fingers of 0.64 and 1.28 um instead, each with a switch
 pair in the driver row: the switch on `S0` or `S1` joins the finger's drain to the upper ladder node, and the one on
 `SB0` or `SB1` ties it to the lower node, to the finger's own source. The trim fingers take four more slots in the
-output rows (two a row, 130.6 um long against 117.0 um), and the switch pairs and the tracks of their nodes make the
+output rows (two a row, 130.6 um long against 117.0 um, run T), and the switch pairs and the tracks of their nodes make the
 driver row 1.1 um taller. Every switch gate has a pad of its own; the pads of one gate net are joined in met4 (Pins).
 
 ## Area
