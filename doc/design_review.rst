@@ -712,6 +712,12 @@ the calibration word stale (D5). Cases N2, N3 and N5 are those findings; N6 to N
      - minor, open
      - No signoff row runs that point, so CI does not meet it (case M3).
      - ``doc/proof.md``, The trim run (run M6).
+   * - N11
+     - The reference ranges of case N2 were found on nominal devices; with mismatch some samples near either end
+       find no calibration word.
+     - minor, open
+     - The README's conditions and the datasheets say so.
+     - Nothing: no CI row runs mismatch samples at the ends.
 
 Fourth review: the proof and the readers
 ----------------------------------------
@@ -851,7 +857,7 @@ the way.
      - The gain-law run of every signoff (CI).
    * - H3
      - The circuit description's gain law holds near the nominal word only: the coarse full scale at calibration
-       word 0 is 26 % below 32/(c + 1) scaled from word 23 (the ladder then carries 3 uA), while fine-trim stays
+       word 0 is 26 % above 32/(c + 1) scaled from word 23 (the ladder then carries 3 uA), while fine-trim stays
        within 0.6 % (run D1).
      - minor, fixed
      - The model carries the measured full scale of every calibration word as a table and the law only in its

@@ -956,8 +956,9 @@ def operating_conditions(sheet):
     if low_high:
         out += [f"The reference current is given as a fraction of the nominal reference {nominal_text}. The row "
                 f"cal_range tries the reference {fmt(-low_high[0])} % below and {fmt(low_high[1])} % above it at every "
-                f"corner, and the calibration search brackets the target at each of them. Between these points the "
-                f"range is not measured.", ""]
+                f"corner, and the calibration search brackets the target at each of them on nominal devices. With "
+                f"mismatch a sample near either end can fail to find a word (README, Conditions of use). Between these "
+                f"points the range is not measured.", ""]
     else:
         out += [f"The row cal_range, which tries the reference below and above its nominal value {nominal_text}, is "
                 f"not met at {', '.join(misses)}, so this run gives no reference range.", ""]

@@ -64,9 +64,10 @@ means that everything that failed is on the open list `signoff/pending`, which C
 | series trim word | 0 | found by its search | 3 |
 | calibration word | 0 | 23 (coarse), 16 (fine-trim) | 31 |
 
-The reference ranges are those over which the calibration search found a word at tt, ss_cold and ff_hot in run V of
-`doc/sizing.md` (nominal, in steps of 5 %): from 45 % low, the least tried, to 25 % high for coarse, and from 30 %
-low to 25 % high for fine-trim.
+The reference ranges are those over which the calibration search found a word on nominal devices at tt, ss_cold and
+ff_hot in run V of `doc/sizing.md` (in steps of 5 %); for coarse, 45 % low is the least that run V tried. With
+mismatch they do not hold at their ends: at ss_cold with the reference 25 % high some samples of both variants fail
+to find a word, and so do some fine-trim samples at 30 % low with ff devices at -40 C and 1.62 V.
 
 ## What is built
 
@@ -227,7 +228,7 @@ high, at the trim word that the run kept. The output is
 with IREF0 and C0 the run's reference and calibration word, so the model gives the run's current at every setting
 that the run measured and assumes elsewhere that a calibration word scales every code and trim word alike. The gain
 law of the circuit description holds only near the nominal word: the coarse full scale at calibration word 0 is
-26 % below 32/(c + 1) scaled from word 23, because the ladder then carries 3 uA and leaves weak inversion (run D1),
+26 % above 32/(c + 1) scaled from word 23, because the ladder then carries 3 uA and leaves weak inversion (run D1),
 which is why the model tabulates it. IOUT scales with IREF, so the drift of the ladder's split with the current
 level, which the trim word follows on silicon, is not modelled. A word whose complement pin does not mirror it, a pin
 at X or Z, a reference that is not positive, and, with the power pins, `DUMP` not high or `VSS` not low give

@@ -49,7 +49,7 @@ Corners of run D1.
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_hot | ff | 1.98 V | 85 C | low |
 
-The reference current is given as a fraction of the nominal reference ifs x 0.5. The row cal_range tries the reference 25 % below and 25 % above it at every corner, and the calibration search brackets the target at each of them. Between these points the range is not measured.
+The reference current is given as a fraction of the nominal reference ifs x 0.5. The row cal_range tries the reference 25 % below and 25 % above it at every corner, and the calibration search brackets the target at each of them on nominal devices. With mismatch a sample near either end can fail to find a word (README, Conditions of use). Between these points the range is not measured.
 
 Words found with the reference moved, run D1.
 
